@@ -1,0 +1,47 @@
+CELLS := subcell__inv_1 subcell__tap_1 subcell__fill_1 subcell__carrymux_1
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PCELLS := $(wildcard src/subcell_audit/*.py src/subcell_audit/pcells/*.py)
+
+lef_class = $(if $(filter %tap_1,$1),CORE WELLTAP,$(if $(filter %fill_1,$1),CORE SPACER,CORE))
+
+.PHONY: all venv gds lef views signoff test clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: signoff
+
+# ENVIRONMENT
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# 1. LAYOUT
+gds: $(CELLS:%=build/gds/%.gds)
+build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.spice $(PCELLS) | venv
+	$(PYTHON) $< $@
+
+# 2. LEF
+lef: $(CELLS:%=build/lef/%.lef)
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice scripts/write_lef.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) scripts/write_lef.tcl $* $< cells/$*/$*.spice "$(call lef_class,$*)" $@ > build/lef/$*.log 2>&1 \
+	    || (tail -5 build/lef/$*.log; exit 1)
+
+# Committed copies of the views, refreshed after a change of layout
+views: lef
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+# 7. SIGN-OFF
+signoff: gds lef
+	signoff run signoff/subcell.toml
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+// Filler with no logic.
+`timescale 1ns / 1ps
+`default_nettype none
+module subcell__fill_1 (
+    inout wire VGND,
+    inout wire VNB,
+    inout wire VPB,
+    inout wire VPWR
+);
+endmodule
+`default_nettype wire
