@@ -1,0 +1,45 @@
+# subcell
+
+subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry cells follow the GDI MUX (section 2, table 1) and the modified full-adder carry (section 3.1) of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
+
+The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. At present the package holds the PCells and the readers that the tests use. The audit checks come in later steps.
+
+## Cells
+
+| cell | function | width (sites) |
+|---|---|---|
+| subcell__inv_1 | Y = !A | 3 |
+| subcell__carrymux_1 | X = A ? C : B, GDI MUX (G = A, P = B, N = C) with a keeper and a restoring output stage | 28 |
+| subcell__tap_1 | nwell to VPWR, substrate to VGND | 1 |
+| subcell__fill_1 | rails, wells and implants, no device | 1 |
+
+Each cell has a hand-written schematic in the kit's port order (cells/NAME/NAME.spice), a layout generator that reads its device sizes from that schematic (cells/NAME/layout.py), a Verilog functional model (cells/NAME/NAME.v) and a LEF written by Magic (lef/NAME.lef, a committed copy of build/lef/NAME.lef). The template is described in doc/template.rst.
+
+## Tools
+
+The build needs these tools on the PATH: Python 3 with venv, GNU make, Magic, Netgen, ngspice and KLayout, the sky130A PDK under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME` (for the sky130hs site and the kit cells that ours must abut). The klayout and pytest Python packages come from PyPI into `.venv`.
+
+Sign-off is the installed `signoff` command, which the project needs and does not contain. `make` ends with `signoff run signoff/subcell.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and the library is not signed off. The specification is signoff/subcell.limits.toml, a locked copy that is never edited here.
+
+## Use
+
+On a fresh machine with the tools above, two commands set everything up and run it:
+
+```
+make          # builds the venv, every GDS and LEF from source, then runs signoff
+make test     # runs the unit tests with pytest
+```
+
+`make views` copies freshly built LEF files over the committed ones after a layout change. `.ci/run` is what CI runs: it installs missing packages, runs `make test`, builds every view, runs `signoff run` whole and prints signoff/pending and the wall time of each stage.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | schematics, layout generators and Verilog models |
+| src/subcell_audit/ | the audit kit and the `subcell` PCell library |
+| scripts/ | the Magic script that writes LEF |
+| lef/ | committed LEF views |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| doc/ | template, design review table and CI budget |
+| tests/ | unit tests, with our own inputs in tests/cases/ and files taken from elsewhere in tests/fixtures/ |
