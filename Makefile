@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PCELLS := $(wildcard src/subcell_audit/*.py src/subcell_audit/pcells/*.py)
 
-lef_class = $(if $(filter %tap_1,$1),CORE WELLTAP,$(if $(filter %fill_1,$1),CORE SPACER,CORE))
+lef_class = $(if $(filter subcell__tap_%,$1),CORE WELLTAP,$(if $(filter subcell__fill_%,$1),CORE SPACER,CORE))
 
 .PHONY: all venv gds lef views signoff test clean
 .DELETE_ON_ERROR:

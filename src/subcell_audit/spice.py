@@ -78,6 +78,8 @@ def read_subckts(path):
         elif word == ".ends":
             if current is None:
                 raise SpiceError(f"{path}:{line_no}: .ends outside a subcircuit")
+            if current.name in subckts:
+                raise SpiceError(f"{path}:{line_no}: subcircuit {current.name} is defined twice")
             subckts[current.name] = current
             current = None
         elif word.startswith("x") and current is not None:

@@ -46,7 +46,9 @@ class Shapes:
 def licon_column(y0, y1, end_enc):
     """Licon centres along y inside a diffusion span y0..y1."""
     span = y1 - y0 - 2 * end_enc
-    count = max(1, (span + r.LICON_SPACE) // (r.LICON + r.LICON_SPACE))
+    if span < r.LICON:
+        raise ValueError(f"a span of {y1 - y0} nm holds no licon with {end_enc} nm at each end")
+    count = (span + r.LICON_SPACE) // (r.LICON + r.LICON_SPACE)
     pitch = r.LICON + r.LICON_SPACE
     first = (y0 + y1) // 2 - (count - 1) * pitch // 2
     return [r.snap(first + k * pitch) for k in range(count)]
@@ -55,8 +57,13 @@ def licon_column(y0, y1, end_enc):
 def mos_plan(w, lengths, contacts):
     """Columns of a diffusion strip: gate spans and contacted regions, x from the diffusion's left edge."""
     fingers = len(lengths)
-    if len(contacts) != fingers + 1:
-        raise ValueError(f"contacts '{contacts}' needs {fingers + 1} characters")
+    if fingers < 1:
+        raise ValueError("a strip needs at least one gate")
+    if len(contacts) != fingers + 1 or set(contacts) - {"0", "1"}:
+        raise ValueError(f"contacts '{contacts}' needs {fingers + 1} characters of 0 and 1")
+    short = [length for length in lengths if length < r.POLY_W]
+    if short:
+        raise ValueError(f"gate length {short[0]} nm is below {r.POLY_W} nm")
     if w < r.DIFF_W_MIN:
         raise ValueError(f"channel width {w} nm is below {r.DIFF_W_MIN} nm")
     x = 0

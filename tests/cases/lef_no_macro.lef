@@ -1,0 +1,3 @@
+# A library with no macro
+VERSION 5.7 ;
+END LIBRARY

@@ -1,0 +1,2 @@
+* Comments alone, no subcircuit
+* subcell__inv_1: Y = !A

@@ -1,0 +1,64 @@
+import importlib.util
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+LEF = ROOT / "lef"
+CASES = Path(__file__).resolve().parent / "cases"
+
+# LEF CLASS BY CELL
+# Cells not named here are logic cells of class CORE.
+LEF_CLASSES = {"subcell__tap_1": "CORE WELLTAP", "subcell__fill_1": "CORE SPACER", "subcell__fill_2": "CORE SPACER"}
+
+
+def lef_class(name):
+    return LEF_CLASSES.get(name, "CORE")
+
+
+def cell_names():
+    """Every folder under cells/; one without a layout.py or schematic fails in its own test."""
+    names = sorted(path.name for path in CELLS.iterdir() if path.is_dir()) if CELLS.is_dir() else []
+    if not names:
+        raise RuntimeError(f"{CELLS} holds no cell")
+    return names
+
+
+# TOOLS AND KITS
+
+def require_environment(name):
+    value = os.environ.get(name)
+    if not value:
+        pytest.fail(f"${name} is not set")
+    if not Path(value).is_dir():
+        pytest.fail(f"${name} is {value}, which is no folder")
+    return Path(value)
+
+
+def require_file(path):
+    if not Path(path).is_file():
+        pytest.fail(f"{path} is missing")
+    return Path(path)
+
+
+def magic_command_line():
+    magic = shutil.which("magic")
+    if magic is None:
+        pytest.fail("magic is not on PATH")
+    rc_file = require_file(require_environment("PDK_ROOT") / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc")
+    return [magic, "-dnull", "-noconsole", "-rcfile", str(rc_file)]
+
+
+# CELL LAYOUTS
+
+def load_layout_module(name):
+    path = require_file(CELLS / name / "layout.py")
+    spec = importlib.util.spec_from_file_location(f"subcell_layout_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if not callable(getattr(module, "build", None)):
+        pytest.fail(f"{path} has no build()")
+    return module
