@@ -149,7 +149,7 @@ def contact_shapes(kind, columns=1, rows=1, horizontal=True):
         shapes.box("li1", x0 - ex, y0 - ey, x0 + width + ex, y0 + height + ey)
     else:
         shapes.box("li1", x0, y0, x0 + width, y0 + height)
-        pad = max(r.M1_ENC_END, (290 - cut) // 2)
+        pad = max(r.M1_ENC_END, (r.M1_PAD - cut) // 2)
         shapes.box("met1", x0 - pad, y0 - pad, x0 + width + pad, y0 + height + pad)
     return shapes
 

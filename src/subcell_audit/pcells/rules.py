@@ -34,24 +34,26 @@ TRACK_X_OFFSET = 240
 TRACK_Y_PITCH = 370        # met1 y tracks
 TRACK_Y_OFFSET = 185
 NWELL_Y0 = 1660            # nwell and psdm start; nsdm ends
-WELL_EXT = 190             # nwell and implants past the cell edges
+WELL_EXT = 190             # nwell past the side edges; nwell and implants past the top and bottom
 RAIL_M1_W = 480
 RAIL_LI_W = 170
 N_DIFF_Y0 = 370            # nfet diffusion starts here and grows up
 P_DIFF_Y1 = 2960           # pfet diffusion ends here and grows down
 HVTP_Y1 = 3140             # hvtp band top, clear of the next row's band by hvtp.2
-GATE_CONTACT_Y = 1500      # poly licons of the gates, clear of pdiff by licon.9
+GATE_CONTACT_Y = 1500      # poly licons of the gates, clear of pdiff by licon.9 + psdm.5a (Magic)
 PIN_Y0 = 1415              # input pin pads reach the met1 y track at 1.665
 PIN_Y1 = 1750
 TAP_PSDM_Y1 = 1275         # tap cell: psdm over the ptap
 TAP_NSDM_Y0 = 2040         # tap cell: nsdm over the ntap
-EDGE_DIFF = 145            # keep-outs from the side edges
-EDGE_POLY = 105
-EDGE_LI = 85
+
+# KEEP-OUTS FROM THE SIDE EDGES
+EDGE_DIFF = 145            # keeps n/psdm.5a to a tap cell's opposite implant at the side edge
+EDGE_POLY = 105            # half of poly.2
+EDGE_LI = 85               # half of li.3
 
 # DIFFUSION AND POLY
 DIFF_SPACE = 270           # difftap.3
-DIFF_W_MIN = 420           # difftap.2, channel width
+DIFF_W_MIN = 420           # smallest model bin of nfet_01v8 and the pfets
 POLY_W = 150               # poly.1a
 POLY_SPACE = 210           # poly.2
 POLY_ENDCAP = 130          # poly.8
@@ -60,7 +62,7 @@ DIFF_PAST_POLY = 250       # poly.7
 # CONTACTS
 LICON = 170                # licon.1
 LICON_SPACE = 170          # licon.2
-LICON_DIFF_ENC = 40        # licon.5a
+LICON_DIFF_ENC = 40        # licon.5
 LICON_DIFF_ENC_END = 60    # licon.5c
 LICON_GATE_SPACE = 55      # licon.11
 LICON_POLY_ENC = 50        # licon.8
@@ -77,15 +79,16 @@ M1_ENC = 30                # m1.4
 M1_ENC_END = 60            # m1.5
 M1_W = 140                 # m1.1
 M1_SPACE = 140             # m1.2
+M1_PAD = 290               # met1 square over an mcon, m1.6 area
 
 # WELLS AND IMPLANTS
 NWELL_ENC_PDIFF = 180      # difftap.8
 NWELL_SPACE_NDIFF = 340    # difftap.9
-IMPLANT_ENC_DIFF = 125     # nsd.5a, psd.5a
+IMPLANT_ENC_DIFF = 125     # nsdm.5a, psdm.5a
 HVTP_ENC_GATE = 180        # hvtp.3
 LVTN_ENC_GATE = 180        # lvtn.4b
 LVTN_HVTP_SPACE = 380      # lvtn.9
-IMPLANT_W = 380            # nsd.1, psd.1, hvtp.1, lvtn.1a
+IMPLANT_W = 380            # nsdm.1, psdm.1, hvtp.1, lvtn.1
 
 # DEVICE FLAVOURS: diffusion implant, well and threshold marker
 FLAVOURS = {

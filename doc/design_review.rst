@@ -1,0 +1,149 @@
+Design review
+=============
+
+Before design work the plan went through one round of three independent readings. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets. Each finding came with a concrete failing case, and the plan was fixed after the round. The findings keep their identifiers DR-1 to DR-20.
+
+Where a finding is covered by a later step of the plan (the plan's section Order of work), the part is not built yet and stands in signoff/pending under the key given.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - Magic's ``lef write`` on a GDS labelled as planned gave CLASS BLOCK with no SITE or SYMMETRY, and pins in the order A Y VGND VPWR VNB VPB. The sign-off lef and lvs port_order items then fail, and the router takes every cell for a macro with a halo.
+     - serious
+     - The LEF script sets LEFclass, LEFsite unit, LEFsymmetry "X Y" and each port's index, direction and use from the .subckt line before ``lef write``.
+     - tests/test_lef_header.py compares each LEF's MACRO header and pin order with the .subckt line. The lef check and the lvs port_order items of ``signoff run``.
+   * - DR-2
+     - With an lvt pass pfet (L 0.35) and a keeper, the state A=1 B=1 C=0 draws 9.45 pA from VPWR while 3.16 nA (8.7 nA at ss) flows from input B through the off pfet into input C. Measured at the supplies, the cell reads 0.68 of the peer while it leaks 229 times more.
+     - serious
+     - Hold leakage and Liberty leakage are the power delivered by every source, inputs included. A second run drives the inputs through inverters on their own measured supply.
+     - Step 2. The hold_carrymux bench must read at least 3 nA in that state, and the fault input_leak must fail spec:carrymux_hold_leakage. Listed in signoff/pending as plan:bench:hold_carrymux and plan:fault:input_leak.
+   * - DR-3
+     - The routed block came after the remaining cells, while the statement of work puts the central cells and the block first, and sign-off needs [routed] as soon as a row cell exists.
+     - serious
+     - The block is step 3 with the cells built so far. Each later cell joins it when the cell lands.
+     - Step 3. CI passes the routed check with no pending row for it. Listed in signoff/pending as subcell:routed and plan:step:routed_block.
+   * - DR-4
+     - The locked spec rows read hold_carrymux.leakage_ratio and the like, while the plan had a single bench called hold. Every row would fail for a missing figure.
+     - serious
+     - One bench per GDI cell (hold_carrymux, hold_fullcarry, hold_incbit, hold_grant) prints the figures under the names of the rows.
+     - Steps 2 and 6. ``signoff run`` finds every locked figure. Listed in signoff/pending as plan:bench:hold_carrymux, plan:bench:hold_fullcarry, plan:bench:hold_incbit and plan:bench:hold_grant.
+   * - DR-5
+     - Checking every pair of cells of sky130_fd_sc_hd (433) and sky130_fd_sc_hs (390) in four flips is 680,824 checks at 1.4 ms, 7.9 minutes on 2 cores, on top of a plan at 58 of its 60 minutes, with a report over 200 KB.
+     - serious
+     - Side edges are grouped by profile, clipped to each layer's spacing rule (26 profiles in hd, 38 in hs), and each pair of profiles is checked once (8,480 checks, about 12 s). The report gives the profile matrix and a table from cell to profile.
+     - Step 5. CI prints the survey's time and doc/budget.rst keeps it. A unit test shows that equal profiles share one check and that a change of one database unit makes a new profile, and 300 sampled cell pairs give the same findings both ways. Listed in signoff/pending as plan:step:audit_wells_implants_abutment_access.
+   * - DR-6
+     - No measured GDI variant meets the hold-leakage limit. The lvt variant leaks 3.15 nA (217 times the peer) at A=1 B=0 C=1. hvt keepers of L 1 to 4 um win against the hvt pass pfet and hold the wrong level (1.6 to 9.0 uA). An lvt pfet of L 1 is overwritten by a keeper of L 4 at ss but not at tt. A pfet_01v8_hvt of W 0.42 and L 7 stops ngspice at ss.
+     - serious
+     - The carry-mux starts with a sweep of pass flavour, width and length against keeper strength at tt and ss. Keepers must be overwritten at both corners with a stated margin on the extracted netlist, stacked where more length is needed. Pass-device off current is budgeted in each state. The locked limit is not eased, and a row still unmet after three designs stays pending with their records.
+     - Step 2. The keeper bench at tt and ss for every transition into each state, and hold_carrymux.leakage_ratio at tt. Listed in signoff/pending as plan:step:sizing_sweep and plan:bench:keeper.
+   * - DR-7
+     - A hold state had no defined measuring time. After B falls, the lvt node is at 0.377 V at 5 ns, 0.278 V at 80 ns and 0.148 V at 20 us, and the leakage follows it (0.81 nA, 63 pA, 8 pA). The ratio reads 4.3 at 80 ns and 0.56 at DC. With a keeper, a DC point can land in either state for one input vector.
+     - serious
+     - Each state is reached by a transient from the previous one and measured as a DC operating point seeded from its end, as sign-off does. An output that changes level in that step is an error. The node's time to settle within 10 % of a rail is a figure of its own.
+     - Step 2. The bench and the characteriser must both give 0.13 V and about 12 pA in the lvt state, and a planted read at 80 ns must fail the cross-check. Listed in signoff/pending as plan:bench:hold_carrymux and plan:step:characterisation.
+   * - DR-8
+     - The audit kit found no boundary in the kit's libraries, which carry 236/0 and 81/4 and no 235/4. The hs GDS has a database unit of 0.0009999999999999998 um, so a grid test in floating point flags every vertex. hd has cells two rows high and declares SYMMETRY X Y R90, and the merged hs LEF has a pin with no USE and no FOREIGN lines.
+     - serious
+     - Each template has a boundary-layer key. Grid tests run in integer database units. The reader takes multi-row cells, R90 and a missing USE. A check that could not run fails even with ``--survey``.
+     - Steps 4 and 5. On hd inv_1 and hs inv_1 the grid, rails and wells checks run with no off-grid finding, and a template without its boundary key exits 2. Listed in signoff/pending as plan:step:audit_grid_rails_lefgds and plan:step:audit_wells_implants_abutment_access.
+   * - DR-9
+     - The planned hand check of node swing is off by more than 2. The bare hvt MUX holds its node at 0.442 V while the pass pfet's threshold at that bias is 1.04 V, and at 1.438 V where 1.8 V less 0.935 V gives 0.865 V. The held level is set by subthreshold currents.
+     - serious
+     - Node swing is compared with a second simulation of the pass device and the node's DC load at the same seeded point.
+     - Step 2. In the hvt case the two agree within 10 %, and a patch that swaps the pass pfet's flavour is caught. Listed in signoff/pending as plan:bench:hold_carrymux.
+   * - DR-10
+     - With the ``subcell`` PCell library registered, KLayout rebuilds stored PCell geometry on reading (a 0.65 um box reads back as 0.75 um).
+     - minor
+     - Cells are written flat and without PCell context.
+     - tests/test_pcell_readback.py reads each GDS with the library registered and compares it with the stored geometry.
+   * - DR-11
+     - Magic writes a pin's whole net (a second li1 piece, a met1 strap) as its PORT, so a comparison with the labelled shapes alone reports metal that is in fact on the pin.
+     - minor
+     - The lefgds check traces the net from the label through li1, mcon and met1.
+     - Step 4, the lefgds check with the fault lef_pin_uncovered. Listed in signoff/pending as plan:step:audit_grid_rails_lefgds and plan:fault:lef_pin_uncovered.
+   * - DR-12
+     - The met1 x tracks are not symmetric under flips, so an access point on one of them leaves its track when the cell is mirrored.
+     - minor
+     - Access uses the li1 x tracks and the met1 y tracks only, as the plan and the Cell template (section Tracks and access points) state.
+     - Step 5, the access check with the fault no_access. Listed in signoff/pending as plan:step:audit_wells_implants_abutment_access and plan:fault:no_access.
+   * - DR-13
+     - The only hs LEF on the machine is the platform's merged LEF, whose VNB and VPB squares on met1 come from the platform and not from the library.
+     - minor
+     - The hs report names its inputs and where those findings come from.
+     - Step 5, the hs survey. Listed in signoff/pending as plan:step:audit_wells_implants_abutment_access.
+   * - DR-14
+     - The plan's keeper figure of 7.4 uA came from an ambiguous DC point.
+     - minor
+     - The plan quotes the transient figures (1.6 to 9.0 uA).
+     - Step 2, the keeper bench, which reaches each state by a transient. Listed in signoff/pending as plan:bench:keeper.
+   * - DR-15
+     - An lvt device inside the single hvtp band needs a hole that keeps 0.74 um from its gate to any hvt gate (lvtn.9) and clears hvtp.4. Magic's rules check this.
+     - minor
+     - The Frame cuts the hole (``hvtp_holes``).
+     - The hvtp hole of subcell__carrymux_1, and the sign-off drc and abutment checks, which run Magic's rules.
+   * - DR-16
+     - Areas against hd mix two templates, since a site here is 1.277 times the hd site.
+     - minor
+     - The study gives areas in sites too, beside the matching hs cell.
+     - Step 7, the study. Listed in signoff/pending as plan:step:study.
+   * - DR-17
+     - A fill cell with rails alone leaves an nwell gap of 0.10 um (fill_1).
+     - minor
+     - Fill cells use the whole Frame.
+     - subcell__fill_1 is drawn with the whole Frame, and the sign-off abutment check.
+   * - DR-18
+     - A [[rebuilt]] entry needs the same file name on both sides.
+     - minor
+     - Built and committed audit reports share their names.
+     - Steps 4 and 5, the audit reports and their [[rebuilt]] entries. Listed in signoff/pending as plan:step:audit_grid_rails_lefgds.
+   * - DR-19
+     - Deep nwell for dynamic-threshold nfets does not fit a 3.33 um row.
+     - minor
+     - Those cells are double height (the site unitdbl) or a block of their own.
+     - Later steps. Listed in signoff/pending as plan:later:dynamic_threshold.
+   * - DR-20
+     - The 2-core budget adds to 58 of the 60 minutes with ``signoff run`` not yet measured.
+     - minor
+     - The first landing measures every stage.
+     - doc/budget.rst, and the stage times that .ci/run prints.
+
+Second review
+-------------
+
+A second review of the plan, by reading alone, found three more cases. For this landing we ran the shortest simulation of each case that could be run here. The figures come from ngspice DC operating points at tt, 1.8 V and 25 C, on the kit's SPICE of sky130_fd_sc_hd__mux2_1 and maj3_1 and on the plan's GDI MUX before layout, with the power taken from every source. The decks were run once and are not kept in the repository; the hold benches of step 2 measure the same quantities on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Simulator gmin
+     - ngspice's default gmin (1e-12 S) sits across every junction and adds 1.8 pA for each one reverse-biased at 1.8 V. Over the eight states of mux2_1 it gave 7.2 to 9.9 pA of the supply current, 68 to 85 % of it. The plan's fourth-row MUX read 2.10 times the peer with the default gmin and 2.97 times with gmin 1e-15, so the case held. abstol alone changed nothing. Going from 1e-15 to 1e-16 moved every figure by less than 0.6 %.
+     - serious
+     - [spice] in signoff/subcell.toml sets gmin and abstol to 1e-15 for every simulation that sign-off runs, so every leakage run and its peer use them. The hold benches must also show that a further tenfold cut of gmin moves each figure and the ratio by less than 1 %.
+     - The [spice] options now. Step 2, the hold benches, for the tenfold cut. Listed in signoff/pending as plan:review:gmin_hold_benches.
+   * - Full-carry pass device
+     - The plan keeps an hvt pass pfet in the full-adder carry. The plan's figure of 0.44 V and 4.3 nA without a keeper was reproduced with the default gmin, and it is set by gmin. With gmin 1e-15 the bare hvt MUX still reaches 86.6 pW in its worst state against 24.9 pW (twice maj3_1's 12.44 pW). With an hvt keeper of L 1 or 4 it draws at least 0.8 nW, or the keeper wins at 3 to 9 uA with a wrong output. The case held.
+     - serious
+     - Both GDI nodes of subcell__fullcarry_1 use the long-channel lvt pass pfet with a full keeper, and this two-stage circuit joins the sizing sweep.
+     - Step 2, the sizing sweep, and step 6, subcell__fullcarry_1 with its hold bench. Listed in signoff/pending as plan:review:fullcarry_pass_device.
+   * - Row edges
+     - The audit kit's abutment check, as planned, compares side edges only. A diffusion 0.10 um from a top or bottom edge is 0.20 um from its mirror in the next row, below difftap.3 (0.27 um), and would pass every check of the kit. Nothing was run, because the kit's checks are not built yet. Sign-off's own abutment array places each of our cells above and below itself, so our library is held to it already.
+     - serious
+     - The check also compares top and bottom edges with mirrored neighbours at every site offset, or reports any shape that is not shared and lies closer to those edges than half its spacing rule. A test case lies just past the limit.
+     - Step 5, the abutment check. Listed in signoff/pending as plan:review:audit_row_edges.
