@@ -1,4 +1,5 @@
 CELLS := subcell__inv_1 subcell__tap_1 subcell__fill_1 subcell__carrymux_1
+PEERS := sky130_fd_sc_hd__mux2_1
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -7,7 +8,7 @@ PCELLS := $(wildcard src/subcell_audit/*.py src/subcell_audit/pcells/*.py)
 
 lef_class = $(if $(filter subcell__tap_%,$1),CORE WELLTAP,$(if $(filter subcell__fill_%,$1),CORE SPACER,CORE))
 
-.PHONY: all venv gds lef views signoff test clean
+.PHONY: all venv gds lef extract views signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -32,12 +33,18 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice scripts/write_lef.tcl
 	$(MAGIC) scripts/write_lef.tcl $* $< cells/$*/$*.spice "$(call lef_class,$*)" $@ > build/lef/$*.log 2>&1 \
 	    || (tail -5 build/lef/$*.log; exit 1)
 
+# 3. EXTRACTION, for our cells and their sky130_fd_sc_hd peers
+extract: build/extracted/.done
+build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) signoff/subcell.toml
+	signoff extract signoff/subcell.toml $(CELLS) $(PEERS)
+	touch $@
+
 # Committed copies of the views, refreshed after a change of layout
 views: lef
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
 # 7. SIGN-OFF
-signoff: gds lef
+signoff: gds lef extract
 	signoff run signoff/subcell.toml
 
 test: venv
