@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from subcell_audit.pcells import rules as r
-from subcell_audit.pcells.builder import CellBuilder, schematic
+from subcell_audit.pcells.builder import CellBuilder, plan_of, schematic
 
 HERE = Path(__file__).resolve().parent
 
@@ -17,7 +17,7 @@ def strap(cell, placed, index, y_rail):
     cell.box("li1", x0, min(y0, y_rail), x1, max(y1, y_rail))
 
 
-def column(cell, lower, upper, index_lower, index_upper, widen_to=None):
+def column(lower, upper, index_lower, index_upper, widen_to=None):
     """Joins an nfet and a pfet contact column with li1; widen_to pulls it out to an x track."""
     lx0, ly0, lx1, _ = lower.contact_li(index_lower)
     ux0, _, ux1, uy1 = upper.contact_li(index_upper)
@@ -32,16 +32,16 @@ def build():
     device = spice.device
 
     # GDI MUX: the lvt pass pfet sits in a hole of the hvtp band
+    # The lvtn of the pass pfet keeps lvtn.9 to the band of a neighbour that reaches the left edge.
     pass_x = 275
-    pp = cell_p = None
-    pass_width = 1570
-    lvtn_x0 = pass_x + 285 - r.LVTN_ENC_GATE
-    lvtn_x1 = pass_x + pass_width - 285 + r.LVTN_ENC_GATE
+    gate_x0, gate_x1 = plan_of(device("XPP"))["gates"][0]
+    lvtn_x0 = pass_x + gate_x0 - r.LVTN_ENC_GATE
+    lvtn_x1 = pass_x + gate_x1 + r.LVTN_ENC_GATE
+    assert lvtn_x0 >= r.LVTN_HVTP_SPACE
     hole = f"0 {(lvtn_x1 + r.LVTN_HVTP_SPACE) / 1000}"
     cell = CellBuilder(spice.name, sites=SITES, hvtp_holes=hole)
     pp = cell.upper(device("XPP"), pass_x)
-    np_ = cell.lower(device("XNP"), pp.right - 720)
-    assert pp.plan["width"] == pass_width and lvtn_x0 > 0
+    np_ = cell.lower(device("XNP"), pp.right - plan_of(device("XNP"))["width"])
 
     g0, g1 = pp.gate(0)
     n0, n1 = np_.gate(0)
@@ -56,7 +56,7 @@ def build():
     cell.pin("C", r.track_x(2) - r.MCON // 2, y0, x1, y1)
 
     # GDI NODE M
-    cell.box("li1", *column(cell, np_, pp, 1, 1))
+    cell.box("li1", *column(np_, pp, 1, 1))
 
     # KEEPER: two stacked 4 um gates, shared by the nfet and pfet stacks
     keeper_x = pp.right + r.DIFF_SPACE
@@ -68,7 +68,7 @@ def build():
     k0 = kp.gate(0)[0]
     k1 = kp.gate(1)[1]
     cell.box("poly", k0, kn.top + r.POLY_ENDCAP, k1, kp.y - r.POLY_ENDCAP)
-    cell.box("li1", *column(cell, kn, kp, 0, 0))
+    cell.box("li1", *column(kn, kp, 0, 0))
     strap(cell, kn, 2, 0)
     strap(cell, kp, 2, r.ROW_H)
     keeper_contact = k1 - 310
@@ -80,8 +80,8 @@ def build():
     ni = cell.lower(device("XNI"), inv_x)
     strap(cell, ni, 0, 0)
     strap(cell, pi, 0, r.ROW_H)
-    mb_x0, _, _, _ = column(cell, ni, pi, 1, 1)
-    cell.box("li1", *column(cell, ni, pi, 1, 1))
+    mb_x0, _, _, _ = column(ni, pi, 1, 1)
+    cell.box("li1", *column(ni, pi, 1, 1))
     i0, i1 = pi.gate(0)
     cell.box("poly", i0, ni.top, i1, pi.y)
     m_pad = mb_x0 - r.LI_SPACE - r.LI_ENC_END - r.LICON // 2
@@ -96,7 +96,7 @@ def build():
     o0, o1 = po.gate(0)
     cell.box("poly", o0, no.top, o1, po.y)
     x_track = (po.contact(1)[0] + r.MCON // 2 - r.TRACK_X_OFFSET) // r.TRACK_X_PITCH
-    x0, y0, x1, y1 = column(cell, no, po, 1, 1, widen_to=r.track_x(x_track))
+    x0, y0, x1, y1 = column(no, po, 1, 1, widen_to=r.track_x(x_track))
     cell.pin("X", x0, y0, x1, y1)
     mb_pad = x0 - r.LI_SPACE - r.LI_ENC_END - r.LICON // 2
     cell.place("Contact", {"kind": "poly"}, mb_pad, r.GATE_CONTACT_Y)

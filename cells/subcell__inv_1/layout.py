@@ -23,7 +23,7 @@ def build():
     cell.pin("A", 570, r.PIN_Y0, 1285, r.PIN_Y1)
 
     # OUTPUT
-    c0, c1 = n.contact(0)
+    _, c1 = n.contact(0)
     cell.pin("Y", r.track_x(0) - 85, n.y - 10, c1, p.top + 5)
 
     # SUPPLIES

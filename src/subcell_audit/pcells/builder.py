@@ -14,9 +14,10 @@ def flavour_of(device):
     return device.model[len(prefix):]
 
 
-def device_size(device):
-    """W and L of a schematic device in um, from w and l given in um."""
-    return device.w, device.l
+def plan_of(device, **options):
+    """Columns of the strip that Mos draws for a schematic device, before it is placed."""
+    arguments = mos_arguments(flavour_of(device), device.w, device.l, **options)
+    return mos_plan(arguments["w"], arguments["lengths"], arguments["contacts"])
 
 
 class CellBuilder:
@@ -41,11 +42,8 @@ class CellBuilder:
 
     def mos(self, device, x, y, **options):
         """Places a schematic device with its diffusion's lower left corner at (x, y); returns its plan."""
-        w, l = device_size(device)
-        params = {"flavour": flavour_of(device), "w": w, "l": l, **options}
-        arguments = mos_arguments(**params)
-        plan = mos_plan(arguments["w"], arguments["lengths"], arguments["contacts"])
-        self.place("Mos", params, x, y)
+        plan = plan_of(device, **options)
+        self.place("Mos", {"flavour": flavour_of(device), "w": device.w, "l": device.l, **options}, x, y)
         return Placed(plan, x, y)
 
     def lower(self, device, x, **options):
