@@ -1,0 +1,10 @@
+* GDI MUX with an hvt pass pfet and no restoring device on M, as in the plan's table of hold levels.
+* M holds a weak 0 set by subthreshold currents.
+.subckt subcell__carrymux_1 A B C VGND VNB VPB VPWR X
+XPP M A B VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XNP M A C VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPI MB M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XNI MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO X MB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XNO X MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

@@ -1,0 +1,244 @@
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from support import CASES, ROOT, require_file
+
+BENCHES = ROOT / "benches"
+FAULTS = Path(__file__).resolve().parent / "faults"
+sys.path.insert(0, str(BENCHES))
+
+import hold  # noqa: E402
+import carrymux_sweep  # noqa: E402
+
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+# RUNS OF THE BENCH ON TEST CELLS
+
+def bench_copy(tmp, patch=None):
+    """The benches folder copied, with a deliberate test bug applied when a patch is given."""
+    copy = tmp / "project"
+    shutil.copytree(BENCHES, copy / "benches", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "build").symlink_to(ROOT / "build")
+    if patch:
+        subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(require_file(patch))], check=True,
+                       capture_output=True)
+    return copy / "benches" / "hold_carrymux.py"
+
+
+def start(script, netlist, folder):
+    for needed in ("sky130_fd_sc_hd__mux2_1", "subcell__inv_1"):
+        require_file(EXTRACTED / f"{needed}.spice")
+    command = [sys.executable, str(script), "--netlist", str(netlist), "--corner", "tt", "--folder", str(folder)]
+    return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def finish(process):
+    out, err = process.communicate()
+    values = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", out, re.M)}
+    return process.returncode, values, err
+
+
+@pytest.fixture(scope="session")
+def runs(tmp_path_factory):
+    """Four bench runs at tt, started together: two cases, each as written and with a test bug."""
+    base = tmp_path_factory.mktemp("hold")
+    plain = bench_copy(base / "plain")
+    cases = {
+        "lvt": (plain, CASES / "carrymux_lvt_keeper.spice"),
+        "lvt_80ns": (bench_copy(base / "late", FAULTS / "read_at_80ns.patch"), CASES / "carrymux_lvt_keeper.spice"),
+        "hvt": (plain, CASES / "carrymux_bare_hvt.spice"),
+        "hvt_swapped": (bench_copy(base / "swap", FAULTS / "swap_pass_flavour.patch"),
+                        CASES / "carrymux_bare_hvt.spice"),
+    }
+    processes = {name: start(script, netlist, base / name) for name, (script, netlist) in cases.items()}
+    return {name: (*finish(process), base / name) for name, process in processes.items()}
+
+
+# DR-2 quotes 3.16 nA from B in this state. The bench reads 2.79 nA at tt (25 C) and 3.16 nA at 27 C,
+# ngspice's default temperature, at which the review's deck ran. The case stays as written and is listed
+# in signoff/pending as plan:miss:dr2_input_current.
+@pytest.mark.xfail(strict=True, reason="2.79 nA at 25 C; the review's 3.16 nA was read at 27 C")
+def test_lvt_state_reads_3na(runs):
+    """DR-2: the bench reads at least 3 nA from B into C through the off lvt pfet at A=1 B=1 C=0."""
+    _, values, err, _ = runs["lvt"]
+    assert values["leakage_a1b1c0_pw"] >= 3e-9 * 1.8 * 1e12, err
+
+
+def test_lvt_pass_pfet_leaks_from_input_to_input(runs):
+    """The off lvt pfet's leak from B to C is counted, and the inverter-driven run sees the same power."""
+    _, values, err, _ = runs["lvt"]
+    assert values["leakage_a1b1c0_pw"] >= 2.5e-9 * 1.8 * 1e12, err
+    assert values["leakage_a1b1c0_pw"] >= 100 * values["peer_leakage_max_pw"]
+    assert values["leakage_cross_pct"] <= hold.LEAK_AGREE_PCT, err
+
+
+def test_read_at_80ns_fails_the_cross_check(runs):
+    """DR-7: a state read from the transient 80 ns after its edge disagrees with the seeded DC point."""
+    code, values, err, _ = runs["lvt_80ns"]
+    assert code == 1
+    assert "inverter-driven run differ" in err
+    assert values["leakage_cross_pct"] > hold.LEAK_AGREE_PCT
+
+
+def test_bare_hvt_node_level_agrees_with_second_simulation(runs):
+    """DR-9: the node's weak level against the pass pfet and its DC load alone."""
+    _, values, err, folder = runs["hvt"]
+    assert values["node_cross_pct"] <= hold.NODE_AGREE_PCT, err
+    assert "from the pass device" not in err
+    report = (folder / "hold_carrymux.txt").read_text()
+    levels = [float(level) for level in re.findall(r"node (\S+) V", report)]
+    assert max(level for level in levels if level < 0.9) > 0.2, "the weak 0 should stand well off the rail"
+    assert "tenfold cut of gmin" in err, "fA currents set the bare node, so gmin moves its figures"
+
+
+def test_swapped_pass_flavour_is_caught(runs):
+    code, values, err, _ = runs["hvt_swapped"]
+    assert code == 1
+    assert "from the pass device" in err
+    assert values["node_cross_pct"] > hold.NODE_AGREE_PCT
+
+
+# INPUTS THAT MUST FAIL
+
+@pytest.mark.parametrize("netlist", ["carrymux_cut_short.spice", "carrymux_garbled.spice", "no_such_netlist.spice"])
+def test_bad_netlist_fails(tmp_path, netlist):
+    command = [sys.executable, str(BENCHES / "hold_carrymux.py"), "--netlist", str(CASES / netlist),
+               "--corner", "tt", "--folder", str(tmp_path)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "hold_carrymux:" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_cut_short_netlist_names_the_cause():
+    with pytest.raises(hold.BenchError, match="cut short"):
+        hold.read_subckt(CASES / "carrymux_cut_short.spice", "subcell__carrymux_1")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(hold.BenchError, match="no .subckt"):
+        hold.read_subckt(CASES / "carrymux_bare_hvt.spice", "subcell__inv_1")
+
+
+def test_cut_short_raw_file_fails(tmp_path):
+    raw = tmp_path / "cut.raw"
+    raw.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n"
+                    b"\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 40)
+    with pytest.raises(hold.BenchError, match="cut short"):
+        hold.read_raw(raw)
+
+
+def test_missing_signoff_corner_fails(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(hold.BenchError, match="is not set"):
+        hold.corner_from_environment()
+
+
+# STATES AND WORST CASES
+
+def test_sequence_reaches_every_state_from_every_other():
+    order = hold.sequence(3)
+    assert len(order) == 57
+    assert {(a, b) for a, b in zip(order, order[1:])} == {(a, b) for a in range(8) for b in range(8) if a != b}
+
+
+def entry(index, state, power):
+    found = hold.Entry(index, state, None, {"out": 0.0})
+    found.power_w = power
+    return found
+
+
+@pytest.mark.parametrize("order", [(1e-12, 5e-12), (5e-12, 1e-12)])
+def test_state_power_takes_the_worst_arrival(order):
+    entries = [entry(0, 3, order[0]), entry(1, 5, 2e-12), entry(2, 3, order[1])]
+    assert hold.state_powers(entries) == {3: 5e-12, 5: 2e-12}
+
+
+@pytest.mark.parametrize("values", [{0: 1.0, 1: 4.0, 2: 2.0}, {0: 4.0, 1: 1.0, 2: 2.0}, {0: 2.0, 1: 1.0, 2: 4.0}])
+def test_worst_state_in_any_order(values):
+    assert values[hold.worst(values)] == 4.0
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(hold.BenchError):
+        hold.worst({})
+    with pytest.raises(hold.BenchError):
+        hold.worst({0: 1.0, 1: math.nan})
+
+
+@pytest.mark.parametrize("pairs", [[(1.79, 1), (0.02, 0), (1.75, 1), (0.01, 0)],
+                                   [(0.01, 0), (1.75, 1), (0.02, 0), (1.79, 1)]])
+def test_swing_takes_lowest_high_and_highest_low(pairs):
+    assert hold.swing_pct(pairs, 1.8) == pytest.approx(100 * (1.75 - 0.02) / 1.8)
+
+
+# LIMITS, JUST PAST EACH
+
+def test_gmin_limit():
+    base = {"leakage_cross_pct": 0.0}
+    assert not hold.limit_failures({**base, "gmin_move_pct": hold.GMIN_LIMIT_PCT * 0.99})
+    assert hold.limit_failures({**base, "gmin_move_pct": hold.GMIN_LIMIT_PCT * 1.001})
+
+
+def test_leakage_cross_limit():
+    base = {"gmin_move_pct": 0.0}
+    assert not hold.limit_failures({**base, "leakage_cross_pct": hold.LEAK_AGREE_PCT})
+    assert hold.limit_failures({**base, "leakage_cross_pct": hold.LEAK_AGREE_PCT * 1.001})
+    assert hold.limit_failures(base), "a missing inverter-driven run is a failure"
+
+
+def test_node_agreement_limit():
+    distance = 0.4
+    allowed = hold.NODE_AGREE_PCT / 100 * distance + hold.NODE_STEP_V
+    assert hold.node_agrees(distance, distance + allowed * 0.99)
+    assert not hold.node_agrees(distance, distance + allowed * 1.01)
+    assert not hold.node_agrees(distance, 2 * distance)
+    assert not hold.node_agrees(distance, distance / 2)
+
+
+def test_level_band():
+    bench = hold.HoldBench.__new__(hold.HoldBench)
+    bench.vdd = 1.8
+    assert bench.is_level(0.179, 0) and not bench.is_level(0.181, 0)
+    assert bench.is_level(1.621, 1) and not bench.is_level(1.619, 1)
+
+
+# THE SWEEP'S CHOICE
+
+def candidate(number, sites, ratio=1.5, delay=0.3, margin=None, wrong=0):
+    record = {"leakage_ratio": ratio, "delay_max_ns": delay, "wrong": wrong, "unsettled": 0, "self_checks": []}
+    if margin is not None:
+        record["keeper_margin_pct"] = margin
+    return {"number": number, "sites": sites, "corners": {corner: dict(record) for corner in hold.CORNERS}}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_choice_takes_fewest_sites_then_least_delay(flip):
+    pool = [candidate(0, 11, delay=0.2), candidate(1, 10, delay=0.4), candidate(2, 10, delay=0.3)]
+    assert carrymux_sweep.choose(pool[::-1] if flip else pool)["number"] == 2
+
+
+def test_choice_limits_just_past():
+    limit = carrymux_sweep.LEAKAGE_LIMIT
+    assert carrymux_sweep.choose([candidate(0, 10, ratio=limit)])["number"] == 0
+    assert carrymux_sweep.choose([candidate(0, 10, ratio=limit * 1.001)]) is None
+    margin = carrymux_sweep.KEEPER_MARGIN_PCT
+    assert carrymux_sweep.choose([candidate(0, 10, margin=margin)])["number"] == 0
+    assert carrymux_sweep.choose([candidate(0, 10, margin=margin * 0.999)]) is None
+    assert carrymux_sweep.choose([candidate(0, 10, wrong=1)]) is None
+
+
+def test_site_estimate_of_the_first_drawn_design():
+    """The first drawn carry-mux (full keeper, lvt pass pfet L 1.0, keepers L 4) took 28 sites."""
+    design = carrymux_sweep.designs()[0]
+    assert design["form"] == "full" and design["kl"] == 4.0
+    sites, _ = carrymux_sweep.estimated_sites(design)
+    assert 24 <= sites <= 28
