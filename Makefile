@@ -8,7 +8,7 @@ PCELLS := $(wildcard src/subcell_audit/*.py src/subcell_audit/pcells/*.py)
 
 lef_class = $(if $(filter subcell__tap_%,$1),CORE WELLTAP,$(if $(filter subcell__fill_%,$1),CORE SPACER,CORE))
 
-.PHONY: all venv gds lef extract views signoff test clean
+.PHONY: all venv gds lef extract views signoff test sweep clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -47,8 +47,13 @@ views: lef
 signoff: gds lef extract
 	signoff run signoff/subcell.toml
 
-test: venv
+# The hold bench tests simulate beside the extracted mux2_1 and drive inputs with the extracted inv_1.
+test: venv extract
 	$(PYTHON) -m pytest -q
+
+# Restoring forms of the carry-mux at tt, ss and ss_cold; not part of CI (about 15 minutes on 6 cores)
+sweep: extract
+	python3 benches/carrymux_sweep.py --jobs $(shell nproc)
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan went through one round of three independent readings. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets. Each finding came with a concrete failing case, and the plan was fixed after the round. The findings keep their identifiers DR-1 to DR-20.
+Before design work the plan went through one round of three independent readings. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets. Each finding came with a concrete failing case, and the plan was fixed after the round. The findings keep their identifiers DR-1 to DR-20. A later reading of the change to keepers enabled by the select gave DR-21 to DR-25 (below).
 
 Where a finding is covered by a later step of the plan (the plan's section Order of work), the part is not built yet and stands in signoff/pending under the key given.
 
@@ -26,7 +26,7 @@ Findings
      - With an lvt pass pfet (L 0.35) and a keeper, the state A=1 B=1 C=0 draws 9.45 pA from VPWR while 3.16 nA (8.7 nA at ss) flows from input B through the off pfet into input C. Measured at the supplies, the cell reads 0.68 of the peer while it leaks 229 times more.
      - serious
      - Hold leakage and Liberty leakage are the power delivered by every source, inputs included. A second run drives the inputs through inverters on their own measured supply.
-     - Step 2. The hold_carrymux bench must read at least 3 nA in that state, and the fault input_leak must fail spec:carrymux_hold_leakage. Listed in signoff/pending as plan:bench:hold_carrymux and plan:fault:input_leak.
+     - The hold_carrymux bench counts every source. tests/test_hold_bench.py runs it on that circuit (tests/cases/carrymux_lvt_keeper.spice) and checks that the state reads more than 100 times the peer's worst state and that the inverter-driven run agrees. The review's 3.16 nA was read at ngspice's default 27 C: a one-off run of the bench at 27 C during this landing, not kept, read 3.16 nA. At tt (25 C) the bench reads 2.79 nA, so the test of at least 3 nA stays in as a listed miss (plan:miss:dr2_input_current). The fault input_leak fails spec:carrymux_hold_leakage.
    * - DR-3
      - The routed block came after the remaining cells, while the statement of work puts the central cells and the block first, and sign-off needs [routed] as soon as a row cell exists.
      - serious
@@ -46,12 +46,12 @@ Findings
      - No measured GDI variant meets the hold-leakage limit. The lvt variant leaks 3.15 nA (217 times the peer) at A=1 B=0 C=1. hvt keepers of L 1 to 4 um win against the hvt pass pfet and hold the wrong level (1.6 to 9.0 uA). An lvt pfet of L 1 is overwritten by a keeper of L 4 at ss but not at tt. A pfet_01v8_hvt of W 0.42 and L 7 stops ngspice at ss.
      - serious
      - The carry-mux starts with a sweep of pass flavour, width and length against keeper strength at tt and ss. Keepers must be overwritten at both corners with a stated margin on the extracted netlist, stacked where more length is needed. Pass-device off current is budgeted in each state. The locked limit is not eased, and a row still unmet after three designs stays pending with their records.
-     - Step 2. The keeper bench at tt and ss for every transition into each state, and hold_carrymux.leakage_ratio at tt. Listed in signoff/pending as plan:step:sizing_sweep and plan:bench:keeper.
+     - benches/carrymux_sweep.py, whose keeper forms all miss the overwrite margin (doc/carrymux.rst). The chosen design keeps no node, so the keeper bench has nothing to judge in it. hold_carrymux.leakage_ratio at tt in ``signoff run``.
    * - DR-7
      - A hold state had no defined measuring time. After B falls, the lvt node is at 0.377 V at 5 ns, 0.278 V at 80 ns and 0.148 V at 20 us, and the leakage follows it (0.81 nA, 63 pA, 8 pA). The ratio reads 4.3 at 80 ns and 0.56 at DC. With a keeper, a DC point can land in either state for one input vector.
      - serious
      - Each state is reached by a transient from the previous one and measured as a DC operating point seeded from its end, as sign-off does. An output that changes level in that step is an error. The node's time to settle within 10 % of a rail is a figure of its own.
-     - Step 2. The bench and the characteriser must both give 0.13 V and about 12 pA in the lvt state, and a planted read at 80 ns must fail the cross-check. Listed in signoff/pending as plan:bench:hold_carrymux and plan:step:characterisation.
+     - The hold_carrymux bench does so, and a state whose output changes level in the DC step is a failure. tests/test_hold_bench.py applies tests/faults/read_at_80ns.patch to a copy of the bench, and the cross-check against the inverter-driven DC run fails. The comparison with the characteriser comes with it (plan:step:characterisation).
    * - DR-8
      - The audit kit found no boundary in the kit's libraries, which carry 236/0 and 81/4 and no 235/4. The hs GDS has a database unit of 0.0009999999999999998 um, so a grid test in floating point flags every vertex. hd has cells two rows high and declares SYMMETRY X Y R90, and the merged hs LEF has a pin with no USE and no FOREIGN lines.
      - serious
@@ -61,7 +61,7 @@ Findings
      - The planned hand check of node swing is off by more than 2. The bare hvt MUX holds its node at 0.442 V while the pass pfet's threshold at that bias is 1.04 V, and at 1.438 V where 1.8 V less 0.935 V gives 0.865 V. The held level is set by subthreshold currents.
      - serious
      - Node swing is compared with a second simulation of the pass device and the node's DC load at the same seeded point.
-     - Step 2. In the hvt case the two agree within 10 %, and a patch that swaps the pass pfet's flavour is caught. Listed in signoff/pending as plan:bench:hold_carrymux.
+     - The hold_carrymux bench runs the second simulation at the state whose node lies farthest from its rail. In tests/test_hold_bench.py the bare hvt MUX (tests/cases/carrymux_bare_hvt.spice) holds a weak 0 of 0.27 V with gmin 1e-15, the two agree to 0.002 %, and tests/faults/swap_pass_flavour.patch is caught (72 %).
    * - DR-10
      - With the ``subcell`` PCell library registered, KLayout rebuilds stored PCell geometry on reading (a 0.65 um box reads back as 0.75 um).
      - minor
@@ -86,7 +86,7 @@ Findings
      - The plan's keeper figure of 7.4 uA came from an ambiguous DC point.
      - minor
      - The plan quotes the transient figures (1.6 to 9.0 uA).
-     - Step 2, the keeper bench, which reaches each state by a transient. Listed in signoff/pending as plan:bench:keeper.
+     - The sweep's keeper margins solve each transition as a DC point with the keeper held at the old state. The chosen design has no keeper.
    * - DR-15
      - An lvt device inside the single hvtp band needs a hole that keeps 0.74 um from its gate to any hvt gate (lvtn.9) and clears hvtp.4. Magic's rules check this.
      - minor
@@ -147,3 +147,73 @@ A second review of the plan, by reading alone, found three more cases. For this 
      - serious
      - The check also compares top and bottom edges with mirrored neighbours at every site offset, or reports any shape that is not shared and lies closer to those edges than half its spacing rule. A test case lies just past the limit.
      - Step 5, the abutment check. Listed in signoff/pending as plan:review:audit_row_edges.
+
+Restoring forms of the GDI node
+-------------------------------
+
+The plan's section on hold levels was changed from a full keeper to keepers enabled by the select, and one more reading looked for faults in that change. Its first finding changed the plan again, to assists, and the specification gained the corner ss_cold. The sweep of doc/carrymux.rst reran each case on our own bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-21
+     - The conditional keeper fails in the cold. From A=1 B=1 C=1 to A=0 B=0 C=0, X is still high 1 us after the edge at ss_cold, because the pfet's weak 0 (0.96 V after 5 ns) and the nfet's weak 1 (0.87 V) overlap around the restoring inverter's threshold (0.70 V).
+     - serious
+     - The specification has the corner ss_cold. M is restored by two assists, which are right at every corner.
+     - The sweep: every keeper form with a pass device on both sides gives wrong levels at ss_cold (designs 0 to 4, 8 and 9), and so does the first drawn carry-mux. The chosen design is right in all 57 arrivals at tt, ss and ss_cold, on the extracted netlist too. ``signoff run`` judges logic and arcs at ss_cold once the Liberty exists (plan:step:characterisation).
+   * - DR-22
+     - The carry-mux's sizes, reused, push other GDI cells over the hold-leakage limit (grant 2.44, incbit 2.01 times their peers with one conditional keeper a node).
+     - serious
+     - Each GDI cell is sized by its own sweep and hold bench. A shared input's inverter is shared, and an assist or keeper that can never act is left out.
+     - Step 6, hold_grant and hold_incbit at tt. Listed in signoff/pending as plan:step:gdi_cells.
+   * - DR-23
+     - The plan read the hd Liberty's leakage in nW, while its leakage_power_unit is 1nW and mux2_1's values are 0.99 to 7.17 pW.
+     - minor
+     - Peers come from their extracted netlists in the same deck. The hold bench reads build/extracted/sky130_fd_sc_hd__mux2_1.spice, written by ``signoff extract``.
+     - The hold_carrymux bench, which fails when that netlist is missing.
+   * - DR-24
+     - The probe seeded each DC point from the expected levels, not from the end of the transient.
+     - minor
+     - The hold bench seeds from the transient's end. Arrivals that leave every net on the same side of vdd/2 share one DC point (8 for the carry-mux, 12 for mux2_1 at tt), because ngspice takes about 0.4 s to expand each copy of a cell. One DC point for every one of the 57 arrivals gave the same figures to six digits (15.1988 pW and 12.3718 pW, the sweep's design 20 at tt).
+     - tests/test_hold_bench.py, and the hold bench's report in each run folder.
+   * - DR-25
+     - Speed ratios mixed pre-layout and extracted netlists, and 3 fF more on the node moved a keeper form's slow edge from 3.05 to 4.20 ns.
+     - minor
+     - Each figure of the sweep's table names its netlist. The chosen design is rerun on its extracted netlist.
+     - doc/carrymux.rst.
+
+Carry-mux redesign
+------------------
+
+Cases that the redesign met while its benches were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - First drawn carry-mux in the cold
+     - The first drawn design (full keeper, lvt pass pfet W 0.84 L 1.0, keepers L 4) gives 27 of 57 arrivals a wrong level at ss_cold in the sweep, and 2.99 times the peer's hold power at tt.
+     - serious
+     - Replaced by the two-assist design.
+     - The sweep, design 0.
+   * - Keeper against a weak pass
+     - With one assist and a pfet keeper enabled by AB (designs 5 to 7), the transient is right at every corner, but while AB lags A the keeper holds M high against the pass pfet's weak 0. Solved as a DC point with the keeper's gate and enable at the old state, M stays 23 to 40 % of vdd on the wrong side of the threshold.
+     - serious
+     - The sweep requires a keeper margin of 10 % of vdd, so these forms are not chosen. Their figures stand in the table.
+     - The sweep's keeper margin column.
+   * - Bare node and gmin
+     - On the bare hvt MUX a tenfold cut of gmin moves a hold figure by 70 %, because the node's weak level is set by currents of a few fA.
+     - minor
+     - The bench fails when any figure moves by 1 % or more. The chosen design moves by less than 0.2 %.
+     - tests/test_hold_bench.py (the bare hvt run fails that check), and the gmin_move_pct figure of every hold_carrymux run.

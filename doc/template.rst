@@ -202,7 +202,7 @@ An lvt device sits in a hole that the Frame cuts from the band (parameter ``hvtp
      - 0.18 or more
      - hvtp.4 (0.18)
 
-The 0.74 is 0.18 of lvtn, 0.38 of hole and 0.18 of hvtp past the hvt gate. It also meets Magic's hvtp.4, which asks for 0.36 between an hvt pfet and any other pfet. A hole that stops short of a side edge must leave a band at least 0.38 wide there (hvtp.1). In subcell__carrymux_1 the lvt pass pfet's gate spans x 0.56 to 1.56 and y 2.12 to 2.96, its lvtn runs from x 0.38 to 1.74 and y 1.94 to 3.14, and the hole runs from the left side edge to x 2.12. The lvtn lies 0.38 from that edge, so the band of a neighbour that reaches the edge keeps lvtn.9. The keeper's hvt gate starts at x 2.40, 0.84 from the lvt gate. The lvtn top at 3.14 keeps 0.38 to the mirrored row's band (lvtn.9) and to a mirrored lvtn (lvtn.2).
+The 0.74 is 0.18 of lvtn, 0.38 of hole and 0.18 of hvtp past the hvt gate. It also meets Magic's hvtp.4, which asks for 0.36 between an hvt pfet and any other pfet. A hole that stops short of a side edge must leave a band at least 0.38 wide there (hvtp.1). No cell of the library has an lvt device now. The first drawn subcell__carrymux_1 had one, an lvt pass pfet in a hole from its left side edge, which passed the sign-off drc and abutment checks with Magic's rules. Its redesign (doc/carrymux.rst) uses hvt pfets only.
 
 Abutment with sky130_fd_sc_hs cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -284,7 +284,7 @@ The gate contacts of a cell sit on one row at y 1.50, between the two device row
 
 A licon on this row ends at 1.585, so Magic's licon.9 + psdm.5a needs a pfet diffusion to start at 1.82 or above. difftap.8 already holds all pfet diffusion at 1.84 or above, and the rule cannot fail here. It is not coded in the KLayout deck. A contact row at y 1.665 failed it against the 1.0 um pfet of subcell__inv_1, whose diffusion starts at 1.96 (0.21).
 
-The pad's bottom edge meets the licon's, and its top edge meets that of an mcon centred on the met1 track at 1.665. li1 needs no enclosure of mcon, and each gate input has an access point on that track. The diffusion inputs of the GDI MUX (B and C of subcell__carrymux_1) are instead the li1 columns over their source contacts. The restoring inverter of subcell__carrymux_1 takes its gate contact at y 1.16, below the row, because the li1 run of the node MB occupies the row there.
+The pad's bottom edge meets the licon's, and its top edge meets that of an mcon centred on the met1 track at 1.665. li1 needs no enclosure of mcon, and each gate input has an access point on that track. subcell__carrymux_1 places its gate contacts where its poly straps need them. A reaches the two halves of the pass gate over poly, with AB on poly between them, and B, C, BB and M cross over on met1 tracks 2 to 5. Its pins are listed below.
 
 Pins
 ----
@@ -379,22 +379,22 @@ An access point is a crossing of a li1 x track and a met1 y track where a 0.17 m
      - 7
    * - subcell__carrymux_1
      - A
-     - 0.72, 1.20
-     - 1.665
-     - 2
+     - 0.72
+     - 1.295
+     - 1
    * - subcell__carrymux_1
      - B
-     - 0.24
-     - 2.405, 2.775
-     - 2
+     - 1.68
+     - 2.775
+     - 1
    * - subcell__carrymux_1
      - C
-     - 1.20
-     - 0.555, 0.925
-     - 2
+     - 1.68
+     - 0.555
+     - 1
    * - subcell__carrymux_1
      - X
-     - 12.72
+     - 5.04
      - 0.555 to 2.775
      - 7
 
@@ -430,42 +430,13 @@ Cells as drawn
      - CORE SPACER
      - none, the whole Frame
    * - subcell__carrymux_1
-     - 28
-     - 13.44
-     - 44.76
+     - 11
+     - 5.28
+     - 17.58
      - CORE
-     - 10 transistors
+     - 16 transistors
 
-Every gate is 0.15 long except where the table below says otherwise. subcell__carrymux_1 holds the plan's first sizing, which the carry-mux sizing sweep (the plan's section Order of work, step 2) will redraw. The two keeper stacks take most of its width.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 40 15 15
-
-   * - Stage of subcell__carrymux_1
-     - Devices
-     - W
-     - L
-   * - GDI MUX
-     - pfet_01v8_lvt pass device (P = B, in the hvtp hole)
-     - 0.84
-     - 1.0
-   * - GDI MUX
-     - nfet_01v8 (N = C)
-     - 0.65
-     - 0.15
-   * - Keeper on M
-     - two stacked pfet_01v8_hvt and two stacked nfet_01v8
-     - 0.42
-     - 4.0 each
-   * - Restoring inverter (M to MB)
-     - pfet_01v8_hvt, nfet_01v8
-     - 0.84, 0.42
-     - 0.15
-   * - Output (MB to X)
-     - pfet_01v8_hvt, nfet_01v8
-     - 1.0, 0.65
-     - 0.15
+Every gate is 0.15 long. doc/carrymux.rst gives the devices of subcell__carrymux_1 and how they were chosen.
 
 PCells
 ------

@@ -1,111 +1,293 @@
+import math
 import sys
 from pathlib import Path
 
 from subcell_audit.pcells import rules as r
-from subcell_audit.pcells.builder import CellBuilder, plan_of, schematic
+from subcell_audit.pcells.builder import CellBuilder, schematic
 
 HERE = Path(__file__).resolve().parent
 
-SITES = 28
-M_RUN = (1075, 1245)       # li1 run of the GDI node M
-MB_RUN = (1415, 1585)      # li1 run of the keeper and output gate net MB
-M_LICON_Y = 1160
+POLY_DIFF_SPACE = 75       # poly.4
+POLY_LICON_PDIFF_SPACE = 235   # licon.9 + psdm.5a (Magic)
+NPC_LICON_SPACE = 90       # licon.4
+
+END = r.LICON_DIFF_ENC_END + r.LICON + r.LICON_GATE_SPACE
+SHARED = r.LICON + 2 * r.LICON_GATE_SPACE
+# Between strips of unequal width the wider one ends short of the narrower gate by poly.4
+STEPPED = r.DIFF_PAST_POLY + POLY_DIFF_SPACE
+PAD_W = r.LICON + 2 * r.LICON_POLY_ENC
+PAD_H = r.LICON + 2 * r.LICON_POLY_ENC_END
+# Region between stacked gates, wide enough for a poly contact centred on the gate to its right
+STACKED = r.POLY_SPACE + (PAD_W - r.POLY_W) // 2
 
 
-def strap(cell, placed, index, y_rail):
-    x0, y0, x1, y1 = placed.contact_li(index)
-    cell.box("li1", x0, min(y0, y_rail), x1, max(y1, y_rail))
+def rise(dx, space):
+    """Vertical offset that keeps space to a corner dx away sideways."""
+    if dx <= 0:
+        return space
+    return r.snap(math.sqrt(max(space * space - dx * dx, 0)) + r.GRID - 1)
 
 
-def column(lower, upper, index_lower, index_upper, widen_to=None):
-    """Joins an nfet and a pfet contact column with li1; widen_to pulls it out to an x track."""
-    lx0, ly0, lx1, _ = lower.contact_li(index_lower)
-    ux0, _, ux1, uy1 = upper.contact_li(index_upper)
-    x0, x1 = min(lx0, ux0), max(lx1, ux1)
-    if widen_to is not None:
-        x0, x1 = min(x0, widen_to - r.MCON // 2), max(x1, widen_to + r.MCON // 2)
-    return x0, ly0, x1, uy1
+def gap(box, other):
+    """Euclidean space between two boxes."""
+    dx = max(other[0] - box[2], box[0] - other[2], 0)
+    dy = max(other[1] - box[3], box[1] - other[3], 0)
+    return math.hypot(dx, dy)
+
+
+def spans(pairs, joints, x):
+    """Gates of a chain of (pfet, nfet) pairs from diffusion x to the right, and its right edge; a joint "c" is
+    a shared contacted region and "s" a stacked region without contact."""
+    gates, gate = [], x + END
+    for i, pair in enumerate(pairs):
+        gates.append((gate, gate + r.um(pair[0].l)))
+        if i < len(joints):
+            stepped = any(r.um(left.w) != r.um(right.w) for left, right in zip(pair, pairs[i + 1]))
+            assert not (stepped and joints[i] == "s"), "stacked devices of unequal width"
+            gate = gates[-1][1] + {"c": STEPPED if stepped else SHARED, "s": STACKED}[joints[i]]
+    return gates, gates[-1][1] + END
+
+
+def chain(cell, pairs, joints, x):
+    """Places the strips of a chain; a shared contacted region is drawn by the narrower strip of each row.
+    Returns gates, pfet and nfet contact columns, and the right edge."""
+    gates, edge = spans(pairs, joints, x)
+    columns = []
+    for row, place in enumerate((cell.upper, cell.lower)):
+        widths = [r.um(pair[row].w) for pair in pairs]
+        columns.append([])
+        for i, pair in enumerate(pairs):
+            left = i == 0 or (joints[i - 1] == "c" and widths[i] < widths[i - 1])
+            right = i == len(pairs) - 1 or (joints[i] == "c" and widths[i] <= widths[i + 1])
+            x = gates[i][0] - (END if left else r.DIFF_PAST_POLY)
+            strip = place(pair[row], x, contacts=f"{left:d}{right:d}")
+            columns[-1] += [strip.contact_li(index) for index, flag in enumerate((left, right)) if flag]
+    return gates, columns[0], columns[1], edge
+
+
+def top(*devices):
+    return r.N_DIFF_Y0 + max(r.um(device.w) for device in devices)
+
+
+def bottom(*devices):
+    return r.P_DIFF_Y1 - max(r.um(device.w) for device in devices)
+
+
+def pad(x, y):
+    """li1 box of an upright poly contact, which is also the extent of its poly in y."""
+    return x - r.LICON // 2, y - PAD_H // 2, x + r.LICON // 2, y + PAD_H // 2
+
+
+def contact(cell, x, y):
+    cell.place("Contact", {"kind": "poly", "horizontal": False}, x, y)
+    return pad(x, y)
+
+
+def pin_track(column):
+    """The last li1 x track on which an mcon stays within the right edge of a contact column."""
+    return r.track_x((column[2] - r.MCON // 2 - r.TRACK_X_OFFSET) // r.TRACK_X_PITCH)
+
+
+def npc(cell, *pads):
+    """One npc box over contacts that stand closer than npc.2."""
+    ring = r.NPC_ENC - r.LICON_POLY_ENC_END
+    cell.box("npc", min(pad[0] for pad in pads) - r.NPC_ENC, min(pad[1] for pad in pads) - ring,
+             max(pad[2] for pad in pads) + r.NPC_ENC, max(pad[3] for pad in pads) + ring)
+
+
+def hop(cell, x0, x1, y):
+    """met1 on a track between two mcons."""
+    for x in (x0, x1):
+        cell.place("Contact", {"kind": "mcon"}, x, y)
+    cell.box("met1", x0, y - r.M1_W // 2, x1, y + r.M1_W // 2)
+
+
+def strap(cell, column, y):
+    x0, y0, x1, y1 = column
+    cell.box("li1", x0, min(y0, y), x1, max(y1, y))
+
+
+def middle(span):
+    return (span[0] + span[1]) // 2
 
 
 def build():
     spice = schematic(HERE)
     device = spice.device
+    track = r.track_y
 
-    # GDI MUX: the lvt pass pfet sits in a hole of the hvtp band
-    # The lvtn of the pass pfet keeps lvtn.9 to the band of a neighbour that reaches the left edge.
-    pass_x = 275
-    gate_x0, gate_x1 = plan_of(device("XPP"))["gates"][0]
-    lvtn_x0 = pass_x + gate_x0 - r.LVTN_ENC_GATE
-    lvtn_x1 = pass_x + gate_x1 + r.LVTN_ENC_GATE
-    assert lvtn_x0 >= r.LVTN_HVTP_SPACE
-    hole = f"0 {(lvtn_x1 + r.LVTN_HVTP_SPACE) / 1000}"
-    cell = CellBuilder(spice.name, sites=SITES, hvtp_holes=hole)
-    pp = cell.upper(device("XPP"), pass_x)
-    np_ = cell.lower(device("XNP"), pp.right - plan_of(device("XNP"))["width"])
+    # DEVICES
+    # Input inverters BB |B| PWR |A| AB, GDI MUX with assists B/C |A| M |AB| K |CB/BB| PWR |C| CB,
+    # restoring inverter and output MB |M| PWR |MB| X.
+    inputs = [(device("XPB"), device("XNB")), (device("XPA"), device("XNA"))]
+    mux = [(device("XPP"), device("XNP")), (device("XPU1"), device("XND1")), (device("XPU2"), device("XND2")),
+           (device("XPC"), device("XNC"))]
+    output = [(device("XPI"), device("XNI")), (device("XPO"), device("XNO"))]
 
-    g0, g1 = pp.gate(0)
-    n0, n1 = np_.gate(0)
-    cell.box("poly", n0, np_.top, n1, 1300)
-    cell.box("poly", g0, 1300, g1, pp.y)
-    cell.place("Contact", {"kind": "poly"}, 900, r.GATE_CONTACT_Y)
-    cell.pin("A", 555, r.PIN_Y0, 1445, r.PIN_Y1)
+    # CONTACT OF AB AND THE WIDTH
+    # A reaches the two halves of the pass gate on two poly straps, and AB runs between them to the
+    # assist gate, so that neither net crosses the li1 of M. The AB contact left of the GDI chain and
+    # the strap of A above it set the gap before the chain, and so the number of sites.
+    (gate_b, gate_a), right = spans(inputs, "c", r.EDGE_DIFF)
+    a_x = gate_b[1] + r.POLY_SPACE + PAD_W // 2
+    ab_x = a_x + PAD_W + r.POLY_SPACE
+    low = top(device("XNP"), device("XNA"), device("XNB")) + POLY_DIFF_SPACE
+    high = bottom(device("XPP")) - POLY_DIFF_SPACE
+    ab_y = low + r.POLY_W + r.POLY_SPACE
+    assert ab_y + r.POLY_W + r.POLY_SPACE <= high - r.POLY_W, "no room for AB between the poly straps of A"
+    ab_pad = pad(ab_x, ab_y + PAD_H // 2)
+    over = min(ab_pad[3] + r.POLY_SPACE, high - r.POLY_W)
+    jog = ab_pad[2] + r.LICON_POLY_ENC + rise(over - ab_pad[3], r.POLY_SPACE)
+    mux_x = max(right + r.DIFF_SPACE, ab_pad[2] + r.NPC_ENC + NPC_LICON_SPACE - r.LICON_DIFF_ENC_END)
+    if ab_pad[3] + r.POLY_SPACE + r.POLY_W + POLY_DIFF_SPACE > bottom(device("XPP")):
+        mux_x = max(mux_x, jog + r.POLY_W + POLY_DIFF_SPACE)
+    _, right = spans(mux, "csc", mux_x)
+    (gate_m, _), right = spans(output, "c", right + r.DIFF_SPACE)
+    x_left = gate_m[1] + r.POLY_SPACE + PAD_W // 2 + r.LICON // 2 + r.LI_SPACE
+    width = max(right + r.EDGE_DIFF, x_left + r.MCON // 2 + r.TRACK_X_OFFSET)
+    cell = CellBuilder(spice.name, sites=-(-width // r.SITE_W))
 
-    x0, y0, x1, y1 = pp.contact_li(0)
-    cell.pin("B", r.track_x(0) - r.MCON // 2, y0, x1, y1)
-    x0, y0, x1, y1 = np_.contact_li(0)
-    cell.pin("C", r.track_x(2) - r.MCON // 2, y0, x1, y1)
+    (gate_b, gate_a), inputs_p, inputs_n, right = chain(cell, inputs, "c", r.EDGE_DIFF)
+    (gate_pass, gate_ab, gate_split, gate_c), mux_p, mux_n, right = chain(cell, mux, "csc", mux_x)
+    (gate_m, gate_mb), output_p, output_n, right = chain(cell, output, "c", right + r.DIFF_SPACE)
 
-    # GDI NODE M
-    cell.box("li1", *column(np_, pp, 1, 1))
+    # SUPPLIES
+    for upper, lower in ((inputs_p[1], inputs_n[1]), (mux_p[2], mux_n[2]), (output_p[1], output_n[1])):
+        strap(cell, upper, r.ROW_H)
+        strap(cell, lower, 0)
 
-    # KEEPER: two stacked 4 um gates, shared by the nfet and pfet stacks
-    keeper_x = pp.right + r.DIFF_SPACE
-    kp = cell.upper(device("XPK1"), keeper_x, fingers=2, lengths=f"{device('XPK1').l} {device('XPK2').l}",
-                    contacts="101")
-    kn = cell.lower(device("XNK1"), keeper_x, fingers=2, lengths=f"{device('XNK1').l} {device('XNK2').l}",
-                    contacts="101")
-    assert device("XPK1").w == device("XPK2").w and device("XNK1").w == device("XNK2").w
-    k0 = kp.gate(0)[0]
-    k1 = kp.gate(1)[1]
-    cell.box("poly", k0, kn.top + r.POLY_ENDCAP, k1, kp.y - r.POLY_ENDCAP)
-    cell.box("li1", *column(kn, kp, 0, 0))
-    strap(cell, kn, 2, 0)
-    strap(cell, kp, 2, r.ROW_H)
-    keeper_contact = k1 - 310
-    cell.place("Contact", {"kind": "poly"}, keeper_contact, r.GATE_CONTACT_Y)
+    # GATES
+    for (x0, x1), nfet, pfet in ((gate_b, "XNB", "XPB"), (gate_a, "XNA", "XPA"), (gate_ab, "XND1", "XPU1"),
+                                 (gate_c, "XNC", "XPC"), (gate_m, "XNI", "XPI"), (gate_mb, "XNO", "XPO")):
+        cell.box("poly", x0, top(device(nfet)) + r.POLY_ENDCAP, x1, bottom(device(pfet)) - r.POLY_ENDCAP)
 
-    # RESTORING INVERTER: M in, MB out
-    inv_x = kp.right + r.DIFF_SPACE
-    pi = cell.upper(device("XPI"), inv_x)
-    ni = cell.lower(device("XNI"), inv_x)
-    strap(cell, ni, 0, 0)
-    strap(cell, pi, 0, r.ROW_H)
-    mb_x0, _, _, _ = column(ni, pi, 1, 1)
-    cell.box("li1", *column(ni, pi, 1, 1))
-    i0, i1 = pi.gate(0)
-    cell.box("poly", i0, ni.top, i1, pi.y)
-    m_pad = mb_x0 - r.LI_SPACE - r.LI_ENC_END - r.LICON // 2
-    cell.place("Contact", {"kind": "poly"}, m_pad, M_LICON_Y)
+    # POLY OF A AND AB
+    contact(cell, ab_x, ab_y + PAD_H // 2)
+    assert ab_pad[3] + r.POLY_SPACE + r.POLY_W + POLY_DIFF_SPACE <= bottom(device("XPA")), "XPA too wide for A"
+    cell.box("poly", gate_a[1], low, gate_pass[1], low + r.POLY_W)
+    cell.box("poly", gate_a[1], ab_pad[3] + r.POLY_SPACE, jog + r.POLY_W, ab_pad[3] + r.POLY_SPACE + r.POLY_W)
+    cell.box("poly", jog, over, gate_pass[1], over + r.POLY_W)
+    cell.box("poly", gate_pass[0], over, gate_pass[1], bottom(device("XPP")) - r.POLY_ENDCAP)
+    cell.box("poly", gate_pass[0], top(device("XNP")) + r.POLY_ENDCAP, gate_pass[1], low + r.POLY_W)
+    cell.box("poly", ab_pad[0], ab_y, gate_ab[0], ab_y + r.POLY_W)
 
-    # OUTPUT STAGE: MB in, X out
-    out_x = pi.right + r.DIFF_SPACE
-    po = cell.upper(device("XPO"), out_x)
-    no = cell.lower(device("XNO"), out_x)
-    strap(cell, no, 0, 0)
-    strap(cell, po, 0, r.ROW_H)
-    o0, o1 = po.gate(0)
-    cell.box("poly", o0, no.top, o1, po.y)
-    x_track = (po.contact(1)[0] + r.MCON // 2 - r.TRACK_X_OFFSET) // r.TRACK_X_PITCH
-    x0, y0, x1, y1 = column(no, po, 1, 1, widen_to=r.track_x(x_track))
-    cell.pin("X", x0, y0, x1, y1)
-    mb_pad = x0 - r.LI_SPACE - r.LI_ENC_END - r.LICON // 2
-    cell.place("Contact", {"kind": "poly"}, mb_pad, r.GATE_CONTACT_Y)
+    # CONTACTS OF THE INPUT INVERTERS
+    a_y = max(top(device("XNA"), device("XNB")) + r.POLY_LICON_DIFF_SPACE + r.LICON // 2,
+              max(inputs_n[1][3] + rise(a_x - r.LICON // 2 - inputs_n[1][2], r.LI_SPACE),
+                  inputs_n[2][3] + rise(inputs_n[2][0] - a_x - r.LICON // 2, r.LI_SPACE)) + PAD_H // 2)
+    a_pad = contact(cell, a_x, a_y)
+    cell.box("poly", a_x - PAD_W // 2, min(a_pad[1], low), a_x + PAD_W // 2, max(a_pad[3], low + r.POLY_W))
+    pin_a = (inputs_n[1][0], track(3) - r.MCON // 2, a_pad[2], track(3) + r.MCON // 2)
+    assert a_pad[1] <= pin_a[3] and min(gap(pin_a, inputs_n[1]), gap(pin_a, inputs_n[2])) >= r.LI_SPACE, \
+        "no room for the pin A on track 3"
+    # The B contact drops below track 5 for a wide pfet, and its li1 still reaches the track.
+    b_y = min(track(5), bottom(device("XPB"), device("XPA")) - POLY_LICON_PDIFF_SPACE - r.LICON // 2)
+    b_pad = contact(cell, gate_a[0] - r.POLY_SPACE - PAD_W // 2, b_y)
+    b_pad = (*b_pad[:3], max(b_pad[3], track(5) + r.MCON // 2))
+    cell.box("li1", *b_pad)
+    assert min(gap(b_pad, inputs_p[0]), gap(b_pad, inputs_p[1])) >= r.LI_SPACE, "no room for B on track 5"
+    npc(cell, a_pad, ab_pad, b_pad)
 
-    # RUNS OF M AND MB
-    cell.box("li1", pp.contact(1)[0], M_RUN[0], m_pad + r.LICON // 2 + r.LI_ENC_END, M_RUN[1])
-    cell.box("li1", keeper_contact - r.LICON // 2 - r.LI_ENC_END, MB_RUN[0], mb_pad, MB_RUN[1])
+    # CONTACTS OF THE ASSISTS
+    # BB and CB take the split gate, C its right neighbour between them, moved right off the li1 of BB.
+    bb_x = middle(gate_split)
+    c_x = bb_x + r.LICON + r.LI_SPACE
+    lift = rise(mux_n[2][0] - (bb_x + r.LICON // 2), r.LI_SPACE)
+    bb_pad = contact(cell, bb_x, max(mux_n[2][3] + lift + PAD_H // 2,
+                                     top(device("XND2"), device("XNC")) + r.POLY_LICON_DIFF_SPACE + r.LICON // 2))
+    stagger = rise(c_x - bb_x - PAD_W, r.POLY_SPACE)
+    c_pad = contact(cell, c_x, bb_pad[3] + stagger + PAD_H // 2)
+    cb_pad = contact(cell, bb_x, c_pad[3] + stagger + PAD_H // 2)
+    assert cb_pad[3] - r.LICON_POLY_ENC_END + POLY_LICON_PDIFF_SPACE <= bottom(device("XPU2"), device("XPC")), \
+        "no room for BB, C and CB on their gates"
+    cell.box("poly", gate_split[0], top(device("XND2")) + r.POLY_ENDCAP, gate_split[1], bb_pad[3])
+    cell.box("poly", gate_split[0], cb_pad[1], gate_split[1], bottom(device("XPU2")) - r.POLY_ENDCAP)
+    npc(cell, bb_pad, c_pad, cb_pad)
 
-    assert po.right + r.EDGE_DIFF <= cell.width
+    # CONTACTS OF THE OUTPUT CHAIN
+    # M sits left on its gate, on track 4 and 0.235 below both pfets; MB right on its gate and clear of X.
+    pfet_low = bottom(device("XPI"), device("XPO"))
+    m_y = min(track(4) + PAD_H // 2 - r.MCON // 2, pfet_low - POLY_LICON_PDIFF_SPACE - r.LICON // 2)
+    m_pad = contact(cell, gate_m[1] - PAD_W // 2, m_y)
+    assert m_pad[3] >= track(4) + r.MCON // 2, "the output pfets leave M no contact on track 4"
+    assert m_y - r.LICON // 2 >= top(device("XNI"), device("XNO")) + r.POLY_LICON_DIFF_SPACE, "no room for M"
+    mb_x = gate_m[1] + r.POLY_SPACE + PAD_W // 2
+    x_drain = output_n[2]
+    mb_y = max(top(device("XNI"), device("XNO")) + r.POLY_LICON_DIFF_SPACE + r.LICON // 2,
+               x_drain[3] + rise(x_drain[0] - mb_x - r.LICON // 2, r.LI_SPACE) + PAD_H // 2,
+               output_n[1][3] + r.LI_SPACE + PAD_H // 2)
+    mb_pad = contact(cell, mb_x, mb_y)
+    assert mb_y + r.LICON // 2 + POLY_LICON_PDIFF_SPACE <= pfet_low, "no room for MB on its gate"
+    npc(cell, m_pad, mb_pad)
+
+    # A
+    cell.pin("A", *pin_a)
+
+    # B AND C
+    source_b, source_c = mux_p[0], mux_n[0]
+    pin_x = pin_track(source_b)
+    for name, source in (("B", source_b), ("C", source_c)):
+        x0, y0, x1, y1 = source
+        cell.pin(name, min(x0, pin_x - r.MCON // 2), y0, max(x1, pin_x + r.MCON // 2), y1)
+    cell.box("li1", source_b[0], track(5) - r.MCON // 2, source_b[2], source_b[1])
+    cell.box("li1", source_c[0], source_c[3], source_c[2], track(3) + r.MCON // 2)
+    hop(cell, middle(b_pad[::2]), middle(source_b[::2]), track(5))
+    hop(cell, middle(source_c[::2]), c_x, track(3))
+    cell.box("li1", c_pad[0], track(3) - r.MCON // 2, c_pad[2], c_pad[3])
+
+    # AB
+    ab_drain = a_pad[2] + r.LI_SPACE
+    cell.box("li1", ab_drain, inputs_n[2][1], ab_drain + r.LI_W, inputs_p[2][3])
+
+    # BB
+    bb_drain = inputs_n[0]
+    dodge = b_pad[0] - r.LI_SPACE
+    cell.box("li1", bb_drain[0], bb_drain[1], bb_drain[2], b_pad[1] - rise(b_pad[0] - bb_drain[2], r.LI_SPACE))
+    cell.box("li1", dodge - r.LI_W, b_pad[1] - r.LI_SPACE - r.LI_W, dodge, inputs_p[0][3])
+    landing = max(mux_p[1][2], mux_n[1][2]) + r.LI_SPACE
+    cell.box("li1", landing, track(2) - r.MCON // 2, landing + r.LI_W, track(2) + r.MCON // 2)
+    cell.box("li1", landing, bb_pad[1], bb_pad[2], bb_pad[1] + r.LI_W)
+    hop(cell, middle(bb_drain[::2]), landing + r.MCON // 2, track(2))
+
+    # CB
+    cb_drain = mux_p[3]
+    cb_x = c_pad[2] + r.LI_SPACE
+    assert cb_x < cb_drain[2]
+    cb_right = max(cb_x + r.LI_W, cb_drain[2])
+    cell.box("li1", cb_x, mux_n[3][1], cb_right, cb_drain[3])
+    run = mux_p[2][1] - r.LI_SPACE
+    cell.box("li1", cb_pad[0], run - r.LI_W, cb_right, run)
+    cell.box("li1", cb_pad[0], cb_pad[1], cb_pad[2], run)
+
+    # M
+    m_drain = mux_p[1]
+    cell.box("li1", min(m_drain[0], mux_n[1][0]), mux_n[1][1], max(m_drain[2], mux_n[1][2]), m_drain[3])
+    hop(cell, middle(m_drain[::2]), middle(m_pad[::2]), track(4))
+
+    # MB
+    # MB steps left round the contact of M, and runs below it to the output gate.
+    mb_low, mb_high = output_n[0], output_p[0]
+    step = m_pad[0] - r.LI_SPACE
+    mb_run = m_pad[1] - r.LI_SPACE
+    assert min(mb_run - r.LI_W, mb_pad[1]) >= output_n[1][3] + r.LI_SPACE, "no room for MB below the M contact"
+    assert x_drain[0] - mb_pad[0] >= rise(mb_run - r.LI_W - x_drain[3], r.LI_SPACE)
+    assert mb_high[1] >= m_pad[3] + r.LI_SPACE and output_p[1][1] >= m_pad[3] + r.LI_SPACE
+    cell.box("li1", mb_low[0], mb_low[1], mb_low[2], mb_run)
+    cell.box("li1", step - r.LI_W, mb_run - r.LI_W, mb_pad[0], mb_run)
+    cell.box("li1", step - r.LI_W, mb_run - r.LI_W, step, mb_high[3])
+    cell.box("li1", step - r.LI_W, mb_high[1], mb_high[2], mb_high[3])
+    if mb_pad[1] > mb_run - r.LI_W:
+        rising = m_pad[2] + rise(m_pad[1] - mb_pad[1] - r.LI_W, r.LI_SPACE)
+        assert mb_pad[0] - rising >= r.LI_W, "no room for MB beside the M contact"
+        cell.box("li1", rising, mb_pad[1], mb_pad[2], mb_pad[1] + r.LI_W)
+    else:
+        cell.box("li1", mb_pad[0], mb_pad[1], mb_pad[2], mb_run)
+
+    # X
+    x_track = r.track_x(cell.sites - 1)
+    assert x_left == mb_pad[2] + r.LI_SPACE and x_left < output_n[2][2]
+    cell.pin("X", x_left, output_n[2][1], max(output_n[2][2], x_track + r.MCON // 2), output_p[2][3])
+
     return cell
 
 

@@ -9,11 +9,11 @@ The same repository holds `subcell_audit`, a Python kit on klayout.db that audit
 | cell | function | width (sites) |
 |---|---|---|
 | subcell__inv_1 | Y = !A | 3 |
-| subcell__carrymux_1 | X = A ? C : B, GDI MUX (G = A, P = B, N = C) with a keeper and a restoring output stage | 28 |
+| subcell__carrymux_1 | X = A ? C : B, GDI MUX (G = A, P = B, N = C) restored by two assists, with a restoring output stage | 11 |
 | subcell__tap_1 | nwell to VPWR, substrate to VGND | 1 |
 | subcell__fill_1 | rails, wells and implants, no device | 1 |
 
-Each cell has a hand-written schematic in the kit's port order (cells/NAME/NAME.spice), a layout generator that reads its device sizes from that schematic (cells/NAME/layout.py), a Verilog functional model (cells/NAME/NAME.v) and a LEF written by Magic (lef/NAME.lef, a committed copy of build/lef/NAME.lef). The template is described in doc/template.rst.
+Each cell has a hand-written schematic in the kit's port order (cells/NAME/NAME.spice), a layout generator that reads its device sizes from that schematic (cells/NAME/layout.py), a Verilog functional model (cells/NAME/NAME.v) and a LEF written by Magic (lef/NAME.lef, a committed copy of build/lef/NAME.lef). The template is described in doc/template.rst, and the carry-mux's design and its hold bench in doc/carrymux.rst.
 
 ## Tools
 
@@ -27,10 +27,10 @@ On a fresh machine with the tools above, two commands set everything up and run 
 
 ```
 make          # builds the venv, every GDS and LEF from source, then runs signoff
-make test     # runs the unit tests with pytest
+make test     # builds the extracted netlists that the hold bench tests need, then runs pytest
 ```
 
-`make views` copies freshly built LEF files over the committed ones after a layout change. `.ci/run` is what CI runs: it installs missing packages, runs `make test`, builds every view, runs `signoff run` whole and prints signoff/pending and the wall time of each stage.
+`make views` copies freshly built LEF files over the committed ones after a layout change. `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), which is not part of CI. `.ci/run` is what CI runs: it installs missing packages, builds every view, runs `make test`, runs `signoff run` whole and prints signoff/pending and the wall time of each stage.
 
 ## Layout of the repository
 
@@ -38,8 +38,9 @@ make test     # runs the unit tests with pytest
 |---|---|
 | cells/ | schematics, layout generators and Verilog models |
 | src/subcell_audit/ | the audit kit and the `subcell` PCell library |
+| benches/ | the hold bench of the carry-mux and its sweep of restoring forms, in ngspice |
 | scripts/ | the Magic script that writes LEF |
 | lef/ | committed LEF views |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| doc/ | template, design review table and CI budget |
+| doc/ | template, carry-mux design, design review table and CI budget |
 | tests/ | unit tests, with our own inputs in tests/cases/ and files taken from elsewhere in tests/fixtures/ |
