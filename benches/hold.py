@@ -404,6 +404,7 @@ class HoldBench:
         for part in self.parts:
             tag = part.tag
             output = self.wave(f"v(out_{tag})")
+            crossings = zero_crossings(times, [value - self.vdd / 2 for value in output])
             result = Result(part)
             for index, state in enumerate(self.order):
                 start = (index * STATE_NS + EDGE_NS / 2) * 1e-9
@@ -420,10 +421,9 @@ class HoldBench:
                     result.wrong.append(f"{tag} {entry.label()}: output {entry.transient_output:.3f} V "
                                         f"{STATE_NS - END_GAP_NS:g} ns after the edge, want {want}")
                 if index and self.expected(part, entry.previous) != want:
-                    crossings = zero_crossings(times, [v - self.vdd / 2 for v in output])
-                    crossings = [t for t in crossings if start - EDGE_NS * 0.5e-9 <= t <= end]
-                    if crossings:
-                        entry.delay_ns = (crossings[-1] - start) * 1e9
+                    inside = [time for time in crossings if start - EDGE_NS * 0.5e-9 <= time <= end]
+                    if inside:
+                        entry.delay_ns = (inside[-1] - start) * 1e9
                     else:
                         result.wrong.append(f"{tag} {entry.label()}: output never crosses vdd/2")
                 if index and part.node:
