@@ -51,7 +51,8 @@ signoff: gds lef extract
 test: venv extract
 	$(PYTHON) -m pytest -q
 
-# Restoring forms of the carry-mux at tt, ss and ss_cold; not part of CI (about 15 minutes on 6 cores)
+# Restoring forms of the carry-mux at tt, ss and ss_cold; not part of CI (69 runs, about 25 minutes with
+# five jobs on 8 cores)
 sweep: extract
 	python3 benches/carrymux_sweep.py --jobs $(shell nproc)
 

@@ -278,7 +278,7 @@ def table_rst(table, extracted, chosen, run):
     header = ["Design", "Form and sizes (W/L um)", "Devices", "Sites", "Hold power at tt, pW: cell / mux2_1 (ratio)",
               "Arrivals of 57 with a wrong level or an unsettled node, tt / ss / ss_cold", "Slowest output edge, ns (mux2_1)",
               "Least keeper margin, % of vdd"]
-    lines = [f".. Written by benches/carrymux_sweep.py ({run}); do not edit.", "",
+    lines = [f".. Written by benches/carrymux_sweep.py; do not edit. {run}", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 6 30 6 6 14 12 18 8", ""]
     for entries in [header] + rows:
         lines.append(f"   * - {entries[0]}")
@@ -327,8 +327,9 @@ def main():
     schematics = json.loads((out / "sweep.json").read_text()) if (out / "sweep.json").is_file() else []
     drawn = json.loads((out / "extracted.json").read_text()) if (out / "extracted.json").is_file() else []
     best = choose(schematics)
-    runs = sorted({row["run"] for row in schematics + drawn})
-    Path(arguments.table).write_text(table_rst(schematics, drawn, best["number"] if best else None, "; ".join(runs)))
+    runs = [f"{kind} rows: {', '.join(sorted({row['run'] for row in rows}))}."
+            for kind, rows in (("Schematic", schematics), ("Extracted", drawn)) if rows]
+    Path(arguments.table).write_text(table_rst(schematics, drawn, best["number"] if best else None, " ".join(runs)))
     print(f"chosen: {best['number'] if best else 'none'}")
     return 0
 

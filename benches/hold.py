@@ -192,6 +192,8 @@ def run_ngspice(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    # ngspice sets its own OpenMP thread count, two by default, whose threads spin while they wait.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = result.stdout + result.stderr

@@ -1,4 +1,4 @@
-.. Written by benches/carrymux_sweep.py (make sweep at 4c435cc, 2026-12-19); do not edit.
+.. Written by benches/carrymux_sweep.py; do not edit. Schematic rows: make sweep at 4c435cc, 2026-12-19. Extracted rows: make sweep at d728215, 2026-12-19.
 
 .. list-table::
    :header-rows: 1

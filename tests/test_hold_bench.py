@@ -1,8 +1,10 @@
 import math
+import os
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -32,22 +34,18 @@ def bench_copy(tmp, patch=None):
     return copy / "benches" / "hold_carrymux.py"
 
 
-def start(script, netlist, folder):
+def run(script, netlist, folder):
     for needed in ("sky130_fd_sc_hd__mux2_1", "subcell__inv_1"):
         require_file(EXTRACTED / f"{needed}.spice")
     command = [sys.executable, str(script), "--netlist", str(netlist), "--corner", "tt", "--folder", str(folder)]
-    return subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-
-
-def finish(process):
-    out, err = process.communicate()
-    values = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", out, re.M)}
-    return process.returncode, values, err
+    result = subprocess.run(command, capture_output=True, text=True)
+    values = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M)}
+    return result.returncode, values, result.stderr, folder
 
 
 @pytest.fixture(scope="session")
 def runs(tmp_path_factory):
-    """Four bench runs at tt, started together: two cases, each as written and with a test bug."""
+    """Four bench runs at tt, one a core: two cases, each as written and with a test bug."""
     base = tmp_path_factory.mktemp("hold")
     plain = bench_copy(base / "plain")
     cases = {
@@ -57,8 +55,9 @@ def runs(tmp_path_factory):
         "hvt_swapped": (bench_copy(base / "swap", FAULTS / "swap_pass_flavour.patch"),
                         CASES / "carrymux_bare_hvt.spice"),
     }
-    processes = {name: start(script, netlist, base / name) for name, (script, netlist) in cases.items()}
-    return {name: (*finish(process), base / name) for name, process in processes.items()}
+    with ThreadPoolExecutor(min(len(cases), len(os.sched_getaffinity(0)))) as pool:
+        futures = {name: pool.submit(run, script, netlist, base / name) for name, (script, netlist) in cases.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 # DR-2 quotes 3.16 nA from B in this state. The bench reads 2.79 nA at tt (25 C) and 3.16 nA at 27 C,
