@@ -443,16 +443,20 @@ class HoldBench:
             raise BenchError(f"the transient saved no {name}") from None
 
     def settle(self, times, values, start, end, want):
-        """Time from the edge until the node stays within 10 % of its rail; None if it does not."""
-        last_out = None
-        for k in range(len(times)):
-            if start <= times[k] <= end and not self.is_level(values[k], want):
-                last_out = times[k]
-        if last_out is None:
-            return 0.0
+        """Time from the edge until the node stays within 10 % of its rail, interpolated at the band's edge;
+        None if it does not."""
         if not self.is_level(at(times, values, end), want):
             return None
-        return (last_out - start) * 1e9
+        band = (1 - LEVEL_BAND) * self.vdd if want else LEVEL_BAND * self.vdd
+        last_out = None
+        for k in range(len(times) - 1):
+            if start <= times[k] <= end and not self.is_level(values[k], want):
+                last_out = k
+        if last_out is None:
+            return 0.0
+        k = last_out
+        share = (band - values[k]) / (values[k + 1] - values[k]) if values[k + 1] != values[k] else 0.0
+        return (times[k] + share * (times[k + 1] - times[k]) - start) * 1e9
 
     # DC POINTS
 

@@ -47,9 +47,10 @@ def report(hold, results, values, failures):
         lines.append(f"{result.part.cell.name}")
         for entry in result.entries:
             node = f" node {entry.node_v:.4f} V" if entry.node_v is not None else ""
-            delay = f" delay {entry.delay_ns:.3f} ns" if entry.delay_ns is not None else ""
+            delay = f" delay {entry.delay_ns:.4f} ns" if entry.delay_ns is not None else ""
+            settle = f" settle {entry.settle_ns:.4f} ns" if entry.settle_ns is not None else ""
             lines.append(f"  {entry.label():>8}  {entry.power_w * 1e12:9.3f} pW  out {entry.output_v:.4f} V"
-                         f"{node}{delay}")
+                         f"{node}{delay}{settle}")
         if result.driven_w:
             for state, power in sorted(result.driven_w.items()):
                 lines.append(f"  state {state} with inverter-driven inputs: {power * 1e12:.3f} pW")

@@ -6,7 +6,7 @@ CI has 60 minutes, and the machine that runs it may have only 2 cores. Each stag
 Measured stages
 ---------------
 
-We ran ``.ci/run`` on a clean clone of commit 25c015c, with an empty HOME and a copy of the shared folder beside the clone, twice on the same 8-core machine. The second run was held to two cores with ``taskset -c 0,1``, so ``nproc`` gave 2 and signoff's tools saw 2 cores. Both runs ended with ``SIGNOFF OPEN`` and exit 0.
+We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared folder beside the clone, on the same 8-core machine: commit 9e80619 on all cores, and commit 0f1cf3f held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and signoff's tools saw 2 cores. The two commits differ only in the hold bench's thread setting and in how many bench tests run at once. Both runs ended with ``SIGNOFF OPEN`` and exit 0.
 
 .. list-table::
    :header-rows: 1
@@ -18,32 +18,34 @@ We ran ``.ci/run`` on a clean clone of commit 25c015c, with an empty HOME and a 
      - Plan, 8 cores
      - Plan, 2 cores
    * - install (venv, pip install -e .[test])
-     - 13
-     - 13
+     - 20
+     - 24
      - 1 min
      - 2 min
-   * - test (``make test``, 113 tests)
-     - 4
-     - 3
-     - 1 min
-     - 3 min
    * - build (GDS, LEF and extraction of 4 cells and 1 peer)
-     - 5
-     - 6
+     - 7
+     - 11
      - 1 min
      - 3 min
-   * - signoff (``signoff run`` whole, no fault yet)
-     - 9
-     - 12
+   * - test (``make test``, 142 tests, four hold bench runs among them)
+     - 55
+     - 103
+     - 1 min
+     - 3 min
+   * - signoff (``signoff run`` whole, hold_carrymux at three corners, one fault)
+     - 64
+     - 91
      - 15 min
      - 30 min
    * - total
-     - 31
-     - 34
+     - 146
+     - 229
      -
      -
 
-The install stage is mostly the download of the klayout wheel, because the clone starts without a pip cache. No apt package was missing on this machine, so the apt step did not run.
+The build stage now runs before the tests, because the hold bench tests need the extracted mux2_1 and subcell__inv_1. The four bench runs of the tests take most of the test stage, one a core. In ``signoff run`` the spec check (hold_carrymux at tt, ss and ss_cold, about a minute of ngspice each) took 59 s on 2 cores, and the fault input_leak, which reruns the bench at tt on a patched copy, 30 s.
+
+The carry-mux sweep (``make sweep``) is not part of CI. Its 69 runs took about 25 minutes with five jobs on the 8-core machine.
 
 Stages not built yet
 --------------------
@@ -55,7 +57,7 @@ Stages not built yet
    * - Stage
      - Plan, 8 cores
      - Plan, 2 cores
-   * - characterisation (2 corners, about 30 arcs, 49 points)
+   * - characterisation (3 corners, about 30 arcs, 49 points)
      - 3 min
      - 10 min
    * - routed block (one flow run, about 60 instances)
@@ -65,4 +67,4 @@ Stages not built yet
      - 1 min
      - 2 min
 
-The ``signoff run`` figure of the plan is still a guess for the full library. Today's run has no Liberty, bench, routed block or fault, so its 12 s on 2 cores says little about the final figure. Each of those parts measures its own stage when it lands.
+The ``signoff run`` figure of the plan is still a guess for the full library. Today's run has one bench and one fault, and no Liberty or routed block. Each of those parts measures its own stage when it lands.

@@ -104,6 +104,50 @@ def test_swapped_pass_flavour_is_caught(runs):
     assert values["node_cross_pct"] > hold.NODE_AGREE_PCT
 
 
+def test_delay_and_settling_against_ngspice_measures(runs, tmp_path):
+    """The bench's delay and node settling of one edge against ngspice's own measures in a deck of
+    their own: the bare hvt MUX from A=B=C=1 to C=0 at tt, where the pass nfet pulls M down."""
+    _, _, _, folder = runs["hvt"]
+    line = next(line for line in (folder / "hold_carrymux.txt").read_text().splitlines()
+                if line.split()[:1] == ["7->6"])
+    delay = float(re.search(r"delay (\S+) ns", line).group(1))
+    settle = float(re.search(r"settle (\S+) ns", line).group(1))
+    corner = hold.CORNERS["tt"]
+    cell = hold.read_subckt(CASES / "carrymux_bare_hvt.spice", "subcell__carrymux_1")
+    edge = 40e-9
+    deck = (f"* one edge of the bare GDI MUX\n{corner.header_lines()}{cell.text()}"
+            f"vc c 0 pwl(0 1.8 {edge} 1.8 {edge + 100e-12} 0)\nvsup sup 0 1.8\n"
+            "xdut sup sup c 0 0 sup sup x subcell__carrymux_1\ncload x 0 5f\n"
+            f".control\ntran 1p {edge + 20e-9} 0 100p\n"
+            "meas tran tpd trig v(c) val=0.9 fall=1 targ v(x) val=0.9 fall=1\n"
+            "meas tran tnode trig v(c) val=0.9 fall=1 targ v(xdut.m) val=0.18 fall=1\n"
+            "print tpd tnode\n.endc\n.end\n")
+    values = hold.printed(hold.run_ngspice(deck, tmp_path, "edge"))
+    assert delay == pytest.approx(values["tpd"][0] * 1e9, rel=0.05)
+    assert settle == pytest.approx(values["tnode"][0] * 1e9, rel=0.05, abs=0.02)
+
+
+def test_restoring_threshold_against_a_tied_inverter(tmp_path):
+    """The keeper margin's switching point of the restoring inverter against the classic DC point
+    of that inverter with its input tied to its output."""
+    design = next(d for d in carrymux_sweep.designs() if d["form"] == "assist_down")
+    netlist = tmp_path / "candidate.spice"
+    netlist.write_text(carrymux_sweep.schematic(design)[0])
+    corner = hold.CORNERS["tt"]
+    bench = carrymux_sweep.hold_carrymux.bench(netlist, corner, tmp_path / "margin")
+    part = bench.parts[0]
+    rails = {"M": 1.8, "MB": 0.0, "AB": 1.8, "BB": 1.8, "CB": 1.8, "KP": 1.8, "KN": 0.0, "out": 1.8}
+    seeds = {net: rails.get(net, 0.0) for net in part.cell.nets} | {"out": 1.8}
+    entries = [hold.Entry(0, 1, None, seeds), hold.Entry(1, 0, 1, dict(seeds))]
+    margin, threshold = carrymux_sweep.overwrite_margin(bench, part, {"d": hold.Result(part, entries)}, ["MB", "AB"])
+    deck = (f"* restoring inverter, input tied to output\n{corner.header_lines()}vsup sup 0 1.8\n"
+            f"xp t t sup sup sky130_fd_pr__pfet_01v8_hvt w={design['ip']} l=0.15\n"
+            f"xn t t 0 0 sky130_fd_pr__nfet_01v8 w={design['in']} l=0.15\n.control\nop\nprint v(t)\n.endc\n.end\n")
+    tied = hold.printed(hold.run_ngspice(deck, tmp_path, "tied"))["v(t)"][0]
+    assert threshold == pytest.approx(tied, abs=0.01)
+    assert -100 < margin < 100
+
+
 # INPUTS THAT MUST FAIL
 
 @pytest.mark.parametrize("netlist", ["carrymux_cut_short.spice", "carrymux_garbled.spice", "no_such_netlist.spice"])
