@@ -75,7 +75,7 @@ The rule is to take the first design that is right at every corner and within th
 
 Hold power is the worst state's power from every source, inputs included, as a DC point. Slowest edges are from the input edge's midpoint to X at vdd/2, with mux2_1's from the same deck in parentheses. The netlists are the candidate schematics and the extracted mux2_1. The row marked extracted is the drawn cell's netlist from ``signoff extract``, with the sites that it takes.
 
-Every form with a keeper on both sides gives wrong levels at ss_cold, as the plan's section on hold levels found, and so does the first drawn cell. The one-assist forms are right at every corner in the transient, but their keeper loses to nothing: with the enable still on, the keeper holds M 23 to 40 % of vdd on the wrong side of the threshold, and only the enable's turning off rescues the transition. Every two-assist candidate with an hvt pass pfet is right at every corner and within the leakage limit, and all take 11 sites. The lvt pass pfet (design 22) leaks 2.8 nA from B into C and reads hundreds of times the peer. Among the hvt two-assist designs the slowest edges differ by less than 10 %, and design 10, with every device but the output stage at its least width, has the fastest worst corner (0.316 ns at ss_cold). It is the one drawn. Its equal widths also keep it at 11 sites, where wider pass devices need 12.
+Every form in which a keeper must restore the pass pfet's weak 0 (full, conditional and assist_up) gives wrong levels at ss_cold, as the plan's section on hold levels found, and so does the first drawn cell. The assist_down forms are right at every corner in the transient, but their pfet keeper is not overwritten by the pass pfet's weak 0: with the enable still on, the keeper holds M 18 to 40 % of vdd on the wrong side of the threshold, and only the enable's turning off rescues the transition. Every two-assist candidate with an hvt pass pfet is right at every corner and within the leakage limit, and all are estimated at 11 sites. The lvt pass pfet (design 22) leaks 2.8 nA from B into C and reads hundreds of times the peer. Among the hvt two-assist designs the slowest edges differ by less than 10 %, and design 10, with every device but the output stage at its least width, has the fastest worst corner (0.316 ns at ss_cold). It is the one drawn. Its equal widths also keep it at 11 sites, where wider pass devices need 12.
 
 Drawn cell
 ----------
@@ -179,6 +179,8 @@ Hold power is checked in every state against a copy whose inputs are driven by e
 The level of M is checked at the arrival whose M lies farthest from its rail. The conducting pass device is simulated alone, its other terminals at the state's levels, and the rest of the cell alone, with M forced by one swept source in both (0.1 mV steps). M's second level is where the two currents cancel, taking the crossing nearest the seed. The distances from the rail agree within 10 % plus one step, or the run fails. A threshold-drop estimate is off by more than 2 here, because subthreshold currents set the level (DR-9).
 
 In the ``signoff run`` of this landing the inverter-driven run agreed within 0.014 % in every state at every corner, and the node level within 0.16 %. M lies within microvolts of its rail in every state of this cell, so the node check there mostly shows that nothing is out of place. Its power to catch a factor of 2 is shown on the bare hvt MUX of the plan's table (tests/cases/carrymux_bare_hvt.spice), whose weak 0 stands at 0.27 V at tt with gmin 1e-15. There the two levels agree within 0.002 %, and a test copy of the bench that simulates the pass device as a pfet_01v8 differs by 72 % and fails (tests/faults/swap_pass_flavour.patch). A test copy that reads each state from the transient 80 ns after its edge fails the leakage cross-check by 100 % (tests/faults/read_at_80ns.patch). Both run in ``make test``.
+
+Two more figures are checked once each in ``make test``. The delay and node settling of one edge of the bare hvt MUX (A=B=C=1 to C=0 at tt) agree within 5 % with ngspice's own measures in a deck of their own. The restoring inverter's switching point, which the sweep's keeper margin uses, agrees within 10 mV with the DC point of that inverter with its input tied to its output.
 
 Keeper bench
 ------------

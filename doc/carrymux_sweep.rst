@@ -1,4 +1,4 @@
-.. Written by benches/carrymux_sweep.py; do not edit. Schematic rows: make sweep at 4c435cc, 2026-12-19. Extracted rows: make sweep at d728215, 2026-12-19.
+.. Written by benches/carrymux_sweep.py; do not edit. Schematic rows: make sweep at 0f1cf3f, 2026-12-19. Extracted rows: make sweep at 0f1cf3f, 2026-12-19.
 
 .. list-table::
    :header-rows: 1

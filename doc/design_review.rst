@@ -166,7 +166,7 @@ The plan's section on hold levels was changed from a full keeper to keepers enab
      - The conditional keeper fails in the cold. From A=1 B=1 C=1 to A=0 B=0 C=0, X is still high 1 us after the edge at ss_cold, because the pfet's weak 0 (0.96 V after 5 ns) and the nfet's weak 1 (0.87 V) overlap around the restoring inverter's threshold (0.70 V).
      - serious
      - The specification has the corner ss_cold. M is restored by two assists, which are right at every corner.
-     - The sweep: every keeper form with a pass device on both sides gives wrong levels at ss_cold (designs 0 to 4, 8 and 9), and so does the first drawn carry-mux. The chosen design is right in all 57 arrivals at tt, ss and ss_cold, on the extracted netlist too. ``signoff run`` judges logic and arcs at ss_cold once the Liberty exists (plan:step:characterisation).
+     - The sweep: every form in which a keeper restores the pass pfet's weak 0 gives wrong levels at ss_cold (designs 0 to 4, 8 and 9), and so does the first drawn carry-mux. The chosen design is right in all 57 arrivals at tt, ss and ss_cold, on the extracted netlist too. ``signoff run`` judges logic and arcs at ss_cold once the Liberty exists (plan:step:characterisation).
    * - DR-22
      - The carry-mux's sizes, reused, push other GDI cells over the hold-leakage limit (grant 2.44, incbit 2.01 times their peers with one conditional keeper a node).
      - serious
@@ -208,12 +208,17 @@ Cases that the redesign met while its benches were written.
      - Replaced by the two-assist design.
      - The sweep, design 0.
    * - Keeper against a weak pass
-     - With one assist and a pfet keeper enabled by AB (designs 5 to 7), the transient is right at every corner, but while AB lags A the keeper holds M high against the pass pfet's weak 0. Solved as a DC point with the keeper's gate and enable at the old state, M stays 23 to 40 % of vdd on the wrong side of the threshold.
+     - With one assist and a pfet keeper enabled by AB (designs 5 to 7), the transient is right at every corner, but while AB lags A the keeper holds M high against the pass pfet's weak 0. Solved as a DC point with the keeper's gate and enable at the old state, M stays 18 to 40 % of vdd on the wrong side of the threshold.
      - serious
      - The sweep requires a keeper margin of 10 % of vdd, so these forms are not chosen. Their figures stand in the table.
      - The sweep's keeper margin column.
    * - Bare node and gmin
      - On the bare hvt MUX a tenfold cut of gmin moves a hold figure by 70 %, because the node's weak level is set by currents of a few fA.
      - minor
-     - The bench fails when any figure moves by 1 % or more. The chosen design moves by less than 0.2 %.
+     - The bench fails when any figure moves by 1 % or more. The chosen design's figures move by at most GMINMAX.
      - tests/test_hold_bench.py (the bare hvt run fails that check), and the gmin_move_pct figure of every hold_carrymux run.
+   * - Settling read at a sample
+     - The bench took a node's settling time at the last sample outside the 10 % band. After C falls on the bare hvt MUX it read 0.020 ns where ngspice's own measure gives 0.046 ns, because the node crosses the band's edge up to one time step after that sample.
+     - minor
+     - The bench interpolates the crossing of the band's edge, and reads 0.045 ns.
+     - tests/test_hold_bench.py, test_delay_and_settling_against_ngspice_measures.
