@@ -6,7 +6,7 @@ CI has 60 minutes, and the machine that runs it may have only 2 cores. Each stag
 Measured stages
 ---------------
 
-We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared folder beside the clone, on the same 8-core machine: commit 9e80619 on all cores, and commit 0f1cf3f held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and signoff's tools saw 2 cores. The two commits differ only in the hold bench's thread setting and in how many bench tests run at once. Both runs ended with ``SIGNOFF OPEN`` and exit 0.
+We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared folder beside the clone, on the same 8-core machine: commit 9e80619 on all cores, and commit 59f0487 held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and signoff's tools saw 2 cores. Between the two commits the hold bench went to one ngspice thread and gained two tests. Both runs ended with ``SIGNOFF OPEN`` and exit 0.
 
 .. list-table::
    :header-rows: 1
@@ -19,22 +19,22 @@ We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared f
      - Plan, 2 cores
    * - install (venv, pip install -e .[test])
      - 20
-     - 24
+     - 18
      - 1 min
      - 2 min
    * - build (GDS, LEF and extraction of 4 cells and 1 peer)
      - 7
-     - 11
+     - 9
      - 1 min
      - 3 min
-   * - test (``make test``, 142 tests, four hold bench runs among them)
+   * - test (``make test``, four hold bench runs among the tests)
      - 55
-     - 103
+     - 122
      - 1 min
      - 3 min
    * - signoff (``signoff run`` whole, hold_carrymux at three corners, one fault)
      - 64
-     - 91
+     - 80
      - 15 min
      - 30 min
    * - total
@@ -43,7 +43,7 @@ We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared f
      -
      -
 
-The build stage now runs before the tests, because the hold bench tests need the extracted mux2_1 and subcell__inv_1. The four bench runs of the tests take most of the test stage, one a core. In ``signoff run`` the spec check (hold_carrymux at tt, ss and ss_cold, about a minute of ngspice each) took 59 s on 2 cores, and the fault input_leak, which reruns the bench at tt on a patched copy, 30 s.
+The build stage now runs before the tests, because the hold bench tests need the extracted mux2_1 and subcell__inv_1. The four bench runs of the tests take most of the test stage, one a core. In ``signoff run`` on 2 cores the spec check (hold_carrymux at tt, ss and ss_cold, about a minute of ngspice each) took 53 s, and the fault input_leak, which reruns the bench at tt on a patched copy, 25 s.
 
 The carry-mux sweep (``make sweep``) is not part of CI. Its 69 runs took about 25 minutes with five jobs on the 8-core machine.
 

@@ -84,7 +84,7 @@ The cell is 11 sites wide (5.28 x 3.33 um, 17.58 um2), against 7.04 of our sites
 
 The drawn cell passes the sign-off checks drc, abutment, lvs, pex, lef and original, and its LEF (lef/subcell__carrymux_1.lef) is the rebuilt one. The extracted netlist has 8.63 fF of wiring capacitance.
 
-On its extracted netlist the sweep's own bench finds the cell right in all 57 arrivals at tt, ss and ss_cold (the row marked extracted above). The figures of the ``signoff run`` of this landing, from the hold_carrymux bench on the same netlist beside the extracted mux2_1, are these.
+On its extracted netlist the sweep's own bench finds the cell right in all 57 arrivals at tt, ss and ss_cold (the row marked extracted above). The figures below come from the hold_carrymux bench in ``signoff run``, on the same netlist beside the extracted mux2_1, in the CI run of commit 59f0487 on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -115,13 +115,13 @@ On its extracted netlist the sweep's own bench finds the cell right in all 57 ar
      - 100.0
      - 100.0
    * - node_settle_ns
-     - 0.23
-     - 0.37
+     - 0.26
+     - 0.43
      - 0.45
    * - Slowest output edge, cell (ns)
      - 0.300
      - 0.493
-     - 0.521
+     - 0.518
    * - Slowest output edge, mux2_1 (ns)
      - 0.349
      - 0.599
@@ -178,7 +178,7 @@ Hold power is checked in every state against a copy whose inputs are driven by e
 
 The level of M is checked at the arrival whose M lies farthest from its rail. The conducting pass device is simulated alone, its other terminals at the state's levels, and the rest of the cell alone, with M forced by one swept source in both (0.1 mV steps). M's second level is where the two currents cancel, taking the crossing nearest the seed. The distances from the rail agree within 10 % plus one step, or the run fails. A threshold-drop estimate is off by more than 2 here, because subthreshold currents set the level (DR-9).
 
-In the ``signoff run`` of this landing the inverter-driven run agreed within 0.014 % in every state at every corner, and the node level within 0.16 %. M lies within microvolts of its rail in every state of this cell, so the node check there mostly shows that nothing is out of place. Its power to catch a factor of 2 is shown on the bare hvt MUX of the plan's table (tests/cases/carrymux_bare_hvt.spice), whose weak 0 stands at 0.27 V at tt with gmin 1e-15. There the two levels agree within 0.002 %, and a test copy of the bench that simulates the pass device as a pfet_01v8 differs by 72 % and fails (tests/faults/swap_pass_flavour.patch). A test copy that reads each state from the transient 80 ns after its edge fails the leakage cross-check by 100 % (tests/faults/read_at_80ns.patch). Both run in ``make test``.
+In that CI run the inverter-driven run agreed within 0.012 % in every state at every corner, and the node level within 0.008 %. M lies within microvolts of its rail in every state of this cell, so the node check there mostly shows that nothing is out of place. Its power to catch a factor of 2 is shown on the bare hvt MUX of the plan's table (tests/cases/carrymux_bare_hvt.spice), whose weak 0 stands at 0.27 V at tt with gmin 1e-15. There the two levels agree within 0.002 %, and a test copy of the bench that simulates the pass device as a pfet_01v8 differs by 72 % and fails (tests/faults/swap_pass_flavour.patch). A test copy that reads each state from the transient 80 ns after its edge fails the leakage cross-check by 100 % (tests/faults/read_at_80ns.patch). Both run in ``make test``.
 
 Two more figures are checked once each in ``make test``. The delay and node settling of one edge of the bare hvt MUX (A=B=C=1 to C=0 at tt) agree within 5 % with ngspice's own measures in a deck of their own. The restoring inverter's switching point, which the sweep's keeper margin uses, agrees within 10 mV with the DC point of that inverter with its input tied to its output.
 
@@ -195,4 +195,4 @@ The cell's boundary is 5.28 x 3.33 um, 17.58 um2, which is signoff's figure subc
 Fault input_leak
 ----------------
 
-The fault input_leak (tests/faults/input_leak.patch, a [[fault]] of signoff/subcell.toml) makes the pass pfet a pfet_01v8, whose threshold is lower than the hvt device's, in the schematic and in the layout, where it cuts the hvtp band over the gate so that extraction sees the same device. The off pass pfet then leaks from B into C at A=1 B=1 C=0, which only the power from the inputs shows. In the ``signoff run`` of this landing spec:carrymux_hold_leakage read 2.85 at tt on that copy, against the limit of 2, and the fault was caught.
+The fault input_leak (tests/faults/input_leak.patch, a [[fault]] of signoff/subcell.toml) makes the pass pfet a pfet_01v8, whose threshold is lower than the hvt device's, in the schematic and in the layout, where it cuts the hvtp band over the gate so that extraction sees the same device. The off pass pfet then leaks from B into C at A=1 B=1 C=0, which only the power from the inputs shows. In the CI run of commit 59f0487 spec:carrymux_hold_leakage read 2.85 at tt on that copy, against the limit of 2, and the fault was caught.

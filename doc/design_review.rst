@@ -215,7 +215,7 @@ Cases that the redesign met while its benches were written.
    * - Bare node and gmin
      - On the bare hvt MUX a tenfold cut of gmin moves a hold figure by 70 %, because the node's weak level is set by currents of a few fA.
      - minor
-     - The bench fails when any figure moves by 1 % or more. The chosen design's figures move by at most GMINMAX.
+     - The bench fails when any figure moves by 1 % or more. The chosen design's figures move by at most 0.53 % (ss_cold, CI run of commit 59f0487).
      - tests/test_hold_bench.py (the bare hvt run fails that check), and the gmin_move_pct figure of every hold_carrymux run.
    * - Settling read at a sample
      - The bench took a node's settling time at the last sample outside the 10 % band. After C falls on the bare hvt MUX it read 0.020 ns where ngspice's own measure gives 0.046 ns, because the node crosses the band's edge up to one time step after that sample.
