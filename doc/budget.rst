@@ -6,7 +6,7 @@ CI has 60 minutes, and the machine that runs it may have only 2 cores. Each stag
 Measured stages
 ---------------
 
-We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared folder beside the clone, on the same 8-core machine: commit 9e80619 on all cores, and commit 59f0487 held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and signoff's tools saw 2 cores. Between the two commits the hold bench went to one ngspice thread and gained two tests. Both runs ended with ``SIGNOFF OPEN`` and exit 0.
+We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared folder beside the clone, on the same 8-core machine: commit fd508e4 on all cores, and commit 59f0487 held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and signoff's tools saw 2 cores. The two commits differ in documents only. Both runs ended with ``SIGNOFF OPEN`` and exit 0.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared f
      - Plan, 8 cores
      - Plan, 2 cores
    * - install (venv, pip install -e .[test])
-     - 20
+     - 18
      - 18
      - 1 min
      - 2 min
@@ -28,17 +28,17 @@ We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared f
      - 1 min
      - 3 min
    * - test (``make test``, four hold bench runs among the tests)
-     - 55
+     - 77
      - 122
      - 1 min
      - 3 min
    * - signoff (``signoff run`` whole, hold_carrymux at three corners, one fault)
-     - 64
+     - 48
      - 80
      - 15 min
      - 30 min
    * - total
-     - 146
+     - 150
      - 229
      -
      -
