@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from hold import CORNERS, BenchError, figures, read_subckt, run_ngspice, printed, read_raw, zero_crossings  # noqa: E402
+from hold import CORNERS, BenchError, overwrite_margin  # noqa: E402
 import hold_carrymux  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,61 +102,6 @@ def estimated_sites(design):
     if design["pp"] != "pfet_01v8_hvt":
         total += LVT_PENALTY
     return math.ceil(total / SITE), total / 1000
-
-
-# KEEPER OVERWRITE MARGIN
-
-def overwrite_margin(hold, part, results, kept):
-    """Least margin by which the new level overcomes a keeper that still holds the old one, % of vdd.
-    Each transition is solved as a DC point with the keeper's gate and enable held at the old state."""
-    nets = []
-    for name in kept:
-        match = [net for net in part.cell.nets if net.lower() == name.lower()]
-        if len(match) != 1:
-            raise BenchError(f"{part.cell.name}: no net {name}")
-        nets.append(match[0])
-    entries = results[part.tag].entries
-    cases = {}
-    for entry in entries[1:]:
-        before = entries[entry.index - 1]
-        held = tuple(hold.vdd if before.seeds[net] > hold.vdd / 2 else 0.0 for net in nets)
-        cases.setdefault((entry.state, held), []).append(entry)
-    held_cell = f"{part.cell.name}_held"
-    deck = [f"* keeper overwrite at {hold.corner.name}\n", hold.corner.header_lines(),
-            part.cell.text(held_cell, extra_ports=nets)]
-    for number, (state, held) in enumerate(cases):
-        levels = hold.levels(state)
-        inputs = {}
-        for name in hold.inputs:
-            deck.append(f"v{name.lower()}{number} {name.lower()}{number} 0 {levels[name] * hold.vdd:g}\n")
-            inputs[part.pins[name]] = f"{name.lower()}{number}"
-        extra = []
-        for net, value in zip(nets, held):
-            deck.append(f"vh{net}{number} h{net}{number} 0 {value:g}\n")
-            extra.append(f"h{net}{number}")
-        deck.append(f"vsup{number} sup{number} 0 {hold.vdd:g}\n")
-        deck.append(part.instance(f"k{number}", inputs, f"sup{number}", f"out{number}", extra, held_cell))
-    # restoring inverter threshold: the node forced, the rest free
-    deck.append(part.cell.text(f"{part.cell.name}_forced", extra_ports=[part.node]))
-    deck.append(f"vsupt supt 0 {hold.vdd:g}\nvforce forced 0 0\n")
-    deck.append(part.instance("t", {port: "0" for port in part.cell.inputs}, "supt", "outt", ["forced"],
-                              f"{part.cell.name}_forced"))
-    deck.append(".control\nop\n" + "".join(f"print v(xk{n}.{part.node})\n" for n in range(len(cases))))
-    restoring = [net for net in part.cell.nets if net.lower() == "mb"][0]
-    deck.append(f"set filetype=binary\ndc vforce 0 {hold.vdd:g} 1m\nlet gap = v(xt.{restoring}) - v(forced)\n"
-                "write threshold.raw v(forced) gap\n.endc\n.end\n")
-    values = printed(run_ngspice("".join(deck), hold.folder, "keeper"))
-    waves = read_raw(hold.folder / "threshold.raw")
-    crossings = zero_crossings(waves["v(forced)"], waves["gap"])
-    if len(crossings) != 1:
-        raise BenchError(f"{len(crossings)} switching points of the restoring inverter")
-    threshold = crossings[0]
-    margins = []
-    for number, (state, held) in enumerate(cases):
-        level = values[f"v(xk{number}.{part.node})".lower()][0]
-        want = hold.expected(part, state)
-        margins.append(100.0 * ((level - threshold) if want else (threshold - level)) / hold.vdd)
-    return min(margins), threshold
 
 
 # ONE CANDIDATE AT ONE CORNER

@@ -194,8 +194,7 @@ def run_ngspice(deck, folder, name):
     path.write_text(deck)
     # ngspice sets its own OpenMP thread count, two by default, whose threads spin while they wait.
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(log)
     if result.returncode != 0:
@@ -312,7 +311,6 @@ class Entry:
     delay_ns: float = None
     settle_ns: float = None
     power_w: float = None
-    transient_power_w: float = None
     output_v: float = None
     node_v: float = None
     cut: dict = field(default_factory=dict)   # the same after the gmin cut
@@ -414,10 +412,6 @@ class HoldBench:
                 seeds = {net: at(times, self.wave(f"v(x{tag}.{net})"), end) for net in part.cell.nets}
                 seeds["out"] = at(times, output, end)
                 entry = Entry(index, state, self.order[index - 1] if index else None, seeds)
-                entry.transient_power_w = -sum(at(times, self.wave(f"v({node})"), end)
-                                               * at(times, self.wave(f"i(v{node})"), end)
-                                               for node in [f"{name.lower()}_{tag}" for name in self.inputs]
-                                               + [f"sup_{tag}"])
                 want = self.expected(part, state)
                 if not self.is_level(entry.transient_output, want):
                     result.wrong.append(f"{tag} {entry.label()}: output {entry.transient_output:.3f} V "
@@ -661,6 +655,61 @@ class HoldBench:
             raise BenchError(f"no node level balances the pass device in {entry.label()}")
         seed = entry.seeds[part.node]
         return min(crossings, key=lambda level: abs(level - seed))
+
+
+# KEEPER OVERWRITE MARGIN
+
+def overwrite_margin(bench, part, results, kept):
+    """Least margin by which the new level overcomes a keeper that still holds the old one, % of vdd.
+    Each transition is solved as a DC point with the keeper's gate and enable held at the old state."""
+    nets = []
+    for name in kept:
+        match = [net for net in part.cell.nets if net.lower() == name.lower()]
+        if len(match) != 1:
+            raise BenchError(f"{part.cell.name}: no net {name}")
+        nets.append(match[0])
+    entries = results[part.tag].entries
+    cases = {}
+    for entry in entries[1:]:
+        before = entries[entry.index - 1]
+        held = tuple(bench.vdd if before.seeds[net] > bench.vdd / 2 else 0.0 for net in nets)
+        cases.setdefault((entry.state, held), []).append(entry)
+    held_cell = f"{part.cell.name}_held"
+    deck = [f"* keeper overwrite at {bench.corner.name}\n", bench.corner.header_lines(),
+            part.cell.text(held_cell, extra_ports=nets)]
+    for number, (state, held) in enumerate(cases):
+        levels = bench.levels(state)
+        inputs = {}
+        for name in bench.inputs:
+            deck.append(f"v{name.lower()}{number} {name.lower()}{number} 0 {levels[name] * bench.vdd:g}\n")
+            inputs[part.pins[name]] = f"{name.lower()}{number}"
+        extra = []
+        for net, value in zip(nets, held):
+            deck.append(f"vh{net}{number} h{net}{number} 0 {value:g}\n")
+            extra.append(f"h{net}{number}")
+        deck.append(f"vsup{number} sup{number} 0 {bench.vdd:g}\n")
+        deck.append(part.instance(f"k{number}", inputs, f"sup{number}", f"out{number}", extra, held_cell))
+    # restoring inverter threshold: the node forced, the rest free
+    deck.append(part.cell.text(f"{part.cell.name}_forced", extra_ports=[part.node]))
+    deck.append(f"vsupt supt 0 {bench.vdd:g}\nvforce forced 0 0\n")
+    deck.append(part.instance("t", {port: "0" for port in part.cell.inputs}, "supt", "outt", ["forced"],
+                              f"{part.cell.name}_forced"))
+    deck.append(".control\nop\n" + "".join(f"print v(xk{n}.{part.node})\n" for n in range(len(cases))))
+    restoring = [net for net in part.cell.nets if net.lower() == "mb"][0]
+    deck.append(f"set filetype=binary\ndc vforce 0 {bench.vdd:g} 1m\nlet gap = v(xt.{restoring}) - v(forced)\n"
+                "write threshold.raw v(forced) gap\n.endc\n.end\n")
+    values = printed(run_ngspice("".join(deck), bench.folder, "keeper"))
+    waves = read_raw(bench.folder / "threshold.raw")
+    crossings = zero_crossings(waves["v(forced)"], waves["gap"])
+    if len(crossings) != 1:
+        raise BenchError(f"{len(crossings)} switching points of the restoring inverter")
+    threshold = crossings[0]
+    margins = []
+    for number, (state, held) in enumerate(cases):
+        level = values[f"v(xk{number}.{part.node})".lower()][0]
+        want = bench.expected(part, state)
+        margins.append(100.0 * ((level - threshold) if want else (threshold - level)) / bench.vdd)
+    return min(margins), threshold
 
 
 # FIGURES

@@ -185,7 +185,7 @@ Two more figures are checked once each in ``make test``. The delay and node sett
 Keeper bench
 ------------
 
-The chosen design keeps no node. M is driven in every state by a pass device and, where that device passes a weak level, by an assist towards the same level, and MB, AB, BB and CB are inverter outputs. The plan's keeper bench therefore has nothing to judge in this cell, and its row has left signoff/pending. The keeper margin of the sweep stays in the bench code for the GDI cells still to come.
+The chosen design keeps no node. M is driven in every state by a pass device and, where that device passes a weak level, by an assist towards the same level, and MB, AB, BB and CB are inverter outputs. The plan's keeper bench therefore has nothing to judge in this cell, and its row has left signoff/pending. The keeper margin that the sweep uses (overwrite_margin in benches/hold.py) serves the GDI cells still to come.
 
 Area
 ----

@@ -139,7 +139,7 @@ def test_restoring_threshold_against_a_tied_inverter(tmp_path):
     rails = {"M": 1.8, "MB": 0.0, "AB": 1.8, "BB": 1.8, "CB": 1.8, "KP": 1.8, "KN": 0.0, "out": 1.8}
     seeds = {net: rails.get(net, 0.0) for net in part.cell.nets} | {"out": 1.8}
     entries = [hold.Entry(0, 1, None, seeds), hold.Entry(1, 0, 1, dict(seeds))]
-    margin, threshold = carrymux_sweep.overwrite_margin(bench, part, {"d": hold.Result(part, entries)}, ["MB", "AB"])
+    margin, threshold = hold.overwrite_margin(bench, part, {"d": hold.Result(part, entries)}, ["MB", "AB"])
     deck = (f"* restoring inverter, input tied to output\n{corner.header_lines()}vsup sup 0 1.8\n"
             f"xp t t sup sup sky130_fd_pr__pfet_01v8_hvt w={design['ip']} l=0.15\n"
             f"xn t t 0 0 sky130_fd_pr__nfet_01v8 w={design['in']} l=0.15\n.control\nop\nprint v(t)\n.endc\n.end\n")
