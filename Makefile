@@ -8,7 +8,7 @@ PCELLS := $(wildcard src/subcell_audit/*.py src/subcell_audit/pcells/*.py)
 
 lef_class = $(if $(filter subcell__tap_%,$1),CORE WELLTAP,$(if $(filter subcell__fill_%,$1),CORE SPACER,CORE))
 
-.PHONY: all venv gds lef extract views signoff test sweep clean
+.PHONY: all venv gds lef extract char compare views signoff test sweep clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -39,16 +39,32 @@ build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/
 	signoff extract signoff/subcell.toml $(CELLS) $(PEERS)
 	touch $@
 
-# Committed copies of the views, refreshed after a change of layout
-views: lef
+# 4. CHARACTERISATION, Liberty at every corner of the specification and Verilog with specify delays
+CHAR := $(wildcard char/*.py) char/library.toml
+char: build/char/.done
+build/char/.done: build/extracted/.done $(CHAR) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(CELLS:%=lef/%.lef) signoff/subcell.limits.toml \
+    signoff/subcell.toml | venv
+	$(PYTHON) -m char --jobs $(shell nproc)
+	touch $@
+
+# sky130_fd_sc_hd__mux2_1 by the same characteriser, set beside the carry-mux in doc/characterisation_compare.rst
+compare: build/char/.done
+	$(PYTHON) -m char --cells $(PEERS) --lib '' --verilog '' --jobs $(shell nproc)
+	$(PYTHON) -m char.compare subcell__carrymux_1 $(PEERS) > doc/characterisation_compare.rst
+
+# Committed copies of the views, refreshed after a change of layout or characteriser
+views: lef char
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp build/lib/*.lib lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # 7. SIGN-OFF
-signoff: gds lef extract
+signoff: gds lef extract char
 	signoff run signoff/subcell.toml
 
 # The hold bench tests simulate beside the extracted mux2_1 and drive inputs with the extracted inv_1.
-test: venv extract
+# The characteriser's tests read the Liberty just built.
+test: venv extract char
 	$(PYTHON) -m pytest -q
 
 # Restoring forms of the carry-mux at tt, ss and ss_cold; not part of CI (69 runs, about 25 minutes with

@@ -26,7 +26,7 @@ Findings
      - With an lvt pass pfet (L 0.35) and a keeper, the state A=1 B=1 C=0 draws 9.45 pA from VPWR while 3.16 nA (8.7 nA at ss) flows from input B through the off pfet into input C. Measured at the supplies, the cell reads 0.68 of the peer while it leaks 229 times more.
      - serious
      - Hold leakage and Liberty leakage are the power delivered by every source, inputs included. A second run drives the inputs through inverters on their own measured supply.
-     - The hold_carrymux bench counts every source. tests/test_hold_bench.py runs it on that circuit (tests/cases/carrymux_lvt_keeper.spice) and checks that the state reads more than 100 times the peer's worst state and that the inverter-driven run agrees. The review's 3.16 nA was read at ngspice's default 27 C: a one-off run of the bench at 27 C during this landing, not kept, read 3.16 nA. At tt (25 C) the bench reads 2.79 nA, so the test of at least 3 nA stays in as a listed miss (plan:miss:dr2_input_current). The fault input_leak fails spec:carrymux_hold_leakage.
+     - The hold_carrymux bench counts every source. tests/test_hold_bench.py runs it on that circuit (tests/cases/carrymux_lvt_keeper.spice) and checks that the state reads more than 100 times the peer's worst state and that the inverter-driven run agrees. The review's 3.16 nA was read at ngspice's default 27 C: a one-off run of the bench at 27 C during this landing, not kept, read 3.16 nA. At tt (25 C) the bench reads 2.79 nA, so the test of at least 3 nA stays in as a listed miss (plan:miss:dr2_input_current). The fault input_leak fails spec:carrymux_hold_leakage. The characteriser's Liberty leakage counts every source too, and the arcs check of ``signoff run`` compares three states of each cell with its own simulation of all sources.
    * - DR-3
      - The routed block came after the remaining cells, while the statement of work puts the central cells and the block first, and sign-off needs [routed] as soon as a row cell exists.
      - serious
@@ -51,7 +51,7 @@ Findings
      - A hold state had no defined measuring time. After B falls, the lvt node is at 0.377 V at 5 ns, 0.278 V at 80 ns and 0.148 V at 20 us, and the leakage follows it (0.81 nA, 63 pA, 8 pA). The ratio reads 4.3 at 80 ns and 0.56 at DC. With a keeper, a DC point can land in either state for one input vector.
      - serious
      - Each state is reached by a transient from the previous one and measured as a DC operating point seeded from its end, as sign-off does. An output that changes level in that step is an error. The node's time to settle within 10 % of a rail is a figure of its own.
-     - The hold_carrymux bench does so, and a state whose output changes level in the DC step is a failure. tests/test_hold_bench.py applies tests/faults/read_at_80ns.patch to a copy of the bench, and the cross-check against the inverter-driven DC run fails. The comparison with the characteriser comes with it (plan:step:characterisation).
+     - The hold_carrymux bench does so, and a state whose output changes level in the DC step is a failure. tests/test_hold_bench.py applies tests/faults/read_at_80ns.patch to a copy of the bench, and the cross-check against the inverter-driven DC run fails. The characteriser seeds its leakage points the same way, and tests/test_char.py checks that it gives the hold bench's power in all eight states of the lvt case with a keeper, within 2 %. Node levels are not compared, because the characteriser reports none.
    * - DR-8
      - The audit kit found no boundary in the kit's libraries, which carry 236/0 and 81/4 and no 235/4. The hs GDS has a database unit of 0.0009999999999999998 um, so a grid test in floating point flags every vertex. hd has cells two rows high and declares SYMMETRY X Y R90, and the merged hs LEF has a pin with no USE and no FOREIGN lines.
      - serious
@@ -166,7 +166,7 @@ The plan's section on hold levels was changed from a full keeper to keepers enab
      - The conditional keeper fails in the cold. From A=1 B=1 C=1 to A=0 B=0 C=0, X is still high 1 us after the edge at ss_cold, because the pfet's weak 0 (0.96 V after 5 ns) and the nfet's weak 1 (0.87 V) overlap around the restoring inverter's threshold (0.70 V).
      - serious
      - The specification has the corner ss_cold. M is restored by two assists, which are right at every corner.
-     - The sweep: every form in which a keeper restores the pass pfet's weak 0 gives wrong levels at ss_cold (designs 0 to 4, 8 and 9), and so does the first drawn carry-mux. The chosen design is right in all 57 arrivals at tt, ss and ss_cold, on the extracted netlist too. ``signoff run`` judges logic and arcs at ss_cold once the Liberty exists (plan:step:characterisation).
+     - The sweep: every form in which a keeper restores the pass pfet's weak 0 gives wrong levels at ss_cold (designs 0 to 4, 8 and 9), and so does the first drawn carry-mux. The chosen design is right in all 57 arrivals at tt, ss and ss_cold, on the extracted netlist too. ``signoff run`` judges logic and arcs of every cell at ss_cold, on the Liberty that the characteriser writes (doc/characterisation.rst).
    * - DR-22
      - The carry-mux's sizes, reused, push other GDI cells over the hold-leakage limit (grant 2.44, incbit 2.01 times their peers with one conditional keeper a node).
      - serious

@@ -1,6 +1,10 @@
+import os
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
-from support import cell_names, load_layout_module, magic_command_line, require_environment, require_file
+from support import (CASES, EXTRACTED, FAULTS, bench_copy, cell_names, load_layout_module, magic_command_line,
+                     require_environment, require_file, run_hold_bench)
 
 
 def pytest_configure(config):
@@ -42,3 +46,23 @@ def build_cell(tmp_path):
         return builder, require_file(path)
 
     return build
+
+
+@pytest.fixture(scope="session")
+def runs(tmp_path_factory):
+    """Hold bench runs at tt, one a core: two test cases, each as written and with a test bug, and the
+    drawn cell's extracted netlist."""
+    base = tmp_path_factory.mktemp("hold")
+    plain = bench_copy(base / "plain")
+    cases = {
+        "drawn": (plain, require_file(EXTRACTED / "subcell__carrymux_1.spice")),
+        "lvt": (plain, CASES / "carrymux_lvt_keeper.spice"),
+        "lvt_80ns": (bench_copy(base / "late", FAULTS / "read_at_80ns.patch"), CASES / "carrymux_lvt_keeper.spice"),
+        "hvt": (plain, CASES / "carrymux_bare_hvt.spice"),
+        "hvt_swapped": (bench_copy(base / "swap", FAULTS / "swap_pass_flavour.patch"),
+                        CASES / "carrymux_bare_hvt.spice"),
+    }
+    with ThreadPoolExecutor(min(len(cases), len(os.sched_getaffinity(0)))) as pool:
+        futures = {name: pool.submit(run_hold_bench, script, netlist, base / name)
+                   for name, (script, netlist) in cases.items()}
+        return {name: future.result() for name, future in futures.items()}

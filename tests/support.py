@@ -1,6 +1,9 @@
 import importlib.util
 import os
+import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 LEF = ROOT / "lef"
 CASES = Path(__file__).resolve().parent / "cases"
+FAULTS = Path(__file__).resolve().parent / "faults"
+BENCHES = ROOT / "benches"
+EXTRACTED = ROOT / "build" / "extracted"
 
 # LEF CLASS BY CELL
 # Cells not named here are logic cells of class CORE.
@@ -62,3 +68,25 @@ def load_layout_module(name):
     if not callable(getattr(module, "build", None)):
         pytest.fail(f"{path} has no build()")
     return module
+
+
+# RUNS OF THE HOLD BENCH
+
+def bench_copy(tmp, patch=None):
+    """The benches folder copied, with a deliberate test bug applied when a patch is given."""
+    copy = tmp / "project"
+    shutil.copytree(BENCHES, copy / "benches", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "build").symlink_to(ROOT / "build")
+    if patch:
+        subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(require_file(patch))], check=True,
+                       capture_output=True)
+    return copy / "benches" / "hold_carrymux.py"
+
+
+def run_hold_bench(script, netlist, folder):
+    for needed in ("sky130_fd_sc_hd__mux2_1", "subcell__inv_1"):
+        require_file(EXTRACTED / f"{needed}.spice")
+    command = [sys.executable, str(script), "--netlist", str(netlist), "--corner", "tt", "--folder", str(folder)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    values = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M)}
+    return result.returncode, values, result.stderr, folder

@@ -1,63 +1,16 @@
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-from support import CASES, ROOT, require_file
+from support import BENCHES, CASES
 
-BENCHES = ROOT / "benches"
-FAULTS = Path(__file__).resolve().parent / "faults"
 sys.path.insert(0, str(BENCHES))
 
 import hold  # noqa: E402
 import carrymux_sweep  # noqa: E402
-
-EXTRACTED = ROOT / "build" / "extracted"
-
-
-# RUNS OF THE BENCH ON TEST CELLS
-
-def bench_copy(tmp, patch=None):
-    """The benches folder copied, with a deliberate test bug applied when a patch is given."""
-    copy = tmp / "project"
-    shutil.copytree(BENCHES, copy / "benches", ignore=shutil.ignore_patterns("__pycache__"))
-    (copy / "build").symlink_to(ROOT / "build")
-    if patch:
-        subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(require_file(patch))], check=True,
-                       capture_output=True)
-    return copy / "benches" / "hold_carrymux.py"
-
-
-def run(script, netlist, folder):
-    for needed in ("sky130_fd_sc_hd__mux2_1", "subcell__inv_1"):
-        require_file(EXTRACTED / f"{needed}.spice")
-    command = [sys.executable, str(script), "--netlist", str(netlist), "--corner", "tt", "--folder", str(folder)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    values = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M)}
-    return result.returncode, values, result.stderr, folder
-
-
-@pytest.fixture(scope="session")
-def runs(tmp_path_factory):
-    """Four bench runs at tt, one a core: two cases, each as written and with a test bug."""
-    base = tmp_path_factory.mktemp("hold")
-    plain = bench_copy(base / "plain")
-    cases = {
-        "lvt": (plain, CASES / "carrymux_lvt_keeper.spice"),
-        "lvt_80ns": (bench_copy(base / "late", FAULTS / "read_at_80ns.patch"), CASES / "carrymux_lvt_keeper.spice"),
-        "hvt": (plain, CASES / "carrymux_bare_hvt.spice"),
-        "hvt_swapped": (bench_copy(base / "swap", FAULTS / "swap_pass_flavour.patch"),
-                        CASES / "carrymux_bare_hvt.spice"),
-    }
-    with ThreadPoolExecutor(min(len(cases), len(os.sched_getaffinity(0)))) as pool:
-        futures = {name: pool.submit(run, script, netlist, base / name) for name, (script, netlist) in cases.items()}
-        return {name: future.result() for name, future in futures.items()}
 
 
 # DR-2 quotes 3.16 nA from B in this state. The bench reads 2.79 nA at tt (25 C) and 3.16 nA at 27 C,
