@@ -8,7 +8,7 @@ PCELLS := $(wildcard src/subcell_audit/*.py src/subcell_audit/pcells/*.py)
 
 lef_class = $(if $(filter subcell__tap_%,$1),CORE WELLTAP,$(if $(filter subcell__fill_%,$1),CORE SPACER,CORE))
 
-.PHONY: all venv gds lef extract char compare views signoff test sweep clean
+.PHONY: all venv gds lef extract char block compare views signoff test sweep clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -47,6 +47,19 @@ build/char/.done: build/extracted/.done $(CHAR) $(foreach cell,$(CELLS),cells/$(
 	$(PYTHON) -m char --jobs $(shell nproc)
 	touch $@
 
+# 5. ROUTED BLOCK, subcell_demo on a run-time copy of the sky130hs platform that holds our library alone
+BLOCK_RESULTS := build/block/results/sky130hs/subcell_demo/base
+block: $(BLOCK_RESULTS)/6_final.gds
+$(BLOCK_RESULTS)/6_final.gds: block/generate.py block/platform_copy.py block/report.py block/config.mk \
+    block/subcell_demo.sdc $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) build/char/.done | venv
+	rm -rf build/block/results build/block/logs build/block/objects build/block/reports
+	$(PYTHON) block/generate.py build/block/subcell_demo.v
+	$(PYTHON) block/platform_copy.py build/block/platform
+	cd build/block && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+	    NUM_CORES=$(shell nproc) finish > flow.log 2>&1 || (tail -30 flow.log; exit 1)
+	test -s $(BLOCK_RESULTS)/6_final.odb
+	$(PYTHON) block/report.py build/block
+
 # sky130_fd_sc_hd__mux2_1 by the same characteriser, set beside the carry-mux in doc/characterisation_compare.rst
 compare: build/char/.done
 	$(PYTHON) -m char --cells $(PEERS) --lib '' --verilog '' --jobs $(shell nproc)
@@ -58,8 +71,8 @@ views: lef char
 	cp build/lib/*.lib lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
-# 7. SIGN-OFF
-signoff: gds lef extract char
+# 6. SIGN-OFF
+signoff: gds lef extract char block
 	signoff run signoff/subcell.toml
 
 # The hold bench tests simulate beside the extracted mux2_1 and drive inputs with the extracted inv_1.

@@ -31,7 +31,7 @@ Findings
      - The routed block came after the remaining cells, while the statement of work puts the central cells and the block first, and sign-off needs [routed] as soon as a row cell exists.
      - serious
      - The block is step 3 with the cells built so far. Each later cell joins it when the cell lands.
-     - Step 3. CI passes the routed check with no pending row for it. Listed in signoff/pending as subcell:routed and plan:step:routed_block.
+     - ``make block`` places and routes subcell_demo with every row cell (doc/block.rst), and ``signoff run`` passes routed with no pending row for it. The block's tie, buffer and antenna steps stay off until those cells land (plan:block rows of signoff/pending).
    * - DR-4
      - The locked spec rows read hold_carrymux.leakage_ratio and the like, while the plan had a single bench called hold. Every row would fail for a missing figure.
      - serious

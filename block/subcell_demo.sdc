@@ -1,0 +1,6 @@
+# A virtual clock times the chain from port to port.
+create_clock -name vclk -period 5.0
+set_input_delay 1.0 -clock vclk [all_inputs]
+set_output_delay 1.0 -clock vclk [all_outputs]
+set_input_transition 0.1 [all_inputs]
+set_load 0.005 [all_outputs]

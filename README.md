@@ -17,7 +17,7 @@ Each cell has a hand-written schematic in the kit's port order (cells/NAME/NAME.
 
 ## Tools
 
-The build needs these tools on the PATH: Python 3.11 or newer with venv, GNU make, Magic, Netgen, ngspice, KLayout and OpenSTA (`sta`, which the tests use to read the Liberty back), the sky130A PDK under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME` (for the sky130hs site and the kit cells that ours must abut). The klayout and pytest Python packages come from PyPI into `.venv`.
+The build needs these tools on the PATH: Python 3.11 or newer with venv, GNU make, Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA (`sta`, which the tests use to read the Liberty back) and Icarus Verilog (which simulates the block's netlist in the tests), the sky130A PDK under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME` (for the sky130hs site and the kit cells that ours must abut). The klayout and pytest Python packages come from PyPI into `.venv`.
 
 Sign-off is the installed `signoff` command, which the project needs and does not contain. `make` ends with `signoff run signoff/subcell.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and the library is not signed off. The specification is signoff/subcell.limits.toml, a locked copy that is never edited here.
 
@@ -26,11 +26,11 @@ Sign-off is the installed `signoff` command, which the project needs and does no
 On a fresh machine with the tools above, two commands set everything up and run it:
 
 ```
-make          # builds the venv, every GDS, LEF, extracted netlist and Liberty from source, then runs signoff
+make          # builds the venv, every GDS, LEF, extracted netlist, Liberty and the routed block, then runs signoff
 make test     # builds the extracted netlists and the Liberty that the tests read, then runs pytest
 ```
 
-`make views` copies freshly built LEF, Liberty and Verilog files over the committed ones after a change of layout or characteriser. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites the comparison table of doc/characterisation.rst. `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), which is not part of CI. `.ci/run` is what CI runs: it installs missing packages, builds every view, runs `make test`, runs `signoff run` whole and prints signoff/pending and the wall time of each stage.
+`make block` places and routes subcell_demo, a carry chain of our cells, with OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst); `signoff run` judges its GDS under [routed]. `make views` copies freshly built LEF, Liberty and Verilog files over the committed ones after a change of layout or characteriser. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites the comparison table of doc/characterisation.rst. `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), which is not part of CI. `.ci/run` is what CI runs: it installs missing packages, builds every view, runs `make test`, runs `signoff run` whole and prints signoff/pending and the wall time of each stage.
 
 ## Layout of the repository
 
@@ -40,9 +40,10 @@ make test     # builds the extracted netlists and the Liberty that the tests rea
 | src/subcell_audit/ | the audit kit and the `subcell` PCell library |
 | benches/ | the hold bench of the carry-mux and its sweep of restoring forms, in ngspice |
 | char/ | the characteriser, its cell table and grid, and the Liberty and Verilog writers |
+| block/ | the netlist generator, SDC, flow configuration and platform copy of the routed block |
 | lib/, verilog/ | committed Liberty and Verilog views, written by char/ |
 | scripts/ | the Magic script that writes LEF |
 | lef/ | committed LEF views |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| doc/ | template, carry-mux design, characterisation, design review table and CI budget |
+| doc/ | template, carry-mux design, characterisation, routed block, design review table and CI budget |
 | tests/ | unit tests, with our own inputs in tests/cases/ and files taken from elsewhere in tests/fixtures/ |
