@@ -8,7 +8,7 @@ PCELLS := $(wildcard src/subcell_audit/*.py src/subcell_audit/pcells/*.py)
 
 lef_class = $(if $(filter subcell__tap_%,$1),CORE WELLTAP,$(if $(filter subcell__fill_%,$1),CORE SPACER,CORE))
 
-.PHONY: all venv gds lef extract char block compare views signoff test sweep clean
+.PHONY: all venv gds lef extract char block audit compare views signoff test sweep clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -60,25 +60,34 @@ $(BLOCK_RESULTS)/6_final.gds: block/generate.py block/platform_copy.py block/rep
 	test -s $(BLOCK_RESULTS)/6_final.odb
 	$(PYTHON) block/report.py build/block
 
+# 6. AUDIT of our library, which must be clean, and surveys of the kit's hd and hs libraries
+AUDIT := $(VENV)/bin/subcell-audit --jobs $(shell nproc)
+audit: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) | venv
+	$(AUDIT) --template templates/subcell.toml
+	$(AUDIT) --template templates/sky130_fd_sc_hd.toml --survey
+	$(AUDIT) --template templates/sky130_fd_sc_hs.toml --survey
+
 # sky130_fd_sc_hd__mux2_1 by the same characteriser, set beside the carry-mux in doc/characterisation_compare.rst
 compare: build/char/.done
 	$(PYTHON) -m char --cells $(PEERS) --lib '' --verilog '' --jobs $(shell nproc)
 	$(PYTHON) -m char.compare subcell__carrymux_1 $(PEERS) > doc/characterisation_compare.rst
 
 # Committed copies of the views, refreshed after a change of layout or characteriser
-views: lef char
+views: lef char audit
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp build/lib/*.lib lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
+	mkdir -p reports/audit
+	cp build/audit/*.txt reports/audit/
 
-# 6. SIGN-OFF
-signoff: gds lef extract char block
+# 7. SIGN-OFF
+signoff: gds lef extract char block audit
 	signoff run signoff/subcell.toml
 
 # The hold bench tests simulate beside the extracted mux2_1 and drive inputs with the extracted inv_1.
-# The characteriser's tests read the Liberty just built.
+# The characteriser's tests read the Liberty just built. The audit plugin adds a test per cell and check.
 test: venv extract char
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --audit-template templates/subcell.toml
 
 # Restoring forms of the carry-mux at tt, ss and ss_cold; not part of CI (69 runs, about 25 minutes with
 # five jobs on 8 cores)

@@ -56,7 +56,7 @@ Findings
      - The audit kit found no boundary in the kit's libraries, which carry 236/0 and 81/4 and no 235/4. The hs GDS has a database unit of 0.0009999999999999998 um, so a grid test in floating point flags every vertex. hd has cells two rows high and declares SYMMETRY X Y R90, and the merged hs LEF has a pin with no USE and no FOREIGN lines.
      - serious
      - Each template has a boundary-layer key. Grid tests run in integer database units. The reader takes multi-row cells, R90 and a missing USE. A check that could not run fails even with ``--survey``.
-     - Steps 4 and 5. On hd inv_1 and hs inv_1 the grid, rails and wells checks run with no off-grid finding, and a template without its boundary key exits 2. Listed in signoff/pending as plan:step:audit_grid_rails_lefgds and plan:step:audit_wells_implants_abutment_access.
+     - tests/test_audit.py: grid and rails run on hd inv_1 and hs inv_1 with no finding, the hs grid works in whole database units, a template with a key absent or unknown or the kit nokit fails, and a check that could not run exits 2 with ``--survey``. The hd and hs surveys read every macro of their LEF (reports/audit). The wells check comes with step 5 (plan:step:audit_wells_implants_abutment_access).
    * - DR-9
      - The planned hand check of node swing is off by more than 2. The bare hvt MUX holds its node at 0.442 V while the pass pfet's threshold at that bias is 1.04 V, and at 1.438 V where 1.8 V less 0.935 V gives 0.865 V. The held level is set by subthreshold currents.
      - serious
@@ -71,7 +71,7 @@ Findings
      - Magic writes a pin's whole net (a second li1 piece, a met1 strap) as its PORT, so a comparison with the labelled shapes alone reports metal that is in fact on the pin.
      - minor
      - The lefgds check traces the net from the label through li1, mcon and met1.
-     - Step 4, the lefgds check with the fault lef_pin_uncovered. Listed in signoff/pending as plan:step:audit_grid_rails_lefgds and plan:fault:lef_pin_uncovered.
+     - The lefgds check (doc/audit.rst). tests/test_audit.py puts the test cell's li1 rails on their nets through the mcons alone, and our carry-mux, whose LEF pins B and C carry met1 straps, audits clean. The fault lef_pin_uncovered is caught in ``signoff run``.
    * - DR-12
      - The met1 x tracks are not symmetric under flips, so an access point on one of them leaves its track when the cell is mirrored.
      - minor
@@ -81,7 +81,7 @@ Findings
      - The only hs LEF on the machine is the platform's merged LEF, whose VNB and VPB squares on met1 come from the platform and not from the library.
      - minor
      - The hs report names its inputs and where those findings come from.
-     - Step 5, the hs survey. Listed in signoff/pending as plan:step:audit_wells_implants_abutment_access.
+     - The hs template's note, printed in reports/audit/sky130_fd_sc_hs.txt, and doc/audit.rst, which counts those findings (768 of 798).
    * - DR-14
      - The plan's keeper figure of 7.4 uA came from an ambiguous DC point.
      - minor
@@ -106,7 +106,7 @@ Findings
      - A [[rebuilt]] entry needs the same file name on both sides.
      - minor
      - Built and committed audit reports share their names.
-     - Steps 4 and 5, the audit reports and their [[rebuilt]] entries. Listed in signoff/pending as plan:step:audit_grid_rails_lefgds.
+     - reports/audit/LIB.txt and build/audit/LIB.txt, held equal by [[rebuilt]] in ``signoff run``.
    * - DR-19
      - Deep nwell for dynamic-threshold nfets does not fit a 3.33 um row.
      - minor

@@ -1,0 +1,5 @@
+import sys
+
+from subcell_audit.cli import main
+
+sys.exit(main())

@@ -1,0 +1,74 @@
+import os
+import sys
+from dataclasses import dataclass, field
+from multiprocessing import get_context
+
+from subcell_audit.checks import CheckError, grid, lefgds, rails
+from subcell_audit.library import AuditError, Library
+
+CHECKS = {"grid": grid.run, "rails": rails.run, "lefgds": lefgds.run}
+
+
+@dataclass
+class CellResult:
+    name: str
+    run: list = field(default_factory=list)
+    findings: list = field(default_factory=list)
+    errors: dict = field(default_factory=dict)     # check -> why it could not run
+
+
+def audit_cell(library, name, checks=tuple(CHECKS)):
+    result = CellResult(name)
+    try:
+        cell = library.cell(name)
+    except AuditError as error:
+        result.errors = {check: str(error) for check in checks}
+        return result
+    for check in checks:
+        try:
+            result.findings += CHECKS[check](cell, library.template)
+            result.run.append(check)
+        except (CheckError, AuditError) as error:
+            result.errors[check] = str(error)
+        except RuntimeError as error:
+            result.errors[check] = f"klayout: {str(error).splitlines()[0]}"
+    return result
+
+
+# WORKERS
+# Each worker process reads the library once and audits the cells that it is given.
+_library = None
+
+
+def _start(template, gds, lef):
+    global _library
+    _library = Library(template, gds, lef)
+
+
+def _one(name):
+    return audit_cell(_library, name)
+
+
+def audit(template, names, gds=None, lef=None, jobs=1, progress=None, library=None):
+    """CellResults in the order of names."""
+    if jobs <= 1 or len(names) < 2:
+        library = library or Library(template, gds, lef)
+        results = []
+        for count, name in enumerate(names, 1):
+            results.append(audit_cell(library, name))
+            if progress:
+                progress(count, len(names))
+        return results
+    results = {}
+    context = get_context("fork" if sys.platform.startswith("linux") else "spawn")
+    with context.Pool(jobs, initializer=_start, initargs=(template, gds, lef)) as pool:
+        chunk = max(1, len(names) // (jobs * 8))
+        for count, result in enumerate(pool.imap_unordered(_one, names, chunksize=chunk), 1):
+            results[result.name] = result
+            if progress:
+                progress(count, len(names))
+    return [results[name] for name in names]
+
+
+def cores():
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)

@@ -1,0 +1,87 @@
+import argparse
+import sys
+from pathlib import Path
+
+from subcell_audit.audit import CHECKS, audit, cores
+from subcell_audit.library import AuditError, Library
+from subcell_audit.report import cell_report, library_report, shown
+from subcell_audit.template import TemplateError, load_template
+
+
+def parser():
+    parser = argparse.ArgumentParser(prog="subcell-audit",
+                                     description="Audit a SKY130 standard-cell library against its template.")
+    parser.add_argument("--template", required=True, help="templates/LIB.toml")
+    parser.add_argument("--gds", nargs="+", help="GDS files, in place of the template's")
+    parser.add_argument("--lef", nargs="+", help="LEF files, in place of the template's")
+    parser.add_argument("--cells", nargs="+", help="cells to audit (default: every LEF macro)")
+    parser.add_argument("--jobs", type=int, default=1, help="worker processes (default 1)")
+    parser.add_argument("--survey", action="store_true", help="findings are reported, and exit 0")
+    parser.add_argument("--out", default="build/audit", help="report folder (default build/audit)")
+    return parser
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    if args.jobs < 1:
+        print("subcell-audit: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    try:
+        template = load_template(args.template)
+        library = Library(template, args.gds, args.lef)
+        names = args.cells or library.cells
+        for name in names:
+            library.cell(name)
+    except (TemplateError, AuditError) as error:
+        print(f"subcell-audit: {error}", file=sys.stderr)
+        return 2
+
+    step = max(1, len(names) // 10)
+
+    def progress(done, total):
+        if done == total or done % step == 0:
+            print(f"subcell-audit: {template.library} {done} of {total} cells", file=sys.stderr, flush=True)
+
+    try:
+        results = audit(template, names, args.gds, args.lef, min(args.jobs, cores()), progress,
+                        library if args.jobs <= 1 else None)
+    except (TemplateError, AuditError) as error:
+        print(f"subcell-audit: {error}", file=sys.stderr)
+        return 2
+
+    # REPORTS
+    out = Path(args.out)
+    folder = out / template.library
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    for result in results:
+        (folder / f"{result.name}.txt").write_text(cell_report(result, template.library, template.path))
+    inputs = [("template", shown(template.path))]
+    inputs += [("gds", shown(path)) for path in library.gds_files]
+    inputs += [("lef", shown(path)) for path in library.lef_files]
+    if library.unmatched:
+        inputs.append(("not audited", f"{len(library.unmatched)} GDS cells with no LEF macro: "
+                                      + ", ".join(library.unmatched)))
+    (out / f"{template.library}.txt").write_text(
+        library_report(results, template.library, inputs, list(CHECKS), template.note))
+
+    failed = [result for result in results if result.errors]
+    findings = sum(len(result.findings) for result in results)
+    for result in failed:
+        for check, why in result.errors.items():
+            print(f"subcell-audit: {result.name}: {check} could not run: {why}", file=sys.stderr)
+    print(f"subcell-audit: {template.library}: {len(results)} cells, {findings} findings, "
+          f"{len(failed)} cells where a check could not run; report {out / template.library}.txt", file=sys.stderr)
+    if failed:
+        return 2
+    if findings and not args.survey:
+        for result in results:
+            for finding in result.findings:
+                print(f"{result.name}: {finding.line()}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

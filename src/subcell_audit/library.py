@@ -1,0 +1,163 @@
+from dataclasses import dataclass, field
+from decimal import Decimal
+
+import klayout.db as db
+
+from subcell_audit.lefheader import LefError, read_macros
+from subcell_audit.template import TemplateError, inputs
+
+
+class AuditError(Exception):
+    pass
+
+
+@dataclass
+class LefPin:
+    name: str
+    shapes: dict = field(default_factory=dict)     # LEF layer name -> Region in GDS database units
+
+
+@dataclass
+class Cell:
+    """One cell's layout, flattened, and its LEF, both in the GDS's database units."""
+    name: str
+    dbu: float
+    layout: db.Layout
+    index: int
+    macro: object                                  # lefheader.Macro
+    pins: dict = field(default_factory=dict)       # name -> LefPin
+    obstructions: dict = field(default_factory=dict)   # LEF layer name -> Region
+
+    def region(self, layer):
+        """Every shape of one GDS layer/datatype, flattened and merged."""
+        found = self.layout.find_layer(*layer)
+        if found is None:
+            return db.Region()
+        region = db.Region(self.layout.cell(self.index).begin_shapes_rec(found))
+        region.merge()
+        return region
+
+    def texts(self, layer):
+        """(text, x, y) of every label on one layer, flattened."""
+        found = self.layout.find_layer(*layer)
+        if found is None:
+            return []
+        labels = []
+        shapes = self.layout.cell(self.index).begin_shapes_rec(found)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().text.transformed(shapes.trans())
+                labels.append((text.string, text.x, text.y))
+            shapes.next()
+        return sorted(labels)
+
+    def layers(self):
+        return [(info.layer, info.datatype) for info in
+                (self.layout.get_info(index) for index in self.layout.layer_indexes())]
+
+    def um(self, value):
+        return round(value * self.dbu, 6)
+
+    def dbu_of(self, microns):
+        """A figure in um in whole database units; one that is not a whole number of them is an error."""
+        units = Decimal(str(microns)) / Decimal(repr(self.dbu))
+        whole = units.to_integral_value()
+        if abs(units - whole) > Decimal("1e-6"):
+            raise AuditError(f"{microns} um is no whole number of database units ({self.dbu})")
+        return int(whole)
+
+
+class Library:
+    """The GDS and LEF files of one library, as a template names them or as given."""
+
+    def __init__(self, template, gds=None, lef=None):
+        self.template = template
+        try:
+            self.gds_files = inputs(gds or template.gds, f"{template.path} gds")
+            self.lef_files = inputs(lef or template.lef, f"{template.path} lef")
+        except TemplateError as error:
+            raise AuditError(str(error)) from None
+        self.layouts = {}
+        for path in self.gds_files:
+            layout = db.Layout()
+            try:
+                layout.read(path)
+            except RuntimeError as error:
+                raise AuditError(f"{path}: unreadable GDS: {str(error).splitlines()[0]}") from None
+            if layout.cells() == 0:
+                raise AuditError(f"{path}: no cell in the GDS")
+            for cell in layout.each_cell():
+                self.layouts.setdefault(cell.name, (layout, cell.cell_index(), path))
+        self.macros = {}
+        for path in self.lef_files:
+            try:
+                for name, macro in read_macros(path).items():
+                    self.macros.setdefault(name, macro)
+            except LefError as error:
+                raise AuditError(str(error)) from None
+        self.geometry = {}
+        for path in self.lef_files:
+            self._read_lef_geometry(path)
+
+    def _read_lef_geometry(self, path):
+        options = db.LoadLayoutOptions()
+        config = options.lefdef_config
+        config.pin_property_name = 1
+        config.produce_obstructions = True
+        layout = db.Layout()
+        try:
+            layout.read(path, options)
+        except RuntimeError as error:
+            raise AuditError(f"{path}: unreadable LEF: {str(error).splitlines()[0]}") from None
+        for cell in layout.each_cell():
+            if cell.name in self.macros:
+                self.geometry.setdefault(cell.name, (layout, cell.cell_index()))
+
+    @property
+    def cells(self):
+        """Every LEF macro, in name order."""
+        return sorted(self.macros)
+
+    @property
+    def unmatched(self):
+        """GDS cells with no LEF macro, which are not audited."""
+        return sorted(name for name in self.layouts if name not in self.macros)
+
+    def cell(self, name):
+        if name not in self.macros:
+            raise AuditError(f"unknown cell {name}: no LEF macro of that name")
+        if name not in self.layouts:
+            raise AuditError(f"{name}: a LEF macro with no GDS cell")
+        layout, index, _ = self.layouts[name]
+        cell = Cell(name, layout.dbu, layout, index, self.macros[name])
+        if name not in self.geometry:
+            raise AuditError(f"{name}: KLayout's LEF reader gave no geometry")
+        lef_layout, lef_index = self.geometry[name]
+        scale = lef_layout.dbu / layout.dbu
+        if abs(scale - round(scale)) > 1e-9:
+            raise AuditError(f"{name}: LEF database unit {lef_layout.dbu} is no whole multiple of the GDS's")
+        scaling = db.ICplxTrans(int(round(scale)), 0, False, 0, 0)
+        for layer_index in lef_layout.layer_indexes():
+            info = lef_layout.get_info(layer_index)
+            if "." not in info.name:
+                continue
+            layer, purpose = info.name.rsplit(".", 1)
+            for shape in lef_layout.cell(lef_index).shapes(layer_index).each():
+                if shape.is_text() or not (shape.is_box() or shape.is_polygon() or shape.is_path()):
+                    continue
+                polygon = shape.polygon.transformed(scaling)
+                if purpose == "PIN":
+                    pin = shape.property(1)
+                    if pin is None:
+                        raise AuditError(f"{name}: a {layer} pin shape with no pin name")
+                    cell.pins.setdefault(pin, LefPin(pin)).shapes.setdefault(layer, db.Region()).insert(polygon)
+                elif purpose == "OBS":
+                    cell.obstructions.setdefault(layer, db.Region()).insert(polygon)
+        for pin in cell.pins.values():
+            for region in pin.shapes.values():
+                region.merge()
+        for region in cell.obstructions.values():
+            region.merge()
+        for pin in cell.macro.pins:
+            cell.pins.setdefault(pin.name, LefPin(pin.name))
+        return cell

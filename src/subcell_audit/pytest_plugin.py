@@ -1,0 +1,62 @@
+import pytest
+
+from subcell_audit.audit import CHECKS, audit_cell
+from subcell_audit.library import AuditError, Library
+from subcell_audit.template import TemplateError, load_template
+
+_RESULTS = pytest.StashKey()
+
+
+def pytest_addoption(parser):
+    group = parser.getgroup("subcell-audit", "audit of a standard-cell library against its template")
+    group.addoption("--audit-template", help="template file (templates/LIB.toml); adds one test per cell and check")
+    group.addoption("--audit-gds", action="append", help="GDS file or pattern, in place of the template's")
+    group.addoption("--audit-lef", action="append", help="LEF file or pattern, in place of the template's")
+
+
+class AuditFailure(Exception):
+    pass
+
+
+class AuditItem(pytest.Item):
+    def __init__(self, *, library, cell, check, **kwargs):
+        super().__init__(**kwargs)
+        self.library = library
+        self.cell = cell
+        self.check = check
+
+    def runtest(self):
+        results = self.config.stash[_RESULTS]
+        if self.cell not in results:
+            results[self.cell] = audit_cell(self.library, self.cell)
+        result = results[self.cell]
+        if self.check in result.errors:
+            raise AuditFailure(f"{self.check} could not run on {self.cell}: {result.errors[self.check]}")
+        found = [finding.line() for finding in result.findings if finding.check == self.check]
+        if found:
+            raise AuditFailure("\n".join(found))
+
+    def repr_failure(self, excinfo):
+        if isinstance(excinfo.value, AuditFailure):
+            return str(excinfo.value)
+        return super().repr_failure(excinfo)
+
+    def reportinfo(self):
+        return self.path, None, f"audit {self.cell} {self.check}"
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_collection_modifyitems(session, config, items):
+    path = config.getoption("audit_template")
+    if not path:
+        return
+    try:
+        template = load_template(path)
+        library = Library(template, config.getoption("audit_gds"), config.getoption("audit_lef"))
+    except (TemplateError, AuditError) as error:
+        raise pytest.UsageError(f"subcell-audit: {error}") from None
+    config.stash[_RESULTS] = {}
+    for cell in library.cells:
+        for check in CHECKS:
+            items.append(AuditItem.from_parent(session, name=f"audit[{template.library}-{cell}-{check}]",
+                                               library=library, cell=cell, check=check))

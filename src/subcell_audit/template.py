@@ -1,0 +1,185 @@
+import glob
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+LAYER = re.compile(r"^(\d+)/(\d+)$")
+
+# KEYS
+# Each table names its keys; a key with a None default must be given.
+SCHEMA = {
+    "": {"library": None, "kit": None, "gds": None, "lef": None, "note": ""},
+    "boundary": {"layers": None, "source": None},
+    "site": {"name": None, "width_um": None, "height_um": None, "source": None},
+    "grid": {"manufacturing_um": None, "source": None},
+    "tracks": {"li1_x_pitch_um": None, "li1_x_offset_um": None, "met1_y_pitch_um": None,
+               "met1_y_offset_um": None, "source": None},
+    "rails": {"li1": None, "met1": None},
+    "rails.layer": {"width_um": None, "source": None},
+    "layers": {"li1": None, "mcon": None, "met1": None, "source": None},
+    "layers.layer": {"drawing": None, "pin": "", "label": "", "lef": None},
+}
+METALS = ("li1", "met1")
+
+
+class TemplateError(Exception):
+    pass
+
+
+@dataclass
+class LayerMap:
+    name: str
+    drawing: tuple
+    pin: tuple = None
+    label: tuple = None
+    lef: str = ""
+
+
+@dataclass
+class Template:
+    path: Path
+    library: str
+    kit: str
+    gds: list
+    lef: list
+    note: str
+    boundary: list
+    site_name: str
+    site_width: float
+    row_height: float
+    grid: float
+    tracks: dict
+    rails: dict                      # layer -> width in um
+    layers: dict = field(default_factory=dict)
+    sources: dict = field(default_factory=dict)
+
+    def source(self, section):
+        return self.sources[section]
+
+
+def _layer(text, where):
+    match = LAYER.match(str(text))
+    if not match:
+        raise TemplateError(f"{where}: {text!r} is no GDS layer/datatype")
+    return int(match.group(1)), int(match.group(2))
+
+
+def _check_keys(table, schema, where):
+    if not isinstance(table, dict):
+        raise TemplateError(f"{where} must be a table")
+    unknown = sorted(set(table) - set(schema))
+    if unknown:
+        raise TemplateError(f"{where}: unknown key {unknown[0]}")
+    missing = [key for key, default in schema.items() if default is None and key not in table]
+    if missing:
+        raise TemplateError(f"{where}: no key {missing[0]}")
+
+
+def _positive(table, key, where):
+    value = table[key]
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        raise TemplateError(f"{where}.{key} must be a positive number")
+    return float(value)
+
+
+def _source(table, where):
+    if not isinstance(table["source"], str) or not table["source"].strip():
+        raise TemplateError(f"{where}.source must name the kit rule or file that the figures come from")
+    return table["source"]
+
+
+def expand(path_text, where):
+    """A path of the template: $PDK_ROOT or $FLOW_HOME at its start, or relative to the working folder,
+    which is the project's root when make or signoff runs the audit."""
+    match = re.match(r"^\$(PDK_ROOT|FLOW_HOME)(/.*)?$", path_text)
+    if match:
+        base = os.environ.get(match.group(1))
+        if not base:
+            raise TemplateError(f"{where}: ${match.group(1)} is not set")
+        return base + (match.group(2) or "")
+    if "$" in path_text:
+        raise TemplateError(f"{where}: only $PDK_ROOT and $FLOW_HOME may start a path, not {path_text!r}")
+    return str(Path.cwd() / path_text)
+
+
+def inputs(patterns, where):
+    """Files of a template's gds or lef entry; each pattern must match a file."""
+    found = []
+    for pattern in patterns:
+        matches = sorted(glob.glob(expand(pattern, where)))
+        if not matches:
+            raise TemplateError(f"{where}: no file matches {pattern}")
+        found += matches
+    return found
+
+
+def load_template(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TemplateError(f"{path}: no such template")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise TemplateError(f"{path}: {error}") from None
+
+    sections = ("boundary", "site", "grid", "tracks", "rails", "layers")
+    unknown = sorted(set(data) - set(SCHEMA[""]) - set(sections))
+    if unknown:
+        raise TemplateError(f"{path}: unknown key {unknown[0]}")
+    for key, default in SCHEMA[""].items():
+        if default is None and key not in data:
+            raise TemplateError(f"{path}: no key {key}")
+    for section in sections:
+        if section not in data:
+            raise TemplateError(f"{path}: no table [{section}]")
+        _check_keys(data[section], SCHEMA[section], f"{path} [{section}]")
+
+    kit = data["kit"]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise TemplateError(f"{path}: $PDK_ROOT is not set")
+    if not isinstance(kit, str) or not re.fullmatch(r"[\w.-]+", kit) or not (Path(pdk) / kit).is_dir():
+        raise TemplateError(f"{path}: kit {kit!r} is not under $PDK_ROOT on this machine")
+
+    sources = {section: _source(data[section], f"{path} [{section}]")
+               for section in ("boundary", "site", "grid", "tracks", "layers")}
+    boundary = data["boundary"]["layers"]
+    if not isinstance(boundary, list) or not boundary:
+        raise TemplateError(f"{path} [boundary]: layers must list at least one layer")
+
+    rails = {}
+    for metal in METALS:
+        table = data["rails"][metal]
+        _check_keys(table, SCHEMA["rails.layer"], f"{path} [rails.{metal}]")
+        rails[metal] = _positive(table, "width_um", f"{path} [rails.{metal}]")
+        sources[f"rails.{metal}"] = _source(table, f"{path} [rails.{metal}]")
+
+    layers = {}
+    for name in ("li1", "mcon", "met1"):
+        table = data["layers"][name]
+        _check_keys(table, SCHEMA["layers.layer"], f"{path} [layers.{name}]")
+        where = f"{path} [layers.{name}]"
+        layers[name] = LayerMap(name, _layer(table["drawing"], where),
+                                _layer(table["pin"], where) if table.get("pin") else None,
+                                _layer(table["label"], where) if table.get("label") else None,
+                                str(table["lef"]))
+    for name in METALS:
+        if layers[name].label is None:
+            raise TemplateError(f"{path} [layers.{name}]: a metal needs its label layer")
+
+    gds = data["gds"] if isinstance(data["gds"], list) else [data["gds"]]
+    lef = data["lef"] if isinstance(data["lef"], list) else [data["lef"]]
+    if not all(isinstance(item, str) for item in gds + lef):
+        raise TemplateError(f"{path}: gds and lef must be paths")
+    return Template(
+        path=path, library=str(data["library"]), kit=kit, gds=gds, lef=lef, note=str(data.get("note", "")),
+        boundary=[_layer(layer, f"{path} [boundary]") for layer in boundary],
+        site_name=str(data["site"]["name"]),
+        site_width=_positive(data["site"], "width_um", f"{path} [site]"),
+        row_height=_positive(data["site"], "height_um", f"{path} [site]"),
+        grid=_positive(data["grid"], "manufacturing_um", f"{path} [grid]"),
+        tracks={key: _positive(data["tracks"], key, f"{path} [tracks]")
+                for key in SCHEMA["tracks"] if key != "source"},
+        rails=rails, layers=layers, sources=sources)

@@ -1,0 +1,374 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from subcell_audit.audit import audit_cell
+from subcell_audit.checks import grid, lefgds, rails
+from subcell_audit.cli import main
+from subcell_audit.library import Library
+from subcell_audit.template import TemplateError, load_template
+from support import CASES, ROOT, require_file
+
+TEMPLATES = ROOT / "templates"
+WIDTH = 960                         # two sites of our template, in database units
+
+
+# A TEST CELL, DRAWN HERE
+# Two sites wide, with both rails on li1 and met1 tied by mcons, and one input A on li1.
+
+def draw(path, move=None):
+    """The test cell t; move maps a part ('vertex', 'met1_rail', 'li1_rail', 'pin') to its changed box."""
+    move = move or {}
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("t")
+
+    def box(layer, *corners):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(*corners))
+
+    box((235, 4), 0, 0, WIDTH, 3330)
+    box((81, 4), 0, 0, WIDTH, 3330)
+    box((68, 20), *move.get("met1_rail", (0, -240, WIDTH, 240)))
+    box((68, 20), 0, 3090, WIDTH, 3570)
+    box((67, 20), *move.get("li1_rail", (0, -85, WIDTH, 85)))
+    box((67, 20), 0, 3245, WIDTH, 3415)
+    for x in (155, 635):
+        box((67, 44), x, -85, x + 170, 85)
+        box((67, 44), x, 3245, x + 170, 3415)
+    pin = (200, 1000, 370, 1500)
+    box((67, 20), *pin)
+    box((67, 16), *pin)
+    cell.shapes(layout.layer(67, 5)).insert(db.Text("A", db.Trans(285, 1250)))
+    cell.shapes(layout.layer(68, 5)).insert(db.Text("VGND", db.Trans(480, 0)))
+    cell.shapes(layout.layer(68, 5)).insert(db.Text("VPWR", db.Trans(480, 3330)))
+    if "vertex" in move:
+        box((66, 20), *move["vertex"])
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return path
+
+
+def lef_text(pin=(0.200, 1.000, 0.370, 1.500), size="0.960 BY 3.330"):
+    rect = " ".join(f"{value:.3f}" for value in pin)
+    rails = {"VGND": ("-0.240 0.960 0.240", "-0.085 0.960 0.085"), "VPWR": ("3.090 0.960 3.570", "3.245 0.960 3.415")}
+    text = ["VERSION 5.7 ;", "  BUSBITCHARS \"[]\" ;", "  DIVIDERCHAR \"/\" ;", "MACRO t", "  CLASS CORE ;",
+            "  FOREIGN t ;", "  ORIGIN 0.000 0.000 ;", f"  SIZE {size} ;", "  SYMMETRY X Y ;", "  SITE unit ;",
+            "  PIN A", "    DIRECTION INPUT ;", "    USE SIGNAL ;", "    PORT", "      LAYER li1 ;",
+            f"        RECT {rect} ;", "    END", "  END A"]
+    for name, (met1, li1) in rails.items():
+        low, right, high = met1.split()
+        li1_low, _, li1_high = li1.split()
+        text += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {'GROUND' if name == 'VGND' else 'POWER'} ;",
+                 "    PORT", "      LAYER met1 ;", f"        RECT 0.000 {low} {right} {high} ;",
+                 "      LAYER li1 ;", f"        RECT 0.000 {li1_low} {right} {li1_high} ;", "    END", f"  END {name}"]
+    text += ["END t", "END LIBRARY", ""]
+    return "\n".join(text)
+
+
+@pytest.fixture
+def ours():
+    return load_template(TEMPLATES / "subcell.toml")
+
+
+def audit_test_cell(tmp_path, template, move=None, lef=None):
+    gds = draw(tmp_path / "t.gds", move)
+    path = tmp_path / "t.lef"
+    path.write_text(lef or lef_text())
+    library = Library(template, [str(gds)], [str(path)])
+    return audit_cell(library, "t")
+
+
+def kinds(result, check=None):
+    return sorted(finding.kind for finding in result.findings if check is None or finding.check == check)
+
+
+def test_test_cell_is_clean(tmp_path, ours):
+    result = audit_test_cell(tmp_path, ours)
+    assert result.errors == {} and result.findings == [], [finding.line() for finding in result.findings]
+
+
+# GRID
+
+def test_vertex_one_unit_off_the_grid(tmp_path, ours):
+    assert kinds(audit_test_cell(tmp_path, ours, {"vertex": (400, 2000, 600, 2200)}), "grid") == []
+    result = audit_test_cell(tmp_path, ours, {"vertex": (401, 2000, 600, 2200)})
+    assert kinds(result, "grid") == ["vertex off the manufacturing grid"]
+    assert "2 vertices off it" in result.findings[0].measured
+
+
+def test_lef_size_one_unit_off_the_boundary(tmp_path, ours):
+    result = audit_test_cell(tmp_path, ours, lef=lef_text(size="0.965 BY 3.330"))
+    assert kinds(result, "grid") == ["LEF SIZE differs from the boundary"]
+
+
+def test_width_off_the_site(tmp_path):
+    template = load_template(TEMPLATES / "subcell.toml")
+    template.site_width = 0.5
+    result = audit_test_cell(tmp_path, template)
+    assert kinds(result, "grid") == ["width is no whole number of sites"]
+
+
+# RAILS
+
+def test_rail_one_unit_narrow(tmp_path, ours):
+    assert kinds(audit_test_cell(tmp_path, ours, {"met1_rail": (0, -240, WIDTH, 240)}), "rails") == []
+    result = audit_test_cell(tmp_path, ours, {"met1_rail": (0, -239, WIDTH, 240)})
+    assert kinds(result, "rails") == ["narrow met1 rail"]
+    assert next(finding.measured for finding in result.findings if finding.check == "rails") == "0.479 um wide"
+
+
+def test_rail_one_unit_short(tmp_path, ours):
+    result = audit_test_cell(tmp_path, ours, {"li1_rail": (1, -85, WIDTH, 85)})
+    assert "short li1 rail" in kinds(result, "rails")
+
+
+def test_rail_shifted_is_misplaced(tmp_path, ours):
+    result = audit_test_cell(tmp_path, ours, {"met1_rail": (0, -200, WIDTH, 280)})
+    assert kinds(result, "rails") == ["misplaced met1 rail"]
+    assert "y = 0.04 um" in next(finding.measured for finding in result.findings if finding.check == "rails")
+
+
+def test_missing_rail(tmp_path, ours):
+    result = audit_test_cell(tmp_path, ours, {"met1_rail": (0, 100, WIDTH, 240)})
+    assert "missing met1 rail" in kinds(result, "rails")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_rail_report_names_the_narrowest_in_both_orders(flip):
+    """Two narrow stretches of unequal width: the finding gives the narrower, whichever comes first."""
+    region = db.Region()
+    stretches = [(0, 400, 460), (400, 960, 430)]
+    if flip:
+        stretches = [(0, 560, 430), (560, 960, 460)]
+    for left, right, height in stretches:
+        region.insert(db.Box(left, -height // 2, right, height - height // 2))
+
+    class Cell:
+        name = "t"
+        dbu = 0.001
+
+    found = rails.rail(Cell(), "met1", region, 0, 0, WIDTH, 480, "VGND")
+    assert [finding.measured for finding in found] == ["0.43 um wide"]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_rail_report_names_the_farthest_shift_in_both_orders(flip):
+    region = db.Region()
+    stretches = [(0, 400, 40), (400, 960, 90)]
+    if flip:
+        stretches = [(0, 560, 90), (560, 960, 40)]
+    for left, right, shift in stretches:
+        region.insert(db.Box(left, -240 + shift, right, 240 + shift))
+
+    class Cell:
+        name = "t"
+        dbu = 0.001
+
+    found = rails.rail(Cell(), "met1", region, 0, 0, WIDTH, 480, "VGND")
+    assert [finding.measured for finding in found] == ["centred at y = 0.09 um"]
+
+
+# LEF AGAINST GDS
+
+def test_pin_one_unit_short_of_its_li1(tmp_path, ours):
+    inside = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.200, 1.000, 0.370, 1.500)))
+    assert kinds(inside, "lefgds") == []
+    past = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.200, 1.000, 0.370, 1.501)))
+    assert kinds(past, "lefgds") == ["LEF pin shape off its net"]
+
+
+def test_pin_that_leaves_part_of_its_li1_uncovered(tmp_path, ours):
+    result = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.200, 1.000, 0.370, 1.250)))
+    assert kinds(result, "lefgds") == ["labelled pin shape not covered by the LEF pin",
+                                       "metal under neither PIN nor OBS"]
+    assert "covers 50.00 %" in next(finding.measured for finding in result.findings if "labelled" in finding.kind)
+
+
+def test_net_is_traced_through_mcon(tmp_path, ours):
+    """The li1 rails carry no label: only the trace through the mcons puts them on VGND and VPWR."""
+    gds = draw(tmp_path / "t.gds")
+    (tmp_path / "t.lef").write_text(lef_text())
+    cell = Library(ours, [str(gds)], [str(tmp_path / "t.lef")]).cell("t")
+    drawn = {name: cell.region(ours.layers[name].drawing) for name in ("li1", "mcon", "met1")}
+    net = lefgds.trace(drawn, ("met1", 480, 0))
+    assert net["li1"].bbox() == db.Box(0, -85, WIDTH, 85)
+
+
+def test_pin_set_that_differs(tmp_path, ours):
+    text = lef_text().replace("  PIN A", "  PIN B").replace("  END A", "  END B")
+    result = audit_test_cell(tmp_path, ours, lef=text)
+    assert kinds(result, "lefgds") == ["GDS label with no LEF pin on metal", "LEF pin with no label in the GDS"]
+
+
+def test_hd_pin_coverage_against_coordinates(pdk_root):
+    """sky130_fd_sc_hd__buf_1: its VGND pin shapes lie on li1 (67/16) and met1 (68/16) at the lower rail,
+    and the LEF pin VGND is a met1 rectangle over the whole rail, so it covers the met1 share alone."""
+    template = load_template(TEMPLATES / "sky130_fd_sc_hd.toml")
+    library = Library(template)
+    layout, index, _ = library.layouts["sky130_fd_sc_hd__buf_1"]
+    areas = {}
+    for layer in ((67, 16), (68, 16)):
+        areas[layer] = 0
+        for shape in layout.cell(index).shapes(layout.find_layer(*layer)).each():
+            box = shape.bbox()
+            if box.bottom < 0:
+                areas[layer] += box.width() * box.height()
+    by_hand = areas[(68, 16)] / (areas[(67, 16)] + areas[(68, 16)])
+    result = audit_cell(library, "sky130_fd_sc_hd__buf_1")
+    finding = next(finding for finding in result.findings if "pin VGND covers" in finding.measured)
+    share = float(re.search(r"covers ([\d.]+) %", finding.measured).group(1)) / 100
+    assert share == pytest.approx(by_hand, abs=0.005)
+    assert 0.2 < by_hand < 0.8
+
+
+# THE KIT'S INVERTERS
+
+@pytest.mark.parametrize("library, cell", [("sky130_fd_sc_hd", "sky130_fd_sc_hd__inv_1"),
+                                           ("sky130_fd_sc_hs", "sky130_fd_sc_hs__inv_1")])
+def test_kit_inverter_has_no_grid_or_rail_finding(library, cell, pdk_root, flow_home):
+    result = audit_cell(Library(load_template(TEMPLATES / f"{library}.toml")), cell)
+    assert result.errors == {}
+    assert kinds(result, "grid") == [] and kinds(result, "rails") == []
+
+
+def test_hs_grid_in_whole_database_units(flow_home):
+    library = Library(load_template(TEMPLATES / "sky130_fd_sc_hs.toml"))
+    cell = library.cell("sky130_fd_sc_hs__inv_1")
+    assert cell.dbu != 0.001 and cell.dbu_of(0.48) == 480 and cell.dbu_of(3.33) == 3330
+
+
+# TEMPLATES
+
+def write_template(tmp_path, change):
+    text = (TEMPLATES / "subcell.toml").read_text()
+    path = tmp_path / "bad.toml"
+    path.write_text(change(text))
+    return path
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace('kit = "sky130A"', 'kit = "nokit"'), "not under $PDK_ROOT"),
+    (lambda text: text.replace("manufacturing_um = 0.005\n", ""), "no key manufacturing_um"),
+    (lambda text: text.replace("[grid]\n", "[grid]\nspacing_um = 0.1\n"), "unknown key spacing_um"),
+    (lambda text: text.replace('library = "subcell"\n', 'library = "subcell"\ncolour = "red"\n'), "unknown key colour"),
+    (lambda text: text.replace('drawing = "67/20"', 'drawing = "li1"'), "no GDS layer"),
+    (lambda text: text.replace("width_um = 0.17", "width_um = -0.17"), "positive"),
+    (lambda text: text[:len(text) // 2], None),
+    (lambda text: text.replace("[site]", "[site"), None),
+])
+def test_bad_template_fails(tmp_path, change, words):
+    with pytest.raises(TemplateError, match=re.escape(words) if words else None):
+        load_template(write_template(tmp_path, change))
+
+
+# COMMAND LINE
+
+def run_cli(tmp_path, *arguments):
+    return main(["--template", str(TEMPLATES / "subcell.toml"), "--out", str(tmp_path / "out"), *arguments])
+
+
+def test_our_library_is_clean(tmp_path):
+    for cell in ("subcell__inv_1", "subcell__carrymux_1"):
+        require_file(ROOT / "build" / "gds" / f"{cell}.gds")
+    assert run_cli(tmp_path) == 0
+    report = (tmp_path / "out" / "subcell.txt").read_text()
+    assert "4 cells audited" in report and "could not run on 0 cells" in report
+    assert (tmp_path / "out" / "subcell" / "subcell__carrymux_1.txt").is_file()
+
+
+def test_findings_exit_1_and_0_with_survey(tmp_path, ours):
+    gds = draw(tmp_path / "t.gds", {"vertex": (401, 2000, 600, 2200)})
+    (tmp_path / "t.lef").write_text(lef_text())
+    arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef")]
+    assert run_cli(tmp_path, *arguments) == 1
+    assert run_cli(tmp_path, *arguments, "--survey") == 0
+    assert "vertex off the manufacturing grid" in (tmp_path / "out" / "subcell" / "t.txt").read_text()
+
+
+def bad_gds(tmp_path, kind):
+    good = draw(tmp_path / "good.gds")
+    path = tmp_path / f"{kind}.gds"
+    if kind == "truncated":
+        path.write_bytes(good.read_bytes()[:200])
+    elif kind == "garbled":
+        path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + os.urandom(64))
+    return path
+
+
+@pytest.mark.parametrize("kind", ["missing", "truncated", "garbled"])
+def test_bad_gds_exits_2(tmp_path, kind):
+    (tmp_path / "t.lef").write_text(lef_text())
+    assert run_cli(tmp_path, "--gds", str(bad_gds(tmp_path, kind)), "--lef", str(tmp_path / "t.lef")) == 2
+
+
+@pytest.mark.parametrize("case", ["no_such.lef", "lef_truncated.lef", "lef_garbled_rect.lef"])
+def test_bad_lef_exits_2(tmp_path, case):
+    gds = draw(tmp_path / "t.gds")
+    assert run_cli(tmp_path, "--gds", str(gds), "--lef", str(CASES / case)) == 2
+
+
+@pytest.mark.parametrize("kind", ["missing", "truncated", "garbled"])
+def test_bad_template_exits_2(tmp_path, kind):
+    path = tmp_path / "template.toml"
+    if kind == "truncated":
+        path.write_text((TEMPLATES / "subcell.toml").read_text()[:300])
+    elif kind == "garbled":
+        path.write_bytes(os.urandom(200))
+    assert main(["--template", str(path), "--out", str(tmp_path / "out")]) == 2
+
+
+def test_unknown_cell_exits_2(tmp_path):
+    assert run_cli(tmp_path, "--cells", "subcell__nand9_1") == 2
+
+
+def test_check_that_cannot_run_exits_2_even_in_a_survey(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("t")
+    cell.shapes(layout.layer(68, 20)).insert(db.Box(0, -240, WIDTH, 240))
+    layout.write(str(tmp_path / "t.gds"))
+    (tmp_path / "t.lef").write_text(lef_text())
+    assert run_cli(tmp_path, "--gds", str(tmp_path / "t.gds"), "--lef", str(tmp_path / "t.lef"), "--survey") == 2
+    assert "grid: no boundary" in (tmp_path / "out" / "subcell" / "t.txt").read_text()
+
+
+def test_jobs_give_the_same_report(tmp_path):
+    assert main(["--template", str(TEMPLATES / "subcell.toml"), "--out", str(tmp_path / "one")]) == 0
+    assert main(["--template", str(TEMPLATES / "subcell.toml"), "--out", str(tmp_path / "two"), "--jobs", "2"]) == 0
+    assert (tmp_path / "one" / "subcell.txt").read_text() == (tmp_path / "two" / "subcell.txt").read_text()
+
+
+def test_command_line_prints_progress(tmp_path):
+    command = [sys.executable, "-m", "subcell_audit", "--template", "templates/subcell.toml", "--out",
+               str(tmp_path / "out")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "subcell-audit: subcell 4 of 4 cells" in result.stderr
+
+
+def test_committed_reports_name_their_inputs():
+    for name in ("subcell", "sky130_fd_sc_hd", "sky130_fd_sc_hs"):
+        text = require_file(ROOT / "reports" / "audit" / f"{name}.txt").read_text()
+        assert text.startswith(f"Audit of {name}\n")
+        assert "could not run on 0 cells" in text
+    assert "merged LEF of the sky130hs platform" in (ROOT / "reports" / "audit" / "sky130_fd_sc_hs.txt").read_text()
+    assert Path(ROOT / "reports" / "audit" / "subcell.txt").read_text().count("findings on 0 cells") == 3
+
+
+def test_pytest_plugin_fails_a_cell_with_a_finding(tmp_path):
+    gds = draw(tmp_path / "t.gds", {"vertex": (401, 2000, 600, 2200)})
+    (tmp_path / "t.lef").write_text(lef_text())
+    folder = tmp_path / "suite"
+    folder.mkdir()
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
+               str(TEMPLATES / "subcell.toml"), "--audit-gds", str(gds), "--audit-lef", str(tmp_path / "t.lef")]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 1, result.stdout
+    assert "1 failed, 2 passed" in result.stdout
+    assert "vertex off the manufacturing grid" in result.stdout

@@ -2,7 +2,7 @@
 
 subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry cells follow the GDI MUX (section 2, table 1) and the modified full-adder carry (section 3.1) of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
 
-The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. At present the package holds the PCells and the readers that the tests use. The audit checks come in later steps.
+The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails and lefgds are built (doc/audit.rst); wells, implants, abutment and access come in a later step.
 
 ## Cells
 
@@ -30,7 +30,14 @@ make          # builds the venv, every GDS, LEF, extracted netlist, Liberty and 
 make test     # builds the extracted netlists and the Liberty that the tests read, then runs pytest
 ```
 
-`make block` places and routes subcell_demo, a carry chain of our cells, with OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst); `signoff run` judges its GDS under [routed]. `make views` copies freshly built LEF, Liberty and Verilog files over the committed ones after a change of layout or characteriser. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites the comparison table of doc/characterisation.rst. `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), which is not part of CI. `.ci/run` is what CI runs: it installs missing packages, builds every view, runs `make test`, runs `signoff run` whole and prints signoff/pending and the wall time of each stage.
+`make block` places and routes subcell_demo, a carry chain of our cells, with OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst); `signoff run` judges its GDS under [routed]. `make audit` audits our library and surveys sky130_fd_sc_hd and sky130_fd_sc_hs, writing build/audit/LIB.txt and a report per cell. The audit also runs alone:
+
+```
+subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 8
+subcell-audit --template templates/subcell.toml --cells subcell__carrymux_1
+```
+
+`make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout or characteriser. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites the comparison table of doc/characterisation.rst. `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), which is not part of CI. `.ci/run` is what CI runs: it installs missing packages, builds every view, runs `make test`, runs `signoff run` whole and prints signoff/pending and the wall time of each stage.
 
 ## Layout of the repository
 
@@ -42,8 +49,10 @@ make test     # builds the extracted netlists and the Liberty that the tests rea
 | char/ | the characteriser, its cell table and grid, and the Liberty and Verilog writers |
 | block/ | the netlist generator, SDC, flow configuration and platform copy of the routed block |
 | lib/, verilog/ | committed Liberty and Verilog views, written by char/ |
-| scripts/ | the Magic script that writes LEF |
+| scripts/ | the Magic script that writes LEF, and the timing of the audit survey |
 | lef/ | committed LEF views |
+| templates/ | audit templates of our library, sky130_fd_sc_hd and sky130_fd_sc_hs |
+| reports/audit/ | committed library reports of the audit and the surveys |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | doc/ | template, carry-mux design, characterisation, routed block, design review table and CI budget |
 | tests/ | unit tests, with our own inputs in tests/cases/ and files taken from elsewhere in tests/fixtures/ |
