@@ -107,7 +107,7 @@ The pytest plugin adds ``--audit-template``, ``--audit-gds`` and ``--audit-lef``
 Surveys
 -------
 
-``make audit`` runs the three checks on our library, which must be clean, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree of this landing, which wrote the committed reports.
+``make audit`` runs the three checks on our library, which must be clean, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit fd3a40a, which wrote the committed reports. The CI runs of later commits hold them equal.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ Surveys
 
 In hd, the seven two-row level shifters (lpflow_lsbuf_*_isowell*) account for the boundary and rail findings, and one vertex of a2111oi_1 on 122/16 lies off the grid. Most lefgds findings in hd are supply pins whose li1 pin shapes on the rail the met1-only LEF pin does not cover, and pins whose GDS pin shape lies on li1 where the LEF pin is on met1. The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1, which come from the platform, not from the library (DR-13), and they give 768 of the 798 hs findings. The hs report says so in its note.
 
-The whole hd survey took 10.4 s on one core and 4.0 s with eight jobs on the 8-core machine, and 7.5 s with two jobs on two of its cores (scripts/audit_speed.py, run on the working tree of this landing).
+The whole hd survey took 10.4 s on one core and 4.0 s with eight jobs on the 8-core machine, and 7.5 s with two jobs on two of its cores (scripts/audit_speed.py, run on the working tree that became commit fd3a40a).
 
 Faults
 ------

@@ -62,7 +62,7 @@ Two faults of the platform itself showed up in the first runs. The platform's KL
 Results
 -------
 
-The run of ``make block`` on the working tree of this landing, on the 8-core machine, gave these figures (block/report.py, from the flow's final metrics and DEF):
+The run of ``make block`` on the working tree that became commit d4a5c1d, on the 8-core machine, gave these figures (block/report.py, from the flow's final metrics and DEF):
 
 .. list-table::
    :header-rows: 1

@@ -6,46 +6,63 @@ CI has 60 minutes, and the machine that runs it may have only 2 cores. Each stag
 Measured stages
 ---------------
 
-We ran ``.ci/run`` on clean clones with an empty HOME and a copy of the shared folder beside the clone, on the same 8-core machine: commit fd508e4 on all cores, and commit 59f0487 held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and signoff's tools saw 2 cores. The two commits differ in documents only. Both runs ended with ``SIGNOFF OPEN`` and exit 0.
+We ran ``.ci/run`` on clean clones of commit fd3a40a with an empty HOME and a copy of the shared folder beside the clone, on the 8-core machine: once held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores, and at the same time held to the other six. Both runs ended with ``SIGNOFF OPEN`` and exit 0.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 36 16 16 16 16
 
    * - Stage
-     - 8 cores (s)
+     - 6 cores (s)
      - 2 cores (s)
      - Plan, 8 cores
      - Plan, 2 cores
    * - install (venv, pip install -e .[test])
-     - 18
-     - 18
+     - 19
+     - 20
      - 1 min
      - 2 min
    * - build (GDS, LEF and extraction of 4 cells and 1 peer)
-     - 7
+     - 8
      - 9
      - 1 min
      - 3 min
-   * - test (``make test``, four hold bench runs among the tests)
-     - 77
-     - 122
+   * - char (2 logic cells at 3 corners, 49 points each)
+     - 147
+     - 278
+     - 3 min
+     - 10 min
+   * - block (subcell_demo, 954 instances with fill)
+     - 52
+     - 53
+     - 3 min
+     - 8 min
+   * - audit (our library, and the hd and hs surveys)
+     - 8
+     - 14
+     - 1 min
+     - 2 min
+   * - test (``make test``, five hold bench runs among the tests)
+     - 114
+     - 188
      - 1 min
      - 3 min
-   * - signoff (``signoff run`` whole, hold_carrymux at three corners, one fault)
-     - 48
-     - 80
+   * - signoff (``signoff run`` whole, hold_carrymux at three corners, three faults)
+     - 75
+     - 105
      - 15 min
      - 30 min
    * - total
-     - 150
-     - 229
+     - 423
+     - 667
      -
      -
 
-The build stage now runs before the tests, because the hold bench tests need the extracted mux2_1 and subcell__inv_1. The four bench runs of the tests take most of the test stage, one a core. In ``signoff run`` on 2 cores the spec check (hold_carrymux at tt, ss and ss_cold, about a minute of ngspice each) took 53 s, and the fault input_leak, which reruns the bench at tt on a patched copy, 25 s.
+The characteriser runs one ngspice process per cell and corner. On two cores the three carry-mux runs, about 140 s of ngspice each, take most of its stage, and more cores do not help past six processes. On eight free cores ``make char`` took 149 s (doc/characterisation.rst). The block's flow is short and mostly single-threaded, so its stage takes the same time on two cores as on six. The hd survey alone took 10.4 s on one core, 7.5 s with two jobs and 4.0 s with eight (doc/audit.rst).
 
-The carry-mux sweep (``make sweep``) is not part of CI. Its 69 runs took about 25 minutes with five jobs on the 8-core machine.
+The five hold bench runs of the tests take most of the test stage, one a core. In ``signoff run`` the spec check runs hold_carrymux at tt, ss and ss_cold, and the three faults each rebuild or audit a copy of the project.
+
+The carry-mux sweep (``make sweep``) and the comparison with mux2_1 (``make compare``, 87 to 107 s of ngspice a corner for mux2_1) are not part of CI. The sweep's 69 runs took about 25 minutes with five jobs on the 8-core machine.
 
 Stages not built yet
 --------------------
@@ -57,14 +74,8 @@ Stages not built yet
    * - Stage
      - Plan, 8 cores
      - Plan, 2 cores
-   * - characterisation (3 corners, about 30 arcs, 49 points)
-     - 3 min
-     - 10 min
-   * - routed block (one flow run, about 60 instances)
-     - 3 min
-     - 8 min
-   * - audit of three libraries
+   * - audit checks wells, implants, abutment and access on three libraries
      - 1 min
      - 2 min
 
-The ``signoff run`` figure of the plan is still a guess for the full library. Today's run has one bench and one fault, and no Liberty or routed block. Each of those parts measures its own stage when it lands.
+The ``signoff run`` figure of the plan is still a guess for the full library, which will add three GDI cells, their hold benches and two more faults. Each of those parts measures its own stage when it lands.

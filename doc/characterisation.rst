@@ -93,7 +93,7 @@ At ss_cold the carry-mux's rising output passes 1.5 ns at the largest loads, so 
 Checks
 ------
 
-``signoff run`` simulates each table again at its own grid points and at sharp bends, with its own ngspice decks. It judged logic, liberty and arcs of the four cells at the three corners with no failure in the run on the working tree of this landing (107 arc items, the largest difference of a delay or slew 1.5 %). The tests in tests/test_char.py compare the figures that ``signoff`` does not re-simulate in this way:
+``signoff run`` simulates each table again at its own grid points and at sharp bends, with its own ngspice decks. It judged logic, liberty and arcs of the four cells at the three corners with no failure in the run of ``make signoff`` on the working tree that became commit 2bbd4e9, and again in the CI runs of the later commits (107 arc items, the largest difference of a delay or slew 1.5 %). The tests in tests/test_char.py compare the figures that ``signoff`` does not re-simulate in this way:
 
 - Leakage of the carry-mux's state A&!B&C in the tt Liberty against the hold_carrymux bench's figure for that state, within 2 %.
 - On the lvt case with a keeper (tests/cases/carrymux_lvt_keeper.spice), the characteriser's seeded DC points against the hold bench in all eight states, within 2 %, the 5 nW states with current from B into C among them.
@@ -103,7 +103,7 @@ Checks
 Comparison with mux2_1
 ----------------------
 
-``make compare`` runs the same characteriser on the extracted sky130_fd_sc_hd__mux2_1 at the three corners and writes the table below. The slowest edge of the carry-mux is a fall of X after A falls with B=0 C=1, where the pass pfet brings M only to a weak 0 until the pull-down assist turns on behind the inverter of A.
+``make compare`` runs the same characteriser on the extracted sky130_fd_sc_hd__mux2_1 at the three corners and writes the table below, here from its run on the working tree that became commit 2bbd4e9. The slowest edge of the carry-mux is a fall of X after A falls with B=0 C=1, where the pass pfet brings M only to a weak 0 until the pull-down assist turns on behind the inverter of A.
 
 .. include:: characterisation_compare.rst
 
@@ -112,4 +112,4 @@ The carry-mux is faster than mux2_1 at every corner at this point and spends 18 
 Run time
 --------
 
-On the 8-core machine, with the three corners of both logic cells at once, the carry-mux took 143 to 147 s of ngspice a corner and the inverter 10 to 12 s, and the whole run 149 s (the run on the working tree of this landing). Of a carry-mux run, about 10 s is the loading of the models. The two-core figure is in doc/budget.rst.
+On the 8-core machine, with the three corners of both logic cells at once, the carry-mux took 143 to 147 s of ngspice a corner and the inverter 10 to 12 s, and the whole run 149 s (``make char`` on the working tree that became commit 2bbd4e9). Of a carry-mux run, about 10 s is the loading of the models. The two-core figure is in doc/budget.rst.

@@ -222,3 +222,38 @@ Cases that the redesign met while its benches were written.
      - minor
      - The bench interpolates the crossing of the band's edge, and reads 0.045 ns.
      - tests/test_hold_bench.py, test_delay_and_settling_against_ngspice_measures.
+
+Characterisation, block and audit
+---------------------------------
+
+Cases met while the characteriser, the routed block and the first audit checks were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Step across a fast edge
+     - With ngspice's default chgtol and trtol, the characteriser's step grew to 40 ps across the carry-mux's 25 ps output edge after a 0.65 ns input slew, and the slew table read 44.9 ps where the re-simulation of ``signoff`` gave 25.9 ps (+74 %).
+     - serious
+     - The characteriser's decks set chgtol=1e-17 and trtol=1 and cap the step at 20 ps. The same point reads 25.7 ps, and a 2 ps cap gives 25.4 ps.
+     - The arcs check of ``signoff run``, 107 items within 1.5 %.
+   * - Routing on no layer
+     - The sky130hs platform's KLayout technology file, read by KLayout 0.30.8, maps none of the DEF's routing layers, so 6_final.gds held every wire on 1/0 to 12/0. DRC in KLayout and Magic passed that GDS, because it held no wire on a real layer.
+     - serious
+     - The block's platform copy takes the technology file of the sky130hd platform, which maps the same layer names (doc/block.rst).
+     - The routed check of ``signoff run``, whose LVS matched 90 devices only after the fix.
+   * - Wells missing from the hs technology LEF
+     - The hs technology LEF has no nwell or pwell layer, so OpenROAD reads the VPB and VNB ports of our LEF without shapes and warns once an instance pin (ODB-0034).
+     - minor
+     - None needed: the platform's global connections join VPB and VNB to the supplies.
+     - The routed check's LVS.
+   * - Boundary of two-row kit cells
+     - In seven two-row level shifters of hd, 236/0 holds one row while areaid.standardc (81/4) and the LEF SIZE hold two, and ten hd cells carry no 236/0 at all.
+     - minor
+     - The kit's templates take 81/4 first, and the grid check reports the disagreement.
+     - reports/audit/sky130_fd_sc_hd.txt, and tests/test_audit.py (no check that could not run on hd).

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from subcell_audit.audit import audit_cell
-from subcell_audit.checks import grid, lefgds, rails
+from subcell_audit.checks import lefgds, rails
 from subcell_audit.cli import main
 from subcell_audit.library import Library
 from subcell_audit.template import TemplateError, load_template

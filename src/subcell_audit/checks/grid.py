@@ -20,6 +20,10 @@ def boundary(cell, template):
     return boxes
 
 
+def span(cell, box):
+    return f"({um(cell, box.left)}, {um(cell, box.bottom)}) to ({um(cell, box.right)}, {um(cell, box.top)}) um"
+
+
 def vertices(cell):
     """Every vertex of every shape of the flattened cell, on every layer; labels aside."""
     layout = cell.layout
@@ -65,7 +69,8 @@ def run(cell, template):
         if other_box != box:
             found.append(Finding(NAME, "boundary layers disagree", cell.name, "boundary.layers",
                                  um(cell, other_box.left), um(cell, other_box.bottom),
-                                 f"{other[0]}/{other[1]} is {other_box}", f"{box} as on {layer[0]}/{layer[1]}"))
+                                 f"{other[0]}/{other[1]} is {span(cell, other_box)}",
+                                 f"{span(cell, box)} as on {layer[0]}/{layer[1]}"))
     if box.left != 0 or box.bottom != 0:
         found.append(Finding(NAME, "origin is not (0, 0)", cell.name, "boundary.layers", um(cell, box.left),
                              um(cell, box.bottom), f"lower left at ({um(cell, box.left)}, {um(cell, box.bottom)}) um",
