@@ -67,8 +67,9 @@ def element_nodes(line):
     raise BenchError(f"unexpected element: {line}")
 
 
-def read_subckt(path, name):
-    """One .subckt of a SPICE file. A missing file or cell, or a body with no .ends, fails."""
+def read_subckt(path, name, supplies=GROUND_PORTS + SUPPLY_PORTS, devices=True):
+    """One .subckt of a SPICE file. A missing file or cell, a body with no .ends, a missing supply port
+    and, where devices are asked for, a body with no device fail."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such netlist")
@@ -93,7 +94,7 @@ def read_subckt(path, name):
     else:
         raise BenchError(f"{path}: .subckt {name} has no .ends, so the netlist is cut short")
     ports = joined[start].split()[2:]
-    missing = [port for port in (*GROUND_PORTS, *SUPPLY_PORTS) if port not in ports]
+    missing = [port for port in supplies if port not in ports]
     if missing:
         raise BenchError(f"{path}: {name} has no port {missing[0]}")
     nets = []
@@ -101,7 +102,7 @@ def read_subckt(path, name):
         for node in element_nodes(line):
             if node not in ports and node not in nets and node != "0":
                 nets.append(node)
-    if not any(line[0] in "xX" for line in body):
+    if devices and not any(line[0] in "xX" for line in body):
         raise BenchError(f"{path}: {name} has no device")
     return Subckt(name, ports, body, nets)
 
@@ -149,6 +150,7 @@ class Corner:
     vdd: float
     temp: float
     header: str = ""                 # models, options and temperature, as signoff writes them
+    options: str = "gmin=1e-15 abstol=1e-15"    # where no header is given; [spice] of signoff/subcell.toml
 
     def header_lines(self):
         if self.header:
@@ -161,7 +163,7 @@ class Corner:
         library = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
         if not library.is_file():
             raise BenchError(f"{library} is missing")
-        return f".lib {library} {self.process}\n.temp {self.temp:g}\n.option gmin=1e-15 abstol=1e-15\n"
+        return f".lib {library} {self.process}\n.temp {self.temp:g}\n.option {self.options}\n"
 
 
 CORNERS = {

@@ -4,42 +4,14 @@ import os
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from char.liberty import LibertyError, write_liberty
 from char.measure import MeasureError
-from char.plan import ROOT, PlanError, load_library, make_cell
-from char.simulate import CharError, Corner, Run
+from char.plan import ROOT, PlanError, corners, load_library, make_cell
+from char.simulate import CharError, Run
 from char.verilog import VerilogError, write_verilog
-
-SPEC = ROOT / "signoff" / "subcell.limits.toml"
-CONFIG = ROOT / "signoff" / "subcell.toml"
-
-
-def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PlanError(f"{path}: no such file")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise PlanError(f"{path}: {error}") from None
-
-
-def corners(spec=SPEC, config=CONFIG):
-    options = read_toml(config).get("spice", {}).get("options", "")
-    found = {}
-    for entry in read_toml(spec).get("corner", []):
-        libs = entry.get("lib", [])
-        if len(libs) != 1:
-            raise PlanError(f"{spec}: corner {entry.get('name')} must name one Liberty file")
-        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                      libs[0], options)
-    if not found:
-        raise PlanError(f"{spec}: no corner")
-    return found
 
 
 def lef_area(path):
@@ -93,8 +65,8 @@ def main(argv=None):
     started = time.monotonic()
 
     def one(cell, corner):
-        run = Run(cell, corner, args.netlists.format(cell=cell.name), Path(args.runs) / corner.name / cell.name,
-                  library["grid"]["slews_ns"], library["grid"]["loads_pf"])
+        run = Run(cell, corner, Path(args.runs) / corner.name / cell.name, library["grid"]["slews_ns"],
+                  library["grid"]["loads_pf"])
         result = run.run()
         (Path(args.runs) / corner.name / f"{cell.name}.json").write_text(json.dumps(result, indent=1) + "\n")
         return result

@@ -2,7 +2,7 @@ import json
 import sys
 from pathlib import Path
 
-from char.__main__ import corners
+from char.plan import corners
 from char.verilog import SPECIFY_POINT
 
 RUNS = Path("build/char")

@@ -1,4 +1,5 @@
 import itertools
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,7 +8,11 @@ from char.function import Function, FunctionError
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = Path(__file__).resolve().parent / "library.toml"
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+SPEC = ROOT / "signoff" / "subcell.limits.toml"
+CONFIG = ROOT / "signoff" / "subcell.toml"
+
+sys.path.insert(0, str(ROOT))
+from benches.hold import BenchError, Corner as BenchCorner, read_subckt  # noqa: E402
 
 
 class PlanError(Exception):
@@ -36,18 +41,27 @@ class Arc:
 
 
 @dataclass
+class Corner(BenchCorner):
+    lib: str = ""                    # the Liberty file that the specification names for the corner
+
+
+@dataclass
 class Cell:
     name: str
-    ports: list
+    subckt: object                   # the netlist, as benches/hold.py reads it
     functions: dict = field(default_factory=dict)     # output -> Function
 
     @property
+    def ports(self):
+        return self.subckt.ports
+
+    @property
     def inputs(self):
-        return self.ports[:self.ports.index("VGND")]
+        return self.subckt.inputs
 
     @property
     def outputs(self):
-        return self.ports[self.ports.index("VPWR") + 1:]
+        return self.subckt.outputs
 
     @property
     def has_logic(self):
@@ -85,30 +99,33 @@ class Cell:
         return "&".join(name if levels[name] else f"!{name}" for name in self.inputs)
 
 
-def ports_of(netlist, name):
-    """Ports of a .subckt in a SPICE file; the supplies must be there in the kit's order."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise PlanError(f"{netlist}: no such netlist")
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = words[2:]
-            present = [port for port in ports if port in SUPPLIES]
-            if present != list(SUPPLIES) and present != ["VGND", "VPWR"]:
-                raise PlanError(f"{netlist}: {name} has supplies {present}, not {' '.join(SUPPLIES)}")
-            return ports
-    raise PlanError(f"{netlist}: no .subckt {name}")
-
-
-def load_library(path=LIBRARY):
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise PlanError(f"{path}: no such file")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"{path}: {error}") from None
+
+
+def corners(spec=SPEC, config=CONFIG):
+    """The specification's corners, with the simulation options of the sign-off configuration."""
+    options = read_toml(config).get("spice", {}).get("options", "")
+    found = {}
+    for entry in read_toml(spec).get("corner", []):
+        libs = entry.get("lib", [])
+        if len(libs) != 1:
+            raise PlanError(f"{spec}: corner {entry.get('name')} must name one Liberty file")
+        found[entry["name"]] = Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
+                                      temp=float(entry["temp"]), options=options, lib=libs[0])
+    if not found:
+        raise PlanError(f"{spec}: no corner")
+    return found
+
+
+def load_library(path=LIBRARY):
+    data = read_toml(path)
     unknown = set(data) - {"grid", "cells", "peers"}
     if unknown:
         raise PlanError(f"{path}: unknown key {sorted(unknown)[0]}")
@@ -125,8 +142,13 @@ def make_cell(name, entry, netlist):
     unknown = set(entry) - {"function"}
     if unknown:
         raise PlanError(f"{name}: unknown key {sorted(unknown)[0]}")
-    ports = ports_of(netlist, name)
-    cell = Cell(name, ports)
+    # A cell with no logic needs no device, and a tap has no well ports.
+    logic = bool(entry.get("function"))
+    try:
+        subckt = read_subckt(netlist, name) if logic else read_subckt(netlist, name, ("VGND", "VPWR"), False)
+    except BenchError as error:
+        raise PlanError(str(error)) from None
+    cell = Cell(name, subckt)
     try:
         cell.functions = {output: Function(text) for output, text in entry.get("function", {}).items()}
     except FunctionError as error:

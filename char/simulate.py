@@ -1,14 +1,9 @@
-import os
-import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 from char.measure import MeasureError, crossing, integral, value_at
-from char.plan import ROOT
-
-sys.path.insert(0, str(ROOT))
-from benches.hold import BenchError, printed, read_raw, read_subckt, run_ngspice  # noqa: E402
+from char.plan import BenchError
+from benches.hold import printed, read_raw, run_ngspice
 
 SLEW_SHARE = 0.6                 # a straight ramp's 20 % to 80 % share of its full swing
 START_NS = 0.2
@@ -27,25 +22,6 @@ class CharError(Exception):
     pass
 
 
-@dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    lib: str
-    options: str
-
-    def header(self):
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            raise CharError("PDK_ROOT is not set")
-        models = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-        if not models.is_file():
-            raise CharError(f"{models} is missing")
-        return f".lib {models} {self.process}\n.temp {self.temp:g}\n.option {self.options}\n"
-
-
 def window_ns(slew_ns, load_pf):
     return 2 * slew_ns / SLEW_SHARE + BASE_WINDOW_NS + WINDOW_NS_PER_PF * load_pf
 
@@ -55,21 +31,15 @@ def window_ns(slew_ns, load_pf):
 class Run:
     """Every grid point of one cell at one corner, then its leakage states, in one ngspice process."""
 
-    def __init__(self, cell, corner, netlist, folder, slews, loads):
+    def __init__(self, cell, corner, folder, slews, loads):
         self.cell = cell
+        self.subckt = cell.subckt
         self.corner = corner
         self.vdd = corner.vdd
-        self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.slews = list(slews)
         self.loads = list(loads)
         self.cases = cell.cases()
-        try:
-            self.subckt = read_subckt(self.netlist, cell.name)
-        except BenchError as error:
-            raise CharError(str(error)) from None
-        if self.subckt.ports != cell.ports:
-            raise CharError(f"{self.netlist}: ports {self.subckt.ports}, expected {cell.ports}")
 
     def timeline(self, slew_ns, load_pf):
         """Window starts and input levels: each case sets its side state, raises its pin, then drops it."""
@@ -107,7 +77,7 @@ class Run:
         states = self.cell.states()
         # The default chgtol and trtol let the step grow to 40 ps across a 25 ps output edge that
         # follows a slow input ramp, which read its slew 70 % high.
-        lines = [f"* {self.cell.name} characterisation at {self.corner.name}\n", self.corner.header(),
+        lines = [f"* {self.cell.name} characterisation at {self.corner.name}\n", self.corner.header_lines(),
                  ".option chgtol=1e-17 trtol=1\n",
                  self.subckt.text(), f"vdd vdd 0 {self.vdd:g}\n", self.instance()]
         for name in self.cell.inputs:

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from char import liberty, measure, simulate, verilog  # noqa: E402
 from char.function import Function, FunctionError  # noqa: E402
-from char.plan import PlanError, load_library, make_cell  # noqa: E402
+from char.plan import Corner, PlanError, load_library, make_cell  # noqa: E402
 
 LIB = ROOT / "build" / "lib"
 TYPICAL = LIB / "subcell__tt_025C_1v80.lib"
@@ -23,7 +23,7 @@ def carrymux(netlist=EXTRACTED / f"{CARRYMUX}.spice"):
 
 
 def tt_corner():
-    return simulate.Corner("tt", "tt", 1.8, 25, "", "gmin=1e-15 abstol=1e-15")
+    return Corner(name="tt", process="tt", vdd=1.8, temp=25, options="gmin=1e-15 abstol=1e-15")
 
 
 def liberty_table(text, cell, output, pin, sense, kind):
@@ -163,11 +163,10 @@ def test_specify_of_a_missing_cell_fails():
 # BAD NETLISTS
 
 @pytest.mark.parametrize("netlist", ["carrymux_cut_short.spice", "carrymux_garbled.spice", "no_such_netlist.spice"])
-def test_bad_netlist_fails(tmp_path, netlist):
+def test_bad_netlist_fails(netlist):
     path = CASES / netlist
-    with pytest.raises((simulate.CharError, PlanError)):
-        cell = carrymux(path)
-        simulate.Run(cell, tt_corner(), path, tmp_path, [0.1], [0.01])
+    with pytest.raises(PlanError):
+        carrymux(path)
 
 
 def test_command_line_fails_on_a_missing_netlist(tmp_path):
@@ -220,7 +219,7 @@ def test_characteriser_agrees_with_the_hold_bench_on_the_lvt_case(runs, tmp_path
     power in every state, the nA states from B into C among them."""
     code, values, err, _ = runs["lvt"]
     netlist = CASES / "carrymux_lvt_keeper.spice"
-    result = simulate.Run(carrymux(netlist), tt_corner(), netlist, tmp_path, [], []).run()
+    result = simulate.Run(carrymux(netlist), tt_corner(), tmp_path, [], []).run()
     for when, power in result["leakage"].items():
         name = "leakage_" + "".join(f"{pin.lower()}{0 if f'!{pin}' in when.split('&') else 1}" for pin in "ABC")
         assert power * 1e12 == pytest.approx(values[name + "_pw"], rel=0.02), when
@@ -236,8 +235,8 @@ def test_carrymux_delay_against_a_transient_of_its_own(tmp_path):
     grid = load_library()["grid"]
     slew, load = grid["slews_ns"][3], grid["loads_pf"][3]
     ramp = slew / simulate.SLEW_SHARE
-    cell = simulate.read_subckt(EXTRACTED / f"{CARRYMUX}.spice", CARRYMUX)
-    deck = (f"* carry-mux A to X\n{tt_corner().header()}{cell.text()}"
+    cell = carrymux().subckt
+    deck = (f"* carry-mux A to X\n{tt_corner().header_lines()}{cell.text()}"
             f"va a 0 pwl(0 0 2n 0 {2 + ramp}n 1.8)\nvb b 0 1.8\nvc c 0 0\nvdd vdd 0 1.8\n"
             f"xdut a b c 0 0 vdd vdd x {CARRYMUX}\ncload x 0 {load}p\n"
             ".control\ntran 0.1p 6n 0 0.5p\n"

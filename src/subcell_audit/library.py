@@ -51,13 +51,6 @@ class Cell:
             shapes.next()
         return sorted(labels)
 
-    def layers(self):
-        return [(info.layer, info.datatype) for info in
-                (self.layout.get_info(index) for index in self.layout.layer_indexes())]
-
-    def um(self, value):
-        return round(value * self.dbu, 6)
-
     def dbu_of(self, microns):
         """A figure in um in whole database units; one that is not a whole number of them is an error."""
         units = Decimal(str(microns)) / Decimal(repr(self.dbu))
