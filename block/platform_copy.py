@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["subcell__inv_1", "subcell__carrymux_1", "subcell__tap_1", "subcell__fill_1"]
-TAP_DISTANCE_UM = 14    # the kit's sky130hd and sky130hs platforms use the same; LU.2 wants 15 um at most
+TAP_DISTANCE_UM = 14    # as the hd and hs platforms place taps; LU.2 and LU.3 want diffusion within 15 um of a tap
 
 # Our values for the copy's config.mk. The platform's hs cells are never named.
 SETTINGS = {
@@ -96,17 +96,16 @@ def copy_platform(target):
     for name in [*SETTINGS, *DROPPED]:
         if name not in names:
             raise PlatformError(f"{source}/config.mk sets no {name}, so the copy cannot replace it")
+    # Whole statements, so that a value continued on the next line is replaced with it
     lines = []
-    for line in text.splitlines():
+    for line in re.sub(r"\\\n", " ", text).splitlines():
         match = re.match(r"^export\s+(\w+)\s*[?+]?=", line)
         if match and match.group(1) in DROPPED:
             continue
         if match and match.group(1) in SETTINGS:
             line = f"export {match.group(1)} = {SETTINGS[match.group(1)]}"
-            # LIB_FILES and GDS_FILES continue on the next line in the original
         lines.append(line)
     text = "\n".join(lines) + "\n"
-    text = re.sub(r"^(export (?:LIB_FILES|GDS_FILES) = [^\n]*)\n\s+\$\(ADDITIONAL_\w+\)\n", r"\1\n", text, flags=re.M)
     text += "\n# subcell: steps that need a cell not drawn yet\n"
     text += "".join(f"export {name} = {value}\n" for name, value in TURNED_OFF.items())
     (target / "config.mk").write_text(text)
