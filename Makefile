@@ -60,10 +60,10 @@ $(BLOCK_RESULTS)/6_final.gds: block/generate.py block/platform_copy.py block/rep
 	test -s $(BLOCK_RESULTS)/6_final.odb
 	$(PYTHON) block/report.py build/block
 
-# 6. AUDIT of our library, which must be clean, and surveys of the kit's hd and hs libraries
+# 6. AUDIT of our library, which must have no error or warning, and surveys of the kit's hd and hs libraries
 AUDIT := $(VENV)/bin/subcell-audit --jobs $(shell nproc)
 audit: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) | venv
-	$(AUDIT) --template templates/subcell.toml
+	$(AUDIT) --template templates/subcell.toml --fail-on warning
 	$(AUDIT) --template templates/sky130_fd_sc_hd.toml --survey
 	$(AUDIT) --template templates/sky130_fd_sc_hs.toml --survey
 
@@ -87,7 +87,7 @@ signoff: gds lef extract char block audit
 # The hold bench tests simulate beside the extracted mux2_1 and drive inputs with the extracted inv_1.
 # The characteriser's tests read the Liberty just built. The audit plugin adds a test per cell and check.
 test: venv extract char
-	$(PYTHON) -m pytest -q --audit-template templates/subcell.toml
+	$(PYTHON) -m pytest -q --audit-template templates/subcell.toml --audit-fail-on warning
 
 # Restoring forms of the carry-mux at tt, ss and ss_cold; not part of CI (69 runs, about 25 minutes with
 # five jobs on 8 cores)

@@ -1,9 +1,9 @@
 Audit kit
 =========
 
-``subcell-audit`` checks a SKY130 standard-cell library against a template of its row: the boundary, site and grid, the supply rails, and the LEF against the GDS. It reads any library that has a GDS and LEF files, ours and the kit's alike, and writes one plain-text report per cell and one per library. The same checks run as a pytest suite through a plugin in the package. This note covers the first three checks (grid, rails and lefgds). Wells, implants, abutment and pin access come in a later step and stand in signoff/pending.
+``subcell-audit`` checks a SKY130 standard-cell library against a template of its row: the boundary, site and grid, the supply rails, and the LEF against the GDS. It reads any library that has a GDS and LEF files, ours and the kit's alike, and writes one plain-text report per cell and one per library. The same checks run as a pytest suite through a plugin in the package. This note covers the first three checks (grid, rails and lefgds) and the severities of their findings. Wells, implants, abutment and pin access come in a later step and stand in signoff/pending.
 
-Geometry is read with klayout.db. The GDS is flattened cell by cell, and every coordinate is compared in whole database units of that GDS, never in floating-point microns, because the hs GDS has a database unit of 0.0009999999999999998 um. A template figure that is no whole number of database units is an error. The LEF geometry comes from KLayout's LEF reader, with each pin shape tagged by its pin name. The MACRO header (CLASS, FOREIGN, ORIGIN, SIZE, SYMMETRY, SITE, and DIRECTION and USE of each pin) comes from our own reader, which takes cells of two rows, SYMMETRY X Y R90, pins with no USE and macros with no FOREIGN, and fails on any line that it cannot parse, naming the file and line (DR-8).
+Geometry is read with klayout.db. The GDS is flattened cell by cell, and every coordinate is compared in whole database units of that GDS, never in floating-point microns, because the hs GDS has a database unit of 0.0009999999999999998 um. A template figure that is no whole number of database units is an error. Labels and pin-purpose shapes (67/16, 68/16) are read from the cell itself, not from its children, while the geometry that carries the nets is flattened. The LEF geometry comes from KLayout's LEF reader, with each pin shape tagged by its pin name. The MACRO header (CLASS, FOREIGN, ORIGIN, SIZE, SYMMETRY, SITE, and DIRECTION and USE of each pin) comes from our own reader, which takes cells of two rows, SYMMETRY X Y R90, pins with no USE and macros with no FOREIGN, and fails on any line that it cannot parse, naming the file and line (DR-8).
 
 Checks
 ------
@@ -16,25 +16,172 @@ Checks
      - Finds
      - Measured against
    * - grid
-     - a vertex off the manufacturing grid, a width that is no whole number of sites, a height that is no whole number of rows, a lower left corner other than (0, 0), boundary layers that disagree, a LEF SIZE that differs from the boundary, a LEF ORIGIN other than 0 0
-     - ``grid.manufacturing_um``, ``site``, ``boundary.layers``
+     - a vertex off the manufacturing grid (on a mask layer, or on a marker layer), a width that is no whole number of sites, a height that is no whole number of rows, a lower left corner other than (0, 0), boundary layers that disagree, a LEF SIZE that differs from the boundary, a LEF ORIGIN other than 0 0
+     - ``grid``, ``site``, ``boundary.layers``
    * - rails
      - a rail on li1 or met1 that is missing, short, narrow or misplaced, at every row edge of the cell (y = 0, one row height, and so on, alternately VGND and VPWR)
      - ``rails.li1`` and ``rails.met1``
    * - lefgds
-     - a LEF pin on metal with no label in the GDS, or a label with no such pin; a LEF pin shape that lies off its net; a labelled pin shape of the net (pin purpose, 67/16 and 68/16) that the LEF pin does not cover; li1 or met1 under neither a PIN nor an OBS
+     - a LEF pin on metal with no label, or a label with no LEF pin; a pin labelled only in a child cell; a LEF pin shape off its net; a pin's own metal under OBS; a labelled pin shape that no metal of the LEF pin reaches; li1 or met1 under neither a PIN nor an OBS
      - ``layers``
 
-The boundary is the box on the first of the template's boundary layers that the cell carries. Every other boundary layer that the cell carries must hold the same box. A cell with no boundary layer at all cannot be checked, which is an error.
+The boundary is the box on the first of the template's boundary layers that the cell carries. Every other boundary layer that the cell carries must hold the same box. A cell with no boundary layer at all cannot be checked, which is an error. The off-grid vertices of mask layers and of all other layers are two findings, so that a poly vertex is never hidden behind a pin marker of the same cell (DR-26). The template lists the mask layers.
 
-A rail must cover the cell's whole width on its row edge. At the middle of every stretch between the rail's distinct x edges, the rail's piece that holds the row edge is measured. It is narrow where it is thinner than the template's width, and misplaced where it is wide enough but does not cover the band of that width centred on the row edge. A finding gives the narrowest or the farthest place.
+A rail is made of the pieces that cross its row edge. Every met1 piece on the line is rail. An li1 piece on the line is rail where an mcon joins it to that met1, so that an li1 strap of another net crossing the line is not taken for rail. The rail must cover the cell's whole width on the line (short, or missing where nothing covers it). At the middle of every stretch between the rail's distinct x edges, holes included, the rail piece that covers the row edge is measured. It is narrow where it is thinner than the template's width, and misplaced where it is wide enough but does not cover the band of that width centred on the row edge. A finding gives the narrowest or the farthest place, and a short rail gives its first gap.
 
-A pin's net is traced in the GDS from each of its labels on li1 or met1, through li1, mcon and met1, because Magic writes a pin's whole net, a second li1 piece or a met1 strap, as its LEF PORT (DR-11). A pin's covered share is the area of the net's pin-purpose shapes that the LEF pin covers, over all of that area. VNB and VPB, which the kit's LEF places on nwell and pwell, are compared only where a LEF puts them on metal.
+Pins against nets
+-----------------
+
+A pin's net is traced in the GDS from each of its labels on li1 or met1, through li1, mcon and met1, because Magic writes a pin's whole net, a second li1 piece or a met1 strap, as its LEF PORT (DR-11). A LEF pin shape on metal that the net does not hold is off its net. Where a second trace that also follows licon and poly reaches the shape, it is joined through poly, which is a note (the kit's a31oi_2 joins an li1 island of A1 this way).
+
+Coverage is seen from above. Each li1 or met1 piece that holds one of the pin's labels or pin shapes is traced on its own, because a trace from every label together joins a cut piece back to the pin through its other labels (DR-27). A piece whose trace reaches a LEF shape of the pin is joined to it. A pin shape covered by the LEF pin on its own layer needs nothing more. A joined li1 pin shape that the LEF met1 covers from above is the usual met1 pin of the kit (a note), and a joined pin shape that the LEF pin does not cover, in part or at all, is a note that gives the pin's share covered from above. A piece that only a trace through poly joins is a note, and a piece that nothing joins is an error. A pin with no pin shape on its net cannot be measured this way, and the report says so under "not measured".
+
+A LEF pin whose label sits only in a child cell is an error, and its net, coverage and OBS are still checked from the child's labels and pin shapes, so that such a cell never goes unchecked (DR-28). OBS over the pin's own labelled or LEF-covered piece of metal is an error. OBS over a second piece of the net, joined to the pin through another layer, is a note. VNB and VPB, which the kit's LEF places on nwell and pwell, are compared only where a LEF puts them on metal.
+
+Severities
+----------
+
+Every finding has a severity, fixed by its kind in the table below.
+
+- An error is a fault that breaks the masks or the kit's DRC, abutment, routing, extraction, or a LEF user's view of the cell.
+- A warning is true but harmless in the usual flows.
+- A note records a design choice of the library that the rule would otherwise flag, with the reason.
+
+Exit 1 without ``--survey``, and a failing pytest item, come from errors. ``--fail-on warning`` (``--audit-fail-on warning`` in pytest) fails on warnings too, which ``make audit`` and ``make test`` use on our library. The code holds the same table in ``subcell_audit.checks.SEVERITIES``, and a unit test holds the two equal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 8 52
+
+   * - Check
+     - Kind
+     - Severity
+     - Reason
+   * - grid
+     - vertex off the manufacturing grid on a mask layer
+     - error
+     - the mask writer snaps or refuses the vertex
+   * - grid
+     - vertex off the manufacturing grid on a marker layer
+     - warning
+     - pin, label and area markers make no mask
+   * - grid
+     - boundary layers disagree
+     - error
+     - a tool that takes the cell's extent from the other layer places it wrong
+   * - grid
+     - origin is not (0, 0)
+     - error
+     - LEF and DEF place the cell by its lower left corner
+   * - grid
+     - width is no whole number of sites
+     - error
+     - the cell cannot be placed on the row's sites
+   * - grid
+     - height is no whole number of rows
+     - error
+     - the cell cannot be placed in rows
+   * - grid
+     - LEF SIZE differs from the boundary
+     - error
+     - the placer abuts cells by the LEF SIZE
+   * - grid
+     - LEF ORIGIN is not (0, 0)
+     - error
+     - the LEF user's view is shifted from the GDS
+   * - rails
+     - missing li1 rail
+     - error
+     - the abutting cell's li1 rail ends at the edge and breaks its spacing
+   * - rails
+     - missing met1 rail
+     - error
+     - the row's supply does not reach the cell
+   * - rails
+     - short li1 rail
+     - error
+     - a gap at a shared row edge leaves li1 ends closer than the li1 spacing to the neighbour's
+   * - rails
+     - short met1 rail
+     - error
+     - the followpin and the neighbour's rail meet a gap
+   * - rails
+     - short li1 rail at an inner row edge
+     - warning
+     - nothing abuts an inner row edge of a multi-row cell, and the met1 rail over it carries the supply
+   * - rails
+     - narrow li1 rail
+     - error
+     - the li1 rail's width is the least li1 width of the kit
+   * - rails
+     - narrow met1 rail
+     - error
+     - the followpin of the platform is that wide over the rail
+   * - rails
+     - misplaced li1 rail
+     - error
+     - the rail no longer lies on the shared row edge
+   * - rails
+     - misplaced met1 rail
+     - error
+     - the rail no longer lies under the followpin
+   * - lefgds
+     - LEF pin with no label in the GDS
+     - error
+     - the LEF promises a pin that the layout does not name
+   * - lefgds
+     - pin labelled only in a child cell
+     - error
+     - LVS and extraction of the cell see no pin at its top level
+   * - lefgds
+     - GDS label with no LEF pin
+     - error
+     - a router never connects the labelled net
+   * - lefgds
+     - pin on layers that the audit does not trace
+     - note
+     - the LEF pin lies above met1 (a probe cell's supply on met3 to met5) and is not compared
+   * - lefgds
+     - LEF pin shape off its net
+     - error
+     - a router connects to metal that is not the pin
+   * - lefgds
+     - LEF pin shape joined to its net through poly
+     - note
+     - the kit joins some pin pieces through licon and poly, which conducts
+   * - lefgds
+     - pin metal under OBS
+     - error
+     - a piece of the pin's own metal is hidden from the router as a blockage
+   * - lefgds
+     - second piece of the pin's net in OBS
+     - note
+     - the LEF writer lists a piece joined through another layer as OBS, which the router avoids
+   * - lefgds
+     - pin shape that no metal of the LEF pin reaches
+     - error
+     - the labelled metal is open from the pin that a router connects to
+   * - lefgds
+     - pin shape joined to its LEF pin through poly
+     - note
+     - the labelled metal reaches the LEF pin through licon and poly
+   * - lefgds
+     - met1 pin over its li1 pin shape through an mcon
+     - note
+     - the kit's met1-only pins cover their li1 pin shapes from above
+   * - lefgds
+     - pin shape outside the LEF pin, joined to it through metal
+     - note
+     - the labelled metal is joined to the LEF pin through li1 and an mcon elsewhere
+   * - lefgds
+     - metal under neither PIN nor OBS
+     - error
+     - a router may route over metal that the LEF does not show
 
 Template
 --------
 
-A template is a TOML file in templates/. Every figure comes with the kit rule or file that it was taken from, in the ``source`` key of its table. A key that is absent or unknown, a layer that is no layer/datatype pair, a figure that is not positive, and a kit that is not a folder under $PDK_ROOT are errors.
+A template is a TOML file in templates/. Every figure comes with the kit rule or file that it was taken from, in the ``source`` key of its table. A key that is absent or unknown, a layer that is no layer/datatype pair, a figure that is not positive, and a kit that is not a folder under $PDK_ROOT are errors. To audit another library, copy the template nearest to it, point ``gds`` and ``lef`` at its files and set the figures of its row.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +201,14 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
      - the site's name, width and height in um
    * - ``[grid] manufacturing_um``
      - the manufacturing grid
+   * - ``[grid] mask_layers``, ``mask_source``
+     - the layers that make a mask, whose off-grid vertices are errors, and where the list comes from
    * - ``[tracks]``
      - the li1 x and met1 y track pitches and offsets, for the access check of the next step
    * - ``[rails.li1]``, ``[rails.met1]``
      - each rail's least width
+   * - ``[layers.poly]``, ``[layers.licon]``
+     - GDS layer/datatype of poly and licon1, for joins through poly
    * - ``[layers.li1]``, ``[layers.mcon]``, ``[layers.met1]``
      - GDS layer/datatype of the drawing, pin and label purposes, and the LEF layer name
 
@@ -82,12 +233,12 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
      - 0.17 and 0.48 um
      - 0.17 and 0.48 um
 
-The kit's GDS files carry no 235/4 (DR-8). Their cell box is on 236/0 and on areaid.standardc (81/4). In seven two-row cells of hd, 236/0 holds one row while 81/4 and the LEF SIZE hold two, so 81/4 comes first in the kit's templates.
+The kit's GDS files carry no 235/4 (DR-8). Their cell box is on 236/0 and on areaid.standardc (81/4). In seven two-row cells of hd, 236/0 holds one row while 81/4 and the LEF SIZE hold two, so 81/4 comes first in the kit's templates. The met1 rail width of each kit template is the followpin width of its platform's pdn.tcl (0.48 um on sky130hd and sky130hs), which a unit test reads from the file.
 
 Reports and exit codes
 ----------------------
 
-``subcell-audit --template T [--gds F ...] [--lef F ...] [--cells C ...] [--jobs N] [--survey] [--out D]`` writes D/LIB/CELL.txt for each cell (the checks run, each finding with its rule, place in um, measured and required values, and the checks that could not run) and D/LIB.txt for the library (its inputs, counts per check, and every finding). Findings that agree in all but the cell are one entry of the library report, with the cells listed once. ``--jobs`` runs that many worker processes, each of which reads the library once. A progress line with the count of cells done goes to stderr.
+``subcell-audit --template T [--gds F ...] [--lef F ...] [--cells C ...] [--jobs N] [--survey] [--fail-on error|warning] [--out D]`` writes D/LIB/CELL.txt for each cell and D/LIB.txt for the library. A cell report lists the checks run, each finding with its severity, rule, place in um and measured and required values (errors first), the rules that could not be measured on the cell, and the checks that could not run. The library report gives its inputs, the cells audited (those of ``--cells`` by name), the count of findings per check and severity, every finding under its severity, the rules not measured and the checks that could not run. Findings that agree in all but the cell are one entry, with the cells listed once. ``--cells`` rewrites the reports of the cells named and leaves the other cell reports in place. ``--jobs`` runs that many worker processes, each of which reads the library once. A progress line with the count of cells done goes to stderr.
 
 .. list-table::
    :header-rows: 1
@@ -96,63 +247,142 @@ Reports and exit codes
    * - Exit
      - When
    * - 0
-     - no finding, or findings with ``--survey``
+     - no error (and no warning with ``--fail-on warning``), or any findings with ``--survey``
    * - 1
-     - findings, without ``--survey``
+     - errors, or warnings with ``--fail-on warning``, without ``--survey``
    * - 2
      - a missing, truncated or garbled GDS, LEF or template, an unknown cell, or a check that could not run on a cell, with or without ``--survey``
 
-The pytest plugin adds ``--audit-template``, ``--audit-gds`` and ``--audit-lef`` and collects one test for each cell and check. ``make test`` runs it on our library, where every test must pass.
+The pytest plugin adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` and ``--audit-fail-on`` and collects one test for each cell and check. ``make test`` runs it on our library with ``--audit-fail-on warning``.
 
 Surveys
 -------
 
-``make audit`` runs the three checks on our library, which must be clean, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit fd3a40a, which wrote the committed reports. The CI runs of later commits hold them equal.
+``make audit`` runs the three checks on our library, which must have no error and no warning, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit @@COMMIT@@, which wrote the committed reports.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 24 24 24
 
-   * - Findings
+   * - Findings (error / warning / note)
      - subcell (4 cells)
      - hd (437 cells)
      - hs (390 cells)
    * - grid
-     - 0
-     - 8 on 8 cells
-     - 0
+     - 0 / 0 / 0
+     - 7 / 1 / 0
+     - 0 / 0 / 0
    * - rails
-     - 0
-     - 14 on 7 cells
-     - 0
+     - 0 / 0 / 0
+     - 0 / 7 / 0
+     - 0 / 0 / 0
    * - lefgds
-     - 0
-     - 117 on 62 cells
-     - 798 on 386 cells
-   * - could not run
-     - 0
-     - 0
-     - 0
+     - 0 / 0 / 0
+     - 0 / 0 / 112
+     - 798 / 0 / 2
+   * - could not run, rules not measured
+     - 0, 0
+     - 0, 0
+     - 0, 0
 
-In hd, the seven two-row level shifters (lpflow_lsbuf_*_isowell*) account for the boundary and rail findings, and one vertex of a2111oi_1 on 122/16 lies off the grid. Most lefgds findings in hd are supply pins whose li1 pin shapes on the rail the met1-only LEF pin does not cover, and pins whose GDS pin shape lies on li1 where the LEF pin is on met1. The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1, which come from the platform, not from the library (DR-13), and they give 768 of the 798 hs findings. The hs report says so in its note.
+The seven hd errors are the two-row level shifters (lpflow_lsbuf_*_isowell*) whose 236/0 box covers one row of two, which the library's owners would mend. The warnings are the four vertices of a2111oi_1 off the grid on the pwell pin marker 122/16, and the li1 rail of the same seven level shifters, absent at their inner row edge from x 1.89 to 4.89 um, under a whole met1 rail. The notes are design choices of the kit, each read against the layout for the example cell below.
 
-The whole hd survey took 10.4 s on one core and 4.0 s with eight jobs on the 8-core machine, and 7.5 s with two jobs on two of its cores (scripts/audit_speed.py, run on the working tree that became commit fd3a40a).
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Note
+     - Count
+     - Example
+   * - met1 pin over its li1 pin shape through an mcon
+     - 90 (hd)
+     - sky130_fd_sc_hd__buf_1, VGND: the met1 rail pin covers the 0.17 um li1 pin shape at x 0.155 um, which an mcon joins
+   * - pin shape outside the LEF pin, joined to it through metal
+     - 19 (hd)
+     - sky130_fd_sc_hd__mux4_2, S0: of two li1 pin shapes on one li1 piece, the one at y 1.105 um lies below the met1 pin, and the piece reaches the pin through the mcon at y 1.445 um
+   * - LEF pin shape joined to its net through poly
+     - 1 (hd)
+     - sky130_fd_sc_hd__a31oi_2, A1: the LEF rectangle at x 2.905 um lies on an li1 island whose licon sits on A1's poly
+   * - pin on layers that the audit does not trace
+     - 2 (hd)
+     - sky130_fd_sc_hd__probec_p_8, VGND and VPWR: LEF pins on met3 to met5, with the met1 rails in OBS
+   * - second piece of the pin's net in OBS
+     - 2 (hs)
+     - sky130_fd_sc_hs__xnor2_2, A: the li1 piece at x 0.425 um, joined to the pin through met1, is listed as OBS
+   * - pin shape joined to its LEF pin through poly
+     - 0
+     - none in either survey; the unit test cell of tests/test_audit.py draws one
+
+The 20 met1-only hd pins that were covered from above in part or not at all before this step are now 19 notes of the second kind. The twentieth, LO of macro_sparecell, counted pin shapes of its child cells, and its own pin shape is covered whole.
+
+The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1, which come from the platform, not from the library (DR-13), and they give 768 of the 798 hs errors. The rest are pin shapes of the flops' clock and scan inputs that lie where the hs GDS has no li1 (sdfrtp_1 CLK, 0.23 um2), li1 under neither PIN nor OBS in the flops and decaps, and the two tap cells' VPB squares. The hs report says so in its note.
+
+The whole hd survey took 11.8 s on one core and 3.4 s with eight jobs on the 8-core machine, and 7.2 s with two jobs on two of its cores (scripts/audit_speed.py, run on the working tree that became commit @@COMMIT@@).
 
 Faults
 ------
 
-Two planted faults prove the checks in ``signoff run``. Each is a patch applied to a copy of the project and a [[fault]] entry whose command runs the audit from the copy's own source.
+Two planted faults prove the checks in ``signoff run``. Each is a patch applied to a copy of the project and a [[fault]] entry whose command runs the audit from the copy's own source. Each ``says`` quotes the severity with the finding, so that a fault filed at a lower severity is no longer caught.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 48 30
+   :widths: 22 43 35
 
    * - Fault
      - Patch
      - Finding
    * - off_grid
      - moves the written subcell__carrymux_1 right by one database unit
-     - vertex off the manufacturing grid
+     - error grid: vertex off the manufacturing grid on a mask layer
    * - lef_pin_uncovered
      - moves the LEF pin A of subcell__carrymux_1 up by 0.2 um, off its li1
-     - LEF pin shape off its net
+     - error lefgds: LEF pin shape off its net
+
+Cases on copies of kit cells
+----------------------------
+
+tests/test_audit_cases.py builds each case at test time from the kit's GDS and LEF, or from our carry-mux, into a copy. The edits are in tests/cases/audit_copies.py, and no GDS is committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 55 40
+
+   * - Case
+     - Copy
+     - Wanted and found
+   * - 1
+     - buf_1 with its VGND met1 rail 0.47 um wide over 0.6 um
+     - error, narrow met1 rail (the hd template's 0.46 um missed it)
+   * - 2
+     - buf_1 with a slot inside its li1 rail, leaving 0.095 um at x 0.96 to 1.15 um
+     - error, narrow li1 rail
+   * - 3
+     - macro_sparecell as it is
+     - no lefgds finding
+   * - 4
+     - buf_1 with no pin-purpose shape, and the upper rectangle of X moved into OBS
+     - error, pin metal under OBS, and coverage of X not measured for want of a pin shape
+   * - 5
+     - buf_1 VGND, dfsbp_1 SET_B, xor2_2 B, clkinv_16 A
+     - note, met1 pin over its li1 pin shape through an mcon
+   * - 6
+     - a31oi_2, and the same with the licon under the A1 island removed
+     - note, then error (LEF pin shape off its net)
+   * - 7
+     - a2111oi_1 as it is
+     - warning, off-grid vertices on 122/16
+   * - 8
+     - lpflow_lsbuf_lh_isowell_4 as it is, and buf_1 with its li1 rail cut at the left edge
+     - one warning (short li1 rail at an inner row edge), and an error (short li1 rail)
+   * - 9
+     - probec_p_8 as it is
+     - two notes naming met3, met4 and met5
+   * - 10
+     - a2111oi_1 with one poly vertex moved right by one database unit
+     - error for 66/20 beside the warning for 122/16
+   * - 11
+     - mux4_2 as it is, and with S0's li1 cut from y 1.29 to 1.43 um
+     - note, then error (pin shape that no metal of the LEF pin reaches)
+   * - 12
+     - subcell__carrymux_1 with its labels and pin shapes in a child cell, and the lef_pin_uncovered patch
+     - six errors (pin labelled only in a child cell) and the error LEF pin shape off its net

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan went through one round of three independent readings. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets. Each finding came with a concrete failing case, and the plan was fixed after the round. The findings keep their identifiers DR-1 to DR-20. A later reading of the change to keepers enabled by the select gave DR-21 to DR-25 (below).
+Before design work the plan went through one round of three independent readings. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets. Each finding came with a concrete failing case, and the plan was fixed after the round. The findings keep their identifiers DR-1 to DR-20. A later reading of the change to keepers enabled by the select gave DR-21 to DR-25, and one of the audit's severities gave DR-26 to DR-28 (below).
 
 Where a finding is covered by a later step of the plan (the plan's section Order of work), the part is not built yet and stands in signoff/pending under the key given.
 
@@ -257,3 +257,63 @@ Cases met while the characteriser, the routed block and the first audit checks w
      - minor
      - The kit's templates take 81/4 first, and the grid check reports the disagreement.
      - reports/audit/sky130_fd_sc_hd.txt, and tests/test_audit.py (no check that could not run on hd).
+
+Audit severities
+----------------
+
+The plan gained severities for audit findings and labels read from the cell itself, and one more reading looked for faults in that change on copies of hd cells and of ours (DR-26 to DR-28). Reading each finding of the hd survey against the layout gave the other cases. Each case is a test in tests/test_audit_cases.py on a copy built at test time (doc/audit.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-26
+     - a2111oi_1 with one poly vertex moved right by one database unit: the single grid finding grew to 5 vertices and still named 122/16 first, so a severity taken from that layer would file a mask defect as a warning.
+     - serious
+     - Off-grid vertices on mask layers and on the other layers are two findings, an error and a warning. The template lists the mask layers with their source, and the [[fault]] off_grid quotes "error".
+     - test_off_grid_poly_vertex_is_an_error_beside_the_marker_warning, test_mask_and_marker_vertices_are_two_findings_in_either_order, and the fault off_grid of ``signoff run``.
+   * - DR-27
+     - mux4_2 with S0's li1 cut from y 1.29 to 1.43 um gave a report byte-identical to the clean cell's, because the net was traced from all labels together and the cut piece joined the pin again through the other label.
+     - serious
+     - Each labelled li1 or met1 piece is traced on its own. A note is given only where the piece reaches the LEF pin, and a piece that nothing reaches is an error.
+     - test_mux4_s0_cut_is_an_error and test_mux4_s0_clean_is_a_note.
+   * - DR-28
+     - The carry-mux with its labels in a child cell and the lef_pin_uncovered patch gave six "no label" findings, the same as a clean cell of that kind, and no off-net finding.
+     - serious
+     - "Pin labelled only in a child cell" is an error of its own, and the net rules still run from the child's labels and pin shapes.
+     - test_labels_in_a_child_cell_with_the_uncovered_pin.
+   * - Template rail width
+     - The hd template set the met1 rail to 0.46 um and cited the followpin of the sky130hd platform's pdn.tcl, which is 0.48 um. A copy of buf_1 whose met1 rail is 0.47 um wide over 0.6 um passed.
+     - serious
+     - The template takes 0.48 um from the cited line, and the narrow rail is an error.
+     - test_hd_met1_rail_width_is_the_followpin_width reads pdn.tcl; test_met1_rail_narrow_over_600_nm.
+   * - Slot in a rail
+     - A slot inside buf_1's li1 rail that left 0.095 um from x 0.96 to 1.15 um passed, because the widths were sampled between the polygon's outer edges only.
+     - serious
+     - The rail is sampled at the x edges of its holes too.
+     - test_slot_inside_li1_rail.
+   * - Pin with no pin shape
+     - A copy of buf_1 with no 67/16 or 68/16 shape and the upper rectangle of X moved into OBS passed, because coverage was skipped where a pin had no pin shape.
+     - serious
+     - The cell report lists coverage of each such pin under "not measured" with the reason, and OBS over the pin's own metal is an error.
+     - test_pin_with_no_pin_shape_is_not_measured_and_obs_part_is_found.
+   * - Met1 pin over li1
+     - buf_1 VGND, dfsbp_1 SET_B, xor2_2 B and clkinv_16 A were reported as covering 0 or 50 % of their pin shapes, equal to a real miss, where the met1 pin covers the li1 pin shape from above and an mcon joins them.
+     - serious
+     - Coverage is seen from above on li1 and met1 together. Such a pin is a note, where each labelled piece reaches the met1 pin.
+     - test_met1_pin_over_li1_pin_shape_is_a_note, and the 90 notes of the hd survey.
+   * - Labels of child cells
+     - macro_sparecell drew four "label with no LEF pin" findings and a 10 % coverage of LO from the labels and pin shapes of its child cells.
+     - minor
+     - Labels and pin shapes are read from the cell itself.
+     - test_sparecell_reads_its_own_labels.
+   * - A strap taken for a rail
+     - In the two-row level shifters an li1 strap inside the gap of the middle li1 rail was reported as a misplaced rail beside the short rail.
+     - minor
+     - An li1 piece on the row edge is rail only where an mcon joins it to the met1 rail. A short li1 rail at an inner row edge of a multi-row cell is a warning, because nothing abuts there.
+     - test_level_shifter_middle_rail_is_one_finding, test_li1_strap_with_no_mcon_is_no_rail and test_short_li1_rail_at_an_outer_edge_is_an_error.

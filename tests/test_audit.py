@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from subcell_audit.audit import audit_cell
-from subcell_audit.checks import lefgds, rails
+from subcell_audit.checks import SEVERITIES, Finding, lefgds, rails
 from subcell_audit.cli import main
 from subcell_audit.library import Library
 from subcell_audit.template import TemplateError, load_template
@@ -22,7 +22,8 @@ WIDTH = 960                         # two sites of our template, in database uni
 # Two sites wide, with both rails on li1 and met1 tied by mcons, and one input A on li1.
 
 def draw(path, move=None):
-    """The test cell t; move maps a part ('vertex', 'met1_rail', 'li1_rail', 'pin') to its changed box."""
+    """The test cell t; move maps a part ('vertex', 'met1_rail', 'li1_rail', 'pin') to its changed box, and
+    'extra' to a list of (layer, box) drawn besides."""
     move = move or {}
     layout = db.Layout()
     layout.dbu = 0.001
@@ -48,6 +49,8 @@ def draw(path, move=None):
     cell.shapes(layout.layer(68, 5)).insert(db.Text("VPWR", db.Trans(480, 3330)))
     if "vertex" in move:
         box((66, 20), *move["vertex"])
+    for layer, corners in move.get("extra", ()):
+        box(layer, *corners)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(str(path), options)
@@ -98,8 +101,24 @@ def test_test_cell_is_clean(tmp_path, ours):
 def test_vertex_one_unit_off_the_grid(tmp_path, ours):
     assert kinds(audit_test_cell(tmp_path, ours, {"vertex": (400, 2000, 600, 2200)}), "grid") == []
     result = audit_test_cell(tmp_path, ours, {"vertex": (401, 2000, 600, 2200)})
-    assert kinds(result, "grid") == ["vertex off the manufacturing grid"]
-    assert "2 vertices off it" in result.findings[0].measured
+    assert kinds(result, "grid") == ["vertex off the manufacturing grid on a mask layer"]
+    assert result.findings[0].measured == "2 vertices off it on 66/20"
+    assert result.findings[0].severity == "error"
+
+
+@pytest.mark.parametrize("marker_first", [False, True])
+def test_mask_and_marker_vertices_are_two_findings_in_either_order(tmp_path, ours, marker_first):
+    """The lower-left off-grid vertex is on the marker layer in one order and on poly in the other: the mask
+    finding is an error of its own either way."""
+    low, high = (401, 1800, 600, 1900), (601, 2000, 700, 2200)
+    marker, poly = (low, high) if marker_first else (high, low)
+    result = audit_test_cell(tmp_path, ours, {"extra": [((122, 16), marker), ((66, 20), poly)]})
+    found = {finding.kind: finding for finding in result.findings if finding.check == "grid"}
+    assert sorted(found) == ["vertex off the manufacturing grid on a marker layer",
+                             "vertex off the manufacturing grid on a mask layer"]
+    assert found["vertex off the manufacturing grid on a mask layer"].measured == "2 vertices off it on 66/20"
+    assert found["vertex off the manufacturing grid on a mask layer"].x_um == poly[0] / 1000
+    assert found["vertex off the manufacturing grid on a marker layer"].severity == "warning"
 
 
 def test_lef_size_one_unit_off_the_boundary(tmp_path, ours):
@@ -132,6 +151,31 @@ def test_rail_shifted_is_misplaced(tmp_path, ours):
     result = audit_test_cell(tmp_path, ours, {"met1_rail": (0, -200, WIDTH, 280)})
     assert kinds(result, "rails") == ["misplaced met1 rail"]
     assert "y = 0.04 um" in next(finding.measured for finding in result.findings if finding.check == "rails")
+
+
+@pytest.mark.parametrize("wide_first", [False, True])
+def test_rail_gaps_are_summed_and_the_first_is_named(tmp_path, ours, wide_first):
+    """Two gaps of 100 and 200 units in the li1 rail, in both orders: the covered length is the width less
+    both, and the finding names the leftmost gap. Each piece has an mcon to the met1 rail, so each is rail."""
+    gaps = [(220, 320), (540, 740)] if not wide_first else [(220, 420), (640, 740)]
+    pieces = [(0, gaps[0][0]), (gaps[0][1], gaps[1][0]), (gaps[1][1], WIDTH)]
+    extra = [((67, 20), (left, -85, right, 85)) for left, right in pieces]
+    extra += [((67, 44), (left + 25, -85, left + 195, 85)) for left, _ in pieces]
+    result = audit_test_cell(tmp_path, ours, {"li1_rail": (0, 0, 1, 1), "extra": extra})
+    rail = [finding for finding in result.findings if finding.check == "rails"]
+    assert [(finding.severity, finding.kind) for finding in rail] == [("error", "short li1 rail")]
+    assert rail[0].measured == (f"li1 rail at y = 0.0 um covers 0.66 um of the width, first gap from "
+                                f"x = {gaps[0][0] / 1000:g} to {gaps[0][1] / 1000:g} um")
+
+
+def test_li1_strap_with_no_mcon_is_no_rail(tmp_path, ours):
+    """An li1 strap crosses the VGND line in a gap of the li1 rail; with no mcon to the met1 rail it is
+    another net's li1, so the gap stays a gap."""
+    extra = [((67, 20), (0, -85, 400, 85)), ((67, 20), (560, -85, WIDTH, 85)), ((67, 20), (430, -200, 530, 300))]
+    result = audit_test_cell(tmp_path, ours, {"li1_rail": (0, 0, 1, 1), "extra": extra})
+    rail = [finding for finding in result.findings if finding.check == "rails"]
+    assert [finding.kind for finding in rail] == ["short li1 rail"]
+    assert "first gap from x = 0.4 to 0.56 um" in rail[0].measured
 
 
 def test_missing_rail(tmp_path, ours):
@@ -185,9 +229,10 @@ def test_pin_one_unit_short_of_its_li1(tmp_path, ours):
 
 def test_pin_that_leaves_part_of_its_li1_uncovered(tmp_path, ours):
     result = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.200, 1.000, 0.370, 1.250)))
-    assert kinds(result, "lefgds") == ["labelled pin shape not covered by the LEF pin",
-                                       "metal under neither PIN nor OBS"]
-    assert "covers 50.00 %" in next(finding.measured for finding in result.findings if "labelled" in finding.kind)
+    assert kinds(result, "lefgds") == ["metal under neither PIN nor OBS",
+                                       "pin shape outside the LEF pin, joined to it through metal"]
+    assert "covers 50.00 % of its pin shapes from above" in next(
+        finding.measured for finding in result.findings if "outside" in finding.kind)
 
 
 def test_net_is_traced_through_mcon(tmp_path, ours):
@@ -203,28 +248,73 @@ def test_net_is_traced_through_mcon(tmp_path, ours):
 def test_pin_set_that_differs(tmp_path, ours):
     text = lef_text().replace("  PIN A", "  PIN B").replace("  END A", "  END B")
     result = audit_test_cell(tmp_path, ours, lef=text)
-    assert kinds(result, "lefgds") == ["GDS label with no LEF pin on metal", "LEF pin with no label in the GDS"]
+    assert kinds(result, "lefgds") == ["GDS label with no LEF pin", "LEF pin with no label in the GDS"]
 
 
 def test_hd_pin_coverage_against_coordinates(pdk_root):
-    """sky130_fd_sc_hd__buf_1: its VGND pin shapes lie on li1 (67/16) and met1 (68/16) at the lower rail,
-    and the LEF pin VGND is a met1 rectangle over the whole rail, so it covers the met1 share alone."""
+    """sky130_fd_sc_hd__sdfrtp_1, pin RESET_B: two li1 pin shapes (67/16) of 0.17 x 0.17 um under a met1-only
+    LEF pin. The shape at x 9.945 to 10.115, y 0.765 to 0.935 lies under the LEF rectangles 9.885 0.735 10.175
+    0.780, 6.445 0.780 10.175 0.920 and 9.630 0.920 10.175 0.965, so it is covered whole. The shape at x 9.825
+    to 9.995, y 1.105 to 1.275 lies under the rectangle 9.630 0.965 9.920 1.305 from x 9.825 to 9.920 only."""
     template = load_template(TEMPLATES / "sky130_fd_sc_hd.toml")
     library = Library(template)
-    layout, index, _ = library.layouts["sky130_fd_sc_hd__buf_1"]
-    areas = {}
-    for layer in ((67, 16), (68, 16)):
-        areas[layer] = 0
-        for shape in layout.cell(index).shapes(layout.find_layer(*layer)).each():
-            box = shape.bbox()
-            if box.bottom < 0:
-                areas[layer] += box.width() * box.height()
-    by_hand = areas[(68, 16)] / (areas[(67, 16)] + areas[(68, 16)])
-    result = audit_cell(library, "sky130_fd_sc_hd__buf_1")
-    finding = next(finding for finding in result.findings if "pin VGND covers" in finding.measured)
+    layout, index, _ = library.layouts["sky130_fd_sc_hd__sdfrtp_1"]
+    shapes = sorted(shape.bbox() for shape in layout.cell(index).shapes(layout.find_layer(67, 16)).each()
+                    if shape.bbox() in (db.Box(9945, 765, 10115, 935), db.Box(9825, 1105, 9995, 1275)))
+    assert len(shapes) == 2
+    whole = 0.17 * 0.17
+    part = (9.920 - 9.825) * 0.17
+    by_hand = (whole + part) / (2 * whole)
+    result = audit_cell(library, "sky130_fd_sc_hd__sdfrtp_1")
+    finding = next(finding for finding in result.findings if "pin RESET_B covers" in finding.measured)
     share = float(re.search(r"covers ([\d.]+) %", finding.measured).group(1)) / 100
-    assert share == pytest.approx(by_hand, abs=0.005)
-    assert 0.2 < by_hand < 0.8
+    assert share == pytest.approx(by_hand, abs=0.0001)
+    assert (finding.severity, finding.kind) == ("note", "pin shape outside the LEF pin, joined to it through metal")
+
+
+# A PIN JOINED THROUGH POLY
+# Pin A is on met1 alone. Its labelled li1 piece has no mcon and is joined through licon, poly and licon to a
+# second li1 piece, whose mcon reaches the met1 pin.
+
+POLY_JOIN = [((67, 20), (200, 1500, 370, 1850)), ((67, 20), (590, 1000, 760, 1850)), ((67, 44), (590, 1165, 760, 1335)),
+             ((68, 20), (150, 950, 810, 1550)), ((66, 20), (150, 1600, 810, 1850)), ((66, 44), (200, 1640, 370, 1810)),
+             ((66, 44), (590, 1640, 760, 1810))]
+
+
+def poly_join_lef():
+    text = lef_text()
+    return text.replace("      LAYER li1 ;\n        RECT 0.200 1.000 0.370 1.500 ;",
+                        "      LAYER met1 ;\n        RECT 0.150 0.950 0.810 1.550 ;").replace(
+        "END t\n", "  OBS\n    LAYER li1 ;\n      RECT 0.200 1.000 0.370 1.850 ;\n"
+                   "      RECT 0.590 1.000 0.760 1.850 ;\n  END\nEND t\n")
+
+
+def test_pin_joined_through_poly_is_a_note(tmp_path, ours):
+    result = audit_test_cell(tmp_path, ours, {"extra": POLY_JOIN}, poly_join_lef())
+    assert sorted((finding.severity, finding.kind) for finding in result.findings) == [
+        ("note", "LEF pin shape joined to its net through poly"),
+        ("note", "pin shape joined to its LEF pin through poly")], [finding.line() for finding in result.findings]
+
+
+def test_pin_with_no_licon_to_the_poly_is_an_error(tmp_path, ours):
+    extra = [item for item in POLY_JOIN if item != ((66, 44), (590, 1640, 760, 1810))]
+    result = audit_test_cell(tmp_path, ours, {"extra": extra}, poly_join_lef())
+    assert sorted((finding.severity, finding.kind) for finding in result.findings) == [
+        ("error", "LEF pin shape off its net"), ("error", "pin shape that no metal of the LEF pin reaches")]
+
+
+def test_finding_of_an_unknown_kind_is_refused():
+    with pytest.raises(ValueError, match="no severity"):
+        Finding("lefgds", "pin looks odd", "t", "layers", 0.0, 0.0, "", "")
+
+
+def test_severity_table_of_the_document_is_the_code_table():
+    """doc/audit.rst lists every kind with its severity in one list-table; the code must agree row by row."""
+    text = require_file(ROOT / "doc" / "audit.rst").read_text()
+    rows = re.findall(r"^   \* - (\w+)\n     - (.+)\n     - (error|warning|note)\n", text, re.M)
+    documented = {(check, kind.replace("``", "")): severity for check, kind, severity in rows}
+    coded = {(check, kind): severity for check, kinds in SEVERITIES.items() for kind, severity in kinds.items()}
+    assert documented == coded
 
 
 # THE KIT'S INVERTERS
@@ -255,6 +345,8 @@ def write_template(tmp_path, change):
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace('kit = "sky130A"', 'kit = "nokit"'), "not under $PDK_ROOT"),
     (lambda text: text.replace("manufacturing_um = 0.005\n", ""), "no key manufacturing_um"),
+    (lambda text: re.sub(r"mask_layers = \[[^\]]*\]\n", "", text), "no key mask_layers"),
+    (lambda text: re.sub(r"mask_layers = \[[^\]]*\]", "mask_layers = []", text), "at least one layer"),
     (lambda text: text.replace("[grid]\n", "[grid]\nspacing_um = 0.1\n"), "unknown key spacing_um"),
     (lambda text: text.replace('library = "subcell"\n', 'library = "subcell"\ncolour = "red"\n'), "unknown key colour"),
     (lambda text: text.replace('drawing = "67/20"', 'drawing = "li1"'), "no GDS layer"),
@@ -288,7 +380,30 @@ def test_findings_exit_1_and_0_with_survey(tmp_path, ours):
     arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef")]
     assert run_cli(tmp_path, *arguments) == 1
     assert run_cli(tmp_path, *arguments, "--survey") == 0
-    assert "vertex off the manufacturing grid" in (tmp_path / "out" / "subcell" / "t.txt").read_text()
+    assert "error grid: vertex off the manufacturing grid on a mask layer" in (
+        tmp_path / "out" / "subcell" / "t.txt").read_text()
+
+
+def test_warning_alone_exits_0_and_1_when_warnings_fail(tmp_path, ours):
+    gds = draw(tmp_path / "t.gds", {"extra": [((122, 16), (401, 2000, 600, 2200))]})
+    (tmp_path / "t.lef").write_text(lef_text())
+    arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef")]
+    assert run_cli(tmp_path, *arguments) == 0
+    assert run_cli(tmp_path, *arguments, "--fail-on", "warning") == 1
+    assert run_cli(tmp_path, *arguments, "--fail-on", "warning", "--survey") == 0
+    report = (tmp_path / "out" / "subcell.txt").read_text()
+    assert re.search(r"^  grid +0 +1 +0  0$", report, re.M), report
+
+
+def test_cells_leaves_other_reports_in_place(tmp_path):
+    require_file(ROOT / "build" / "gds" / "subcell__inv_1.gds")
+    assert run_cli(tmp_path) == 0
+    mux = tmp_path / "out" / "subcell" / "subcell__carrymux_1.txt"
+    before = mux.read_text()
+    assert run_cli(tmp_path, "--cells", "subcell__inv_1") == 0
+    assert mux.read_text() == before
+    report = (tmp_path / "out" / "subcell.txt").read_text()
+    assert "1 cells audited" in report and "only the cells given with --cells:\n    subcell__inv_1\n" in report
 
 
 def bad_gds(tmp_path, kind):
@@ -358,7 +473,8 @@ def test_committed_reports_name_their_inputs():
         assert text.startswith(f"Audit of {name}\n")
         assert "could not run on 0 cells" in text
     assert "merged LEF of the sky130hs platform" in (ROOT / "reports" / "audit" / "sky130_fd_sc_hs.txt").read_text()
-    assert Path(ROOT / "reports" / "audit" / "subcell.txt").read_text().count("findings on 0 cells") == 3
+    ours = (ROOT / "reports" / "audit" / "subcell.txt").read_text()
+    assert len(re.findall(r"^  (grid|rails|lefgds) +0 +0 +0  0$", ours, re.M)) == 3
 
 
 def test_pytest_plugin_fails_a_cell_with_a_finding(tmp_path):
@@ -371,4 +487,17 @@ def test_pytest_plugin_fails_a_cell_with_a_finding(tmp_path):
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     assert result.returncode == 1, result.stdout
     assert "1 failed, 2 passed" in result.stdout
-    assert "vertex off the manufacturing grid" in result.stdout
+    assert "error grid: vertex off the manufacturing grid on a mask layer" in result.stdout
+
+
+def test_pytest_plugin_fails_a_warning_only_when_asked(tmp_path):
+    gds = draw(tmp_path / "t.gds", {"extra": [((122, 16), (401, 2000, 600, 2200))]})
+    (tmp_path / "t.lef").write_text(lef_text())
+    folder = tmp_path / "suite"
+    folder.mkdir()
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
+               str(TEMPLATES / "subcell.toml"), "--audit-gds", str(gds), "--audit-lef", str(tmp_path / "t.lef")]
+    assert "3 passed" in subprocess.run(command, cwd=folder, capture_output=True, text=True).stdout
+    result = subprocess.run(command + ["--audit-fail-on", "warning"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 1 and "1 failed, 2 passed" in result.stdout
+    assert "warning grid: vertex off the manufacturing grid on a marker layer" in result.stdout

@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, field
 from multiprocessing import get_context
 
-from subcell_audit.checks import CheckError, grid, lefgds, rails
+from subcell_audit.checks import CheckError, Unmeasured, grid, lefgds, rails
 from subcell_audit.library import AuditError, Library
 
 CHECKS = {"grid": grid.run, "rails": rails.run, "lefgds": lefgds.run}
@@ -14,7 +14,12 @@ class CellResult:
     name: str
     run: list = field(default_factory=list)
     findings: list = field(default_factory=list)
+    unmeasured: list = field(default_factory=list)
     errors: dict = field(default_factory=dict)     # check -> why it could not run
+
+    def count(self, severity, check=None):
+        return sum(1 for finding in self.findings
+                   if finding.severity == severity and (check is None or finding.check == check))
 
 
 def audit_cell(library, name, checks=tuple(CHECKS)):
@@ -26,7 +31,8 @@ def audit_cell(library, name, checks=tuple(CHECKS)):
         return result
     for check in checks:
         try:
-            result.findings += CHECKS[check](cell, library.template)
+            for item in CHECKS[check](cell, library.template):
+                (result.unmeasured if isinstance(item, Unmeasured) else result.findings).append(item)
             result.run.append(check)
         except (CheckError, AuditError) as error:
             result.errors[check] = str(error)

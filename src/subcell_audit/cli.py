@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from subcell_audit.audit import CHECKS, audit, cores
+from subcell_audit.checks import LEVELS
 from subcell_audit.library import AuditError, Library
 from subcell_audit.report import cell_report, library_report, shown
 from subcell_audit.template import TemplateError, load_template
@@ -17,6 +18,8 @@ def parser():
     parser.add_argument("--cells", nargs="+", help="cells to audit (default: every LEF macro)")
     parser.add_argument("--jobs", type=int, default=1, help="worker processes (default 1)")
     parser.add_argument("--survey", action="store_true", help="findings are reported, and exit 0")
+    parser.add_argument("--fail-on", choices=("error", "warning"), default="error",
+                        help="least severity that gives exit 1 without --survey (default error)")
     parser.add_argument("--out", default="build/audit", help="report folder (default build/audit)")
     return parser
 
@@ -53,8 +56,9 @@ def main(argv=None):
     out = Path(args.out)
     folder = out / template.library
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.txt"):
-        old.unlink()
+    if not args.cells:
+        for old in folder.glob("*.txt"):
+            old.unlink()
     for result in results:
         (folder / f"{result.name}.txt").write_text(cell_report(result, template.library, template.path))
     inputs = [("template", shown(template.path))]
@@ -64,21 +68,24 @@ def main(argv=None):
         inputs.append(("not audited", f"{len(library.unmatched)} GDS cells with no LEF macro: "
                                       + ", ".join(library.unmatched)))
     (out / f"{template.library}.txt").write_text(
-        library_report(results, template.library, inputs, list(CHECKS), template.note))
+        library_report(results, template.library, inputs, list(CHECKS), template.note,
+                       sorted(names) if args.cells else None))
 
     failed = [result for result in results if result.errors]
-    findings = sum(len(result.findings) for result in results)
+    counts = ", ".join(f"{sum(result.count(level) for result in results)} {level}s" for level in LEVELS)
     for result in failed:
         for check, why in result.errors.items():
             print(f"subcell-audit: {result.name}: {check} could not run: {why}", file=sys.stderr)
-    print(f"subcell-audit: {template.library}: {len(results)} cells, {findings} findings, "
+    print(f"subcell-audit: {template.library}: {len(results)} cells, {counts}, "
           f"{len(failed)} cells where a check could not run; report {out / template.library}.txt", file=sys.stderr)
     if failed:
         return 2
-    if findings and not args.survey:
-        for result in results:
-            for finding in result.findings:
-                print(f"{result.name}: {finding.line()}")
+    failing = LEVELS[:LEVELS.index(args.fail_on) + 1]
+    blocking = [(result.name, finding) for result in results for finding in result.findings
+                if finding.severity in failing]
+    if blocking and not args.survey:
+        for name, finding in blocking:
+            print(f"{name}: {finding.line()}")
         return 1
     return 0
 

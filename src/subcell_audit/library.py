@@ -37,13 +37,24 @@ class Cell:
         region.merge()
         return region
 
-    def texts(self, layer):
-        """(text, x, y) of every label on one layer, flattened."""
+    def own_region(self, layer):
+        """The shapes of one layer that the cell itself holds, its children's left out, merged."""
+        found = self.layout.find_layer(*layer)
+        if found is None:
+            return db.Region()
+        region = db.Region(self.layout.cell(self.index).shapes(found))
+        region.merge()
+        return region
+
+    def texts(self, layer, own=False):
+        """(text, x, y) of every label on one layer, flattened, or of the cell's own labels alone."""
         found = self.layout.find_layer(*layer)
         if found is None:
             return []
         labels = []
         shapes = self.layout.cell(self.index).begin_shapes_rec(found)
+        if own:
+            shapes.max_depth = 0
         while not shapes.at_end():
             if shapes.shape().is_text():
                 text = shapes.shape().text.transformed(shapes.trans())

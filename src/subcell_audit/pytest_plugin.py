@@ -1,6 +1,7 @@
 import pytest
 
 from subcell_audit.audit import CHECKS, audit_cell
+from subcell_audit.checks import LEVELS
 from subcell_audit.library import AuditError, Library
 from subcell_audit.template import TemplateError, load_template
 
@@ -12,6 +13,8 @@ def pytest_addoption(parser):
     group.addoption("--audit-template", help="template file (templates/LIB.toml); adds one test per cell and check")
     group.addoption("--audit-gds", action="append", help="GDS file or pattern, in place of the template's")
     group.addoption("--audit-lef", action="append", help="LEF file or pattern, in place of the template's")
+    group.addoption("--audit-fail-on", choices=("error", "warning"), default="error",
+                    help="least severity of a finding that fails its test (default error)")
 
 
 class AuditFailure(Exception):
@@ -32,9 +35,15 @@ class AuditItem(pytest.Item):
         result = results[self.cell]
         if self.check in result.errors:
             raise AuditFailure(f"{self.check} could not run on {self.cell}: {result.errors[self.check]}")
-        found = [finding.line() for finding in result.findings if finding.check == self.check]
+        level = self.config.getoption("audit_fail_on")
+        failing = LEVELS[:LEVELS.index(level) + 1]
+        found = [finding.line() for finding in result.findings
+                 if finding.check == self.check and finding.severity in failing]
         if found:
             raise AuditFailure("\n".join(found))
+        for finding in result.findings:
+            if finding.check == self.check:
+                self.user_properties.append(("finding", finding.line()))
 
     def repr_failure(self, excinfo):
         if isinstance(excinfo.value, AuditFailure):

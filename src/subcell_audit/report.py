@@ -2,6 +2,9 @@ import os
 import textwrap
 from pathlib import Path
 
+from subcell_audit.checks import LEVELS
+
+
 def shown(path):
     """A path as a report gives it: from $PDK_ROOT or $FLOW_HOME, or relative to the working folder."""
     text = str(path)
@@ -15,13 +18,21 @@ def shown(path):
         return text
 
 
+def ordered(findings):
+    """Errors first, then warnings and notes, each in the order the checks gave them."""
+    return sorted(findings, key=lambda finding: LEVELS.index(finding.severity))
+
+
 def cell_report(result, library_name, template_path):
     lines = [f"{result.name} in {library_name} ({shown(template_path)})",
              f"checks run: {', '.join(result.run) or 'none'}",
              "could not run: " + ("none" if not result.errors else "")]
     lines += [f"  {check}: {why}" for check, why in result.errors.items()]
-    lines.append(f"findings: {len(result.findings) or 'none'}")
-    lines += [f"  {finding.line()}" for finding in result.findings]
+    counts = ", ".join(f"{result.count(level)} {level}s" for level in LEVELS)
+    lines.append(f"findings: {counts}" if result.findings else "findings: none")
+    lines += [f"  {finding.line()}" for finding in ordered(result.findings)]
+    lines.append("not measured: " + ("none" if not result.unmeasured else ""))
+    lines += [f"  {item.line()}" for item in result.unmeasured]
     return "\n".join(lines) + "\n"
 
 
@@ -30,46 +41,62 @@ def wrap(items, indent="    "):
                          break_on_hyphens=False)
 
 
-def library_report(results, library, inputs, checks, note=""):
-    """inputs: [(label, shown path)]."""
+def library_report(results, library, inputs, checks, note="", selected=None):
+    """inputs: [(label, shown path)]; selected: the cells named by --cells, or None for every cell."""
     lines = [f"Audit of {library}", ""]
     width = max(len(label) for label, _ in inputs)
     lines += [f"{label:<{width}}  {value}" for label, value in inputs]
     if note:
         lines += ["", textwrap.fill(f"Note: {note}", width=110)]
     lines += ["", f"{len(results)} cells audited by {', '.join(checks)}"]
+    if selected is not None:
+        lines += ["  only the cells given with --cells:", wrap(selected)]
 
     # COUNTS
-    lines += ["", "Findings per check"]
+    lines += ["", "Findings per check", f"  {'check':<8} " + " ".join(f"{level + 's':>8}" for level in LEVELS)
+              + "  cells with an error"]
     for check in checks:
-        found = [finding for result in results for finding in result.findings if finding.check == check]
-        cells = {finding.cell for finding in found}
-        lines.append(f"  {check:<8} {len(found)} findings on {len(cells)} cells")
+        counts = " ".join(f"{sum(result.count(level, check) for result in results):>8}" for level in LEVELS)
+        cells = sum(1 for result in results if result.count("error", check))
+        lines.append(f"  {check:<8} {counts}  {cells}")
     failed = [result for result in results if result.errors]
     lines.append(f"  could not run on {len(failed)} cells")
+    unmeasured = [item for result in results for item in result.unmeasured]
+    lines.append(f"  rules not measured: {len(unmeasured)} on "
+                 f"{sum(1 for result in results if result.unmeasured)} cells")
 
     # FINDINGS BY KIND
     # Findings that agree in all but the cell are one entry, with the cells listed once.
     groups = {}
     for result in results:
         for finding in result.findings:
-            key = (finding.check, finding.kind, finding.measured, finding.required, finding.rule)
+            key = (finding.severity, finding.check, finding.kind, finding.measured, finding.required, finding.rule)
             groups.setdefault(key, []).append(finding)
-    lines += ["", "Findings"]
-    if not groups:
-        lines.append("  none")
-    order = sorted(groups.items(), key=lambda item: (item[0][0], item[0][1], -len(item[1]), item[0][2]))
     listed = set()
-    for (check, kind, measured, required, rule), found in order:
-        if len(found) == 1:
-            finding = found[0]
-            lines.append(f"  {check}: {kind}: {finding.cell} at ({finding.x_um:g}, {finding.y_um:g}) um, {measured}, "
-                         f"required {required} ({rule})")
-        else:
-            lines.append(f"  {check}: {kind}: {measured}, required {required} ({rule}), on {len(found)} cells")
-            cells = tuple(sorted({finding.cell for finding in found}))
-            lines.append("    the same cells as an entry above" if cells in listed else wrap(cells))
-            listed.add(cells)
+    for level in LEVELS:
+        lines += ["", f"Findings: {level}s"]
+        order = sorted(((key, found) for key, found in groups.items() if key[0] == level),
+                       key=lambda item: (item[0][1], item[0][2], -len(item[1]), item[0][3]))
+        if not order:
+            lines.append("  none")
+        for (_, check, kind, measured, required, rule), found in order:
+            if len(found) == 1:
+                finding = found[0]
+                lines.append(f"  {check}: {kind}: {finding.cell} at ({finding.x_um:g}, {finding.y_um:g}) um, "
+                             f"{measured}, required {required} ({rule})")
+            else:
+                lines.append(f"  {check}: {kind}: {measured}, required {required} ({rule}), on {len(found)} cells")
+                cells = tuple(sorted({finding.cell for finding in found}))
+                lines.append("    the same cells as an entry above" if cells in listed else wrap(cells))
+                listed.add(cells)
+
+    # RULES NOT MEASURED
+    lines += ["", "Rules not measured"]
+    if not unmeasured:
+        lines.append("  none")
+    for result in results:
+        for item in result.unmeasured:
+            lines.append(f"  {result.name} {item.line()}")
 
     # CHECKS THAT COULD NOT RUN
     lines += ["", "Could not run"]

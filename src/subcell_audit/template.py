@@ -13,15 +13,16 @@ SCHEMA = {
     "": {"library": None, "kit": None, "gds": None, "lef": None, "note": ""},
     "boundary": {"layers": None, "source": None},
     "site": {"name": None, "width_um": None, "height_um": None, "source": None},
-    "grid": {"manufacturing_um": None, "source": None},
+    "grid": {"manufacturing_um": None, "source": None, "mask_layers": None, "mask_source": None},
     "tracks": {"li1_x_pitch_um": None, "li1_x_offset_um": None, "met1_y_pitch_um": None,
                "met1_y_offset_um": None, "source": None},
     "rails": {"li1": None, "met1": None},
     "rails.layer": {"width_um": None, "source": None},
-    "layers": {"li1": None, "mcon": None, "met1": None, "source": None},
-    "layers.layer": {"drawing": None, "pin": "", "label": "", "lef": None},
+    "layers": {"poly": None, "licon": None, "li1": None, "mcon": None, "met1": None, "source": None},
+    "layers.layer": {"drawing": None, "pin": "", "label": "", "lef": ""},
 }
 METALS = ("li1", "met1")
+CONDUCTORS = ("poly", "licon", "li1", "mcon", "met1")
 
 
 class TemplateError(Exception):
@@ -50,6 +51,7 @@ class Template:
     site_width: float
     row_height: float
     grid: float
+    mask_layers: frozenset           # (layer, datatype) of the layers that make a mask
     tracks: dict
     rails: dict                      # layer -> width in um
     layers: dict = field(default_factory=dict)
@@ -145,6 +147,12 @@ def load_template(path):
 
     sources = {section: _source(data[section], f"{path} [{section}]")
                for section in ("boundary", "site", "grid", "tracks", "layers")}
+    masks = data["grid"]["mask_layers"]
+    if not isinstance(masks, list) or not masks:
+        raise TemplateError(f"{path} [grid]: mask_layers must list at least one layer")
+    if not isinstance(data["grid"]["mask_source"], str) or not data["grid"]["mask_source"].strip():
+        raise TemplateError(f"{path} [grid].mask_source must name where the mask layers come from")
+    sources["grid.mask_layers"] = data["grid"]["mask_source"]
     boundary = data["boundary"]["layers"]
     if not isinstance(boundary, list) or not boundary:
         raise TemplateError(f"{path} [boundary]: layers must list at least one layer")
@@ -157,17 +165,17 @@ def load_template(path):
         sources[f"rails.{metal}"] = _source(table, f"{path} [rails.{metal}]")
 
     layers = {}
-    for name in ("li1", "mcon", "met1"):
+    for name in CONDUCTORS:
         table = data["layers"][name]
         _check_keys(table, SCHEMA["layers.layer"], f"{path} [layers.{name}]")
         where = f"{path} [layers.{name}]"
         layers[name] = LayerMap(name, _layer(table["drawing"], where),
                                 _layer(table["pin"], where) if table.get("pin") else None,
                                 _layer(table["label"], where) if table.get("label") else None,
-                                str(table["lef"]))
+                                str(table.get("lef", "")))
     for name in METALS:
-        if layers[name].label is None:
-            raise TemplateError(f"{path} [layers.{name}]: a metal needs its label layer")
+        if layers[name].label is None or not layers[name].lef:
+            raise TemplateError(f"{path} [layers.{name}]: a metal needs its label layer and LEF name")
 
     gds = data["gds"] if isinstance(data["gds"], list) else [data["gds"]]
     lef = data["lef"] if isinstance(data["lef"], list) else [data["lef"]]
@@ -180,6 +188,7 @@ def load_template(path):
         site_width=_positive(data["site"], "width_um", f"{path} [site]"),
         row_height=_positive(data["site"], "height_um", f"{path} [site]"),
         grid=_positive(data["grid"], "manufacturing_um", f"{path} [grid]"),
+        mask_layers=frozenset(_layer(layer, f"{path} [grid] mask_layers") for layer in masks),
         tracks={key: _positive(data["tracks"], key, f"{path} [tracks]")
                 for key in SCHEMA["tracks"] if key != "source"},
         rails=rails, layers=layers, sources=sources)

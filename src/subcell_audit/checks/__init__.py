@@ -1,5 +1,47 @@
 from dataclasses import dataclass
 
+# SEVERITY OF EACH KIND
+# doc/audit.rst gives the same table with the reason for each row; tests hold the two equal.
+SEVERITIES = {
+    "grid": {
+        "vertex off the manufacturing grid on a mask layer": "error",
+        "vertex off the manufacturing grid on a marker layer": "warning",
+        "boundary layers disagree": "error",
+        "origin is not (0, 0)": "error",
+        "width is no whole number of sites": "error",
+        "height is no whole number of rows": "error",
+        "LEF SIZE differs from the boundary": "error",
+        "LEF ORIGIN is not (0, 0)": "error",
+    },
+    "rails": {
+        "missing li1 rail": "error",
+        "missing met1 rail": "error",
+        "short li1 rail": "error",
+        "short met1 rail": "error",
+        "short li1 rail at an inner row edge": "warning",
+        "narrow li1 rail": "error",
+        "narrow met1 rail": "error",
+        "misplaced li1 rail": "error",
+        "misplaced met1 rail": "error",
+    },
+    "lefgds": {
+        "LEF pin with no label in the GDS": "error",
+        "pin labelled only in a child cell": "error",
+        "GDS label with no LEF pin": "error",
+        "pin on layers that the audit does not trace": "note",
+        "LEF pin shape off its net": "error",
+        "LEF pin shape joined to its net through poly": "note",
+        "pin metal under OBS": "error",
+        "second piece of the pin's net in OBS": "note",
+        "pin shape that no metal of the LEF pin reaches": "error",
+        "pin shape joined to its LEF pin through poly": "note",
+        "met1 pin over its li1 pin shape through an mcon": "note",
+        "pin shape outside the LEF pin, joined to it through metal": "note",
+        "metal under neither PIN nor OBS": "error",
+    },
+}
+LEVELS = ("error", "warning", "note")
+
 
 @dataclass(frozen=True)
 class Finding:
@@ -12,9 +54,28 @@ class Finding:
     measured: str
     required: str
 
+    def __post_init__(self):
+        if self.kind not in SEVERITIES.get(self.check, {}):
+            raise ValueError(f"{self.check}: no severity for the kind {self.kind!r}")
+
+    @property
+    def severity(self):
+        return SEVERITIES[self.check][self.kind]
+
     def line(self):
-        return (f"{self.check} {self.kind}: at ({self.x_um:.3f}, {self.y_um:.3f}) um, {self.measured}, "
-                f"required {self.required} ({self.rule})")
+        return (f"{self.severity} {self.check}: {self.kind}, at ({self.x_um:.3f}, {self.y_um:.3f}) um, "
+                f"{self.measured}, required {self.required} ({self.rule})")
+
+
+@dataclass(frozen=True)
+class Unmeasured:
+    """A rule that a check could not measure on one part of a cell, with the reason."""
+    check: str
+    what: str
+    why: str
+
+    def line(self):
+        return f"{self.check}: {self.what}: {self.why}"
 
 
 class CheckError(Exception):

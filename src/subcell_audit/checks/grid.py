@@ -55,12 +55,20 @@ def run(cell, template):
     found = []
 
     # VERTICES
-    off = [(point.x, point.y, layer) for point, layer in vertices(cell) if point.x % step or point.y % step]
-    if off:
-        x, y, layer = min(off)
-        found.append(Finding(NAME, "vertex off the manufacturing grid", cell.name, "grid.manufacturing_um",
-                             um(cell, x), um(cell, y), f"{len(off)} vertices off it, first on {layer[0]}/{layer[1]}",
-                             f"a multiple of {template.grid} um"))
+    # A mask layer and a marker layer are separate findings, so that a marker never hides a mask defect.
+    off = {True: [], False: []}
+    for point, layer in vertices(cell):
+        if point.x % step or point.y % step:
+            off[layer in template.mask_layers].append((point.x, point.y, layer))
+    for mask, kind in ((True, "mask"), (False, "marker")):
+        if off[mask]:
+            x, y, _ = min(off[mask])
+            layers = sorted({layer for _, _, layer in off[mask]})
+            found.append(Finding(NAME, f"vertex off the manufacturing grid on a {kind} layer", cell.name,
+                                 "grid.manufacturing_um", um(cell, x), um(cell, y),
+                                 f"{len(off[mask])} vertices off it on "
+                                 + ", ".join(f"{number}/{datatype}" for number, datatype in layers),
+                                 f"a multiple of {template.grid} um"))
 
     # BOUNDARY
     boxes = boundary(cell, template)

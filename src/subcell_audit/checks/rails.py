@@ -8,42 +8,51 @@ NAME = "rails"
 
 
 def extent_at(region, x, y, reach):
-    """The vertical extent (low, high) of the region's piece that holds (x, y), within y +- reach, or None."""
+    """The vertical extent (low, high) of the region's piece that covers (x, y) on both sides of y, or None."""
     probe = region & db.Region(db.Box(x, y - reach, x + 1, y + reach))
     for polygon in probe.each_merged():
         box = polygon.bbox()
-        if box.bottom <= y <= box.top:
+        if box.bottom < y < box.top:
             return box.bottom, box.top
     return None
 
 
 def samples(region, left, right):
-    """The middle of every stretch between the region's distinct x edges within [left, right]."""
+    """The middle of every stretch between the region's distinct x edges within [left, right], holes included."""
     edges = {left, right}
     for polygon in region.each():
-        for point in polygon.each_point_hull():
-            if left < point.x < right:
-                edges.add(point.x)
+        points = list(polygon.each_point_hull())
+        for hole in range(polygon.holes()):
+            points += list(polygon.each_point_hole(hole))
+        edges.update(point.x for point in points if left < point.x < right)
     edges = sorted(edges)
     return [(a + b) // 2 for a, b in zip(edges, edges[1:]) if b > a]
 
 
-def rail(cell, metal, region, y, left, right, width, name):
-    """Findings of one rail: missing, short, narrow or misplaced."""
+def line_cover(region, y, left, right):
+    """The stretches of the row-edge line that the region covers on both sides of y, as boxes one unit high."""
+    below = region & db.Region(db.Box(left, y - 1, right, y))
+    above = (region & db.Region(db.Box(left, y, right, y + 1))).moved(0, -1)
+    return below & above
+
+
+def rail(cell, metal, region, y, left, right, width, name, inner=False):
+    """Findings of one rail: missing, short, narrow or misplaced. region holds the rail's pieces alone."""
     found = []
-    line = region & db.Region(db.Box(left, y - 1, right, y + 1))
-    covered = line.area() // 2
+    line = line_cover(region, y, left, right)
+    covered = line.area()
     span = right - left
     place = f"{metal} rail at y = {um(cell, y)} um"
     if covered == 0:
         return [Finding(NAME, f"missing {metal} rail", cell.name, f"rails.{metal}", um(cell, left), um(cell, y),
                         f"no {metal} on the {name} line", f"{metal} across the cell, {um(cell, width)} um wide")]
     if covered < span:
-        gaps = db.Region(db.Box(left, y - 1, right, y + 1)) - line
-        first = gaps.bbox()
-        found.append(Finding(NAME, f"short {metal} rail", cell.name, f"rails.{metal}", um(cell, first.left),
-                             um(cell, y), f"{place} covers {um(cell, covered)} um of the width",
-                             f"{um(cell, span)} um"))
+        gaps = db.Region(db.Box(left, y - 1, right, y)) - line
+        first = min(gaps.each(), key=lambda polygon: polygon.bbox().left).bbox()
+        kind = f"short {metal} rail" + (" at an inner row edge" if inner and metal == "li1" else "")
+        found.append(Finding(NAME, kind, cell.name, f"rails.{metal}", um(cell, first.left), um(cell, y),
+                             f"{place} covers {um(cell, covered)} um of the width, first gap from "
+                             f"x = {um(cell, first.left)} to {um(cell, first.right)} um", f"{um(cell, span)} um"))
     reach = 3 * width
     narrowest, shifted = None, None
     for x in samples(region & db.Region(db.Box(left, y - reach, right, y + reach)), left, right):
@@ -68,6 +77,21 @@ def rail(cell, metal, region, y, left, right, width, name):
     return found
 
 
+def rail_pieces(cell, template, y, left, right):
+    """{metal: the pieces that make the rail on the row edge at y}. Every met1 piece that crosses the line
+    is rail. An li1 piece that crosses it is rail where it is joined by an mcon to such a met1 piece, so that
+    a strap of another net crossing the line is no rail; a cell with no met1 on the line takes every li1 piece."""
+    line = db.Region(db.Box(left, y - 1, right, y + 1))
+    met1 = cell.region(template.layers["met1"].drawing).interacting(line_cover(cell.region(
+        template.layers["met1"].drawing), y, left, right))
+    li1_all = cell.region(template.layers["li1"].drawing)
+    li1 = li1_all.interacting(line_cover(li1_all, y, left, right))
+    if not met1.is_empty():
+        cuts = cell.region(template.layers["mcon"].drawing).interacting(met1)
+        li1 = li1.interacting(cuts)
+    return {"li1": li1, "met1": met1}
+
+
 def run(cell, template):
     _, box = boundary(cell, template)[0]
     try:
@@ -79,10 +103,10 @@ def run(cell, template):
     if rows < 1:
         raise CheckError(f"the boundary is {um(cell, box.height())} um high, less than a row")
     found = []
-    for metal, width in widths.items():
-        region = cell.region(template.layers[metal].drawing)
-        for edge in range(rows + 1):
-            y = box.bottom + edge * row
-            name = "VGND" if edge % 2 == 0 else "VPWR"
-            found += rail(cell, metal, region, y, box.left, box.right, width, name)
+    for edge in range(rows + 1):
+        y = box.bottom + edge * row
+        name = "VGND" if edge % 2 == 0 else "VPWR"
+        pieces = rail_pieces(cell, template, y, box.left, box.right)
+        for metal, width in widths.items():
+            found += rail(cell, metal, pieces[metal], y, box.left, box.right, width, name, 0 < edge < rows)
     return found
