@@ -36,7 +36,7 @@ A pin's net is traced in the GDS from each of its labels on li1 or met1, through
 
 Coverage is seen from above. Each li1 or met1 piece that holds one of the pin's labels or pin shapes is traced on its own, because a trace from every label together joins a cut piece back to the pin through its other labels (DR-27). A piece whose trace reaches a LEF shape of the pin is joined to it. A pin shape covered by the LEF pin on its own layer needs nothing more. A joined li1 pin shape that the LEF met1 covers from above is the usual met1 pin of the kit (a note), and a joined pin shape that the LEF pin does not cover, in part or at all, is a note that gives the pin's share covered from above. A piece that only a trace through poly joins is a note, and a piece that nothing joins is an error. A pin with no pin shape on its net cannot be measured this way, and the report says so under "not measured".
 
-A LEF pin whose label sits only in a child cell is an error, and its net, coverage and OBS are still checked from the child's labels and pin shapes, so that such a cell never goes unchecked (DR-28). OBS over the pin's own labelled or LEF-covered piece of metal is an error. OBS over a second piece of the net, joined to the pin through another layer, is a note. VNB and VPB, which the kit's LEF places on nwell and pwell, are compared only where a LEF puts them on metal.
+A LEF pin whose label sits only in a child cell is an error, and its net, coverage and OBS are still checked from the child's labels and pin shapes, so that such a cell never goes unchecked (DR-28). OBS is compared with the pin on each layer where the LEF pin has shapes. There, OBS over the pin's own labelled or LEF-covered piece of metal is an error, and OBS over a second piece of the net, joined to the pin through another layer, is a note. On a layer where the LEF pin has no shape, such as the li1 under a met1-only pin of the kit, the net's metal in OBS is the LEF writer's usual form and is not reported. A one-off count on hd during this step, not kept, found 109 pins on 59 cells whose labelled li1 lies under OBS in this way. VNB and VPB, which the kit's LEF places on nwell and pwell, are compared only where a LEF puts them on metal.
 
 Severities
 ----------
@@ -67,8 +67,8 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors. ``--fa
      - pin, label and area markers make no mask
    * - grid
      - boundary layers disagree
-     - error
-     - a tool that takes the cell's extent from the other layer places it wrong
+     - warning
+     - the LEF SIZE is compared with the first boundary layer on its own, and the usual flows read the other layer nowhere (Magic's sky130A technology lists 236/0 among its unused layers)
    * - grid
      - origin is not (0, 0)
      - error
@@ -270,7 +270,7 @@ Surveys
      - hs (390 cells)
    * - grid
      - 0 / 0 / 0
-     - 7 / 1 / 0
+     - 0 / 8 / 0
      - 0 / 0 / 0
    * - rails
      - 0 / 0 / 0
@@ -285,7 +285,7 @@ Surveys
      - 0, 0
      - 0, 0
 
-The seven hd errors are the two-row level shifters (lpflow_lsbuf_*_isowell*) whose 236/0 box covers one row of two, which the library's owners would mend. The warnings are the four vertices of a2111oi_1 off the grid on the pwell pin marker 122/16, and the li1 rail of the same seven level shifters, absent at their inner row edge from x 1.89 to 4.89 um, under a whole met1 rail. The notes are design choices of the kit, each read against the layout for the example cell below.
+hd has no error. Its fifteen warnings are true, and the first eight are defects that the library's owners would mend: the seven two-row level shifters (lpflow_lsbuf_*_isowell*) whose 236/0 box covers one row of two, and the four vertices of a2111oi_1 off the grid on the pwell pin marker 122/16. The other seven are the li1 rail of the same level shifters, absent at their inner row edge from x 1.89 to 4.89 um under a whole met1 rail. The notes are design choices of the kit, each read against the layout for the example cell below. A second reading of thirteen findings of both surveys, with scripts written apart from the kit's code, found each of them true.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +317,7 @@ The 20 met1-only hd pins that were covered from above in part or not at all befo
 
 The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1, which come from the platform, not from the library (DR-13), and they give 768 of the 798 hs errors. The rest are pin shapes of the flops' clock and scan inputs that lie where the hs GDS has no li1 (sdfrtp_1 CLK, 0.23 um2), li1 under neither PIN nor OBS in the flops and decaps, and the two tap cells' VPB squares. The hs report says so in its note.
 
-The whole hd survey took 11.8 s on one core and 3.4 s with eight jobs on the 8-core machine, and 7.2 s with two jobs on two of its cores (scripts/audit_speed.py, run on the working tree that became commit @@COMMIT@@).
+The whole hd survey took 11.2 to 14.3 s on one core in four runs of scripts/audit_speed.py on the 8-core machine, 3.4 to 5.2 s with eight jobs, and 7.1 to 8.2 s with two jobs when held to two cores, on the code of this step (two of the runs shared the machine with a characterisation run).
 
 Faults
 ------

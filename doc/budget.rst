@@ -6,59 +6,59 @@ CI has 60 minutes, and the machine that runs it may have only 2 cores. Each stag
 Measured stages
 ---------------
 
-We ran ``.ci/run`` on clean clones of commit fd3a40a with an empty HOME and a copy of the shared folder beside the clone, on the 8-core machine: once held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores, and at the same time held to the other six. Both runs ended with ``SIGNOFF OPEN`` and exit 0.
+We ran ``.ci/run`` on a clean clone of commit 01e558b with an empty HOME and a copy of the shared folder beside the clone, on the 8-core machine held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores. It ended with ``SIGNOFF OPEN`` and exit 0, with 278 tests passed and 1 xfailed. The six-core column is the earlier run of commit fd3a40a, made at the same time as a two-core run of that commit (667 s in all), on the other six cores.
 
 .. list-table::
    :header-rows: 1
    :widths: 36 16 16 16 16
 
    * - Stage
-     - 6 cores (s)
-     - 2 cores (s)
+     - 6 cores, fd3a40a (s)
+     - 2 cores, 01e558b (s)
      - Plan, 8 cores
      - Plan, 2 cores
    * - install (venv, pip install -e .[test])
      - 19
-     - 20
+     - 16
      - 1 min
      - 2 min
    * - build (GDS, LEF and extraction of 4 cells and 1 peer)
      - 8
-     - 9
+     - 7
      - 1 min
      - 3 min
    * - char (2 logic cells at 3 corners, 49 points each)
      - 147
-     - 278
+     - 234
      - 3 min
      - 10 min
    * - block (subcell_demo, 954 instances with fill)
      - 52
-     - 53
+     - 48
      - 3 min
      - 8 min
    * - audit (our library, and the hd and hs surveys)
      - 8
-     - 14
+     - 16
      - 1 min
      - 2 min
    * - test (``make test``, five hold bench runs among the tests)
      - 114
-     - 188
+     - 121
      - 1 min
      - 3 min
    * - signoff (``signoff run`` whole, hold_carrymux at three corners, three faults)
      - 75
-     - 105
+     - 99
      - 15 min
      - 30 min
    * - total
      - 423
-     - 667
+     - 541
      -
      -
 
-The characteriser runs one ngspice process per cell and corner. On two cores the three carry-mux runs, about 140 s of ngspice each, take most of its stage, and more cores do not help past six processes. On eight free cores ``make char`` took 149 s (doc/characterisation.rst). The block's flow is short and mostly single-threaded, so its stage takes the same time on two cores as on six. The hd survey alone took 10.4 s on one core, 7.5 s with two jobs and 4.0 s with eight (doc/audit.rst).
+The characteriser runs one ngspice process per cell and corner. On two cores the three carry-mux runs, about 140 s of ngspice each, take most of its stage, and more cores do not help past six processes. On eight free cores ``make char`` took 149 s (doc/characterisation.rst). The block's flow is short and mostly single-threaded, so its stage takes the same time on two cores as on six. The hd survey alone took 11.2 to 14.3 s on one core, 7.1 to 8.2 s with two jobs and 3.4 to 5.2 s with eight, with the severities of this step (doc/audit.rst).
 
 The five hold bench runs of the tests take most of the test stage, one a core. In ``signoff run`` the spec check runs hold_carrymux at tt, ss and ss_cold, and the three faults each rebuild or audit a copy of the project.
 

@@ -28,21 +28,13 @@ class Cell:
     pins: dict = field(default_factory=dict)       # name -> LefPin
     obstructions: dict = field(default_factory=dict)   # LEF layer name -> Region
 
-    def region(self, layer):
-        """Every shape of one GDS layer/datatype, flattened and merged."""
+    def region(self, layer, own=False):
+        """Every shape of one GDS layer/datatype, flattened and merged, or the cell's own shapes alone."""
         found = self.layout.find_layer(*layer)
         if found is None:
             return db.Region()
-        region = db.Region(self.layout.cell(self.index).begin_shapes_rec(found))
-        region.merge()
-        return region
-
-    def own_region(self, layer):
-        """The shapes of one layer that the cell itself holds, its children's left out, merged."""
-        found = self.layout.find_layer(*layer)
-        if found is None:
-            return db.Region()
-        region = db.Region(self.layout.cell(self.index).shapes(found))
+        cell = self.layout.cell(self.index)
+        region = db.Region(cell.shapes(found) if own else cell.begin_shapes_rec(found))
         region.merge()
         return region
 

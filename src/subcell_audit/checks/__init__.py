@@ -6,7 +6,7 @@ SEVERITIES = {
     "grid": {
         "vertex off the manufacturing grid on a mask layer": "error",
         "vertex off the manufacturing grid on a marker layer": "warning",
-        "boundary layers disagree": "error",
+        "boundary layers disagree": "warning",
         "origin is not (0, 0)": "error",
         "width is no whole number of sites": "error",
         "height is no whole number of rows": "error",

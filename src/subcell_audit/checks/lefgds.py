@@ -191,7 +191,7 @@ def run(cell, template):
     own = labels(cell, template, own=True)
     every = labels(cell, template, own=False)
     drawn = drawn_layers(cell, template)
-    own_shapes = {metal: cell.own_region(template.layers[metal].pin) if template.layers[metal].pin else db.Region()
+    own_shapes = {metal: cell.region(template.layers[metal].pin, own=True) if template.layers[metal].pin else db.Region()
                   for metal in METALS}
     every_shapes = {metal: cell.region(template.layers[metal].pin) if template.layers[metal].pin else db.Region()
                     for metal in METALS}

@@ -2,7 +2,7 @@
 
 subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry cells follow the GDI MUX (section 2, table 1) and the modified full-adder carry (section 3.1) of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
 
-The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails and lefgds are built (doc/audit.rst); wells, implants, abutment and access come in a later step.
+The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails and lefgds are built, and each finding is graded as an error, a warning or a note (doc/audit.rst); wells, implants, abutment and access come in a later step.
 
 ## Cells
 
@@ -26,18 +26,65 @@ Sign-off is the installed `signoff` command, which the project needs and does no
 On a fresh machine with the tools above, two commands set everything up and run it:
 
 ```
-make          # builds the venv, every GDS, LEF, extracted netlist, Liberty and the routed block, then runs signoff
+make          # venv, every GDS, LEF, extracted netlist and Liberty, the routed block and the audit, then signoff
 make test     # builds the extracted netlists and the Liberty that the tests read, then runs pytest
 ```
 
-`make block` places and routes subcell_demo, a carry chain of our cells, with OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst); `signoff run` judges its GDS under [routed]. `make audit` audits our library and surveys sky130_fd_sc_hd and sky130_fd_sc_hs, writing build/audit/LIB.txt and a report per cell. The audit also runs alone:
+`make` installs the kit into `.venv`, so the command line tool is `.venv/bin/subcell-audit` (or plain `subcell-audit` after `. .venv/bin/activate`).
+
+| target | what it does | 2 cores (s) |
+|---|---|---|
+| `make venv` | `.venv` with the kit and pytest, from pyproject.toml | 16 |
+| `make gds lef extract` | GDS of every cell, Magic LEF, and `signoff extract` of our cells and the mux2_1 peer | 7 |
+| `make char` | Liberty at tt, ss and ss_cold, and Verilog with specify delays | 234 |
+| `make block` | subcell_demo, a carry chain of our cells, placed and routed by OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst) | 48 |
+| `make audit` | audits our library, which must have no error or warning, and surveys sky130_fd_sc_hd and sky130_fd_sc_hs | 16 |
+| `make test` | pytest, with one audit test per cell and check of our library | 121 |
+| `make signoff` | `signoff run signoff/subcell.toml`, after every target above | 99 |
+
+The times are the stage times of `.ci/run` on a clean clone of commit 01e558b held to two cores with `taskset -c 0,1` (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Two more targets are not part of CI. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), about 25 minutes with five jobs on 8 cores. `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
+
+### Results
+
+| result | where |
+|---|---|
+| sign-off verdict | the last line that `signoff run` prints, and build/signoff/subcell/report.json with every check, item and figure, beside each tool's script and log |
+| items not met yet | signoff/pending, which CI prints |
+| audit reports | build/audit/LIB.txt for each library and build/audit/LIB/CELL.txt for each cell; the library reports are committed in reports/audit/ |
+| cells | build/gds/NAME.gds, build/lef/NAME.lef, build/extracted/NAME.spice |
+| Liberty and Verilog | build/lib/ and build/verilog/, committed in lib/ and verilog/ |
+| routed block | build/block/results/sky130hs/subcell_demo/base/6_final.gds and 6_final.odb, with the flow's reports under build/block/reports |
+
+To view a cell or the block in KLayout with the PDK's layer names and colours:
 
 ```
-subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 8
-subcell-audit --template templates/subcell.toml --cells subcell__carrymux_1
+klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/gds/subcell__carrymux_1.gds
+klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/block/results/sky130hs/subcell_demo/base/6_final.gds
 ```
 
-`make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout or characteriser. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites the comparison table of doc/characterisation.rst. `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), which is not part of CI. `.ci/run` is what CI runs: it installs missing packages, builds every view, runs `make test`, runs `signoff run` whole and prints signoff/pending and the wall time of each stage.
+### Auditing a library
+
+The audit reads a template, a GDS and LEF files, and writes a report per cell and per library. Every finding is an error, a warning or a note (doc/audit.rst gives the severity of each kind with its reason). Without `--survey`, errors give exit 1, and `--fail-on warning` counts warnings too. A check that could not run, or an input that cannot be read, gives exit 2.
+
+```
+.venv/bin/subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 8
+.venv/bin/subcell-audit --template templates/subcell.toml --cells subcell__carrymux_1
+```
+
+To audit a library of your own, copy the template nearest to it (templates/sky130_fd_sc_hs.toml for a library on the 3.33 um row), point `gds` and `lef` at its files, set the row's figures with the rule or file that each comes from, and run the tool with `--out` naming a report folder. doc/audit.rst lists every key. The same checks run in pytest with `--audit-template`, `--audit-gds` and `--audit-lef`.
+
+### Adding a cell
+
+A new cell NAME touches these files:
+
+- cells/NAME/NAME.spice (the schematic, in the kit's port order), cells/NAME/layout.py (reads its sizes from the schematic) and cells/NAME/NAME.v (the functional model);
+- `CELLS` in the Makefile, and `lef_class` there for a tap or fill cell;
+- char/library.toml, with the cell's function;
+- signoff/subcell.toml, `cells` of [library], and a [[bench]] for a GDI cell;
+- block/generate.py and `CELLS` of block/platform_copy.py, so that the routed block uses it;
+- `LEF_CLASSES` in tests/support.py for a tap or fill cell.
+
+Then `make views` writes its committed LEF, Liberty, Verilog and the audit report.
 
 ## Layout of the repository
 
