@@ -258,7 +258,7 @@ The pytest plugin adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` an
 Surveys
 -------
 
-``make audit`` runs the three checks on our library, which must have no error and no warning, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit @@COMMIT@@, which wrote the committed reports.
+``make audit`` runs the three checks on our library, which must have no error and no warning, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit f0c3ca8, which wrote the committed reports.
 
 .. list-table::
    :header-rows: 1
