@@ -181,7 +181,7 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors. ``--fa
 Template
 --------
 
-A template is a TOML file in templates/. Every figure comes with the kit rule or file that it was taken from, in the ``source`` key of its table. A key that is absent or unknown, a layer that is no layer/datatype pair, a figure that is not positive, and a kit that is not a folder under $PDK_ROOT are errors. To audit another library, copy the template nearest to it, point ``gds`` and ``lef`` at its files and set the figures of its row.
+A template is a TOML file in templates/. Every figure comes with the kit rule or file that it was taken from, in the ``source`` key of its table. A key that is absent or unknown, a layer that is no layer/datatype pair, a layer name that is no string, a figure that is not positive, and a kit that is not a folder under $PDK_ROOT are errors. To audit another library, copy the template nearest to it, point ``gds`` and ``lef`` at its files and set the figures of its row.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
    * - ``library``, ``kit``
      - the library's name, which names its reports, and its kit under $PDK_ROOT
    * - ``gds``, ``lef``
-     - the inputs, as patterns that start with $PDK_ROOT or $FLOW_HOME or are relative to the project; ``--gds`` and ``--lef`` replace them
+     - the inputs, as patterns that start with $PDK_ROOT or $FLOW_HOME or are relative to the working folder (the project's root when make runs the audit); ``--gds`` and ``--lef`` replace them
    * - ``note``
      - words that the library report prints with its inputs (optional)
    * - ``[boundary] layers``

@@ -6,7 +6,7 @@ CI has 60 minutes, and the machine that runs it may have only 2 cores. Each stag
 Measured stages
 ---------------
 
-We ran ``.ci/run`` on a clean clone of commit 01e558b with an empty HOME and a copy of the shared folder beside the clone, on the 8-core machine held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores. It ended with ``SIGNOFF OPEN`` and exit 0, with 278 tests passed and 1 xfailed. The six-core column is the earlier run of commit fd3a40a, made at the same time as a two-core run of that commit (667 s in all), on the other six cores.
+We ran ``.ci/run`` on a clean clone of commit 01e558b with an empty HOME and a copy of the shared folder beside the clone, on the 8-core machine held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores. It ended with ``SIGNOFF OPEN`` and exit 0, with 278 tests passed and 1 xfailed (the listed miss plan:miss:dr2_input_current). The six-core column is the earlier run of commit fd3a40a, made at the same time as a two-core run of that commit (667 s in all), on the other six cores.
 
 .. list-table::
    :header-rows: 1

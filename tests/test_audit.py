@@ -183,6 +183,12 @@ def test_missing_rail(tmp_path, ours):
     assert "missing met1 rail" in kinds(result, "rails")
 
 
+def test_li1_rail_with_no_met1_on_the_line_is_still_rail(tmp_path, ours):
+    """With the VGND met1 rail gone, every li1 piece on the line is rail, so the li1 rail stays whole."""
+    result = audit_test_cell(tmp_path, ours, {"met1_rail": (0, 1000, 1, 1001)})
+    assert kinds(result, "rails") == ["missing met1 rail"]
+
+
 @pytest.mark.parametrize("flip", [False, True])
 def test_rail_report_names_the_narrowest_in_both_orders(flip):
     """Two narrow stretches of unequal width: the finding gives the narrower, whichever comes first."""
@@ -347,6 +353,7 @@ def write_template(tmp_path, change):
     (lambda text: text.replace("manufacturing_um = 0.005\n", ""), "no key manufacturing_um"),
     (lambda text: re.sub(r"mask_layers = \[[^\]]*\]\n", "", text), "no key mask_layers"),
     (lambda text: re.sub(r"mask_layers = \[[^\]]*\]", "mask_layers = []", text), "at least one layer"),
+    (lambda text: text.replace('lef = "met1"', 'lef = ["met1.lef"]'), "must be strings"),
     (lambda text: text.replace("[grid]\n", "[grid]\nspacing_um = 0.1\n"), "unknown key spacing_um"),
     (lambda text: text.replace('library = "subcell"\n', 'library = "subcell"\ncolour = "red"\n'), "unknown key colour"),
     (lambda text: text.replace('drawing = "67/20"', 'drawing = "li1"'), "no GDS layer"),

@@ -169,6 +169,8 @@ def load_template(path):
         table = data["layers"][name]
         _check_keys(table, SCHEMA["layers.layer"], f"{path} [layers.{name}]")
         where = f"{path} [layers.{name}]"
+        if not all(isinstance(table.get(key, ""), str) for key in SCHEMA["layers.layer"]):
+            raise TemplateError(f"{where}: drawing, pin, label and lef must be strings")
         layers[name] = LayerMap(name, _layer(table["drawing"], where),
                                 _layer(table["pin"], where) if table.get("pin") else None,
                                 _layer(table["label"], where) if table.get("label") else None,

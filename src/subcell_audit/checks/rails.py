@@ -81,11 +81,11 @@ def rail_pieces(cell, template, y, left, right):
     """{metal: the pieces that make the rail on the row edge at y}. Every met1 piece that crosses the line
     is rail. An li1 piece that crosses it is rail where it is joined by an mcon to such a met1 piece, so that
     a strap of another net crossing the line is no rail; a cell with no met1 on the line takes every li1 piece."""
-    line = db.Region(db.Box(left, y - 1, right, y + 1))
-    met1 = cell.region(template.layers["met1"].drawing).interacting(line_cover(cell.region(
-        template.layers["met1"].drawing), y, left, right))
-    li1_all = cell.region(template.layers["li1"].drawing)
-    li1 = li1_all.interacting(line_cover(li1_all, y, left, right))
+    crossing = {}
+    for metal in ("li1", "met1"):
+        drawn = cell.region(template.layers[metal].drawing)
+        crossing[metal] = drawn.interacting(line_cover(drawn, y, left, right))
+    met1, li1 = crossing["met1"], crossing["li1"]
     if not met1.is_empty():
         cuts = cell.region(template.layers["mcon"].drawing).interacting(met1)
         li1 = li1.interacting(cuts)

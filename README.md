@@ -1,6 +1,6 @@
 # subcell
 
-subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry cells follow the GDI MUX (section 2, table 1) and the modified full-adder carry (section 3.1) of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
+subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry-mux follows the GDI MUX (section 2, table 1), and the full-adder carry to come will follow the modified carry (section 3.1), of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
 
 The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails and lefgds are built, and each finding is graded as an error, a warning or a note (doc/audit.rst); wells, implants, abutment and access come in a later step.
 
@@ -27,7 +27,7 @@ On a fresh machine with the tools above, two commands set everything up and run 
 
 ```
 make          # venv, every GDS, LEF, extracted netlist and Liberty, the routed block and the audit, then signoff
-make test     # builds the extracted netlists and the Liberty that the tests read, then runs pytest
+make test     # builds the GDS, LEF, extracted netlists and Liberty that the tests read, then runs pytest
 ```
 
 `make` installs the kit into `.venv`, so the command line tool is `.venv/bin/subcell-audit` (or plain `subcell-audit` after `. .venv/bin/activate`).
@@ -42,7 +42,7 @@ make test     # builds the extracted netlists and the Liberty that the tests rea
 | `make test` | pytest, with one audit test per cell and check of our library | 121 |
 | `make signoff` | `signoff run signoff/subcell.toml`, after every target above | 99 |
 
-The times are the stage times of `.ci/run` on a clean clone of commit 01e558b held to two cores with `taskset -c 0,1` (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Two more targets are not part of CI. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), about 25 minutes with five jobs on 8 cores. `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
+The times are the stage times of `.ci/run` on a clean clone of commit 01e558b held to two cores with `taskset -c 0,1` (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Three more targets are not part of CI. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), one job a core; its last run took about 25 minutes with five jobs on 8 cores. `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
 
 ### Results
 
@@ -71,6 +71,8 @@ The audit reads a template, a GDS and LEF files, and writes a report per cell an
 .venv/bin/subcell-audit --template templates/subcell.toml --cells subcell__carrymux_1
 ```
 
+Run the tool from the repository's root: a template's paths are relative to the working folder, unless they start with $PDK_ROOT or $FLOW_HOME. With `--cells`, build/audit/LIB.txt covers the cells named and says so, while the other cell reports stay in place; `make audit` writes the whole report again.
+
 To audit a library of your own, copy the template nearest to it (templates/sky130_fd_sc_hs.toml for a library on the 3.33 um row), point `gds` and `lef` at its files, set the row's figures with the rule or file that each comes from, and run the tool with `--out` naming a report folder. doc/audit.rst lists every key. The same checks run in pytest with `--audit-template`, `--audit-gds` and `--audit-lef`.
 
 ### Adding a cell
@@ -78,11 +80,11 @@ To audit a library of your own, copy the template nearest to it (templates/sky13
 A new cell NAME touches these files:
 
 - cells/NAME/NAME.spice (the schematic, in the kit's port order), cells/NAME/layout.py (reads its sizes from the schematic) and cells/NAME/NAME.v (the functional model);
-- `CELLS` in the Makefile, and `lef_class` there for a tap or fill cell;
+- `CELLS` in the Makefile (`lef_class` there gives subcell__tap_* and subcell__fill_* their LEF class by name);
 - char/library.toml, with the cell's function;
 - signoff/subcell.toml, `cells` of [library], and a [[bench]] for a GDI cell;
 - block/generate.py and `CELLS` of block/platform_copy.py, so that the routed block uses it;
-- `LEF_CLASSES` in tests/support.py for a tap or fill cell.
+- `LEF_CLASSES` in tests/support.py for a new tap or fill cell.
 
 Then `make views` writes its committed LEF, Liberty, Verilog and the audit report.
 
@@ -102,4 +104,4 @@ Then `make views` writes its committed LEF, Liberty, Verilog and the audit repor
 | reports/audit/ | committed library reports of the audit and the surveys |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | doc/ | template, carry-mux design, characterisation, routed block, design review table and CI budget |
-| tests/ | unit tests, with our own inputs in tests/cases/ and files taken from elsewhere in tests/fixtures/ |
+| tests/ | unit tests, with our own inputs and the scripts that build copies of kit cells in tests/cases/; files taken from elsewhere would go in tests/fixtures/, which no test needs yet |
