@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from subcell_audit.audit import CHECKS, audit, cores
-from subcell_audit.checks import LEVELS
+from subcell_audit.checks import LEVELS, failing
 from subcell_audit.library import AuditError, Library
 from subcell_audit.report import cell_report, library_report, shown
 from subcell_audit.template import TemplateError, load_template
@@ -80,9 +80,8 @@ def main(argv=None):
           f"{len(failed)} cells where a check could not run; report {out / template.library}.txt", file=sys.stderr)
     if failed:
         return 2
-    failing = LEVELS[:LEVELS.index(args.fail_on) + 1]
     blocking = [(result.name, finding) for result in results for finding in result.findings
-                if finding.severity in failing]
+                if finding.severity in failing(args.fail_on)]
     if blocking and not args.survey:
         for name, finding in blocking:
             print(f"{name}: {finding.line()}")

@@ -1,7 +1,7 @@
 import pytest
 
 from subcell_audit.audit import CHECKS, audit_cell
-from subcell_audit.checks import LEVELS
+from subcell_audit.checks import failing
 from subcell_audit.library import AuditError, Library
 from subcell_audit.template import TemplateError, load_template
 
@@ -35,10 +35,9 @@ class AuditItem(pytest.Item):
         result = results[self.cell]
         if self.check in result.errors:
             raise AuditFailure(f"{self.check} could not run on {self.cell}: {result.errors[self.check]}")
-        level = self.config.getoption("audit_fail_on")
-        failing = LEVELS[:LEVELS.index(level) + 1]
+        levels = failing(self.config.getoption("audit_fail_on"))
         found = [finding.line() for finding in result.findings
-                 if finding.check == self.check and finding.severity in failing]
+                 if finding.check == self.check and finding.severity in levels]
         if found:
             raise AuditFailure("\n".join(found))
         for finding in result.findings:

@@ -43,6 +43,11 @@ SEVERITIES = {
 LEVELS = ("error", "warning", "note")
 
 
+def failing(least):
+    """The severities that fail a run whose least failing severity is least ('error' or 'warning')."""
+    return LEVELS[:LEVELS.index(least) + 1]
+
+
 @dataclass(frozen=True)
 class Finding:
     check: str
