@@ -354,6 +354,7 @@ def write_template(tmp_path, change):
     (lambda text: re.sub(r"mask_layers = \[[^\]]*\]\n", "", text), "no key mask_layers"),
     (lambda text: re.sub(r"mask_layers = \[[^\]]*\]", "mask_layers = []", text), "at least one layer"),
     (lambda text: text.replace('lef = "met1"', 'lef = ["met1.lef"]'), "must be strings"),
+    (lambda text: re.sub(r'mask_source = "[^"]*"', 'mask_source = ""', text), "mask_source must name"),
     (lambda text: text.replace("[grid]\n", "[grid]\nspacing_um = 0.1\n"), "unknown key spacing_um"),
     (lambda text: text.replace('library = "subcell"\n', 'library = "subcell"\ncolour = "red"\n'), "unknown key colour"),
     (lambda text: text.replace('drawing = "67/20"', 'drawing = "li1"'), "no GDS layer"),

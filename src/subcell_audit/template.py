@@ -86,10 +86,10 @@ def _positive(table, key, where):
     return float(value)
 
 
-def _source(table, where):
-    if not isinstance(table["source"], str) or not table["source"].strip():
-        raise TemplateError(f"{where}.source must name the kit rule or file that the figures come from")
-    return table["source"]
+def _source(table, where, key="source"):
+    if not isinstance(table[key], str) or not table[key].strip():
+        raise TemplateError(f"{where}.{key} must name the kit rule or file that the figures come from")
+    return table[key]
 
 
 def expand(path_text, where):
@@ -150,9 +150,7 @@ def load_template(path):
     masks = data["grid"]["mask_layers"]
     if not isinstance(masks, list) or not masks:
         raise TemplateError(f"{path} [grid]: mask_layers must list at least one layer")
-    if not isinstance(data["grid"]["mask_source"], str) or not data["grid"]["mask_source"].strip():
-        raise TemplateError(f"{path} [grid].mask_source must name where the mask layers come from")
-    sources["grid.mask_layers"] = data["grid"]["mask_source"]
+    sources["grid.mask_layers"] = _source(data["grid"], f"{path} [grid]", "mask_source")
     boundary = data["boundary"]["layers"]
     if not isinstance(boundary, list) or not boundary:
         raise TemplateError(f"{path} [boundary]: layers must list at least one layer")

@@ -4,7 +4,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-HD = "sky130_fd_sc_hd"
 HEADER = 'VERSION 5.7 ;\n  DIVIDERCHAR "/" ;\n  BUSBITCHARS "[]" ;\n'
 
 
@@ -41,9 +40,7 @@ def kit_copy(layout, lef_path, name, folder, edit_gds=None, edit_lef=None):
         copy = db.Layout()
         copy.read(str(gds))
         edit_gds(copy, copy.cell(name))
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        copy.write(str(gds), options)
+        copy_gds(copy, name, gds)
     macro = macro_text(lef_path, name)
     return gds, copy_lef(edit_lef(macro) if edit_lef else macro, folder / f"{name}.lef")
 

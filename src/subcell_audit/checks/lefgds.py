@@ -1,10 +1,9 @@
 import klayout.db as db
 
 from subcell_audit.checks import Finding, Unmeasured, um
-from subcell_audit.template import METALS
+from subcell_audit.template import CONDUCTORS, METALS
 
 NAME = "lefgds"
-TRACED = ("poly", "licon", "li1", "mcon", "met1")
 
 
 # NETS
@@ -12,7 +11,7 @@ TRACED = ("poly", "licon", "li1", "mcon", "met1")
 # poly. A licon on diffusion joins nothing here, because only the licons over poly are followed.
 
 def drawn_layers(cell, template):
-    drawn = {name: cell.region(template.layers[name].drawing) for name in TRACED}
+    drawn = {name: cell.region(template.layers[name].drawing) for name in CONDUCTORS}
     drawn["licon"] = drawn["licon"] & drawn["poly"]
     return drawn
 
@@ -22,7 +21,7 @@ def trace(drawn, seed, poly=False):
     if isinstance(seed, tuple):
         metal, x, y = seed
         seed = {metal: drawn[metal].interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))}
-    net = {name: seed.get(name, db.Region()).dup() for name in TRACED}
+    net = {name: seed.get(name, db.Region()).dup() for name in CONDUCTORS}
     while True:
         mcons = drawn["mcon"].interacting(net["li1"]) + drawn["mcon"].interacting(net["met1"])
         grown = {"li1": net["li1"] + drawn["li1"].interacting(mcons),
@@ -35,15 +34,15 @@ def trace(drawn, seed, poly=False):
             grown["poly"] += drawn["poly"].interacting(licons)
         for region in grown.values():
             region.merge()
-        if all(grown[name].area() == net[name].area() for name in TRACED):
+        if all(grown[name].area() == net[name].area() for name in CONDUCTORS):
             return net
         net = grown
 
 
 def merged(regions):
-    total = {name: db.Region() for name in TRACED}
+    total = {name: db.Region() for name in CONDUCTORS}
     for region in regions:
-        for name in TRACED:
+        for name in CONDUCTORS:
             total[name] += region[name]
     for region in total.values():
         region.merge()
