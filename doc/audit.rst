@@ -22,21 +22,25 @@ Checks
      - a rail on li1 or met1 that is missing, short, narrow or misplaced, at every row edge of the cell (y = 0, one row height, and so on, alternately VGND and VPWR)
      - ``rails.li1`` and ``rails.met1``
    * - lefgds
-     - a LEF pin on metal with no label, or a label with no LEF pin; a pin labelled only in a child cell; a LEF pin shape off its net; a pin's own metal under OBS; a labelled pin shape that no metal of the LEF pin reaches; li1 or met1 under neither a PIN nor an OBS
+     - a LEF pin on metal with no label, or a label with no LEF pin; a pin labelled only in a child cell; two pins on one net, through metal or through poly; an isolated gate; a LEF pin shape off its net; a pin's own metal under OBS; a labelled pin shape that no metal of the LEF pin reaches; li1 to met5 under neither a PIN nor an OBS
      - ``layers``
 
 The boundary is the box on the first of the template's boundary layers that the cell carries. Every other boundary layer that the cell carries must hold the same box. A cell with no boundary layer at all cannot be checked, which is an error. The off-grid vertices of mask layers and of all other layers are two findings, so that a poly vertex is never hidden behind a pin marker of the same cell (DR-26). The template lists the mask layers.
 
-A rail is made of the pieces that cross its row edge. Every met1 piece on the line is rail. An li1 piece on the line is rail where an mcon joins it to that met1, so that an li1 strap of another net crossing the line is not taken for rail. The rail must cover the cell's whole width on the line (short, or missing where nothing covers it). At the middle of every stretch between the rail's distinct x edges, holes included, the rail piece that covers the row edge is measured. It is narrow where it is thinner than the template's width, and misplaced where it is wide enough but does not cover the band of that width centred on the row edge. A finding gives the narrowest or the farthest place, and a short rail gives its first gap.
+A rail is made of the pieces that cross its row edge. Every met1 piece on the line is rail. An li1 piece on the line is rail where an mcon joins it to that met1, so that an li1 strap of another net crossing the line is not taken for rail. The rail must cover the cell's whole width on the line (short, or missing where nothing covers it). At the middle of every stretch between the rail's distinct x edges, holes included, the rail piece that covers the row edge is measured. It is narrow where it is thinner than the template's width, and misplaced where it is wide enough but does not cover the band of that width centred on the row edge. A finding gives the narrowest or the farthest place, and a short rail gives its first gap. At an inner row edge of a multi-row cell a gap wholly inside the cell is a warning, and a gap that reaches a side edge is an error, because the neighbour's li1 rail ends there.
 
 Pins against nets
 -----------------
 
-A pin's net is traced in the GDS from each of its labels on li1 or met1, through li1, mcon and met1, because Magic writes a pin's whole net, a second li1 piece or a met1 strap, as its LEF PORT (DR-11). A LEF pin shape on metal that the net does not hold is off its net. Where a second trace that also follows licon and poly reaches the shape, it is joined through poly, which is a note (the kit's a31oi_2 joins an li1 island of A1 this way).
+Connectivity is extracted once a cell with klayout.db's LayoutToNetlist, on the flattened layers, in two forms. The metal nets run through li1, mcon, met1, via and so on up to met5. The poly nets add poly, the licons over poly and the licons on diff or tap outside poly. Diffusion is no conductor here, so a licon on diff or tap joins its li1 to nothing else and only marks a net that reaches a source, drain or tie. Every net rule looks its nets up in these two extractions. A label belongs to the net whose metal lies under it or within one database unit of it. The rules start from the same labels: the cell's own, and a child's for a pin labelled only in a child cell.
 
-Coverage is seen from above. Each li1 or met1 piece that holds one of the pin's labels or pin shapes is traced on its own, because a trace from every label together joins a cut piece back to the pin through its other labels (DR-27). A piece whose trace reaches a LEF shape of the pin is joined to it. A pin shape covered by the LEF pin on its own layer needs nothing more. A joined li1 pin shape that the LEF met1 covers from above is the usual met1 pin of the kit (a note), and a joined pin shape that the LEF pin does not cover, in part or at all, is a note that gives the pin's share covered from above. A piece that only a trace through poly joins is a note, and a piece that nothing joins is an error. A pin with no pin shape on its net cannot be measured this way, and the report says so under "not measured".
+Magic writes a pin's whole net, a second li1 piece or a met1 strap, as its LEF PORT (DR-11), so a pin's net is the union of the metal nets under its labels. A LEF pin shape on metal that this net does not hold is checked in three steps. A part that lies on another labelled net joins two pins. What is left is joined through poly where the poly net of the pin holds it (the kit's a31oi_2 joins an li1 island of A1 this way), and is off its net otherwise. A LEF pin on metal with no label at all is read the same way. Where its shapes lie on another pin's net it joins that pin and is held to that net's metal, and where they lie on no labelled net it is a LEF pin with no label in the GDS.
 
-A LEF pin whose label sits only in a child cell is an error, and its net, coverage and OBS are still checked from the child's labels and pin shapes, so that such a cell never goes unchecked (DR-28). OBS is compared with the pin on each layer where the LEF pin has shapes. There, OBS over the pin's own labelled or LEF-covered piece of metal is an error, and OBS over a second piece of the net, joined to the pin through another layer, is a note. On a layer where the LEF pin has no shape, such as the li1 under a met1-only pin of the kit, the net's metal in OBS is the LEF writer's usual form and is not reported. A one-off count on hd during this step, not kept, found 109 pins on 59 cells whose labelled li1 lies under OBS in this way. VNB and VPB, which the kit's LEF places on nwell and pwell, are compared only where a LEF puts them on metal.
+Two names on one metal net, or a LEF shape on another pin's net, is an error (two pins on one net), unless both pins are POWER or both GROUND in the LEF, which is a warning. The sky130hs platform's VNB and VPB squares on the VGND and VPWR rails are of that kind. Two names on one poly net that no metal net joins are joined through poly. Such a join is a note where it is gone once every poly piece that touches poly.short (66/15) is left out (the resistors of the kit's conb_1, HI to VPWR and LO to VGND), and an error otherwise. A gate is poly over diff. A gate whose poly net holds no label and no licon on diff or tap is isolated, which is an error (DR-32). A join through poly on an output or inout pin is a warning, because the output's current would run through poly, and a note on an input.
+
+Coverage is seen from above. Each li1 or metal piece that holds one of the pin's labels or pin shapes is looked up on its own metal net, so that a cut piece is never joined to the pin again through the pin's other labels (DR-27). A pin shape covered by the LEF pin on its own layer needs nothing more. A piece whose net holds a LEF shape of the pin is joined to it, and the note that says so is given only where that net holds no other pin, which is left to the join finding. A joined li1 pin shape that the LEF pin covers from above is the usual met1 pin of the kit (a note), and a joined pin shape that the LEF pin does not cover, in part or at all, is a note that gives the pin's share covered from above. A piece that only its poly net joins to the LEF pin is joined through poly, and a piece that nothing joins is an error. A pin with no pin shape on its net cannot be measured this way, and the report says so under "not measured", which fails the run as an error does.
+
+A LEF pin whose label sits only in a child cell is an error, and its net, coverage and OBS are still checked from the child's labels and pin shapes, so that such a cell never goes unchecked (DR-28). OBS is compared with the pin on each layer where the LEF pin has shapes. There, OBS over the pin's own labelled or LEF-covered piece of metal is an error, and OBS over a second piece of the net, joined to the pin through another layer, is a note. On a layer where the LEF pin has no shape, such as the li1 under a met1-only pin of the kit, the net's metal in OBS is the LEF writer's usual form and is not reported. A one-off count on hd in an earlier step, not kept, found 109 pins on 59 cells whose labelled li1 lies under OBS in this way. VNB and VPB, which the kit's LEF places on nwell and pwell, are compared only where a LEF puts them on metal, and a label on metal whose LEF pin lies only on other layers is a note.
 
 Severities
 ----------
@@ -47,7 +51,7 @@ Every finding has a severity, fixed by its kind in the table below.
 - A warning is true but harmless in the usual flows.
 - A note records a design choice of the library that the rule would otherwise flag, with the reason.
 
-Exit 1 without ``--survey``, and a failing pytest item, come from errors. ``--fail-on warning`` (``--audit-fail-on warning`` in pytest) fails on warnings too, which ``make audit`` and ``make test`` use on our library. The code holds the same table in ``subcell_audit.checks.SEVERITIES``, and a unit test holds the two equal.
+Exit 1 without ``--survey``, and a failing pytest item, come from errors and from rules not measured. ``--fail-on warning`` (``--audit-fail-on warning`` in pytest) fails on warnings too, which ``make audit`` and ``make test`` use on our library. The code holds the same table in ``subcell_audit.checks.SEVERITIES``, and a unit test holds the two equal.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +112,11 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors. ``--fa
    * - rails
      - short li1 rail at an inner row edge
      - warning
-     - nothing abuts an inner row edge of a multi-row cell, and the met1 rail over it carries the supply
+     - a gap wholly inside the cell meets no neighbour, because nothing abuts an inner row edge of a multi-row cell, and the met1 rail over it carries the supply
+   * - rails
+     - inner li1 rail open at a side edge
+     - error
+     - the left or right neighbour's li1 rail ends at the side edge, beside the gap
    * - rails
      - narrow li1 rail
      - error
@@ -140,7 +148,27 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors. ``--fa
    * - lefgds
      - pin on layers that the audit does not trace
      - note
-     - the LEF pin lies above met1 (a probe cell's supply on met3 to met5) and is not compared
+     - the label lies on metal while the LEF pin has shapes only on layers other than li1 to met5 (a well, say), which are not compared
+   * - lefgds
+     - two pins on one net
+     - error
+     - LVS and the router see the two pins shorted
+   * - lefgds
+     - two supply pins of one use on one net
+     - warning
+     - both pins are POWER, or both GROUND, and the usual flows connect them to one net anyway (the sky130hs platform's pdn.tcl joins VNB to VGND and VPB to VPWR)
+   * - lefgds
+     - two pins joined through poly
+     - error
+     - the two pins are shorted through poly, with no poly.short marker to say that the join is meant
+   * - lefgds
+     - two pins joined through poly.short
+     - note
+     - the kit marks the poly of a tie's resistor with poly.short (66/15), as in conb_1, so that the join is meant
+   * - lefgds
+     - isolated gate
+     - error
+     - a gate that no label, source, drain or tie reaches floats, and extraction and LVS see an open
    * - lefgds
      - LEF pin shape off its net
      - error
@@ -149,6 +177,10 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors. ``--fa
      - LEF pin shape joined to its net through poly
      - note
      - the kit joins some pin pieces through licon and poly, which conducts
+   * - lefgds
+     - LEF pin shape joined to its net through poly on an output
+     - warning
+     - an output's or inout's current would run through poly, which the kit does only on inputs
    * - lefgds
      - pin metal under OBS
      - error
@@ -166,6 +198,10 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors. ``--fa
      - note
      - the labelled metal reaches the LEF pin through licon and poly
    * - lefgds
+     - pin shape joined to its LEF pin through poly on an output
+     - warning
+     - an output's or inout's current would run through poly
+   * - lefgds
      - met1 pin over its li1 pin shape through an mcon
      - note
      - the kit's met1-only pins cover their li1 pin shapes from above
@@ -181,7 +217,7 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors. ``--fa
 Template
 --------
 
-A template is a TOML file in templates/. Every figure comes with the kit rule or file that it was taken from, in the ``source`` key of its table. A key that is absent or unknown, a layer that is no layer/datatype pair, a layer name that is no string, a figure that is not positive, and a kit that is not a folder under $PDK_ROOT are errors. To audit another library, copy the template nearest to it, point ``gds`` and ``lef`` at its files and set the figures of its row.
+A template is a TOML file in templates/. Every figure comes with the kit rule or file that it was taken from, in the ``source`` key of its table. A key that is absent or unknown, a layer that is no layer/datatype pair, a layer key that is no string or is empty, two metals with one LEF name, a figure that is not positive, and a kit that is not a folder under $PDK_ROOT are errors (exit 2). A template must give every layer that a rule reads, so that no rule is left unmeasured for want of a layer. To audit another library, copy the template nearest to it, point ``gds`` and ``lef`` at its files and set the figures of its row.
 
 .. list-table::
    :header-rows: 1
@@ -207,10 +243,14 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
      - the li1 x and met1 y track pitches and offsets, for the access check of the next step
    * - ``[rails.li1]``, ``[rails.met1]``
      - each rail's least width
-   * - ``[layers.poly]``, ``[layers.licon]``
-     - GDS layer/datatype of poly and licon1, for joins through poly
-   * - ``[layers.li1]``, ``[layers.mcon]``, ``[layers.met1]``
-     - GDS layer/datatype of the drawing, pin and label purposes, and the LEF layer name
+   * - ``[layers.poly]``
+     - GDS layer/datatype of poly (``drawing``) and of poly.short (``short``), for joins through poly and gates
+   * - ``[layers.licon]``, ``[layers.diff]``, ``[layers.tap]``
+     - GDS layer/datatype of licon1, diff and tap (``drawing``), for joins through poly and for the contacts that tell a source, drain or tie
+   * - ``[layers.li1]``, ``[layers.met1]`` to ``[layers.met5]``
+     - GDS layer/datatype of the drawing, pin and label purposes, and the LEF layer name (``drawing``, ``pin``, ``label``, ``lef``)
+   * - ``[layers.mcon]``, ``[layers.via]`` to ``[layers.via4]``
+     - GDS layer/datatype of each via (``drawing``)
 
 .. list-table::
    :header-rows: 1
@@ -249,11 +289,11 @@ Reports and exit codes
    * - 0
      - no error (and no warning with ``--fail-on warning``), or any findings with ``--survey``
    * - 1
-     - errors, or warnings with ``--fail-on warning``, without ``--survey``
+     - errors, rules not measured, or warnings with ``--fail-on warning``, without ``--survey``
    * - 2
      - a missing, truncated or garbled GDS, LEF or template, an unknown cell, or a check that could not run on a cell, with or without ``--survey``
 
-The pytest plugin adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` and ``--audit-fail-on`` and collects one test for each cell and check. ``make test`` runs it on our library with ``--audit-fail-on warning``.
+The pytest plugin adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` and ``--audit-fail-on`` and collects one test for each cell and check. A test fails on an error of its check, on a rule of its check not measured, and with ``--audit-fail-on warning`` on a warning. ``make test`` runs it on our library with ``--audit-fail-on warning``.
 
 Surveys
 -------
@@ -386,3 +426,37 @@ tests/test_audit_cases.py builds each case at test time from the kit's GDS and L
    * - 12
      - subcell__carrymux_1 with its labels and pin shapes in a child cell, and the lef_pin_uncovered patch
      - six errors (pin labelled only in a child cell) and the error LEF pin shape off its net
+
+The net rules of this step have cases of their own, in the same file, each beside the clean copy of its cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 55 40
+
+   * - Case
+     - Copy
+     - Wanted and found
+   * - N1
+     - hd inv_1 with A's li1 and Y's li1 joined by a met1 bridge on two mcons, the bridge listed as LEF OBS
+     - error, two pins on one net (the clean inv_1 has no lefgds finding)
+   * - N2
+     - hs dfstp_1 with SET_B's li1 cut between the licon to its gate poly (x 5.16 um) and the mcon to the met1 pin (x 5.435 um)
+     - error, isolated gate (the clean dfstp_1 has none)
+   * - N3
+     - hd probec_p_8 with via2, met3, via3, met4, via4 and met5 deleted, and the intact cell
+     - errors, every LEF shape above met1 off its net and the labelled rails joined to no LEF shape; the intact cell gives the three findings of its own LEF (DR-34)
+   * - N4
+     - hd lpflow_lsbuf_lh_isowell_4 with the inner li1 rail cut from x 0 to 0.1 um, and with the rail left 0.4 um long
+     - error, inner li1 rail open at a side edge, in both
+   * - N5
+     - templates/subcell.toml with its pin keys removed
+     - exit 2
+   * - N6
+     - hd a31oi_2 with A1 declared an output in the LEF copy
+     - warning, LEF pin shape joined to its net through poly on an output (a note on the clean copy, whose A1 is an input)
+   * - DR-31
+     - hd conb_1, and the same with the poly.short marker of the HI resistor removed; hd macro_sparecell
+     - two notes (joins through poly.short), then an error for HI to VPWR beside the note for LO to VGND; one note on macro_sparecell
+   * - hs body squares
+     - hs inv_1 as it is
+     - a warning for each of VNB on VGND and VPB on VPWR, and an error for the 5 nm strip of each square that lies past its rail

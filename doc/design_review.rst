@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan went through one round of three independent readings. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets. Each finding came with a concrete failing case, and the plan was fixed after the round. The findings keep their identifiers DR-1 to DR-20. A later reading of the change to keepers enabled by the select gave DR-21 to DR-25, and one of the audit's severities gave DR-26 to DR-28 (below).
+Before design work the plan went through one round of three independent readings. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets. Each finding came with a concrete failing case, and the plan was fixed after the round. The findings keep their identifiers DR-1 to DR-20. A later reading of the change to keepers enabled by the select gave DR-21 to DR-25, one of the audit's severities and the crowded block gave DR-26 to DR-30, and one of the audit's net rules gave DR-31 to DR-34 (below).
 
 Where a finding is covered by a later step of the plan (the plan's section Order of work), the part is not built yet and stands in signoff/pending under the key given.
 
@@ -70,8 +70,8 @@ Findings
    * - DR-11
      - Magic writes a pin's whole net (a second li1 piece, a met1 strap) as its PORT, so a comparison with the labelled shapes alone reports metal that is in fact on the pin.
      - minor
-     - The lefgds check traces the net from the label through li1, mcon and met1.
-     - The lefgds check (doc/audit.rst). tests/test_audit.py puts the test cell's li1 rails on their nets through the mcons alone, and our carry-mux, whose LEF pins B and C carry met1 straps, audits clean. The fault lef_pin_uncovered is caught in ``signoff run``.
+     - The lefgds check takes a pin's net from its labels, on nets traced through li1 and every metal and via up to met5.
+     - The lefgds check (the Audit kit note, section Pins against nets). tests/test_audit.py puts the test cell's li1 rails on their nets through the mcons alone, and our carry-mux, whose LEF pins B and C carry met1 straps, audits clean. The fault lef_pin_uncovered is caught in ``signoff run``.
    * - DR-12
      - The met1 x tracks are not symmetric under flips, so an access point on one of them leaves its track when the cell is mirrored.
      - minor
@@ -81,7 +81,7 @@ Findings
      - The only hs LEF on the machine is the platform's merged LEF, whose VNB and VPB squares on met1 come from the platform and not from the library.
      - minor
      - The hs report names its inputs and where those findings come from.
-     - The hs template's note, printed in reports/audit/sky130_fd_sc_hs.txt, and doc/audit.rst, which counts those findings (768 of 798).
+     - The hs template's note, printed in reports/audit/sky130_fd_sc_hs.txt, and the Audit kit note (section Surveys), which counts those findings.
    * - DR-14
      - The plan's keeper figure of 7.4 uA came from an ambiguous DC point.
      - minor
@@ -261,7 +261,7 @@ Cases met while the characteriser, the routed block and the first audit checks w
 Audit severities
 ----------------
 
-The plan gained severities for audit findings and labels read from the cell itself, and one more reading looked for faults in that change on copies of hd cells and of ours (DR-26 to DR-28). Reading each finding of the hd survey against the layout gave the other cases. Each case is a test in tests/test_audit_cases.py on a copy built at test time (doc/audit.rst).
+The plan gained severities for audit findings, labels read from the cell itself and a crowded routed block, and one more reading looked for faults in that change on copies of hd cells and of ours (DR-26 to DR-28) and in the block's flow (DR-29 and DR-30). Reading each finding of the hd survey against the layout gave the other cases. Each case is a test in tests/test_audit_cases.py on a copy built at test time (the Audit kit note, section Cases on copies of kit cells).
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +287,16 @@ The plan gained severities for audit findings and labels read from the cell itse
      - serious
      - "Pin labelled only in a child cell" is an error of its own, and the net rules still run from the child's labels and pin shapes.
      - test_labels_in_a_child_cell_with_the_uncovered_pin.
+   * - DR-29
+     - The crowded block's band of abutting cells was planned to be fixed after the floorplan, while the floorplan step runs tie repair and buffer removal before any placement hook but FOOTPRINT_TCL, and the router's pin access skips a pin with no net, so the band could be changed or go unanalysed.
+     - serious
+     - The band is placed in FOOTPRINT_TCL, FIXED and dont_touch, every band input is driven, and block/report.py checks place, orientation and pin access per master and orientation.
+     - Not built yet, because the crowded block needs buf_1 and tie_1 (plan step 7). It stands in signoff/pending as plan:step:study and the plan:block rows.
+   * - DR-30
+     - Step 6 needed tie_1, which comes in step 7, for the block's constants.
+     - minor
+     - The block's constants come from ports until tie_1 exists.
+     - subcell_demo has no constant yet. plan:block:tie_cells in signoff/pending.
    * - Template rail width
      - The hd template set the met1 rail to 0.46 um and cited the followpin of the sky130hd platform's pdn.tcl, which is 0.48 um. A copy of buf_1 whose met1 rail is 0.47 um wide over 0.6 um passed.
      - serious
@@ -315,5 +325,72 @@ The plan gained severities for audit findings and labels read from the cell itse
    * - A strap taken for a rail
      - In the two-row level shifters an li1 strap inside the gap of the middle li1 rail was reported as a misplaced rail beside the short rail.
      - minor
-     - An li1 piece on the row edge is rail only where an mcon joins it to the met1 rail. A short li1 rail at an inner row edge of a multi-row cell is a warning, because nothing abuts there.
+     - An li1 piece on the row edge is rail only where an mcon joins it to the met1 rail. A gap of the li1 rail at an inner row edge of a multi-row cell, wholly inside the cell, is a warning, because nothing abuts there.
      - test_level_shifter_middle_rail_is_one_finding, test_li1_strap_with_no_mcon_is_no_rail and test_short_li1_rail_at_an_outer_edge_is_an_error.
+
+Audit net rules
+---------------
+
+Copies of kit cells and of our template, each with one defect drawn in, showed five defects that the grid, rails and lefgds checks passed, and an output pin joined through poly that they filed as a note. The plan then gained two pins on one net, isolated gates, nets traced up to met5, inner rails at the side edges and required template layers. One more reading looked for faults in that change with short klayout.db probes on the hd and hs GDS (DR-31 to DR-34), and the plan was fixed after it.
+
+Connectivity is now extracted once a cell with klayout.db's LayoutToNetlist, through li1, mcon, met1 and every via and metal up to met5, and again with poly, the licons over poly and the licons on diff or tap. A licon on diff or tap joins nothing and only marks a net that reaches a source, drain or tie. Every net rule is a lookup on these nets (the Audit kit note, section Pins against nets). The failing result of each of the six cases below is that of the code of commit 39dd567 on the same copy, and each case is a test on a copy made at test time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-31
+     - Two pins on one net, traced through poly, gives false errors on tie cells. conb_1 of hd and hs joins HI to VPWR and LO to VGND through poly, and hd macro_sparecell joins LO to VGND through its conb.
+     - serious
+     - The rule reads the metal nets, on which no hd or hs cell carries two labelled pin names. Two pins joined only through poly are a kind of their own. Such a join is an error, or a note where it is gone once the poly under poly.short (66/15) is left out, as in conb_1.
+     - test_conb_1_joins_through_poly_short_are_notes, test_conb_1_join_through_poly_without_short_is_an_error and test_sparecell_reads_its_own_labels.
+   * - DR-32
+     - An isolated gate, first worded as a gate whose poly reaches no diffusion, can never be found. Every gate is poly over diffusion, and the traced layers keep only the licons over poly.
+     - serious
+     - A gate's net reaches diffusion only through a licon on diff or tap outside poly (a source, drain or tie). The templates gain diff (65/20) and tap (65/44). The rule starts from the same labels as the pin rules, to avoid a gate finding where the labels lie in a child cell.
+     - test_gate_with_a_licon_one_unit_onto_the_diff, test_gate_with_no_licon_at_all_is_isolated and test_carrymux_with_labels_in_a_child_has_no_gate_finding. A survey of hd and hs with the code of this step gives no isolated gate.
+   * - DR-33
+     - Tracing each net by repeated region passes cannot meet the plan's 10 s budget. The hd survey took 11.2 to 14.3 s on one core with three checks, one trace from a gate costs 0.7 to 3.3 ms, and hd has 8,359 gates in 433 cells, which would add about 15 to 20 s.
+     - serious
+     - Connectivity is extracted once a cell with LayoutToNetlist, through metal alone and again with poly, and every net rule is a lookup. A cut li1 piece stays a net of its own, and per-piece coverage (DR-27) is no weaker.
+     - The hd survey's time on one core, measured by scripts/audit_speed.py against the commit before this step, with the two run alternately (figures in the Audit kit note, section Surveys).
+   * - DR-34
+     - Tracing to met5 turns the notes of probec_p_8 into errors from its own LEF. X's met3 label and pin shape lie on a met3 piece that the LEF lists whole as OBS. The LEF cuts a notch with an OBS square into the met5 of VGND and of VPWR, and splits X's met5 in two.
+     - minor
+     - None to the rules. The findings stand: X's met3 under OBS, the OBS squares in the met5 of VGND and VPWR, and 0.26 um2 of met5 under neither PIN nor OBS in the 0.1 um gap between X's two met5 rectangles.
+     - test_probec_p_8_intact_shows_the_findings_of_its_own_lef, which expects these four errors with their places. The hd survey lists them with their coordinates.
+   * - Pins bridged on met1
+     - hd inv_1 with A's li1 and Y's li1 joined by a met1 bridge on two mcons, the bridge listed as LEF OBS, gave two notes (pin shape outside the LEF pin, joined to it through metal, for A and for Y) and exit 0.
+     - serious
+     - Two labelled names on one metal net, or a LEF pin shape on another pin's net, is the error two pins on one net. The note joined through metal is given only where the net holds that pin alone. Where both pins are USE POWER or both GROUND the join is a warning (two supply pins of one use on one net). The sky130hs platform's VNB and VPB squares on the VGND and VPWR rails are of that kind, and the platform's pdn.tcl connects VNB to VGND and VPB to VPWR with add_global_connection.
+     - test_inv_1_with_a_and_y_bridged_on_met1_is_an_error, test_inv_1_clean_has_no_join, test_second_label_on_the_pin_li1_joins_two_pins, test_second_label_one_unit_apart_is_no_join, test_lef_pin_on_a_supply_rail_by_its_use and test_hs_platform_body_squares_are_joins_of_one_supply_use.
+   * - Gate cut from its pin
+     - hs dfstp_1 with SET_B's li1 cut between the licon to its gate poly (x 5.16 um) and the mcon to the met1 pin (x 5.435 um) gave no finding beyond those of the clean cell.
+     - serious
+     - A gate whose net through poly, licon and the metals holds no label and no licon on diff or tap is the error isolated gate (DR-32).
+     - test_dfstp_1_with_set_b_cut_from_its_gate_is_an_error, test_dfstp_1_clean_has_no_isolated_gate, test_gate_with_a_licon_one_unit_onto_the_diff, test_gate_with_no_licon_at_all_is_isolated and test_carrymux_with_labels_in_a_child_has_no_gate_finding.
+   * - Upper metals deleted
+     - hd probec_p_8 with via2, met3, via3, met4, via4 and met5 deleted gave the same two notes as the intact cell (pin on layers that the audit does not trace, for VGND and VPWR).
+     - serious
+     - Nets are traced up to met5. The note pin on layers that the audit does not trace is given only for a LEF pin with no shape on li1 to met5.
+     - test_probec_p_8_with_its_upper_metals_deleted_is_an_error, and test_probec_p_8_intact_shows_the_findings_of_its_own_lef (DR-34).
+   * - Inner rail open at a side edge
+     - hd lpflow_lsbuf_lh_isowell_4 with its inner li1 rail (y 2.72 um) cut from x 0 to 0.1 um, and the same rail left only 0.4 um long, each gave the warning short li1 rail at an inner row edge.
+     - serious
+     - A gap of an inner li1 rail that reaches a side edge is the error inner li1 rail open at a side edge, because the neighbour's li1 rail ends there. A gap wholly inside the cell stays the warning short li1 rail at an inner row edge.
+     - test_inner_rail_gap_at_a_side_edge_is_an_error and test_inner_li1_rail_gap_at_or_one_unit_inside_a_side_edge.
+   * - Template without pin layers
+     - templates/subcell.toml with its pin keys removed gave exit 0 even with ``--fail-on warning``. Every coverage was listed as not measured, with an empty layer name in the text.
+     - serious
+     - A template must give every layer that a rule reads: poly (drawing and poly.short), licon, diff, tap, li1 and met1 to met5 (drawing, pin, label and LEF name), and mcon and via to via4. A missing or empty key is refused with exit 2. A rule not measured on a cell fails the run without ``--survey``, in the command line (exit 1) and in the pytest plugin, and the library report counts it.
+     - test_template_without_its_pin_layers_exits_2, the new cases of test_bad_template_fails, test_rule_not_measured_exits_1_and_0_with_survey and test_pytest_plugin_fails_a_rule_not_measured.
+   * - Output joined through poly
+     - A pin joined to its LEF shape only through poly gave a note on an output as on an input (hd a31oi_2 with A1 declared an output in the LEF copy).
+     - minor
+     - On a pin that the LEF does not declare INPUT, both joins through poly are warnings (LEF pin shape joined to its net through poly on an output, and pin shape joined to its LEF pin through poly on an output), because the pin's current would run through poly. On an input they stay notes.
+     - test_a31oi_2_a1_as_an_output_joined_through_poly_is_a_warning and test_output_joined_through_poly_is_a_warning.

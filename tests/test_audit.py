@@ -11,6 +11,7 @@ from subcell_audit.audit import audit_cell
 from subcell_audit.checks import SEVERITIES, Finding, lefgds, rails
 from subcell_audit.cli import main
 from subcell_audit.library import Library
+from subcell_audit.nets import Nets, drawn_layers
 from subcell_audit.template import TemplateError, load_template
 from support import CASES, ROOT, require_file
 
@@ -22,8 +23,8 @@ WIDTH = 960                         # two sites of our template, in database uni
 # Two sites wide, with both rails on li1 and met1 tied by mcons, and one input A on li1.
 
 def draw(path, move=None):
-    """The test cell t; move maps a part ('vertex', 'met1_rail', 'li1_rail', 'pin') to its changed box, and
-    'extra' to a list of (layer, box) drawn besides."""
+    """The test cell t; move maps a part ('vertex', 'met1_rail', 'li1_rail', 'pin') to its changed box,
+    'extra' to a list of (layer, box) drawn besides and 'labels' to a list of (layer, text, x, y)."""
     move = move or {}
     layout = db.Layout()
     layout.dbu = 0.001
@@ -36,6 +37,8 @@ def draw(path, move=None):
     box((81, 4), 0, 0, WIDTH, 3330)
     box((68, 20), *move.get("met1_rail", (0, -240, WIDTH, 240)))
     box((68, 20), 0, 3090, WIDTH, 3570)
+    box((68, 16), 0, -240, WIDTH, 240)
+    box((68, 16), 0, 3090, WIDTH, 3570)
     box((67, 20), *move.get("li1_rail", (0, -85, WIDTH, 85)))
     box((67, 20), 0, 3245, WIDTH, 3415)
     for x in (155, 635):
@@ -51,6 +54,8 @@ def draw(path, move=None):
         box((66, 20), *move["vertex"])
     for layer, corners in move.get("extra", ()):
         box(layer, *corners)
+    for layer, text, x, y in move.get("labels", ()):
+        cell.shapes(layout.layer(*layer)).insert(db.Text(text, db.Trans(x, y)))
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(str(path), options)
@@ -224,6 +229,22 @@ def test_rail_report_names_the_farthest_shift_in_both_orders(flip):
     assert [finding.measured for finding in found] == ["centred at y = 0.09 um"]
 
 
+@pytest.mark.parametrize("gap, kind", [((0, 100), "inner li1 rail open at a side edge"),
+                                       ((1, 100), "short li1 rail at an inner row edge"),
+                                       ((WIDTH - 100, WIDTH), "inner li1 rail open at a side edge"),
+                                       ((WIDTH - 100, WIDTH - 1), "short li1 rail at an inner row edge")])
+def test_inner_li1_rail_gap_at_or_one_unit_inside_a_side_edge(gap, kind):
+    region = db.Region(db.Box(0, -85, WIDTH, 85)) - db.Region(db.Box(gap[0], -85, gap[1], 85))
+
+    class Cell:
+        name = "t"
+        dbu = 0.001
+
+    found = rails.rail(Cell(), "li1", region, 0, 0, WIDTH, 170, "VPWR", inner=True)
+    assert [(finding.severity, finding.kind) for finding in found] == [(SEVERITIES["rails"][kind], kind)]
+    assert f"from x = {gap[0] / 1000} to {gap[1] / 1000} um" in found[0].measured
+
+
 # LEF AGAINST GDS
 
 def test_pin_one_unit_short_of_its_li1(tmp_path, ours):
@@ -242,19 +263,27 @@ def test_pin_that_leaves_part_of_its_li1_uncovered(tmp_path, ours):
 
 
 def test_net_is_traced_through_mcon(tmp_path, ours):
-    """The li1 rails carry no label: only the trace through the mcons puts them on VGND and VPWR."""
+    """The li1 rails carry no label: only the mcons put them on the nets of VGND and VPWR."""
     gds = draw(tmp_path / "t.gds")
     (tmp_path / "t.lef").write_text(lef_text())
     cell = Library(ours, [str(gds)], [str(tmp_path / "t.lef")]).cell("t")
-    drawn = {name: cell.region(ours.layers[name].drawing) for name in ("li1", "mcon", "met1")}
-    net = lefgds.trace(drawn, ("met1", 480, 0))
-    assert net["li1"].bbox() == db.Box(0, -85, WIDTH, 85)
+    nets = Nets(cell.name, cell.dbu, drawn_layers(cell, ours))
+    ground = nets.at(("met1", 480, 0))
+    assert len(ground) == 1 and nets.shapes(ground[0], "li1").bbox() == db.Box(0, -85, WIDTH, 85)
+    assert nets.at(("li1", 285, 1250)) != ground
 
 
 def test_pin_set_that_differs(tmp_path, ours):
+    """Pin B of the LEF on no drawn metal has no label; on the li1 labelled A it joins B to A."""
+    text = lef_text(pin=(0.500, 1.000, 0.670, 1.500)).replace("  PIN A", "  PIN B").replace("  END A", "  END B")
+    result = audit_test_cell(tmp_path, ours, lef=text)
+    assert kinds(result, "lefgds") == ["GDS label with no LEF pin", "LEF pin with no label in the GDS",
+                                       "metal under neither PIN nor OBS"]
     text = lef_text().replace("  PIN A", "  PIN B").replace("  END A", "  END B")
     result = audit_test_cell(tmp_path, ours, lef=text)
-    assert kinds(result, "lefgds") == ["GDS label with no LEF pin", "LEF pin with no label in the GDS"]
+    assert kinds(result, "lefgds") == ["GDS label with no LEF pin", "two pins on one net"]
+    join = next(finding for finding in result.findings if finding.kind == "two pins on one net")
+    assert join.measured == "LEF shape of pin B on li1 lies on the net of A" and join.severity == "error"
 
 
 def test_hd_pin_coverage_against_coordinates(pdk_root):
@@ -302,11 +331,108 @@ def test_pin_joined_through_poly_is_a_note(tmp_path, ours):
         ("note", "pin shape joined to its LEF pin through poly")], [finding.line() for finding in result.findings]
 
 
+def test_output_joined_through_poly_is_a_warning(tmp_path, ours):
+    lef = poly_join_lef().replace("    DIRECTION INPUT ;", "    DIRECTION OUTPUT ;", 1)
+    result = audit_test_cell(tmp_path, ours, {"extra": POLY_JOIN}, lef)
+    assert sorted((finding.severity, finding.kind) for finding in result.findings) == [
+        ("warning", "LEF pin shape joined to its net through poly on an output"),
+        ("warning", "pin shape joined to its LEF pin through poly on an output")]
+
+
 def test_pin_with_no_licon_to_the_poly_is_an_error(tmp_path, ours):
     extra = [item for item in POLY_JOIN if item != ((66, 44), (590, 1640, 760, 1810))]
     result = audit_test_cell(tmp_path, ours, {"extra": extra}, poly_join_lef())
     assert sorted((finding.severity, finding.kind) for finding in result.findings) == [
         ("error", "LEF pin shape off its net"), ("error", "pin shape that no metal of the LEF pin reaches")]
+
+
+@pytest.mark.parametrize("left_first", [False, True])
+def test_finding_place_lies_on_a_piece_in_either_order(left_first):
+    """Two pieces whose common bounding box has its lower left corner on neither: the place is the lowest
+    vertex of the leftmost piece, whichever piece was drawn first."""
+    pieces = [db.Box(0, 100, 10, 200), db.Box(50, 0, 100, 50)]
+    region = db.Region()
+    for box in (pieces if left_first else pieces[::-1]):
+        region.insert(box)
+
+    class Cell:
+        dbu = 0.001
+
+    assert lefgds.at(Cell(), region) == (0.0, 0.1)
+
+
+# TWO PINS ON ONE NET
+
+@pytest.mark.parametrize("name", ["B", "0"])
+def test_second_label_on_the_pin_li1_joins_two_pins(tmp_path, ours, name):
+    """A second name on A's li1 is a join whichever name sorts first; the finding sits at the second name's
+    label."""
+    result = audit_test_cell(tmp_path, ours, {"labels": [((67, 5), name, 285, 1400)]})
+    joins = [finding for finding in result.findings if finding.kind == "two pins on one net"]
+    first, second = sorted(["A", name])
+    assert [(join.severity, join.measured) for join in joins] == [
+        ("error", f"labels {first} and {second} on one net through li1")]
+    assert (joins[0].x_um, joins[0].y_um) == ((0.285, 1.4) if second == name else (0.285, 1.25))
+
+
+@pytest.mark.parametrize("gap, joined", [(0, True), (1, False)])
+def test_second_label_one_unit_apart_is_no_join(tmp_path, ours, gap, joined):
+    """A second li1 piece labelled B, abutting A's li1 or one database unit away from it."""
+    extra = [((67, 20), (370 + gap, 1000, 540 + gap, 1500))]
+    result = audit_test_cell(tmp_path, ours, {"extra": extra, "labels": [((67, 5), "B", 455 + gap, 1250)]})
+    assert ("two pins on one net" in kinds(result, "lefgds")) == joined
+    assert "GDS label with no LEF pin" in kinds(result, "lefgds")
+
+
+def body_pin_lef(use):
+    """A LEF pin VNB of the given use as a 0.25 um square on the VGND met1 rail."""
+    pin = ["  PIN VNB", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT", "      LAYER met1 ;",
+           "        RECT 0.000 0.000 0.250 0.240 ;", "    END", "  END VNB", ""]
+    return lef_text().replace("END t\n", "\n".join(pin) + "END t\n")
+
+
+@pytest.mark.parametrize("use, severity, kind", [("GROUND", "warning", "two supply pins of one use on one net"),
+                                                 ("POWER", "error", "two pins on one net"),
+                                                 ("SIGNAL", "error", "two pins on one net")])
+def test_lef_pin_on_a_supply_rail_by_its_use(tmp_path, ours, use, severity, kind):
+    result = audit_test_cell(tmp_path, ours, lef=body_pin_lef(use))
+    assert [(finding.severity, finding.kind, finding.measured) for finding in result.findings] == [
+        (severity, kind, "LEF shape of pin VNB on met1 lies on the net of VGND")]
+
+
+def test_lef_pin_past_the_rail_is_off_the_net_it_joins(tmp_path, ours):
+    """The same square one database unit taller than the rail's upper half: 250 x 241 units, of which
+    250 x 1 lie past the rail, 0.00025 um2, and 60000 of 60250 units on it, 99.585 %."""
+    lef = body_pin_lef("GROUND").replace("RECT 0.000 0.000 0.250 0.240", "RECT 0.000 0.000 0.250 0.241")
+    result = audit_test_cell(tmp_path, ours, lef=lef)
+    assert sorted((finding.severity, finding.kind) for finding in result.findings) == [
+        ("error", "LEF pin shape off its net"), ("warning", "two supply pins of one use on one net")]
+    off = next(finding for finding in result.findings if finding.kind == "LEF pin shape off its net")
+    assert off.measured == "0.0003 um2 of pin VNB on met1 off the net of VGND, 99.59 % on it"
+
+
+# ISOLATED GATES
+# A gate of poly over diff, whose poly reaches an L-shaped li1 island through a licon; the island also covers
+# a licon at the left of the diff, which touches the diff at its edge or overlaps it by one database unit.
+
+def gate_parts(contact_left):
+    return [((65, 20), (400, 600, 1000, 800)), ((66, 20), (620, 450, 790, 1100)),
+            ((66, 44), (620, 900, 790, 1070)), ((67, 20), (contact_left - 10, 590, 810, 800)),
+            ((67, 20), (600, 590, 810, 1090)), ((66, 44), (contact_left, 615, contact_left + 170, 785))]
+
+
+@pytest.mark.parametrize("contact_left, isolated", [(230, True), (231, False)])
+def test_gate_with_a_licon_one_unit_onto_the_diff(tmp_path, ours, contact_left, isolated):
+    result = audit_test_cell(tmp_path, ours, {"extra": gate_parts(contact_left)})
+    gates = [finding for finding in result.findings if finding.kind == "isolated gate"]
+    assert [finding.severity for finding in gates] == (["error"] if isolated else [])
+    if isolated:
+        assert (gates[0].x_um, gates[0].y_um) == (0.62, 0.6)
+
+
+def test_gate_with_no_licon_at_all_is_isolated(tmp_path, ours):
+    result = audit_test_cell(tmp_path, ours, {"extra": gate_parts(230)[:2]})
+    assert [finding.kind for finding in result.findings if finding.check == "lefgds"] == ["isolated gate"]
 
 
 def test_finding_of_an_unknown_kind_is_refused():
@@ -361,6 +487,15 @@ def write_template(tmp_path, change):
     (lambda text: text.replace("width_um = 0.17", "width_um = -0.17"), "positive"),
     (lambda text: text[:len(text) // 2], None),
     (lambda text: text.replace("[site]", "[site"), None),
+    (lambda text: text.replace('pin = "67/16"\n', ""), "[layers.li1]: no key pin"),
+    (lambda text: text.replace('label = "72/5"\n', ""), "[layers.met5]: no key label"),
+    (lambda text: text.replace('pin = "68/16"', 'pin = ""'), "must be strings that are not empty"),
+    (lambda text: text.replace('short = "66/15"\n', ""), "[layers.poly]: no key short"),
+    (lambda text: text.replace('[layers.via2]\ndrawing = "69/44"\n', ""), "no key via2"),
+    (lambda text: text.replace('[layers.tap]\ndrawing = "65/44"\n', ""), "no key tap"),
+    (lambda text: text.replace('[layers.mcon]\ndrawing = "67/44"', '[layers.mcon]\ndrawing = "67/44"\nlef = "mcon"'),
+     "[layers.mcon]: unknown key lef"),
+    (lambda text: text.replace('lef = "met2"', 'lef = "met1"'), "two metals share a LEF layer name"),
 ])
 def test_bad_template_fails(tmp_path, change, words):
     with pytest.raises(TemplateError, match=re.escape(words) if words else None):
@@ -411,7 +546,7 @@ def test_cells_leaves_other_reports_in_place(tmp_path):
     assert run_cli(tmp_path, "--cells", "subcell__inv_1") == 0
     assert mux.read_text() == before
     report = (tmp_path / "out" / "subcell.txt").read_text()
-    assert "1 cells audited" in report and "only the cells given with --cells:\n    subcell__inv_1\n" in report
+    assert "1 cell audited" in report and "only the cells given with --cells:\n    subcell__inv_1\n" in report
 
 
 def bad_gds(tmp_path, kind):
@@ -444,6 +579,27 @@ def test_bad_template_exits_2(tmp_path, kind):
     elif kind == "garbled":
         path.write_bytes(os.urandom(200))
     assert main(["--template", str(path), "--out", str(tmp_path / "out")]) == 2
+
+
+def test_template_without_its_pin_layers_exits_2(tmp_path):
+    path = write_template(tmp_path, lambda text: re.sub(r'pin = "\d+/16"\n', "", text))
+    assert main(["--template", str(path), "--out", str(tmp_path / "out")]) == 2
+
+
+def test_rule_not_measured_exits_1_and_0_with_survey(tmp_path, ours):
+    """The test cell with no pin shape on 67/16: coverage of A cannot be measured."""
+    gds = draw(tmp_path / "t.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.clear_layer(layout.find_layer(67, 16))
+    layout.write(str(gds))
+    (tmp_path / "t.lef").write_text(lef_text())
+    arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef")]
+    assert run_cli(tmp_path, *arguments) == 1
+    assert run_cli(tmp_path, *arguments, "--survey") == 0
+    report = (tmp_path / "out" / "subcell.txt").read_text()
+    assert "rules not measured: 1 on 1 cell\n" in report
+    assert "t lefgds: coverage of pin A: no pin shape on 67/16 on its net" in report
 
 
 def test_unknown_cell_exits_2(tmp_path):
@@ -496,6 +652,22 @@ def test_pytest_plugin_fails_a_cell_with_a_finding(tmp_path):
     assert result.returncode == 1, result.stdout
     assert "1 failed, 2 passed" in result.stdout
     assert "error grid: vertex off the manufacturing grid on a mask layer" in result.stdout
+
+
+def test_pytest_plugin_fails_a_rule_not_measured(tmp_path):
+    gds = draw(tmp_path / "t.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.clear_layer(layout.find_layer(67, 16))
+    layout.write(str(gds))
+    (tmp_path / "t.lef").write_text(lef_text())
+    folder = tmp_path / "suite"
+    folder.mkdir()
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
+               str(TEMPLATES / "subcell.toml"), "--audit-gds", str(gds), "--audit-lef", str(tmp_path / "t.lef")]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 1 and "1 failed, 2 passed" in result.stdout
+    assert "not measured lefgds: coverage of pin A" in result.stdout
 
 
 def test_pytest_plugin_fails_a_warning_only_when_asked(tmp_path):

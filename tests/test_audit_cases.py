@@ -70,8 +70,9 @@ def test_slot_inside_li1_rail(hd, tmp_path):
 # CASE 3: LABELS AND PIN SHAPES OF THE CELL ITSELF
 
 def test_sparecell_reads_its_own_labels(hd, tmp_path):
+    """Its only net finding is the tie of LO to VGND through the poly.short resistor of its conb_1."""
     result = audit_copy(hd, tmp_path, "macro_sparecell")
-    assert found(result, "lefgds") == [], lines(result)
+    assert found(result, "lefgds") == [("note", "two pins joined through poly.short")], lines(result)
 
 
 # CASE 4: NO PIN SHAPE, AND PART OF A PIN IN OBS
@@ -82,7 +83,7 @@ def test_pin_with_no_pin_shape_is_not_measured_and_obs_part_is_found(hd, tmp_pat
     obstruction = next(finding for finding in result.findings if finding.kind == "pin metal under OBS")
     assert "pin X's li1" in obstruction.measured and (obstruction.x_um, obstruction.y_um) == (1.025, 1.56)
     unmeasured = {item.what: item.why for item in result.unmeasured}
-    assert unmeasured["coverage of pin X"] == "no pin shape on 67/16 or 68/16 on its net"
+    assert unmeasured["coverage of pin X"] == "no pin shape on 67/16 on its net"
 
 
 # CASE 5: A MET1 PIN OVER ITS LI1 PIN SHAPE
@@ -150,16 +151,6 @@ def test_short_li1_rail_at_an_outer_edge_is_an_error(hd, tmp_path):
     assert found(result, "rails") == [("error", "short li1 rail")], lines(result)
 
 
-# CASE 9: SUPPLY PINS ABOVE MET1
-
-def test_probe_cell_supply_on_upper_metals_is_a_note(hd, tmp_path):
-    result = audit_copy(hd, tmp_path, "probec_p_8")
-    notes = [finding for finding in result.findings if finding.kind == "pin on layers that the audit does not trace"]
-    assert [finding.severity for finding in notes] == ["note", "note"]
-    assert all("LEF pin on met3, met4, met5" in finding.measured for finding in notes)
-    assert [finding for finding in result.findings if finding.severity != "note"] == []
-
-
 # CASE 11: EACH LABELLED PIECE TRACED ON ITS OWN
 
 def test_mux4_s0_clean_is_a_note(hd, tmp_path):
@@ -198,3 +189,146 @@ def test_clean_carrymux_with_labels_in_the_cell_itself(tmp_path):
     result = audit_cell(Library(load_template(TEMPLATES / "subcell.toml"), [str(gds)], [str(LEF / f"{name}.lef")]),
                         name)
     assert found(result) == [] and result.unmeasured == []
+
+
+# THE NET RULES
+# Each case is a copy of a kit cell with one defect drawn in, beside the clean copy of the same cell.
+
+HS = "sky130_fd_sc_hs"
+
+
+@pytest.fixture(scope="module")
+def hs(flow_home):
+    template = load_template(TEMPLATES / f"{HS}.toml")
+    gds = require_file(flow_home / "platforms" / "sky130hs" / "gds" / f"{HS}.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    return template, layout, require_file(flow_home / "platforms" / "sky130hs" / "lef" / f"{HS}_merged.lef")
+
+
+def audit_hs_copy(hs, tmp_path, cell, edit_gds=None, edit_lef=None):
+    template, layout, lef = hs
+    gds, lef_copy = copies.kit_copy(layout, lef, f"{HS}__{cell}", tmp_path, edit_gds, edit_lef)
+    return audit_cell(Library(template, [str(gds)], [str(lef_copy)]), f"{HS}__{cell}")
+
+
+def of_kind(result, kind):
+    return [finding for finding in result.findings if finding.kind == kind]
+
+
+# CASE 1 OF THE NET RULES: TWO PINS ON ONE NET (DR-31)
+
+def test_inv_1_clean_has_no_join(hd, tmp_path):
+    result = audit_copy(hd, tmp_path, "inv_1")
+    assert found(result, "lefgds") == [], lines(result)
+
+
+def test_inv_1_with_a_and_y_bridged_on_met1_is_an_error(hd, tmp_path):
+    result = audit_copy(hd, tmp_path, "inv_1", copies.bridge_a_to_y, copies.bridge_in_obs)
+    assert found(result, "lefgds") == [("error", "two pins on one net")], lines(result)
+    assert result.findings[0].measured == "labels A and Y on one net through li1, mcon and met1"
+
+
+def test_conb_1_joins_through_poly_short_are_notes(hd, tmp_path):
+    result = audit_copy(hd, tmp_path, "conb_1")
+    assert found(result, "lefgds") == [("note", "two pins joined through poly.short")] * 2, lines(result)
+    assert sorted(finding.measured for finding in result.findings) == [
+        "labels HI and VPWR on one net through licon and poly", "labels LO and VGND on one net through licon and poly"]
+
+
+def test_conb_1_join_through_poly_without_short_is_an_error(hd, tmp_path):
+    """The same cell with the poly.short marker of the HI resistor removed."""
+
+    def no_short_over_hi(layout, cell):
+        short = db.Region(cell.shapes(layout.layer(66, 15)))
+        copies.replace(layout, cell, (66, 15), short - short.interacting(db.Region(db.Box(105, 1160, 585, 1205))))
+
+    result = audit_copy(hd, tmp_path, "conb_1", no_short_over_hi)
+    assert found(result, "lefgds") == [("error", "two pins joined through poly"),
+                                       ("note", "two pins joined through poly.short")], lines(result)
+    assert of_kind(result, "two pins joined through poly")[0].measured == \
+        "labels HI and VPWR on one net through licon and poly"
+
+
+def test_hs_platform_body_squares_are_joins_of_one_supply_use(hs, tmp_path):
+    """The sky130hs platform's merged LEF puts VNB and VPB as 0.25 um squares on met1 over the rails, 5 nm
+    past each rail's inner edge."""
+    result = audit_hs_copy(hs, tmp_path, "inv_1")
+    joins = of_kind(result, "two supply pins of one use on one net")
+    assert sorted(finding.measured for finding in joins) == [
+        "LEF shape of pin VNB on met1 lies on the net of VGND", "LEF shape of pin VPB on met1 lies on the net of VPWR"]
+    assert {finding.severity for finding in joins} == {"warning"}
+    assert of_kind(result, "LEF pin with no label in the GDS") == []
+    slivers = sorted(finding.measured for finding in of_kind(result, "LEF pin shape off its net"))
+    assert slivers == ["0.0012 um2 of pin VNB on met1 off the net of VGND, 98.00 % on it",
+                       "0.0012 um2 of pin VPB on met1 off the net of VPWR, 98.00 % on it"]
+
+
+# CASE 2 OF THE NET RULES: AN ISOLATED GATE (DR-32)
+
+def test_dfstp_1_clean_has_no_isolated_gate(hs, tmp_path):
+    result = audit_hs_copy(hs, tmp_path, "dfstp_1")
+    assert of_kind(result, "isolated gate") == [], lines(result)
+
+
+def test_dfstp_1_with_set_b_cut_from_its_gate_is_an_error(hs, tmp_path):
+    result = audit_hs_copy(hs, tmp_path, "dfstp_1", copies.set_b_li1_cut)
+    gates = of_kind(result, "isolated gate")
+    assert [finding.severity for finding in gates] == ["error"], lines(result)
+    assert 4.5 < gates[0].x_um < 5.4
+
+
+def test_carrymux_with_labels_in_a_child_has_no_gate_finding(tmp_path):
+    name = "subcell__carrymux_1"
+    source = db.Layout()
+    source.read(str(require_file(ROOT / "build" / "gds" / f"{name}.gds")))
+    copies.labels_into_child(source, source.cell(name))
+    gds = copies.copy_gds(source, name, tmp_path / f"{name}.gds")
+    result = audit_cell(Library(load_template(TEMPLATES / "subcell.toml"), [str(gds)], [str(LEF / f"{name}.lef")]),
+                        name)
+    assert found(result, "lefgds") == [("error", "pin labelled only in a child cell")] * 6, lines(result)
+
+
+# CASE 3 OF THE NET RULES, AND CASE 9: PINS ON THE UPPER METALS (DR-34)
+
+def test_probec_p_8_intact_shows_the_findings_of_its_own_lef(hd, tmp_path):
+    result = audit_copy(hd, tmp_path, "probec_p_8")
+    errors = sorted((finding.kind, finding.x_um, finding.y_um, finding.measured) for finding in result.findings
+                    if finding.severity == "error")
+    assert errors == [
+        ("metal under neither PIN nor OBS", 1.06, 0.56, "0.26 um2 of met5"),
+        ("pin metal under OBS", -0.715, 1.03, "0.2496 um2 of pin X's met3 under a LEF OBS"),
+        ("pin metal under OBS", 4.36, -0.355, "0.01 um2 of pin VGND's met5 under a LEF OBS"),
+        ("pin metal under OBS", 4.36, 2.975, "0.01 um2 of pin VPWR's met5 under a LEF OBS")], lines(result)
+    assert of_kind(result, "pin on layers that the audit does not trace") == []
+
+
+def test_probec_p_8_with_its_upper_metals_deleted_is_an_error(hd, tmp_path):
+    """Every LEF shape above met1 is left with no metal, and the labelled rails reach no LEF shape."""
+    result = audit_copy(hd, tmp_path, "probec_p_8", copies.upper_metals_deleted)
+    off = sorted(re.match(r"[\d.]+ um2 of pin (\w+) on (\w+) off the net, 0.00 % on it$", finding.measured).groups()
+                 for finding in of_kind(result, "LEF pin shape off its net"))
+    assert off == sorted([(pin, metal) for pin in ("VGND", "VPWR") for metal in ("met3", "met4", "met5")]
+                         + [("X", metal) for metal in ("met2", "met3", "met4", "met5")]), lines(result)
+    open_rails = of_kind(result, "pin shape that no metal of the LEF pin reaches")
+    assert sorted(finding.measured.split(":")[0] for finding in open_rails) == ["pin VGND", "pin VPWR"]
+    assert {finding.severity for finding in result.findings} == {"error"}
+
+
+# CASE 4 OF THE NET RULES: AN INNER LI1 RAIL OPEN AT A SIDE EDGE
+
+@pytest.mark.parametrize("edit, gap", [(copies.inner_rail_cut_at_left, "x = 0.0 to 0.1 um"),
+                                       (copies.inner_rail_left_short, "x = 0.0 to 1.49 um")])
+def test_inner_rail_gap_at_a_side_edge_is_an_error(hd, tmp_path, edit, gap):
+    result = audit_copy(hd, tmp_path, "lpflow_lsbuf_lh_isowell_4", edit)
+    rails = [finding for finding in result.findings if finding.check == "rails"]
+    assert [(finding.severity, finding.kind) for finding in rails] == [
+        ("error", "inner li1 rail open at a side edge")], lines(result)
+    assert f"gap at the side edge from {gap}" in rails[0].measured
+
+
+# CASE 6 OF THE NET RULES: A PIN JOINED THROUGH POLY ON AN OUTPUT
+
+def test_a31oi_2_a1_as_an_output_joined_through_poly_is_a_warning(hd, tmp_path):
+    result = audit_copy(hd, tmp_path, "a31oi_2", edit_lef=copies.a1_as_output)
+    assert found(result, "lefgds") == [("warning", "LEF pin shape joined to its net through poly on an output")]

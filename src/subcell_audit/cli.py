@@ -5,7 +5,7 @@ from pathlib import Path
 from subcell_audit.audit import CHECKS, audit, cores
 from subcell_audit.checks import LEVELS, failing
 from subcell_audit.library import AuditError, Library
-from subcell_audit.report import cell_report, library_report, shown
+from subcell_audit.report import cell_report, library_report, plural, shown
 from subcell_audit.template import TemplateError, load_template
 
 
@@ -65,26 +65,28 @@ def main(argv=None):
     inputs += [("gds", shown(path)) for path in library.gds_files]
     inputs += [("lef", shown(path)) for path in library.lef_files]
     if library.unmatched:
-        inputs.append(("not audited", f"{len(library.unmatched)} GDS cells with no LEF macro: "
+        inputs.append(("not audited", f"{plural(len(library.unmatched), 'GDS cell')} with no LEF macro: "
                                       + ", ".join(library.unmatched)))
     (out / f"{template.library}.txt").write_text(
         library_report(results, template.library, inputs, list(CHECKS), template.note,
                        sorted(names) if args.cells else None))
 
     failed = [result for result in results if result.errors]
-    counts = ", ".join(f"{sum(result.count(level) for result in results)} {level}s" for level in LEVELS)
+    counts = ", ".join(plural(sum(result.count(level) for result in results), level) for level in LEVELS)
     for result in failed:
         for check, why in result.errors.items():
             print(f"subcell-audit: {result.name}: {check} could not run: {why}", file=sys.stderr)
-    print(f"subcell-audit: {template.library}: {len(results)} cells, {counts}, "
-          f"{len(failed)} cells where a check could not run; report {out / template.library}.txt", file=sys.stderr)
+    print(f"subcell-audit: {template.library}: {plural(len(results), 'cell')}, {counts}, "
+          f"{plural(len(failed), 'cell')} where a check could not run; report {out / template.library}.txt", file=sys.stderr)
     if failed:
         return 2
-    blocking = [(result.name, finding) for result in results for finding in result.findings
+    # A rule that could not be measured fails the run as an error does.
+    blocking = [(result.name, finding.line()) for result in results for finding in result.findings
                 if finding.severity in failing(args.fail_on)]
+    blocking += [(result.name, f"not measured {item.line()}") for result in results for item in result.unmeasured]
     if blocking and not args.survey:
-        for name, finding in blocking:
-            print(f"{name}: {finding.line()}")
+        for name, line in blocking:
+            print(f"{name}: {line}")
         return 1
     return 0
 

@@ -38,6 +38,7 @@ class AuditItem(pytest.Item):
         levels = failing(self.config.getoption("audit_fail_on"))
         found = [finding.line() for finding in result.findings
                  if finding.check == self.check and finding.severity in levels]
+        found += [f"not measured {item.line()}" for item in result.unmeasured if item.check == self.check]
         if found:
             raise AuditFailure("\n".join(found))
         for finding in result.findings:

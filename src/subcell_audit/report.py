@@ -18,6 +18,10 @@ def shown(path):
         return text
 
 
+def plural(count, noun):
+    return f"{count} {noun}" + ("" if count == 1 else "s")
+
+
 def ordered(findings):
     """Errors first, then warnings and notes, each in the order the checks gave them."""
     return sorted(findings, key=lambda finding: LEVELS.index(finding.severity))
@@ -28,7 +32,7 @@ def cell_report(result, library_name, template_path):
              f"checks run: {', '.join(result.run) or 'none'}",
              "could not run: " + ("none" if not result.errors else "")]
     lines += [f"  {check}: {why}" for check, why in result.errors.items()]
-    counts = ", ".join(f"{result.count(level)} {level}s" for level in LEVELS)
+    counts = ", ".join(plural(result.count(level), level) for level in LEVELS)
     lines.append(f"findings: {counts}" if result.findings else "findings: none")
     lines += [f"  {finding.line()}" for finding in ordered(result.findings)]
     lines.append("not measured: " + ("none" if not result.unmeasured else ""))
@@ -48,7 +52,7 @@ def library_report(results, library, inputs, checks, note="", selected=None):
     lines += [f"{label:<{width}}  {value}" for label, value in inputs]
     if note:
         lines += ["", textwrap.fill(f"Note: {note}", width=110)]
-    lines += ["", f"{len(results)} cells audited by {', '.join(checks)}"]
+    lines += ["", f"{plural(len(results), 'cell')} audited by {', '.join(checks)}"]
     if selected is not None:
         lines += ["  only the cells given with --cells:", wrap(selected)]
 
@@ -60,10 +64,10 @@ def library_report(results, library, inputs, checks, note="", selected=None):
         cells = sum(1 for result in results if result.count("error", check))
         lines.append(f"  {check:<8} {counts}  {cells}")
     failed = [result for result in results if result.errors]
-    lines.append(f"  could not run on {len(failed)} cells")
+    lines.append(f"  could not run on {plural(len(failed), 'cell')}")
     unmeasured = [item for result in results for item in result.unmeasured]
     lines.append(f"  rules not measured: {len(unmeasured)} on "
-                 f"{sum(1 for result in results if result.unmeasured)} cells")
+                 f"{plural(sum(1 for result in results if result.unmeasured), 'cell')}")
 
     # FINDINGS BY KIND
     # Findings that agree in all but the cell are one entry, with the cells listed once.

@@ -7,6 +7,12 @@ from pathlib import Path
 
 LAYER = re.compile(r"^(\d+)/(\d+)$")
 
+METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
+VIAS = ("mcon", "via", "via2", "via3", "via4")      # VIAS[i] joins METALS[i] to METALS[i + 1]
+RAILS = ("li1", "met1")
+DEVICE_LAYERS = ("poly", "licon", "diff", "tap")
+LAYER_KINDS = {name: "metal" for name in METALS} | {"poly": "poly"}
+
 # KEYS
 # Each table names its keys; a key with a None default must be given.
 SCHEMA = {
@@ -18,11 +24,11 @@ SCHEMA = {
                "met1_y_offset_um": None, "source": None},
     "rails": {"li1": None, "met1": None},
     "rails.layer": {"width_um": None, "source": None},
-    "layers": {"poly": None, "licon": None, "li1": None, "mcon": None, "met1": None, "source": None},
-    "layers.layer": {"drawing": None, "pin": "", "label": "", "lef": ""},
+    "layers": dict.fromkeys(DEVICE_LAYERS + METALS + VIAS + ("source",)),
+    "layers.metal": {"drawing": None, "pin": None, "label": None, "lef": None},
+    "layers.poly": {"drawing": None, "short": None},
+    "layers.other": {"drawing": None},
 }
-METALS = ("li1", "met1")
-CONDUCTORS = ("poly", "licon", "li1", "mcon", "met1")
 
 
 class TemplateError(Exception):
@@ -36,6 +42,7 @@ class LayerMap:
     pin: tuple = None
     label: tuple = None
     lef: str = ""
+    short: tuple = None              # poly.short, the marker of poly that joins two nets on purpose
 
 
 @dataclass
@@ -156,26 +163,31 @@ def load_template(path):
         raise TemplateError(f"{path} [boundary]: layers must list at least one layer")
 
     rails = {}
-    for metal in METALS:
+    for metal in RAILS:
         table = data["rails"][metal]
         _check_keys(table, SCHEMA["rails.layer"], f"{path} [rails.{metal}]")
         rails[metal] = _positive(table, "width_um", f"{path} [rails.{metal}]")
         sources[f"rails.{metal}"] = _source(table, f"{path} [rails.{metal}]")
 
+    # LAYERS
+    # Every layer that a rule reads must be given: a metal with its pin and label purposes and LEF name,
+    # poly with poly.short, and the vias, licon, diff and tap.
     layers = {}
-    for name in CONDUCTORS:
+    for name in DEVICE_LAYERS + METALS + VIAS:
         table = data["layers"][name]
-        _check_keys(table, SCHEMA["layers.layer"], f"{path} [layers.{name}]")
+        schema = SCHEMA["layers." + LAYER_KINDS.get(name, "other")]
         where = f"{path} [layers.{name}]"
-        if not all(isinstance(table.get(key, ""), str) for key in SCHEMA["layers.layer"]):
-            raise TemplateError(f"{where}: drawing, pin, label and lef must be strings")
+        _check_keys(table, schema, where)
+        if not all(isinstance(table[key], str) and table[key] for key in schema):
+            raise TemplateError(f"{where}: {', '.join(schema)} must be strings that are not empty")
         layers[name] = LayerMap(name, _layer(table["drawing"], where),
-                                _layer(table["pin"], where) if table.get("pin") else None,
-                                _layer(table["label"], where) if table.get("label") else None,
-                                str(table.get("lef", "")))
-    for name in METALS:
-        if layers[name].label is None or not layers[name].lef:
-            raise TemplateError(f"{path} [layers.{name}]: a metal needs its label layer and LEF name")
+                                _layer(table["pin"], where) if "pin" in table else None,
+                                _layer(table["label"], where) if "label" in table else None,
+                                table.get("lef", ""),
+                                _layer(table["short"], where) if "short" in table else None)
+    lef_names = [layers[name].lef for name in METALS]
+    if len(set(lef_names)) != len(lef_names):
+        raise TemplateError(f"{path} [layers]: two metals share a LEF layer name")
 
     gds = data["gds"] if isinstance(data["gds"], list) else [data["gds"]]
     lef = data["lef"] if isinstance(data["lef"], list) else [data["lef"]]

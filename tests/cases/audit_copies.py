@@ -121,3 +121,77 @@ def patched_lef(lef_path, patch, folder):
     target.write_text(Path(lef_path).read_text())
     subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], check=True, capture_output=True)
     return target
+
+
+# CASES OF THE NET RULES
+
+def bridge_a_to_y(layout, cell):
+    """hd inv_1: a met1 bridge on two mcons from A's li1 (x 0.32 to 0.65 um) to Y's li1 (x 0.72 to 1.05 um)."""
+    li1 = db.Region(cell.shapes(layout.layer(67, 20)))
+    for mcon in (db.Box(400, 1110, 570, 1280), db.Box(830, 1110, 1000, 1280)):
+        if not (db.Region(mcon) - li1).is_empty():
+            raise ValueError("inv_1 li1 is not as this case expects")
+        cell.shapes(layout.layer(67, 44)).insert(mcon)
+    cell.shapes(layout.layer(68, 20)).insert(db.Box(340, 1080, 1060, 1310))
+
+
+def bridge_in_obs(macro):
+    """hd inv_1: the met1 bridge of bridge_a_to_y listed as OBS."""
+    obstruction = "  OBS\n      LAYER li1 ;\n"
+    if obstruction not in macro or "LAYER met1 ;\n        RECT 0.340" in macro:
+        raise ValueError("inv_1 LEF is not as this case expects")
+    return macro.replace(obstruction, "  OBS\n      LAYER met1 ;\n        RECT 0.340 1.080 1.060 1.310 ;\n"
+                                      "      LAYER li1 ;\n")
+
+
+def set_b_li1_cut(layout, cell):
+    """hs dfstp_1: SET_B's li1 cut between the licon to its gate poly (x 5.16 to 5.33 um) and the mcon to the
+    met1 pin (x 5.435 um), so that the gate's piece keeps no label and no licon on diffusion."""
+    li1 = db.Region(cell.shapes(layout.layer(67, 20)))
+    li1.merge()
+    piece = li1.interacting(db.Region(db.Box(5200, 1950, 5210, 1960)))
+    if piece.bbox() != db.Box(5080, 1820, 5635, 2150):
+        raise ValueError(f"dfstp_1 SET_B li1 is {piece.bbox()}, not as this case expects")
+    replace(layout, cell, (67, 20), li1 - db.Region(db.Box(5340, 1820, 5425, 2150)))
+
+
+def upper_metals_deleted(layout, cell):
+    """hd probec_p_8: via2, met3, via3, met4, via4 and met5 deleted; labels and pin shapes stay."""
+    for layer in ((69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)):
+        index = layout.find_layer(*layer)
+        if index is None or cell.shapes(index).is_empty():
+            raise ValueError(f"probec_p_8 has no {layer[0]}/{layer[1]}")
+        cell.shapes(index).clear()
+
+
+INNER_RAIL = db.Box(0, 2635, 1890, 2805)
+
+
+def inner_rail_cut_at_left(layout, cell):
+    """hd lpflow_lsbuf_lh_isowell_4: the inner li1 rail at y 2.72 um cut from x 0 to 0.1 um."""
+    li1 = inner_rail_li1(layout, cell)
+    replace(layout, cell, (67, 20), li1 - db.Region(db.Box(0, 2635, 100, 2805)))
+
+
+def inner_rail_left_short(layout, cell):
+    """hd lpflow_lsbuf_lh_isowell_4: the inner li1 rail left 0.4 um long, from x 1.49 to 1.89 um."""
+    li1 = inner_rail_li1(layout, cell)
+    cut = db.Region(db.Box(0, 2635, 1490, 2805)) + db.Region(db.Box(4890, 2635, 7360, 2805))
+    replace(layout, cell, (67, 20), li1 - cut)
+
+
+def inner_rail_li1(layout, cell):
+    li1 = db.Region(cell.shapes(layout.layer(67, 20)))
+    li1.merge()
+    if not li1.interacting(db.Region(db.Box(50, 2700, 60, 2710))).bbox() == INNER_RAIL:
+        raise ValueError("lsbuf_lh_isowell_4 inner li1 rail is not as this case expects")
+    return li1
+
+
+def a1_as_output(macro):
+    """hd a31oi_2: pin A1, whose LEF rectangle at x 2.905 um sits on an li1 island joined through licon and
+    poly, declared an output."""
+    block = re.search(r"  PIN A1\n.*?  END A1\n", macro, re.S)
+    if block is None or "DIRECTION INPUT ;" not in block.group(0):
+        raise ValueError("a31oi_2 LEF is not as this case expects")
+    return macro.replace(block.group(0), block.group(0).replace("DIRECTION INPUT ;", "DIRECTION OUTPUT ;"))

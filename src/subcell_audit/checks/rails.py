@@ -47,11 +47,19 @@ def rail(cell, metal, region, y, left, right, width, name, inner=False):
         return [Finding(NAME, f"missing {metal} rail", cell.name, f"rails.{metal}", um(cell, left), um(cell, y),
                         f"no {metal} on the {name} line", f"{metal} across the cell, {um(cell, width)} um wide")]
     if covered < span:
-        gaps = db.Region(db.Box(left, y - 1, right, y)) - line
-        first = min(gaps.each(), key=lambda polygon: polygon.bbox().left).bbox()
-        kind = f"short {metal} rail" + (" at an inner row edge" if inner and metal == "li1" else "")
+        gaps = sorted((polygon.bbox() for polygon in (db.Region(db.Box(left, y - 1, right, y)) - line).each()),
+                      key=lambda box: box.left)
+        first, which = gaps[0], "first gap"
+        kind = f"short {metal} rail"
+        # At an inner row edge nothing abuts the rail's length, but a gap that reaches a side edge
+        # meets the ends of the neighbours' li1 rails.
+        if inner and metal == "li1":
+            open_ends = [box for box in gaps if box.left == left or box.right == right]
+            kind = "inner li1 rail open at a side edge" if open_ends else "short li1 rail at an inner row edge"
+            if open_ends:
+                first, which = open_ends[0], "gap at the side edge"
         found.append(Finding(NAME, kind, cell.name, f"rails.{metal}", um(cell, first.left), um(cell, y),
-                             f"{place} covers {um(cell, covered)} um of the width, first gap from "
+                             f"{place} covers {um(cell, covered)} um of the width, {which} from "
                              f"x = {um(cell, first.left)} to {um(cell, first.right)} um", f"{um(cell, span)} um"))
     reach = 3 * width
     narrowest, shifted = None, None

@@ -2,7 +2,7 @@
 
 subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry-mux follows the GDI MUX (section 2, table 1), and the full-adder carry to come will follow the modified carry (section 3.1), of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
 
-The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails and lefgds are built, and each finding is graded as an error, a warning or a note (doc/audit.rst); wells, implants, abutment and access come in a later step.
+The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails and lefgds are built. lefgds compares each LEF pin and obstruction with the nets of the GDS, traced through the metals up to met5 and through poly, and finds shorted pins and isolated gates. Each finding is graded as an error, a warning or a note (the Audit kit note, section Severities). Wells, implants, abutment and access come in a later step.
 
 ## Cells
 
@@ -17,7 +17,13 @@ Each cell has a hand-written schematic in the kit's port order (cells/NAME/NAME.
 
 ## Tools
 
-The build needs these tools on the PATH: Python 3.11 or newer with venv, GNU make, Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA (`sta`, which the tests use to read the Liberty back) and Icarus Verilog (which simulates the block's netlist in the tests), the sky130A PDK under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME` (for the sky130hs site and the kit cells that ours must abut). The klayout and pytest Python packages come from PyPI into `.venv`.
+The build needs these tools on the PATH: Python 3.11 or newer with venv, GNU make, Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA (`sta`, which the tests use to read the Liberty back) and Icarus Verilog (which simulates the block's netlist in the tests), the sky130A PDK in `$PDK_ROOT/sky130A`, and OpenROAD-flow-scripts, whose flow folder (the one that holds platforms/) is `$FLOW_HOME`, for the sky130hs site and the kit cells that ours must abut. The klayout and pytest Python packages come from PyPI into `.venv`.
+
+Both variables must be exported in the shell before `make` or `subcell-audit` runs, because the Makefile and the templates read them. The tool exits 2 when `$PDK_ROOT` is not set, or when a template's path starts with `$FLOW_HOME` and that is not set.
+
+```
+export PDK_ROOT=/path/to/pdk FLOW_HOME=/path/to/OpenROAD-flow-scripts/flow
+```
 
 Sign-off is the installed `signoff` command, which the project needs and does not contain. `make` ends with `signoff run signoff/subcell.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and the library is not signed off. The specification is signoff/subcell.limits.toml, a locked copy that is never edited here.
 
@@ -64,16 +70,36 @@ klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/block/resu
 
 ### Auditing a library
 
-The audit reads a template, a GDS and LEF files, and writes a report per cell and per library. Every finding is an error, a warning or a note (doc/audit.rst gives the severity of each kind with its reason). Without `--survey`, errors give exit 1, and `--fail-on warning` counts warnings too. A check that could not run, or an input that cannot be read, gives exit 2.
+The audit reads a template, a GDS and LEF files, and writes a report per cell and per library. Every finding is an error, a warning or a note, and the Audit kit note gives the severity of each kind with its reason (section Severities). Run the tool from the repository's root, because the paths in our library's template are relative to it.
 
 ```
 .venv/bin/subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 8
 .venv/bin/subcell-audit --template templates/subcell.toml --cells subcell__carrymux_1
 ```
 
-Run the tool from the repository's root: a template's paths are relative to the working folder, unless they start with $PDK_ROOT or $FLOW_HOME. With `--cells`, build/audit/LIB.txt covers the cells named and says so, while the other cell reports stay in place; `make audit` writes the whole report again.
+| exit | when |
+|---|---|
+| 0 | no error and no rule not measured (and no warning with `--fail-on warning`), or any findings with `--survey` |
+| 1 | without `--survey`, an error, a rule not measured, or a warning with `--fail-on warning` |
+| 2 | a missing or unreadable GDS or LEF, a template that is refused, an unknown cell, or a check that could not run on a cell, with or without `--survey` |
 
-To audit a library of your own, copy the template nearest to it (templates/sky130_fd_sc_hs.toml for a library on the 3.33 um row), point `gds` and `lef` at its files, set the row's figures with the rule or file that each comes from, and run the tool with `--out` naming a report folder. doc/audit.rst lists every key. The same checks run in pytest with `--audit-template`, `--audit-gds` and `--audit-lef`.
+A rule not measured is one that a check could not measure on a cell, such as the coverage of a pin with no pin-purpose shape on its net. Without `--survey` it fails the run as an error does (exit 1), and in pytest it fails the item of its check. With `--survey` it is listed as not measured in the cell and library reports, and the exit is 0.
+
+With `--cells`, build/audit/LIB.txt covers the cells named and says so, and the other cell reports stay in place. `make audit` writes the whole report again.
+
+To audit a library of your own, copy the template nearest to it (templates/sky130_fd_sc_hs.toml for a library on the 3.33 um row) and change these keys in the copy:
+
+- `library`, to a new name. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it), and a run without `--cells` first clears the cell reports of that folder. A copy that keeps its template's name writes over that library's reports.
+- `note`, to words of its own. The library report prints the note with its inputs, and the hs template's note describes the sky130hs platform's merged LEF.
+- `gds` and `lef`, to the library's files, and the row's figures, each with the rule or file that it comes from.
+
+The template must give every layer that a rule reads, and a layer key that is missing or empty is refused (exit 2). The Audit kit note lists every key (section Template). The `gds` and `lef` paths of a template may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder. Any other variable in them is refused (exit 2). `--gds` and `--lef` replace the template's files. Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
+
+```
+.venv/bin/subcell-audit --template mylib.toml --gds /path/to/mylib.gds --lef /path/to/mylib.lef --out build/audit_mylib
+```
+
+The same checks run in pytest with `--audit-template`, `--audit-gds`, `--audit-lef` and `--audit-fail-on`.
 
 ### Adding a cell
 
@@ -103,5 +129,5 @@ Then `make views` writes its committed LEF, Liberty, Verilog and the audit repor
 | templates/ | audit templates of our library, sky130_fd_sc_hd and sky130_fd_sc_hs |
 | reports/audit/ | committed library reports of the audit and the surveys |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| doc/ | template, carry-mux design, characterisation, routed block, design review table and CI budget |
+| doc/ | template, carry-mux design, characterisation, routed block, audit kit, design review table and CI budget |
 | tests/ | unit tests, with our own inputs and the scripts that build copies of kit cells in tests/cases/; files taken from elsewhere would go in tests/fixtures/, which no test needs yet |
