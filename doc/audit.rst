@@ -298,7 +298,7 @@ The pytest plugin adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` an
 Surveys
 -------
 
-``make audit`` runs the three checks on our library, which must have no error and no warning, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit f0c3ca8, which wrote the committed reports.
+``make audit`` runs the three checks on our library, which must have no error, no warning and no rule not measured, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit 30f2721, which wrote the committed reports.
 
 .. list-table::
    :header-rows: 1
@@ -318,14 +318,21 @@ Surveys
      - 0 / 0 / 0
    * - lefgds
      - 0 / 0 / 0
-     - 0 / 0 / 112
-     - 798 / 0 / 2
+     - 5 / 0 / 117
+     - 798 / 770 / 4
    * - could not run, rules not measured
      - 0, 0
      - 0, 0
      - 0, 0
 
-hd has no error. Its fifteen warnings are true, and the first eight are defects that the library's owners would mend: the seven two-row level shifters (lpflow_lsbuf_*_isowell*) whose 236/0 box covers one row of two, and the four vertices of a2111oi_1 off the grid on the pwell pin marker 122/16. The other seven are the li1 rail of the same level shifters, absent at their inner row edge from x 1.89 to 4.89 um under a whole met1 rail. The notes are design choices of the kit, each read against the layout for the example cell below. A second reading of thirteen findings of both surveys, with scripts written apart from the kit's code, found each of them true.
+Neither kit library has an isolated gate or two pins on one metal net. The only joins of two pins are those through poly.short in the tie cells (conb_1 of hd and hs, HI to VPWR and LO to VGND, and the conb inside hd macro_sparecell, LO to VGND), which are notes. A second reading with scripts written apart from the kit's code (its own union of merged polygons, through the metals and again through poly) on every GDS cell of hd and hs found the same joins and nothing more.
+
+hd's five errors are all in the LEF of its two probe cells, and a library owner would mend each of them:
+
+- probe_p_8: the LEF splits X's met5 into two PORT rectangles, y 0.56 to 1.945 um and 1.95 to 2.16 um, over one drawn met5 piece, so a strip of 3.02 by 0.005 um (0.0151 um2) lies under neither PIN nor OBS.
+- probec_p_8: X's met5 is two rectangles with a 0.1 um gap at x 1.06 to 1.16 um over drawn met5, and beside it the notches cut into the met5 of VGND and VPWR, 0.26 um2 under neither PIN nor OBS in all. The OBS squares in those notches (0.01 um2 each) lie on the met5 of VGND and VPWR, and the met3 piece that holds X's label and pin shape is listed whole as OBS (DR-34).
+
+hd's fifteen warnings are unchanged. The first eight are defects that the library's owners would mend: the seven two-row level shifters (lpflow_lsbuf_*_isowell*) whose 236/0 box covers one row of two, and the four vertices of a2111oi_1 off the grid on the pwell pin marker 122/16. The other seven are the li1 rail of the same level shifters, absent at their inner row edge from x 1.89 to 4.89 um under a whole met1 rail, a gap that reaches neither side edge. The notes are design choices of the kit, each read against the layout for the example cell below.
 
 .. list-table::
    :header-rows: 1
@@ -338,26 +345,24 @@ hd has no error. Its fifteen warnings are true, and the first eight are defects 
      - 90 (hd)
      - sky130_fd_sc_hd__buf_1, VGND: the met1 rail pin covers the 0.17 um li1 pin shape at x 0.155 um, which an mcon joins
    * - pin shape outside the LEF pin, joined to it through metal
-     - 19 (hd)
-     - sky130_fd_sc_hd__mux4_2, S0: of two li1 pin shapes on one li1 piece, the one at y 1.105 um lies below the met1 pin, and the piece reaches the pin through the mcon at y 1.445 um
+     - 22 (hd)
+     - sky130_fd_sc_hd__mux4_2, S0: of two li1 pin shapes on one li1 piece, the one at y 1.105 um lies below the met1 pin, and the piece reaches the pin through the mcon at y 1.445 um. Three are new with the upper metals: VGND and VPWR of probec_p_8, whose pin shapes on li1 and met1 reach their LEF pins on met3 to met5 through the vias, and X, whose met3 pin shape lies outside its LEF met3 and under its LEF met5
+   * - two pins joined through poly.short
+     - 3 (hd), 2 (hs)
+     - sky130_fd_sc_hd__conb_1: HI reaches VPWR through the poly at x 0.105 to 0.585 um, crossed by poly.short at y 1.16 to 1.205 um
    * - LEF pin shape joined to its net through poly
      - 1 (hd)
      - sky130_fd_sc_hd__a31oi_2, A1: the LEF rectangle at x 2.905 um lies on an li1 island whose licon sits on A1's poly
-   * - pin on layers that the audit does not trace
-     - 2 (hd)
-     - sky130_fd_sc_hd__probec_p_8, VGND and VPWR: LEF pins on met3 to met5, with the met1 rails in OBS
    * - second piece of the pin's net in OBS
-     - 2 (hs)
+     - 1 (hd), 2 (hs)
      - sky130_fd_sc_hs__xnor2_2, A: the li1 piece at x 0.425 um, joined to the pin through met1, is listed as OBS
-   * - pin shape joined to its LEF pin through poly
+   * - pin on layers that the audit does not trace
      - 0
-     - none in either survey; the unit test cell of tests/test_audit.py draws one
+     - none now that nets run up to met5; the two notes of probec_p_8 in the last step became the findings above
 
-The 20 met1-only hd pins that were covered from above in part or not at all before this step are now 19 notes of the second kind. The twentieth, LO of macro_sparecell, counted pin shapes of its child cells, and its own pin shape is covered whole.
+The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1 at the left end of the VGND and VPWR rails, which come from the platform, not from the library (DR-13). Each square lies on the rail of the same use, which is the warning two supply pins of one use on one net (VNB on VGND on 384 cells, VPB on VPWR on 386), because the platform's pdn.tcl connects them to one net anyway. Each square also reaches 5 nm past the rail's inner edge (0.0012 um2, 98 % of it on the rail), which is an error for each of the 768 squares and a choice of the platform that the hs report names in its note. On the two tap cells tapvgnd_1 and tapvgnd2_1 VPB has a labelled met1 island of its own, and the platform's square on the VPWR rail is off that net (57.10 % of VPB's LEF metal on it). The other 28 errors are the same as before this step: pin shapes of the flops' clock and scan inputs that lie where the hs GDS has no li1 (sdfrtp_1 CLK, 0.23 um2), and li1 under neither PIN nor OBS in the flops and decaps. The second reading reproduced every lefgds error and warning of both reports with the same areas.
 
-The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1, which come from the platform, not from the library (DR-13), and they give 768 of the 798 hs errors. The rest are pin shapes of the flops' clock and scan inputs that lie where the hs GDS has no li1 (sdfrtp_1 CLK, 0.23 um2), li1 under neither PIN nor OBS in the flops and decaps, and the two tap cells' VPB squares. The hs report says so in its note.
-
-The whole hd survey took 11.2 to 14.3 s on one core in four runs of scripts/audit_speed.py on the 8-core machine, 3.4 to 5.2 s with eight jobs, and 7.1 to 8.2 s with two jobs when held to two cores, on the code of this step (two of the runs shared the machine with a characterisation run).
+The whole hd survey took 11.9 to 16.1 s on one core (median 14.0 s) with the code of commit 30f2721, against 12.6 to 16.0 s (median 14.8 s) with commit 39dd567, in eight runs of scripts/audit_speed.py each, the two run alternately on one core of the 8-core machine while other work used the other cores. Four of the runs of the new code were made on its working tree before the commit, which differed in names and comments only. Commit 39dd567 alone measured 10.1 to 19.0 s over the day on one core, so the machine's own spread is larger than the difference between the two. The plan's goal is 10 s on one core for all the checks, and five checks are still to come. A cProfile run of the whole survey (14.6 s under the profiler) gave 8.7 s to lefgds, of which 1.1 s went to the two extractions and 4.7 s to the per-pin rules, and 4.6 s to grid and rails.
 
 Faults
 ------
@@ -444,7 +449,7 @@ The net rules of this step have cases of their own, in the same file, each besid
      - error, isolated gate (the clean dfstp_1 has none)
    * - N3
      - hd probec_p_8 with via2, met3, via3, met4, via4 and met5 deleted, and the intact cell
-     - errors, every LEF shape above met1 off its net and the labelled rails joined to no LEF shape; the intact cell gives the three findings of its own LEF (DR-34)
+     - errors, every LEF shape above met1 off its net and the labelled rails joined to no LEF shape; the intact cell gives the four errors of its own LEF (DR-34)
    * - N4
      - hd lpflow_lsbuf_lh_isowell_4 with the inner li1 rail cut from x 0 to 0.1 um, and with the rail left 0.4 um long
      - error, inner li1 rail open at a side edge, in both

@@ -58,7 +58,7 @@ We ran ``.ci/run`` on a clean clone of commit 01e558b with an empty HOME and a c
      -
      -
 
-The characteriser runs one ngspice process per cell and corner. On two cores the three carry-mux runs, about 140 s of ngspice each, take most of its stage, and more cores do not help past six processes. On eight free cores ``make char`` took 149 s (doc/characterisation.rst). The block's flow is short and mostly single-threaded, so its stage takes the same time on two cores as on six. The hd survey alone took 11.2 to 14.3 s on one core, 7.1 to 8.2 s with two jobs and 3.4 to 5.2 s with eight, with the severities of this step (doc/audit.rst).
+The characteriser runs one ngspice process per cell and corner. On two cores the three carry-mux runs, about 140 s of ngspice each, take most of its stage, and more cores do not help past six processes. On eight free cores ``make char`` took 149 s (doc/characterisation.rst). The block's flow is short and mostly single-threaded, so its stage takes the same time on two cores as on six. The hd survey alone took 11.2 to 14.3 s on one core, 7.1 to 8.2 s with two jobs and 3.4 to 5.2 s with eight, with the severities of commit 01e558b. With the net rules of commit 30f2721 it took 11.9 to 16.1 s on one core, against 12.6 to 16.0 s for the commit before it, the two run alternately on one core (doc/audit.rst).
 
 The five hold bench runs of the tests take most of the test stage, one a core. In ``signoff run`` the spec check runs hold_carrymux at tt, ss and ss_cold, and the three faults each rebuild or audit a copy of the project.
 
