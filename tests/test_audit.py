@@ -586,15 +586,20 @@ def test_template_without_its_pin_layers_exits_2(tmp_path):
     assert main(["--template", str(path), "--out", str(tmp_path / "out")]) == 2
 
 
-def test_rule_not_measured_exits_1_and_0_with_survey(tmp_path, ours):
-    """The test cell with no pin shape on 67/16: coverage of A cannot be measured."""
+def without_li1_pin_shape(tmp_path):
+    """The test cell with no pin shape on 67/16, so that coverage of A cannot be measured, and its LEF."""
     gds = draw(tmp_path / "t.gds")
     layout = db.Layout()
     layout.read(str(gds))
     layout.clear_layer(layout.find_layer(67, 16))
     layout.write(str(gds))
     (tmp_path / "t.lef").write_text(lef_text())
-    arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef")]
+    return gds, tmp_path / "t.lef"
+
+
+def test_rule_not_measured_exits_1_and_0_with_survey(tmp_path, ours):
+    gds, lef = without_li1_pin_shape(tmp_path)
+    arguments = ["--gds", str(gds), "--lef", str(lef)]
     assert run_cli(tmp_path, *arguments) == 1
     assert run_cli(tmp_path, *arguments, "--survey") == 0
     report = (tmp_path / "out" / "subcell.txt").read_text()
@@ -641,31 +646,26 @@ def test_committed_reports_name_their_inputs():
     assert len(re.findall(r"^  (grid|rails|lefgds) +0 +0 +0  0$", ours, re.M)) == 3
 
 
+def run_plugin(tmp_path, gds, lef, *extra):
+    """pytest with the audit plugin on one GDS and LEF, in an empty folder of tests."""
+    folder = tmp_path / "suite"
+    folder.mkdir(exist_ok=True)
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
+               str(TEMPLATES / "subcell.toml"), "--audit-gds", str(gds), "--audit-lef", str(lef), *extra]
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+
+
 def test_pytest_plugin_fails_a_cell_with_a_finding(tmp_path):
     gds = draw(tmp_path / "t.gds", {"vertex": (401, 2000, 600, 2200)})
     (tmp_path / "t.lef").write_text(lef_text())
-    folder = tmp_path / "suite"
-    folder.mkdir()
-    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
-               str(TEMPLATES / "subcell.toml"), "--audit-gds", str(gds), "--audit-lef", str(tmp_path / "t.lef")]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    result = run_plugin(tmp_path, gds, tmp_path / "t.lef")
     assert result.returncode == 1, result.stdout
     assert "1 failed, 2 passed" in result.stdout
     assert "error grid: vertex off the manufacturing grid on a mask layer" in result.stdout
 
 
 def test_pytest_plugin_fails_a_rule_not_measured(tmp_path):
-    gds = draw(tmp_path / "t.gds")
-    layout = db.Layout()
-    layout.read(str(gds))
-    layout.clear_layer(layout.find_layer(67, 16))
-    layout.write(str(gds))
-    (tmp_path / "t.lef").write_text(lef_text())
-    folder = tmp_path / "suite"
-    folder.mkdir()
-    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
-               str(TEMPLATES / "subcell.toml"), "--audit-gds", str(gds), "--audit-lef", str(tmp_path / "t.lef")]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    result = run_plugin(tmp_path, *without_li1_pin_shape(tmp_path))
     assert result.returncode == 1 and "1 failed, 2 passed" in result.stdout
     assert "not measured lefgds: coverage of pin A" in result.stdout
 
@@ -673,11 +673,7 @@ def test_pytest_plugin_fails_a_rule_not_measured(tmp_path):
 def test_pytest_plugin_fails_a_warning_only_when_asked(tmp_path):
     gds = draw(tmp_path / "t.gds", {"extra": [((122, 16), (401, 2000, 600, 2200))]})
     (tmp_path / "t.lef").write_text(lef_text())
-    folder = tmp_path / "suite"
-    folder.mkdir()
-    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
-               str(TEMPLATES / "subcell.toml"), "--audit-gds", str(gds), "--audit-lef", str(tmp_path / "t.lef")]
-    assert "3 passed" in subprocess.run(command, cwd=folder, capture_output=True, text=True).stdout
-    result = subprocess.run(command + ["--audit-fail-on", "warning"], cwd=folder, capture_output=True, text=True)
+    assert "3 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
+    result = run_plugin(tmp_path, gds, tmp_path / "t.lef", "--audit-fail-on", "warning")
     assert result.returncode == 1 and "1 failed, 2 passed" in result.stdout
     assert "warning grid: vertex off the manufacturing grid on a marker layer" in result.stdout

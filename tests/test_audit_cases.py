@@ -168,14 +168,20 @@ def test_mux4_s0_cut_is_an_error(hd, tmp_path):
 
 # CASE 12: LABELS ONLY IN A CHILD CELL
 
-def test_labels_in_a_child_cell_with_the_uncovered_pin(tmp_path):
-    name = "subcell__carrymux_1"
+CARRYMUX = "subcell__carrymux_1"
+
+
+def carrymux_with_labels_in_a_child(tmp_path):
     source = db.Layout()
-    source.read(str(require_file(ROOT / "build" / "gds" / f"{name}.gds")))
-    copies.labels_into_child(source, source.cell(name))
-    gds = copies.copy_gds(source, name, tmp_path / f"{name}.gds")
-    lef = copies.patched_lef(LEF / f"{name}.lef", FAULTS / "lef_pin_uncovered.patch", tmp_path / "project")
-    result = audit_cell(Library(load_template(TEMPLATES / "subcell.toml"), [str(gds)], [str(lef)]), name)
+    source.read(str(require_file(ROOT / "build" / "gds" / f"{CARRYMUX}.gds")))
+    copies.labels_into_child(source, source.cell(CARRYMUX))
+    return copies.copy_gds(source, CARRYMUX, tmp_path / f"{CARRYMUX}.gds")
+
+
+def test_labels_in_a_child_cell_with_the_uncovered_pin(tmp_path):
+    gds = carrymux_with_labels_in_a_child(tmp_path)
+    lef = copies.patched_lef(LEF / f"{CARRYMUX}.lef", FAULTS / "lef_pin_uncovered.patch", tmp_path / "project")
+    result = audit_cell(Library(load_template(TEMPLATES / "subcell.toml"), [str(gds)], [str(lef)]), CARRYMUX)
     kinds = found(result, "lefgds")
     assert kinds.count(("error", "pin labelled only in a child cell")) == 6, lines(result)
     assert ("error", "LEF pin shape off its net") in kinds
@@ -184,10 +190,9 @@ def test_labels_in_a_child_cell_with_the_uncovered_pin(tmp_path):
 
 
 def test_clean_carrymux_with_labels_in_the_cell_itself(tmp_path):
-    name = "subcell__carrymux_1"
-    gds = require_file(ROOT / "build" / "gds" / f"{name}.gds")
-    result = audit_cell(Library(load_template(TEMPLATES / "subcell.toml"), [str(gds)], [str(LEF / f"{name}.lef")]),
-                        name)
+    gds = require_file(ROOT / "build" / "gds" / f"{CARRYMUX}.gds")
+    result = audit_cell(Library(load_template(TEMPLATES / "subcell.toml"), [str(gds)], [str(LEF / f"{CARRYMUX}.lef")]),
+                        CARRYMUX)
     assert found(result) == [] and result.unmeasured == []
 
 
@@ -279,13 +284,9 @@ def test_dfstp_1_with_set_b_cut_from_its_gate_is_an_error(hs, tmp_path):
 
 
 def test_carrymux_with_labels_in_a_child_has_no_gate_finding(tmp_path):
-    name = "subcell__carrymux_1"
-    source = db.Layout()
-    source.read(str(require_file(ROOT / "build" / "gds" / f"{name}.gds")))
-    copies.labels_into_child(source, source.cell(name))
-    gds = copies.copy_gds(source, name, tmp_path / f"{name}.gds")
-    result = audit_cell(Library(load_template(TEMPLATES / "subcell.toml"), [str(gds)], [str(LEF / f"{name}.lef")]),
-                        name)
+    gds = carrymux_with_labels_in_a_child(tmp_path)
+    result = audit_cell(Library(load_template(TEMPLATES / "subcell.toml"), [str(gds)], [str(LEF / f"{CARRYMUX}.lef")]),
+                        CARRYMUX)
     assert found(result, "lefgds") == [("error", "pin labelled only in a child cell")] * 6, lines(result)
 
 
