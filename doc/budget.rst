@@ -6,7 +6,7 @@ CI has 60 minutes, and the machine that runs it may have only 2 cores. Each stag
 Measured stages
 ---------------
 
-We ran ``.ci/run`` on a clean clone of commit 01e558b with an empty HOME and a copy of the shared folder beside the clone, on the 8-core machine held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores. It ended with ``SIGNOFF OPEN`` and exit 0, with 278 tests passed and 1 xfailed (the listed miss plan:miss:dr2_input_current). The six-core column is the earlier run of commit fd3a40a, made at the same time as a two-core run of that commit (667 s in all), on the other six cores.
+We ran ``.ci/run`` on a clean clone of commit 30f2721 with an empty HOME and the shared folder beside the clone, on the 8-core machine held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores. Another clean clone ran CI on two other cores at the same time. It ended with ``SIGNOFF OPEN`` and exit 0, with 322 tests passed and 1 xfailed (the listed miss plan:miss:dr2_input_current). With the second run beside it, every stage took longer than in the two-core run of commit 01e558b (541 s in all), and the test stage, which has 44 more tests than in that run, went from 121 s to 192 s, 12 s over the plan's 3 minutes on two cores. The six-core column is the earlier run of commit fd3a40a, made at the same time as a two-core run of that commit (667 s in all), on the other six cores.
 
 .. list-table::
    :header-rows: 1
@@ -14,47 +14,47 @@ We ran ``.ci/run`` on a clean clone of commit 01e558b with an empty HOME and a c
 
    * - Stage
      - 6 cores, fd3a40a (s)
-     - 2 cores, 01e558b (s)
+     - 2 cores, 30f2721 (s)
      - Plan, 8 cores
      - Plan, 2 cores
    * - install (venv, pip install -e .[test])
      - 19
-     - 16
+     - 19
      - 1 min
      - 2 min
    * - build (GDS, LEF and extraction of 4 cells and 1 peer)
      - 8
-     - 7
+     - 9
      - 1 min
      - 3 min
    * - char (2 logic cells at 3 corners, 49 points each)
      - 147
-     - 234
+     - 287
      - 3 min
      - 10 min
    * - block (subcell_demo, 954 instances with fill)
      - 52
-     - 48
+     - 57
      - 3 min
      - 8 min
    * - audit (our library, and the hd and hs surveys)
      - 8
-     - 16
+     - 18
      - 1 min
      - 2 min
    * - test (``make test``, five hold bench runs among the tests)
      - 114
-     - 121
+     - 192
      - 1 min
      - 3 min
    * - signoff (``signoff run`` whole, hold_carrymux at three corners, three faults)
      - 75
-     - 99
+     - 121
      - 15 min
      - 30 min
    * - total
      - 423
-     - 541
+     - 703
      -
      -
 
