@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, field
 from multiprocessing import get_context
 
-from subcell_audit.checks import CheckError, Unmeasured, grid, lefgds, rails
+from subcell_audit.checks import CheckError, Unmeasured, failing, grid, lefgds, rails
 from subcell_audit.library import AuditError, Library
 
 CHECKS = {"grid": grid.run, "rails": rails.run, "lefgds": lefgds.run}
@@ -20,6 +20,14 @@ class CellResult:
     def count(self, severity, check=None):
         return sum(1 for finding in self.findings
                    if finding.severity == severity and (check is None or finding.check == check))
+
+    def failures(self, least, check=None):
+        """Lines of the findings at or above the severity least, and of every rule not measured, which fails
+        a run as an error does."""
+        lines = [finding.line() for finding in self.findings
+                 if finding.severity in failing(least) and (check is None or finding.check == check)]
+        return lines + [f"not measured {item.line()}" for item in self.unmeasured
+                        if check is None or item.check == check]
 
 
 def audit_cell(library, name, checks=tuple(CHECKS)):

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from subcell_audit.audit import CHECKS, audit, cores
-from subcell_audit.checks import LEVELS, failing
+from subcell_audit.checks import LEVELS
 from subcell_audit.library import AuditError, Library
 from subcell_audit.report import cell_report, library_report, plural, shown
 from subcell_audit.template import TemplateError, load_template
@@ -77,13 +77,11 @@ def main(argv=None):
         for check, why in result.errors.items():
             print(f"subcell-audit: {result.name}: {check} could not run: {why}", file=sys.stderr)
     print(f"subcell-audit: {template.library}: {plural(len(results), 'cell')}, {counts}, "
-          f"{plural(len(failed), 'cell')} where a check could not run; report {out / template.library}.txt", file=sys.stderr)
+          f"{plural(len(failed), 'cell')} where a check could not run; report {out / template.library}.txt",
+          file=sys.stderr)
     if failed:
         return 2
-    # A rule that could not be measured fails the run as an error does.
-    blocking = [(result.name, finding.line()) for result in results for finding in result.findings
-                if finding.severity in failing(args.fail_on)]
-    blocking += [(result.name, f"not measured {item.line()}") for result in results for item in result.unmeasured]
+    blocking = [(result.name, line) for result in results for line in result.failures(args.fail_on)]
     if blocking and not args.survey:
         for name, line in blocking:
             print(f"{name}: {line}")

@@ -1,7 +1,6 @@
 import pytest
 
 from subcell_audit.audit import CHECKS, audit_cell
-from subcell_audit.checks import failing
 from subcell_audit.library import AuditError, Library
 from subcell_audit.template import TemplateError, load_template
 
@@ -35,10 +34,7 @@ class AuditItem(pytest.Item):
         result = results[self.cell]
         if self.check in result.errors:
             raise AuditFailure(f"{self.check} could not run on {self.cell}: {result.errors[self.check]}")
-        levels = failing(self.config.getoption("audit_fail_on"))
-        found = [finding.line() for finding in result.findings
-                 if finding.check == self.check and finding.severity in levels]
-        found += [f"not measured {item.line()}" for item in result.unmeasured if item.check == self.check]
+        found = result.failures(self.config.getoption("audit_fail_on"), self.check)
         if found:
             raise AuditFailure("\n".join(found))
         for finding in result.findings:
