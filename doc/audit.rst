@@ -213,6 +213,62 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors and fro
      - metal under neither PIN nor OBS
      - error
      - a router may route over metal that the LEF does not show
+   * - wells
+     - no nwell
+     - error
+     - a cell of the template's row has its pfets and the neighbours' nwell to carry
+   * - wells
+     - nwell gap at a side edge
+     - error
+     - the neighbour's nwell ends at the edge, so the wells leave a gap or notch below nwell.2a
+   * - wells
+     - nwell below the band at a side edge
+     - error
+     - the nwell reaches over the neighbour's nfets
+   * - wells
+     - pfet outside nwell
+     - error
+     - the device is no pfet of the kit, and LVS and the kit's DRC fail
+   * - wells
+     - nfet inside nwell
+     - error
+     - the device is no nfet of the kit, and LVS and the kit's DRC fail
+   * - implants
+     - implant profile at a side edge outside the allowed set
+     - error
+     - a neighbour drawn to the template can leave a notch, a gap or an overlap of implants at the edge
+   * - taps
+     - tap cell without an n-tap in nwell
+     - error
+     - the nwell of the row is left without its tie to VPWR
+   * - taps
+     - tap cell without a p-tap outside nwell
+     - error
+     - the substrate of the row is left without its tie to VGND
+   * - taps
+     - n-tap not contacted to its rail
+     - error
+     - the tap ties nothing
+   * - taps
+     - p-tap not contacted to its rail
+     - error
+     - the tap ties nothing
+   * - abutment
+     - gap or notch across a side edge narrower than the spacing rule
+     - error
+     - two cells side by side fail the kit's DRC
+   * - abutment
+     - width across a side edge narrower than the width rule
+     - error
+     - two cells side by side fail the kit's DRC
+   * - abutment
+     - gap or notch across a row edge narrower than the spacing rule
+     - error
+     - a cell and its neighbour in the mirrored row fail the kit's DRC
+   * - abutment
+     - width across a row edge narrower than the width rule
+     - error
+     - a cell and its neighbour in the mirrored row fail the kit's DRC
 
 Template
 --------

@@ -23,7 +23,7 @@ WIDTH = 960                         # two sites of our template, in database uni
 # Two sites wide, with both rails on li1 and met1 tied by mcons, and one input A on li1.
 
 def draw(path, move=None):
-    """The test cell t; move maps a part ('vertex', 'met1_rail', 'li1_rail', 'pin') to its changed box,
+    """The test cell t; move maps a part ('vertex', 'met1_rail', 'li1_rail', 'nwell') to its changed box,
     'extra' to a list of (layer, box) drawn besides and 'labels' to a list of (layer, text, x, y)."""
     move = move or {}
     layout = db.Layout()
@@ -35,6 +35,10 @@ def draw(path, move=None):
 
     box((235, 4), 0, 0, WIDTH, 3330)
     box((81, 4), 0, 0, WIDTH, 3330)
+    box((64, 20), *move.get("nwell", (-190, 1660, WIDTH + 190, 3520)))
+    box((93, 44), 0, -190, WIDTH, 1660)
+    box((94, 20), 0, 1660, WIDTH, 3520)
+    box((78, 44), 0, 1660, WIDTH, 3140)
     box((68, 20), *move.get("met1_rail", (0, -240, WIDTH, 240)))
     box((68, 20), 0, 3090, WIDTH, 3570)
     box((68, 16), 0, -240, WIDTH, 240)
@@ -660,20 +664,20 @@ def test_pytest_plugin_fails_a_cell_with_a_finding(tmp_path):
     (tmp_path / "t.lef").write_text(lef_text())
     result = run_plugin(tmp_path, gds, tmp_path / "t.lef")
     assert result.returncode == 1, result.stdout
-    assert "1 failed, 2 passed" in result.stdout
+    assert "1 failed, 6 passed" in result.stdout
     assert "error grid: vertex off the manufacturing grid on a mask layer" in result.stdout
 
 
 def test_pytest_plugin_fails_a_rule_not_measured(tmp_path):
     result = run_plugin(tmp_path, *without_li1_pin_shape(tmp_path))
-    assert result.returncode == 1 and "1 failed, 2 passed" in result.stdout
+    assert result.returncode == 1 and "1 failed, 6 passed" in result.stdout
     assert "not measured lefgds: coverage of pin A" in result.stdout
 
 
 def test_pytest_plugin_fails_a_warning_only_when_asked(tmp_path):
     gds = draw(tmp_path / "t.gds", {"extra": [((122, 16), (401, 2000, 600, 2200))]})
     (tmp_path / "t.lef").write_text(lef_text())
-    assert "3 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
+    assert "7 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
     result = run_plugin(tmp_path, gds, tmp_path / "t.lef", "--audit-fail-on", "warning")
-    assert result.returncode == 1 and "1 failed, 2 passed" in result.stdout
+    assert result.returncode == 1 and "1 failed, 6 passed" in result.stdout
     assert "warning grid: vertex off the manufacturing grid on a marker layer" in result.stdout

@@ -3,10 +3,13 @@ import sys
 from dataclasses import dataclass, field
 from multiprocessing import get_context
 
-from subcell_audit.checks import CheckError, Unmeasured, failing, grid, lefgds, rails
+from subcell_audit.checks import CheckError, Unmeasured, abutment, failing, grid, implants, lefgds, rails, taps, wells
 from subcell_audit.library import AuditError, Library
 
-CHECKS = {"grid": grid.run, "rails": rails.run, "lefgds": lefgds.run}
+# Each check but abutment runs on one cell. Abutment reads the edge profiles of one cell here and pairs them
+# over the library in abut().
+CHECKS = {"grid": grid.run, "rails": rails.run, "lefgds": lefgds.run, "wells": wells.run,
+          "implants": implants.run, "taps": taps.run, "abutment": abutment.profiles}
 
 
 @dataclass
@@ -16,6 +19,8 @@ class CellResult:
     findings: list = field(default_factory=list)
     unmeasured: list = field(default_factory=list)
     errors: dict = field(default_factory=dict)     # check -> why it could not run
+    edges: list = field(default_factory=list)      # abutment.Edge of the cell's edges
+    dbu: float = 0.0
 
     def count(self, severity, check=None):
         return sum(1 for finding in self.findings
@@ -37,8 +42,13 @@ def audit_cell(library, name, checks=tuple(CHECKS)):
     except AuditError as error:
         result.errors = {check: str(error) for check in checks}
         return result
+    result.dbu = cell.dbu
     for check in checks:
         try:
+            if check == "abutment":
+                result.edges = abutment.profiles(cell, library.template)
+                result.run.append(check)
+                continue
             for item in CHECKS[check](cell, library.template):
                 (result.unmeasured if isinstance(item, Unmeasured) else result.findings).append(item)
             result.run.append(check)
@@ -63,8 +73,38 @@ def _one(name):
     return audit_cell(_library, name)
 
 
+def abut(results, template):
+    """Pairs the edge profiles of every cell whose profiles were read, adds the abutment findings to their
+    results, and gives the abutment.Matrix; None where no cell has profiles. A check that cannot run marks
+    abutment as not run on every cell."""
+    ready = [result for result in results if "abutment" in result.run]
+    if not ready:
+        return None
+    units = {result.dbu for result in ready}
+    try:
+        if len(units) != 1:
+            raise CheckError("the cells' GDS files differ in database unit: "
+                             + ", ".join(str(unit) for unit in sorted(units)))
+        dbu = units.pop()
+        matrix = abutment.pair([edge for result in ready for edge in result.edges], template, dbu)
+        found = abutment.findings(matrix, template, dbu)
+    except (CheckError, AuditError) as error:
+        for result in ready:
+            result.run.remove("abutment")
+            result.errors["abutment"] = str(error)
+        return None
+    except RuntimeError as error:
+        for result in ready:
+            result.run.remove("abutment")
+            result.errors["abutment"] = f"klayout: {str(error).splitlines()[0]}"
+        return None
+    for result in ready:
+        result.findings += found.get(result.name, [])
+    return matrix
+
+
 def audit(template, names, gds=None, lef=None, jobs=1, progress=None, library=None):
-    """CellResults in the order of names."""
+    """CellResults in the order of names, before abut()."""
     if jobs <= 1 or len(names) < 2:
         library = library or Library(template, gds, lef)
         results = []

@@ -2,11 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from subcell_audit.audit import CHECKS, audit, cores
+from subcell_audit.audit import CHECKS, abut, audit, cores
 from subcell_audit.checks import LEVELS
 from subcell_audit.library import AuditError, Library
 from subcell_audit.report import cell_report, library_report, plural, shown
-from subcell_audit.template import TemplateError, load_template
+from subcell_audit.template import ABUTMENT_LAYERS, TemplateError, load_template
 
 
 def parser():
@@ -51,6 +51,7 @@ def main(argv=None):
     except (TemplateError, AuditError) as error:
         print(f"subcell-audit: {error}", file=sys.stderr)
         return 2
+    matrix = abut(results, template)
 
     # REPORTS
     out = Path(args.out)
@@ -64,12 +65,14 @@ def main(argv=None):
     inputs = [("template", shown(template.path))]
     inputs += [("gds", shown(path)) for path in library.gds_files]
     inputs += [("lef", shown(path)) for path in library.lef_files]
+    taps = [f"{name}" + ("" if name in names else " (not audited)") for name in template.tap_cells]
+    inputs.append(("tap cells", ", ".join(taps) or "none in the template"))
     if library.unmatched:
         inputs.append(("not audited", f"{plural(len(library.unmatched), 'GDS cell')} with no LEF macro: "
                                       + ", ".join(library.unmatched)))
     (out / f"{template.library}.txt").write_text(
         library_report(results, template.library, inputs, list(CHECKS), template.note,
-                       sorted(names) if args.cells else None))
+                       sorted(names) if args.cells else None, matrix, ABUTMENT_LAYERS))
 
     failed = [result for result in results if result.errors]
     counts = ", ".join(plural(sum(result.count(level) for result in results), level) for level in LEVELS)

@@ -1,10 +1,11 @@
 import pytest
 
-from subcell_audit.audit import CHECKS, audit_cell
+from subcell_audit.audit import CHECKS, abut, audit_cell
 from subcell_audit.library import AuditError, Library
 from subcell_audit.template import TemplateError, load_template
 
 _RESULTS = pytest.StashKey()
+_PAIRED = pytest.StashKey()
 
 
 def pytest_addoption(parser):
@@ -29,6 +30,13 @@ class AuditItem(pytest.Item):
 
     def runtest(self):
         results = self.config.stash[_RESULTS]
+        if self.check == "abutment" and not self.config.stash[_PAIRED]:
+            # Abutment pairs every cell's edges, so every cell is audited before its first item.
+            for cell in self.library.cells:
+                if cell not in results:
+                    results[cell] = audit_cell(self.library, cell)
+            abut([results[cell] for cell in self.library.cells], self.library.template)
+            self.config.stash[_PAIRED] = True
         if self.cell not in results:
             results[self.cell] = audit_cell(self.library, self.cell)
         result = results[self.cell]
@@ -61,6 +69,7 @@ def pytest_collection_modifyitems(session, config, items):
     except (TemplateError, AuditError) as error:
         raise pytest.UsageError(f"subcell-audit: {error}") from None
     config.stash[_RESULTS] = {}
+    config.stash[_PAIRED] = False
     for cell in library.cells:
         for check in CHECKS:
             items.append(AuditItem.from_parent(session, name=f"audit[{template.library}-{cell}-{check}]",

@@ -45,8 +45,65 @@ def wrap(items, indent="    "):
                          break_on_hyphens=False)
 
 
-def library_report(results, library, inputs, checks, note="", selected=None):
-    """inputs: [(label, shown path)]; selected: the cells named by --cells, or None for every cell."""
+def short_label(edge):
+    """L, R, L1, R1 for side edges (with the row of a cell of more than one), B and T for row edges."""
+    words = edge.label.split()
+    if edge.kind == "row":
+        return words[0][0].upper()
+    return words[0][0].upper() + (words[-1] if "row" in words else "")
+
+
+def abutment_report(matrix, layers):
+    """The profile counts, every failing pair and the table from cell to profile."""
+    from subcell_audit.checks.abutment import members_of, profile_name
+    lines = ["", "Abutment profiles",
+             "  Side profiles are each layer's shapes at a side edge of one row; row bands are each layer's "
+             "shapes",
+             "  at the bottom or top edge, against the mirrored row across the rail. Pairs clean by their strips "
+             "need",
+             "  no check (doc/audit.rst, section Abutment).",
+             f"  {'edges':<10} {'layer':<8} {'profiles':>8} {'checked':>8} {'by strips':>9} {'failing':>8}"]
+    for (kind, rail, layer), numbers in matrix.numbers.items():
+        failing = sum(1 for item in matrix.failing if (item.kind, item.rail, item.layer) == (kind, rail, layer))
+        name = "side" if kind == "side" else f"row {rail}"
+        lines.append(f"  {name:<10} {layer:<8} {len(numbers):>8} {matrix.checked[(kind, rail, layer)]:>8} "
+                     f"{matrix.skipped[(kind, rail, layer)]:>9} {failing:>8}")
+    lines += ["", "Failing profile pairs"]
+    if not matrix.failing:
+        lines.append("  none")
+    for item in matrix.failing:
+        for kind in ("space", "width"):
+            found = [violation for violation in item.found if violation.kind == kind]
+            if not found:
+                continue
+            first = members_of(matrix, item, item.first)
+            second = members_of(matrix, item, item.second)
+            least = min(violation.distance for violation in found)
+            lines.append(f"  {profile_name(item.kind, item.rail, item.layer, item.first)} "
+                         f"({plural(len(first), 'edge')}, first {first[0].cell} {first[0].label}) against "
+                         f"{profile_name(item.kind, item.rail, item.layer, item.second)} "
+                         f"({plural(len(second), 'edge')}, first {second[0].cell} {second[0].label}): "
+                         f"{kind} {least} database units at {len(found)} "
+                         f"{'place' if len(found) == 1 else 'places'}")
+
+    # CELL TO PROFILE
+    # One line a cell: each edge's profile number on every layer, in the order of the heading.
+    lines += ["", "Profile of each edge: L and R side edges (row number where a cell has more), B and T the "
+                  "bottom and top", f"  row bands; numbers in the order {', '.join(layers)}"]
+    cells = {}
+    for (kind, rail, layer, number), edges in matrix.members.items():
+        for edge in edges:
+            cells.setdefault(edge.cell, {}).setdefault(short_label(edge), {})[layer] = number
+    for cell in sorted(cells):
+        parts = [f"{label} " + ".".join(str(numbers[layer]) for layer in layers)
+                 for label, numbers in cells[cell].items()]
+        lines.append(f"  {cell} " + " ".join(parts))
+    return lines
+
+
+def library_report(results, library, inputs, checks, note="", selected=None, matrix=None, layers=()):
+    """inputs: [(label, shown path)]; selected: the cells named by --cells, or None for every cell;
+    matrix: the abutment.Matrix of the cells audited, or None where abutment did not run."""
     lines = [f"Audit of {library}", ""]
     width = max(len(label) for label, _ in inputs)
     lines += [f"{label:<{width}}  {value}" for label, value in inputs]
@@ -109,4 +166,6 @@ def library_report(results, library, inputs, checks, note="", selected=None):
     for result in failed:
         for check, why in result.errors.items():
             lines.append(f"  {result.name} {check}: {why}")
+    if matrix is not None:
+        lines += abutment_report(matrix, layers)
     return "\n".join(lines) + "\n"

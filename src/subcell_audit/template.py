@@ -11,6 +11,10 @@ METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 VIAS = ("mcon", "via", "via2", "via3", "via4")      # VIAS[i] joins METALS[i] to METALS[i + 1]
 RAILS = ("li1", "met1")
 DEVICE_LAYERS = ("poly", "licon", "diff", "tap")
+WELL_LAYERS = ("nwell", "nsdm", "psdm", "hvtp", "lvtn")
+IMPLANTS = ("nsdm", "psdm", "hvtp", "lvtn")
+# The layers whose shapes at an edge the abutment check compares; diff and tap are one layer to difftap.3.
+ABUTMENT_LAYERS = ("nwell", "difftap", "poly", "li1", "met1", "nsdm", "psdm", "hvtp", "lvtn")
 LAYER_KINDS = {name: "metal" for name in METALS} | {"poly": "poly"}
 
 # KEYS
@@ -24,10 +28,16 @@ SCHEMA = {
                "met1_y_offset_um": None, "source": None},
     "rails": {"li1": None, "met1": None},
     "rails.layer": {"width_um": None, "source": None},
-    "layers": dict.fromkeys(DEVICE_LAYERS + METALS + VIAS + ("source",)),
+    "layers": dict.fromkeys(DEVICE_LAYERS + WELL_LAYERS + METALS + VIAS + ("source",)),
     "layers.metal": {"drawing": None, "pin": None, "label": None, "lef": None},
     "layers.poly": {"drawing": None, "short": None},
     "layers.other": {"drawing": None},
+    "wells": {"band_um": None, "source": None},
+    "implants": {"profile": None, "source": None},
+    "implants.profile": dict.fromkeys(("name",) + IMPLANTS),
+    "taps": {"cells": None, "source": None},
+    "abutment": dict.fromkeys(ABUTMENT_LAYERS + ("source",)),
+    "abutment.layer": dict.fromkeys(("layers", "width_um", "width_rule", "space_um", "space_rule")),
 }
 
 
@@ -43,6 +53,24 @@ class LayerMap:
     label: tuple = None
     lef: str = ""
     short: tuple = None              # poly.short, the marker of poly that joins two nets on purpose
+
+
+@dataclass
+class ImplantProfile:
+    """One allowed side-edge profile: {implant: [(bottom, top)]}, each end a range (least, most) in um,
+    measured within one row of orientation N."""
+    name: str
+    layers: dict
+
+
+@dataclass
+class AbutmentRule:
+    name: str
+    layers: tuple                    # names of [layers] whose shapes, merged, make the checked layer
+    width: float
+    width_rule: str
+    space: float
+    space_rule: str
 
 
 @dataclass
@@ -63,6 +91,10 @@ class Template:
     rails: dict                      # layer -> width in um
     layers: dict = field(default_factory=dict)
     sources: dict = field(default_factory=dict)
+    wells_band: tuple = ()           # (bottom, top) in um of a row of orientation N that nwell covers at a side edge
+    implant_profiles: list = field(default_factory=list)
+    tap_cells: tuple = ()
+    abutment: dict = field(default_factory=dict)     # ABUTMENT_LAYERS name -> AbutmentRule
 
     def source(self, section):
         return self.sources[section]
@@ -133,7 +165,7 @@ def load_template(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise TemplateError(f"{path}: {error}") from None
 
-    sections = ("boundary", "site", "grid", "tracks", "rails", "layers")
+    sections = ("boundary", "site", "grid", "tracks", "rails", "layers", "wells", "implants", "taps", "abutment")
     unknown = sorted(set(data) - set(SCHEMA[""]) - set(sections))
     if unknown:
         raise TemplateError(f"{path}: unknown key {unknown[0]}")
@@ -153,7 +185,8 @@ def load_template(path):
         raise TemplateError(f"{path}: kit {kit!r} is not under $PDK_ROOT on this machine")
 
     sources = {section: _source(data[section], f"{path} [{section}]")
-               for section in ("boundary", "site", "grid", "tracks", "layers")}
+               for section in ("boundary", "site", "grid", "tracks", "layers", "wells", "implants", "taps",
+                               "abutment")}
     masks = data["grid"]["mask_layers"]
     if not isinstance(masks, list) or not masks:
         raise TemplateError(f"{path} [grid]: mask_layers must list at least one layer")
@@ -173,7 +206,7 @@ def load_template(path):
     # Every layer that a rule reads must be given: a metal with its pin and label purposes and LEF name,
     # poly with poly.short, and the vias, licon, diff and tap.
     layers = {}
-    for name in DEVICE_LAYERS + METALS + VIAS:
+    for name in DEVICE_LAYERS + WELL_LAYERS + METALS + VIAS:
         table = data["layers"][name]
         schema = SCHEMA["layers." + LAYER_KINDS.get(name, "other")]
         where = f"{path} [layers.{name}]"
@@ -189,6 +222,27 @@ def load_template(path):
     if len(set(lef_names)) != len(lef_names):
         raise TemplateError(f"{path} [layers]: two metals share a LEF layer name")
 
+    row_height = _positive(data["site"], "height_um", f"{path} [site]")
+    wells_band = _wells(data["wells"], row_height, f"{path} [wells]")
+    profiles = _implant_profiles(data["implants"], row_height, f"{path} [implants]")
+    taps = data["taps"]["cells"]
+    if not isinstance(taps, list) or not all(isinstance(name, str) and name for name in taps):
+        raise TemplateError(f"{path} [taps]: cells must list the names of the library's tap cells")
+    abutment = {}
+    for name in ABUTMENT_LAYERS:
+        table = data["abutment"][name]
+        where = f"{path} [abutment.{name}]"
+        _check_keys(table, SCHEMA["abutment.layer"], where)
+        layer_names = table["layers"]
+        if (not isinstance(layer_names, list) or not layer_names
+                or not all(isinstance(item, str) and item in layers for item in layer_names)):
+            raise TemplateError(f"{where}: layers must list layers of the [layers] table")
+        for key in ("width_rule", "space_rule"):
+            if not isinstance(table[key], str) or not table[key].strip():
+                raise TemplateError(f"{where}.{key} must name the kit rule")
+        abutment[name] = AbutmentRule(name, tuple(layer_names), _positive(table, "width_um", where),
+                                      table["width_rule"], _positive(table, "space_um", where), table["space_rule"])
+
     gds = data["gds"] if isinstance(data["gds"], list) else [data["gds"]]
     lef = data["lef"] if isinstance(data["lef"], list) else [data["lef"]]
     if not all(isinstance(item, str) for item in gds + lef):
@@ -198,9 +252,60 @@ def load_template(path):
         boundary=[_layer(layer, f"{path} [boundary]") for layer in boundary],
         site_name=str(data["site"]["name"]),
         site_width=_positive(data["site"], "width_um", f"{path} [site]"),
-        row_height=_positive(data["site"], "height_um", f"{path} [site]"),
+        row_height=row_height,
         grid=_positive(data["grid"], "manufacturing_um", f"{path} [grid]"),
         mask_layers=frozenset(_layer(layer, f"{path} [grid] mask_layers") for layer in masks),
         tracks={key: _positive(data["tracks"], key, f"{path} [tracks]")
                 for key in SCHEMA["tracks"] if key != "source"},
-        rails=rails, layers=layers, sources=sources)
+        rails=rails, layers=layers, sources=sources, wells_band=wells_band, implant_profiles=profiles,
+        tap_cells=tuple(taps), abutment=abutment)
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _wells(table, row_height, where):
+    band = table["band_um"]
+    if (not isinstance(band, list) or len(band) != 2 or not all(_number(value) for value in band)
+            or not 0 <= band[0] < band[1] <= row_height):
+        raise TemplateError(f"{where}: band_um must be [bottom, top] within the row, bottom below top")
+    return float(band[0]), float(band[1])
+
+
+def _end(value, where):
+    """One end of an implant interval: a figure, or a range [least, most]."""
+    if _number(value):
+        return float(value), float(value)
+    if isinstance(value, list) and len(value) == 2 and all(_number(item) for item in value) and value[0] <= value[1]:
+        return float(value[0]), float(value[1])
+    raise TemplateError(f"{where}: an end must be a figure in um or a range [least, most]")
+
+
+def _implant_profiles(table, row_height, where):
+    """The allowed side-edge profiles. Each implant lists its intervals along the edge, bottom to top, within
+    the row (0 to the row height); an implant that does not reach the edge lists none."""
+    entries = table["profile"]
+    if not isinstance(entries, list) or not entries:
+        raise TemplateError(f"{where}: profile must be a list of at least one [[implants.profile]] table")
+    profiles = []
+    for number, entry in enumerate(entries, 1):
+        here = f"{where} profile {number}"
+        _check_keys(entry, SCHEMA["implants.profile"], here)
+        if not isinstance(entry["name"], str) or not entry["name"]:
+            raise TemplateError(f"{here}: name must be a string that is not empty")
+        layers = {}
+        for implant in IMPLANTS:
+            intervals = entry[implant]
+            if not isinstance(intervals, list) or not all(isinstance(item, list) and len(item) == 2
+                                                          for item in intervals):
+                raise TemplateError(f"{here}.{implant} must be a list of [bottom, top] intervals")
+            ends = [(_end(bottom, f"{here}.{implant}"), _end(top, f"{here}.{implant}")) for bottom, top in intervals]
+            last = 0.0
+            for bottom, top in ends:
+                if bottom[0] < last or top[0] <= bottom[1] or top[1] > row_height:
+                    raise TemplateError(f"{here}.{implant}: intervals must rise within the row without overlap")
+                last = top[1]
+            layers[implant] = ends
+        profiles.append(ImplantProfile(entry["name"], layers))
+    return profiles

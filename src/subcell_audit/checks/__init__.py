@@ -47,6 +47,28 @@ SEVERITIES = {
         "pin shape outside the LEF pin, joined to it through metal": "note",
         "metal under neither PIN nor OBS": "error",
     },
+    "wells": {
+        "no nwell": "error",
+        "nwell gap at a side edge": "error",
+        "nwell below the band at a side edge": "error",
+        "pfet outside nwell": "error",
+        "nfet inside nwell": "error",
+    },
+    "implants": {
+        "implant profile at a side edge outside the allowed set": "error",
+    },
+    "taps": {
+        "tap cell without an n-tap in nwell": "error",
+        "tap cell without a p-tap outside nwell": "error",
+        "n-tap not contacted to its rail": "error",
+        "p-tap not contacted to its rail": "error",
+    },
+    "abutment": {
+        "gap or notch across a side edge narrower than the spacing rule": "error",
+        "width across a side edge narrower than the width rule": "error",
+        "gap or notch across a row edge narrower than the spacing rule": "error",
+        "width across a row edge narrower than the width rule": "error",
+    },
 }
 LEVELS = ("error", "warning", "note")
 
