@@ -24,6 +24,18 @@ Checks
    * - lefgds
      - a LEF pin on metal with no label, or a label with no LEF pin; a pin labelled only in a child cell; two pins on one net, through metal or through poly; an isolated gate; a LEF pin shape off its net; a pin's own metal under OBS; a labelled pin shape that no metal of the LEF pin reaches; li1 to met5 under neither a PIN nor an OBS
      - ``layers``
+   * - wells
+     - a cell with no nwell; at each side edge of each row, a gap in the nwell band or nwell below it; a pfet outside nwell, an nfet inside it
+     - ``wells.band_um``
+   * - implants
+     - a side edge whose nsdm, psdm, hvtp and lvtn match none of the template's profiles
+     - ``implants.profile``
+   * - taps
+     - a tap cell of the template without an n-tap in nwell or a p-tap outside it, or with either not joined to its rail
+     - ``taps.cells``
+   * - abutment
+     - two edges of the library that, side by side in any flip or across a rail against the mirrored row at any whole-site offset, leave a gap or notch narrower than a layer's spacing rule or a piece narrower than its width rule
+     - ``abutment.LAYER``
 
 The boundary is the box on the first of the template's boundary layers that the cell carries. Every other boundary layer that the cell carries must hold the same box. A cell with no boundary layer at all cannot be checked, which is an error. The off-grid vertices of mask layers and of all other layers are two findings, so that a poly vertex is never hidden behind a pin marker of the same cell (DR-26). The template lists the mask layers.
 
@@ -41,6 +53,30 @@ Two names on one metal net, or a LEF shape on another pin's net, is an error (tw
 Coverage is seen from above. Each li1 or metal piece that holds one of the pin's labels or pin shapes is looked up on its own metal net, so that a cut piece is never joined to the pin again through the pin's other labels (DR-27). A pin shape covered by the LEF pin on its own layer needs nothing more. A piece whose net holds a LEF shape of the pin is joined to it, and the note that says so is given only where that net holds no other pin, which is left to the join finding. A joined li1 pin shape that the LEF pin covers from above is the usual met1 pin of the kit (a note), and a joined pin shape that the LEF pin does not cover, in part or at all, is a note that gives the pin's share covered from above. A piece that only its poly net joins to the LEF pin is joined through poly, and a piece that nothing joins is an error. A pin with no pin shape on its net cannot be measured this way, and the report says so under "not measured", which fails the run as an error does.
 
 A LEF pin whose label sits only in a child cell is an error, and its net, coverage and OBS are still checked from the child's labels and pin shapes, so that such a cell never goes unchecked (DR-28). OBS is compared with the pin on each layer where the LEF pin has shapes. There, OBS over the pin's own labelled or LEF-covered piece of metal is an error, and OBS over a second piece of the net, joined to the pin through another layer, is a note. On a layer where the LEF pin has no shape, such as the li1 under a met1-only pin of the kit, the net's metal in OBS is the LEF writer's usual form and is not reported. A one-off count on hd in an earlier step, not kept, found 109 pins on 59 cells whose labelled li1 lies under OBS in this way. VNB and VPB, which the kit's LEF places on nwell and pwell, are compared only where a LEF puts them on metal, and a label on metal whose LEF pin lies only on other layers is a note.
+
+Wells, implants and taps
+------------------------
+
+Each side edge is read on the line one database unit inside it, row by row. A row of a multi-row cell is read as it would be in a row of orientation N, so that every row is held to the same band (rows above the first alternate, FS and N). The nwell must cover the template's band on that line (1.66 to 3.33 um on our row). A gap in it, such as an nwell pulled back from the edge by one database unit, is an error, because the neighbour's nwell ends at the edge. An nwell that ends exactly on the edge is clean. Nwell below the band reaches over the neighbour's nfets and is an error too. A gate (poly over diff) under psdm must lie inside nwell and one under nsdm outside it. A gate under neither implant cannot be told apart and is reported as a rule not measured.
+
+The implants at each side edge (nsdm, psdm, hvtp and lvtn on the same line, clipped to the row) must match one of the template's profiles. A profile lists each implant's intervals from bottom to top, and an end may be a range. The kit's cells move the bottom of psdm from cell to cell (hd from 1.355 to 2.53 um, hs from 1.655 to 3.14 um), so their templates give that end as a range, bounded by the top of nsdm and by psdm.2 below the top of the row's psdm. The tap cells have a profile of their own.
+
+The template names its tap cells. A tap cell must hold a tap under nsdm inside nwell and a tap under psdm outside it, and a licon on each must reach, through li1 and the metals, a rail of the right name (VPWR at odd row edges, VGND at even ones). The kit's platforms name tapvpwrvgnd_1 as their tap cell, and the templates list that cell alone, because the other tap cells tie one well by name or carry no rail contact.
+
+Abutment
+--------
+
+Every pair of cells of a library must abut in each of the four flips (N and FN against N and FN, and the same in a mirrored row), and across each rail against every cell of the mirrored row at every offset by whole sites. Checking the pairs one by one was too slow for the kit's libraries (DR-5), so edges are grouped by profile and each pair of profiles is checked once.
+
+A side profile is one layer's shapes at one side edge of one row, clipped to twice the layer's spacing rule inside the edge and to the spacing rule past it, and moved so that the edge lies on x = 0 with the cell to its left. A neighbour's shapes past its own edge (the nwell's 0.19 um, for one) reach into the cell, so a piece up to twice the rule from the edge can still meet them. Profiles that agree to the database unit are one profile, and each layer is grouped on its own, because the rules are those of one layer. A pair of profiles is placed with the second mirrored about the edge, and klayout.db's space and width checks (euclidian, as in the kit's KLayout deck) run on the merged shapes. A violation counts only where its two edges are not both edges of one cell alone, which leaves a fault inside a cell to the kit's DRC, and where neither edge lies on a clipping line.
+
+Most pairs need no check at all. A profile is regular where the shapes on the edge line run at least twice the rule into the cell at full height, anything past the edge lies within those heights, and nothing else comes nearer the edge than half the rule. Two regular profiles with the same strips on the edge line meet without a new violation: the strips run on, and every other piece lies at least half the rule from the edge and nearer its own cell's strip than the neighbour's. Only pairs with different strips, or with a profile that is not regular, are checked.
+
+A row band is one layer's shapes within the spacing rule of the bottom or top edge, clipped to the cell's width, with the edge on y = 0 and the cell below it. Bands meet the bands of the same rail (VGND or VPWR) mirrored. A band is quiet where, within half the rule of the edge, it holds only strips across the whole width (the rails, the well and the implant bands). Quiet bands with the same strips meet cleanly. A quiet band is checked once against each other set of strips, as strips that run past both its ends, whatever the offset. A band that is not quiet is placed against every band of its rail, mirrored, at every offset by whole sites at which the two come within the rule, as it is and flipped left to right. Because a band stops at its cell's side edges, where the neighbours' shapes carry on, a violation at an offset counts only where it lies over both bands. This covers the second review's case of the row edges: a diffusion 0.10 um from a top edge is 0.20 um from its mirror, below difftap.3 (0.27 um).
+
+The checked layers and their rules, from the kit's KLayout deck, are nwell (nwell.1 0.84 um, nwell.2a 1.27 um), diff and tap merged (difftap.1 0.15 um, difftap.3 0.27 um), poly (poly.1a 0.15 um, poly.2 0.21 um), li1 (li.1 and li.3, 0.17 um), met1 (m1.1 and m1.2, 0.14 um), and nsdm, psdm, hvtp and lvtn (0.38 um each). Rules between two layers, such as nwell to n-diffusion (difftap.9), are not checked.
+
+A finding is given to every cell edge whose profile fails against another, with the least distance over every failing partner and the number of such partners, so that the report shows each cell's own worst case. The library report has a table of profile counts and pairs checked per layer, every failing pair of profiles, and one line a cell with each edge's profile number per layer (L and R, with the row of a multi-row cell, and B and T for the row bands).
 
 Severities
 ----------
@@ -307,6 +343,16 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
      - GDS layer/datatype of the drawing, pin and label purposes, and the LEF layer name (``drawing``, ``pin``, ``label``, ``lef``)
    * - ``[layers.mcon]``, ``[layers.via]`` to ``[layers.via4]``
      - GDS layer/datatype of each via (``drawing``)
+   * - ``[layers.nwell]``, ``[layers.nsdm]``, ``[layers.psdm]``, ``[layers.hvtp]``, ``[layers.lvtn]``
+     - GDS layer/datatype of the well, the implants and the threshold markers (``drawing``)
+   * - ``[wells] band_um``
+     - the heights, in a row of orientation N, that nwell must cover at every side edge
+   * - ``[[implants.profile]]``
+     - an allowed side-edge profile: its ``name`` and the intervals of ``nsdm``, ``psdm``, ``hvtp`` and ``lvtn`` within the row, each end a figure or a range [least, most]
+   * - ``[taps] cells``
+     - the tap cells, which must tie both wells to their rails
+   * - ``[abutment.LAYER]``
+     - for nwell, difftap, poly, li1, met1, nsdm, psdm, hvtp and lvtn: the ``layers`` merged into it, and its ``width_um`` and ``space_um`` with the kit's rule names (``width_rule``, ``space_rule``)
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +374,18 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
      - 0.17 and 0.48 um
      - 0.17 and 0.48 um
      - 0.17 and 0.48 um
+   * - nwell band at the side edges
+     - 1.66 to 3.33 um
+     - 1.305 to 2.72 um
+     - 1.66 to 3.33 um
+   * - implant profiles
+     - logic and tap
+     - logic (psdm from 1.015 to 2.53 um) and tap
+     - logic (psdm from 1.655 to 3.14 um) and tap
+   * - tap cells
+     - subcell__tap_1
+     - tapvpwrvgnd_1
+     - tapvpwrvgnd_1
 
 The kit's GDS files carry no 235/4 (DR-8). Their cell box is on 236/0 and on areaid.standardc (81/4). In seven two-row cells of hd, 236/0 holds one row while 81/4 and the LEF SIZE hold two, so 81/4 comes first in the kit's templates. The met1 rail width of each kit template is the followpin width of its platform's pdn.tcl (0.48 um on sky130hd and sky130hs), which a unit test reads from the file.
 

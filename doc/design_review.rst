@@ -41,7 +41,7 @@ Findings
      - Checking every pair of cells of sky130_fd_sc_hd (433) and sky130_fd_sc_hs (390) in four flips is 680,824 checks at 1.4 ms, 7.9 minutes on 2 cores, on top of a plan at 58 of its 60 minutes, with a report over 200 KB.
      - serious
      - Side edges are grouped by profile, clipped to each layer's spacing rule (26 profiles in hd, 38 in hs), and each pair of profiles is checked once (8,480 checks, about 12 s). The report gives the profile matrix and a table from cell to profile.
-     - Step 5. CI prints the survey's time and doc/budget.rst keeps it. A unit test shows that equal profiles share one check and that a change of one database unit makes a new profile, and 300 sampled cell pairs give the same findings both ways. Listed in signoff/pending as plan:step:audit_wells_implants_abutment_access.
+     - The abutment check (doc/audit.rst, section Abutment), which groups each layer on its own and skips the pairs that their strips prove clean. CI's audit stage prints the survey's time, and doc/budget.rst keeps the hd survey on one core from scripts/audit_speed.py. tests/test_audit_wells.py::test_equal_profiles_share_one_number_and_one_check and ::test_one_unit_change_makes_a_new_profile. DIRECT_PAIRS
    * - DR-6
      - No measured GDI variant meets the hold-leakage limit. The lvt variant leaks 3.15 nA (217 times the peer) at A=1 B=0 C=1. hvt keepers of L 1 to 4 um win against the hvt pass pfet and hold the wrong level (1.6 to 9.0 uA). An lvt pfet of L 1 is overwritten by a keeper of L 4 at ss but not at tt. A pfet_01v8_hvt of W 0.42 and L 7 stops ngspice at ss.
      - serious
@@ -56,7 +56,7 @@ Findings
      - The audit kit found no boundary in the kit's libraries, which carry 236/0 and 81/4 and no 235/4. The hs GDS has a database unit of 0.0009999999999999998 um, so a grid test in floating point flags every vertex. hd has cells two rows high and declares SYMMETRY X Y R90, and the merged hs LEF has a pin with no USE and no FOREIGN lines.
      - serious
      - Each template has a boundary-layer key. Grid tests run in integer database units. The reader takes multi-row cells, R90 and a missing USE. A check that could not run fails even with ``--survey``.
-     - tests/test_audit.py: grid and rails run on hd inv_1 and hs inv_1 with no finding, the hs grid works in whole database units, a template with a key absent or unknown or the kit nokit fails, and a check that could not run exits 2 with ``--survey``. The hd and hs surveys read every macro of their LEF (reports/audit). The wells check comes with step 5 (plan:step:audit_wells_implants_abutment_access).
+     - tests/test_audit.py: grid and rails run on hd inv_1 and hs inv_1 with no finding, the hs grid works in whole database units, a template with a key absent or unknown or the kit nokit fails, and a check that could not run exits 2 with ``--survey``. The hd and hs surveys read every macro of their LEF (reports/audit). The wells, implants and abutment checks read each row of a multi-row cell as a row of orientation N (tests/test_audit_wells.py::test_nwell_gap_in_the_second_row_is_placed_in_the_cell).
    * - DR-9
      - The planned hand check of node swing is off by more than 2. The bare hvt MUX holds its node at 0.442 V while the pass pfet's threshold at that bias is 1.04 V, and at 1.438 V where 1.8 V less 0.935 V gives 0.865 V. The held level is set by subthreshold currents.
      - serious
@@ -76,12 +76,12 @@ Findings
      - The met1 x tracks are not symmetric under flips, so an access point on one of them leaves its track when the cell is mirrored.
      - minor
      - Access uses the li1 x tracks and the met1 y tracks only, as the plan and the Cell template (section Tracks and access points) state.
-     - Step 5, the access check with the fault no_access. Listed in signoff/pending as plan:step:audit_wells_implants_abutment_access and plan:fault:no_access.
+     - Step 5, the access check with the fault no_access. Listed in signoff/pending as plan:step:audit_access and plan:fault:no_access.
    * - DR-13
      - The only hs LEF on the machine is the platform's merged LEF, whose VNB and VPB squares on met1 come from the platform and not from the library.
      - minor
      - The hs report names its inputs and where those findings come from.
-     - The hs template's note, printed in reports/audit/sky130_fd_sc_hs.txt, and the Audit kit note (section Surveys), which counts those findings.
+     - The hs template's note, printed in reports/audit/sky130_fd_sc_hs.txt, and the Audit kit note (section Surveys), which counts those findings. The wells, implants, taps and abutment checks read the GDS alone, so the platform's squares give them nothing, and the hs report of this step has no finding of theirs but one implant profile (section Surveys).
    * - DR-14
      - The plan's keeper figure of 7.4 uA came from an ambiguous DC point.
      - minor
@@ -146,7 +146,7 @@ A second review of the plan, by reading alone, found three more cases. For this 
      - The audit kit's abutment check, as planned, compares side edges only. A diffusion 0.10 um from a top or bottom edge is 0.20 um from its mirror in the next row, below difftap.3 (0.27 um), and would pass every check of the kit. Nothing was run, because the kit's checks are not built yet. Sign-off's own abutment array places each of our cells above and below itself, so our library is held to it already.
      - serious
      - The check also compares top and bottom edges with mirrored neighbours at every site offset, or reports any shape that is not shared and lies closer to those edges than half its spacing rule. A test case lies just past the limit.
-     - Step 5, the abutment check. Listed in signoff/pending as plan:review:audit_row_edges.
+     - The abutment check's row bands (doc/audit.rst, section Abutment). tests/test_audit_wells.py::test_diffusion_below_the_top_edge draws a diffusion 0.10 um below the top edge (0.20 um from its mirror, an error), 0.134 um below it (0.268 um, an error) and 0.135 um below it (0.27 um, clean).
 
 Restoring forms of the GDI node
 -------------------------------

@@ -102,20 +102,35 @@ def regular_side(region, space, height):
         reach.insert(db.Box(-2 * space, bottom, space, top))
     if not (inside - region).is_empty():
         return None
-    near = region & db.Region(db.Box(-half(space) + 1, -space, space, height + space))
+    near = region & db.Region(db.Box(-half(space), -space, space, height + space))
     return strips if (near - reach).is_empty() else None
 
 
 def quiet_band(region, space, width):
     """The strips of a row band where it is quiet, else None. Quiet: within half the spacing rule of the
-    edge, the band holds only strips across the cell's whole width (rails, well, implant bands)."""
-    reach = half(space) - 1
+    edge, the band holds only strips across the cell's whole width (rails, well, implant bands), each of
+    which reaches the edge and runs at least as far below it as above, so that the mirrored row's strip of
+    the same heights lies within it."""
+    reach = half(space)
     near = region & db.Region(db.Box(0, -reach, width, reach))
     strips = intervals(near, 0, 1, -reach, reach)
     across = db.Region()
     for bottom, top in strips:
+        if top < 0 or bottom > -top:
+            return None
         across.insert(db.Box(0, bottom, width, top))
     return strips if (near ^ across).is_empty() else None
+
+
+# Most cells share the profiles of their wells and implants, so each worker judges a profile once.
+_STRIPS = {}
+
+
+def strips_of(judge, key, profile, space, extent):
+    memo = (judge.__name__, space, extent, key)
+    if memo not in _STRIPS:
+        _STRIPS[memo] = judge(profile, space, extent)
+    return _STRIPS[memo]
 
 
 def layer_region(cell, template, name):
@@ -148,7 +163,7 @@ def profiles(cell, template):
                 window = db.Box(x - left_reach, row.bottom - space, x + right_reach, row.top + space)
                 profile = (regions[name] & db.Region(window)).transformed(trans)
                 edge.keys[name] = key_of(profile)
-                edge.strips[name] = regular_side(profile, space, height)
+                edge.strips[name] = strips_of(regular_side, edge.keys[name], profile, space, height)
             edges.append(edge)
     count = len(rows)
     for number, y, sy, where in ((0, box.bottom, -1, "bottom"), (count, box.top, 1, "top")):
@@ -160,7 +175,7 @@ def profiles(cell, template):
             window = db.Box(box.left, y - space, box.right, y + space)
             profile = (regions[name] & db.Region(window)).transformed(trans)
             edge.keys[name] = key_of(profile)
-            edge.strips[name] = quiet_band(profile, space, box.width())
+            edge.strips[name] = strips_of(quiet_band, edge.keys[name], profile, space, box.width())
         edges.append(edge)
     return edges
 

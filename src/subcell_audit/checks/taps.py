@@ -35,10 +35,11 @@ def run(cell, template):
     nets = Nets(cell.name, cell.dbu, drawn, drawn["poly"])
     found = []
     for kind, (pieces, rail, where, implant) in kinds.items():
+        article = "an" if kind == "n-tap" else "a"
         if pieces.is_empty():
-            found.append(Finding(NAME, f"tap cell without {'an' if kind == 'n-tap' else 'a'} {kind} {where}", cell.name, "taps.cells",
-                                 um(cell, box.left), um(cell, box.bottom),
-                                 f"no tap under {implant} {where}", f"a {kind} {where}, contacted to {rail}"))
+            found.append(Finding(NAME, f"tap cell without {article} {kind} {where}", cell.name, "taps.cells",
+                                 um(cell, box.left), um(cell, box.bottom), f"no tap under {implant} {where}",
+                                 f"{article} {kind} {where}, contacted to {rail}"))
             continue
         rails = rail_nets(nets, box, rows, rail)
         contacts = drawn[DIFFUSION_CONTACT] & pieces
