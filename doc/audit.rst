@@ -68,11 +68,13 @@ Abutment
 
 Every pair of cells of a library must abut in each of the four flips (N and FN against N and FN, and the same in a mirrored row), and across each rail against every cell of the mirrored row at every offset by whole sites. Checking the pairs one by one was too slow for the kit's libraries (DR-5), so edges are grouped by profile and each pair of profiles is checked once.
 
-A side profile is one layer's shapes at one side edge of one row, clipped to twice the layer's spacing rule inside the edge and to the spacing rule past it, and moved so that the edge lies on x = 0 with the cell to its left. A neighbour's shapes past its own edge (the nwell's 0.19 um, for one) reach into the cell, so a piece up to twice the rule from the edge can still meet them. Profiles that agree to the database unit are one profile, and each layer is grouped on its own, because the rules are those of one layer. A pair of profiles is placed with the second mirrored about the edge, and klayout.db's space and width checks (euclidian, as in the kit's KLayout deck) run on the merged shapes. A violation counts only where its two edges are not both edges of one cell alone, which leaves a fault inside a cell to the kit's DRC, and where neither edge lies on a clipping line.
+The template gives each layer a reach, the farthest its shapes may lie past a cell edge (0.19 um for the nwell and the implants, half a rail for li1 and met1, nothing for the other layers). A neighbour's shapes come that far into the cell and can meet the cell's own within the spacing rule beyond, so every profile is clipped to the spacing rule plus the reach on both sides of its edge. A shape past an edge by more than the reach is an error of its own, because its pairs are then checked within the reach alone.
 
-Most pairs need no check at all. A profile is regular where the shapes on the edge line run at least twice the rule into the cell at full height, anything past the edge lies within those heights, and nothing else comes nearer the edge than half the rule. Two regular profiles with the same strips on the edge line meet without a new violation: the strips run on, and every other piece lies at least half the rule from the edge and nearer its own cell's strip than the neighbour's. Only pairs with different strips, or with a profile that is not regular, are checked.
+A side profile is one layer's shapes at one side edge of one row, so clipped, and moved so that the edge lies on x = 0 with the cell to its left. Profiles that agree to the database unit are one profile, and each layer is grouped on its own, because the rules are those of one layer. A pair of profiles is placed with the second mirrored about the edge, and klayout.db's space and width checks (euclidian, as in the kit's KLayout deck) run on the merged shapes. A violation counts only where its two edges are not both edges of one cell alone, which leaves a fault inside a cell to the kit's DRC, and where neither edge lies on a clipping line.
 
-A row band is one layer's shapes within the spacing rule of the bottom or top edge, clipped to the cell's width, with the edge on y = 0 and the cell below it. Bands meet the bands of the same rail (VGND or VPWR) mirrored. A band is quiet where, within half the rule of the edge, it holds only strips across the whole width (the rails, the well and the implant bands). Quiet bands with the same strips meet cleanly. A quiet band is checked once against each other set of strips, as strips that run past both its ends, whatever the offset. A band that is not quiet is placed against every band of its rail, mirrored, at every offset by whole sites at which the two come within the rule, as it is and flipped left to right. Because a band stops at its cell's side edges, where the neighbours' shapes carry on, a violation at an offset counts only where it lies over both bands. This covers the second review's case of the row edges: a diffusion 0.10 um from a top edge is 0.20 um from its mirror, below difftap.3 (0.27 um).
+Most pairs need no check at all. A profile is regular where the shapes on the edge line run across the whole window into the cell at full height, anything past the edge lies within those heights, and nothing else comes nearer the edge than half the rule. Two regular profiles with the same strips on the edge line meet without a new violation. The strips run on, the neighbour's shapes past the edge lie on the cell's own strips, and every other piece lies at least half the rule from the edge and nearer its own cell's strip than the neighbour's. Only pairs with different strips, or with a profile that is not regular, are checked.
+
+A row band is one layer's shapes near the bottom or top edge, clipped the same way and cut to the cell's width, with the edge on y = 0 and the cell below it. Bands meet the bands of the same rail (VGND or VPWR) mirrored. A band is quiet where, from half the rule below the edge to the top of its window, it holds only strips across the whole width (the rails, the well and the implant bands), each of which reaches the edge and runs at least as far below it as above. The mirrored row's strips of the same heights then lie within the band's own, so quiet bands with the same strips meet cleanly. A quiet band is checked once against each other set of strips, as strips that run past both its ends, whatever the offset. A band that is not quiet is placed against every band of its rail, mirrored, at every offset by whole sites at which the two come within the rule, as it is and flipped left to right. Because a band stops at its cell's side edges, where the neighbours' shapes carry on, a violation at an offset counts only where it lies over both bands. A gap across the corner where four cells meet is therefore not checked. This covers the second review's case of the row edges: a diffusion 0.10 um from a top edge is 0.20 um from its mirror, below difftap.3 (0.27 um).
 
 The checked layers and their rules, from the kit's KLayout deck, are nwell (nwell.1 0.84 um, nwell.2a 1.27 um), diff and tap merged (difftap.1 0.15 um, difftap.3 0.27 um), poly (poly.1a 0.15 um, poly.2 0.21 um), li1 (li.1 and li.3, 0.17 um), met1 (m1.1 and m1.2, 0.14 um), and nsdm, psdm, hvtp and lvtn (0.38 um each). Rules between two layers, such as nwell to n-diffusion (difftap.9), are not checked.
 
@@ -290,6 +292,10 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors and fro
      - error
      - the tap ties nothing
    * - abutment
+     - shape past an edge farther than the template's reach
+     - error
+     - the neighbour's shapes can lie within the spacing rule of it, beyond what the abutment check reads
+   * - abutment
      - gap or notch across a side edge narrower than the spacing rule
      - error
      - two cells side by side fail the kit's DRC
@@ -352,7 +358,7 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
    * - ``[taps] cells``
      - the tap cells, which must tie both wells to their rails
    * - ``[abutment.LAYER]``
-     - for nwell, difftap, poly, li1, met1, nsdm, psdm, hvtp and lvtn: the ``layers`` merged into it, and its ``width_um`` and ``space_um`` with the kit's rule names (``width_rule``, ``space_rule``)
+     - for nwell, difftap, poly, li1, met1, nsdm, psdm, hvtp and lvtn: the ``layers`` merged into it, its ``width_um`` and ``space_um`` with the kit's rule names (``width_rule``, ``space_rule``), and its ``reach_um`` past a cell edge, whose source is ``[abutment] reach_source``
 
 .. list-table::
    :header-rows: 1
@@ -386,6 +392,10 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
      - subcell__tap_1
      - tapvpwrvgnd_1
      - tapvpwrvgnd_1
+   * - reach of met1 past an edge
+     - 0.24 um
+     - 0.24 um
+     - 0.245 um
 
 The kit's GDS files carry no 235/4 (DR-8). Their cell box is on 236/0 and on areaid.standardc (81/4). In seven two-row cells of hd, 236/0 holds one row while 81/4 and the LEF SIZE hold two, so 81/4 comes first in the kit's templates. The met1 rail width of each kit template is the followpin width of its platform's pdn.tcl (0.48 um on sky130hd and sky130hs), which a unit test reads from the file.
 

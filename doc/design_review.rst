@@ -41,7 +41,7 @@ Findings
      - Checking every pair of cells of sky130_fd_sc_hd (433) and sky130_fd_sc_hs (390) in four flips is 680,824 checks at 1.4 ms, 7.9 minutes on 2 cores, on top of a plan at 58 of its 60 minutes, with a report over 200 KB.
      - serious
      - Side edges are grouped by profile, clipped to each layer's spacing rule (26 profiles in hd, 38 in hs), and each pair of profiles is checked once (8,480 checks, about 12 s). The report gives the profile matrix and a table from cell to profile.
-     - The abutment check (doc/audit.rst, section Abutment), which groups each layer on its own and skips the pairs that their strips prove clean. CI's audit stage prints the survey's time, and doc/budget.rst keeps the hd survey on one core from scripts/audit_speed.py. tests/test_audit_wells.py::test_equal_profiles_share_one_number_and_one_check and ::test_one_unit_change_makes_a_new_profile. DIRECT_PAIRS
+     - The abutment check (doc/audit.rst, section Abutment), which groups each layer on its own and skips the pairs that their strips prove clean. CI's audit stage prints the survey's time, and doc/budget.rst keeps the hd survey on one core from scripts/audit_speed.py. tests/test_audit_wells.py::test_equal_profiles_share_one_number_and_one_check and ::test_one_unit_change_makes_a_new_profile. tests/test_abutment_direct.py draws 300 pairs of single-row hd cells with a fixed seed and checks each in both orders and all four flips by a second method of its own, the two whole cells placed side by side and measured on their merged shapes with no profile. Both methods find nothing on every pair, and agree on eleven planted cases on copies of hd inv_1, among them psdm arms 0.189 and 0.190 um from the joint.
    * - DR-6
      - No measured GDI variant meets the hold-leakage limit. The lvt variant leaks 3.15 nA (217 times the peer) at A=1 B=0 C=1. hvt keepers of L 1 to 4 um win against the hvt pass pfet and hold the wrong level (1.6 to 9.0 uA). An lvt pfet of L 1 is overwritten by a keeper of L 4 at ss but not at tt. A pfet_01v8_hvt of W 0.42 and L 7 stops ngspice at ss.
      - serious

@@ -295,13 +295,16 @@ def test_carrymux_with_labels_in_a_child_has_no_gate_finding(tmp_path):
 def test_probec_p_8_intact_shows_the_findings_of_its_own_lef(hd, tmp_path):
     result = audit_copy(hd, tmp_path, "probec_p_8")
     errors = sorted((finding.kind, finding.x_um, finding.y_um, finding.measured) for finding in result.findings
-                    if finding.severity == "error")
+                    if finding.severity == "error" and finding.check == "lefgds")
     assert errors == [
         ("metal under neither PIN nor OBS", 1.06, 0.56, "0.26 um2 of met5"),
         ("pin metal under OBS", -0.715, 1.03, "0.2496 um2 of pin X's met3 under a LEF OBS"),
         ("pin metal under OBS", 4.36, -0.355, "0.01 um2 of pin VGND's met5 under a LEF OBS"),
         ("pin metal under OBS", 4.36, 2.975, "0.01 um2 of pin VPWR's met5 under a LEF OBS")], lines(result)
     assert of_kind(result, "pin on layers that the audit does not trace") == []
+    # Its met1 rail tabs reach 0.32 um past the right edge, past the frame's 0.24 um.
+    assert [(finding.kind, finding.x_um) for finding in result.findings if finding.check == "abutment"] == [
+        ("shape past an edge farther than the template's reach", 5.76)], lines(result)
 
 
 def test_probec_p_8_with_its_upper_metals_deleted_is_an_error(hd, tmp_path):

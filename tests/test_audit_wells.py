@@ -449,6 +449,38 @@ def test_hvtp_band_short_of_the_top_edge(tmp_path, ours, top, distance):
     assert finding.required == "0.38 um (hvtp.2)"
 
 
+# A RAIL PAST THE ROW EDGE
+# Cell a's VPWR met1 rail reaches the template's 0.24 um past the top edge; cell b's is 0.40 um wide, with
+# a met1 piece below it that keeps m1.2 from b's own rail but comes within 0.12 um of a's mirrored rail,
+# deeper in b than the spacing rule.
+
+def narrow_rail(depth):
+    shapes = drawing.cut(drawing.logic(), "met1", 0, 3090, WIDTH, 3570)
+    drawing.add(shapes, "met1", 0, 3130, WIDTH, 3530)
+    return drawing.add(shapes, "met1", 240, 3330 - depth - 170, 720, 3330 - depth)
+
+
+@pytest.mark.parametrize("depth, distance", [(360, 0.12), (379, 0.139), (380, None)])
+def test_rail_past_the_row_edge_meets_a_piece_deeper_than_the_rule(tmp_path, ours, depth, distance):
+    found, _ = abut_cells(tmp_path, ours, {"a": drawing.logic(), "b": narrow_rail(depth)}, ("a", "b"))
+    if distance is None:
+        assert found == {"a": [], "b": []}
+        return
+    finding = only_finding(found["b"])
+    assert finding.kind == "gap or notch across a row edge narrower than the spacing rule"
+    assert finding.measured.startswith(f"met1 {distance} um where its top edge (VPWR) meets profile met1/VPWR")
+    assert finding.required == "0.14 um (m1.2)"
+
+
+def test_rail_past_the_reach_is_a_finding(tmp_path, ours):
+    shapes = drawing.add(drawing.logic(), "met1", 0, 3090, WIDTH, 3571)
+    found, _ = abut_cells(tmp_path, ours, {"t": shapes}, ("t",))
+    finding = only_finding([item for item in found["t"] if item.kind != "gap or notch across a row edge "
+                                                                             "narrower than the spacing rule"])
+    assert finding.kind == "shape past an edge farther than the template's reach"
+    assert finding.required == "0.24 um at most (abutment.met1.reach_um)"
+
+
 # LI1 WIDTH ACROSS A SIDE JOINT
 # Two li1 stubs, each 0.17 um high, meet at the joint offset in y; the neck between them is narrower by the
 # offset. Each stub beside its own mirror is a straight bar of full width.
@@ -521,6 +553,8 @@ BAD_TEMPLATES = [
     (with_key("abutment.psdm", "space_um", None), "[abutment.psdm]: no key space_um"),
     (with_key("abutment.psdm", "space_um", 0), "[abutment.psdm].space_um must be a positive number"),
     (without_table("[abutment.lvtn]"), "[abutment]: no key lvtn"),
+    (with_key("abutment.met1", "reach_um", None), "[abutment.met1]: no key reach_um"),
+    (with_key("abutment.met1", "reach_um", -0.005), "[abutment.met1].reach_um must be a figure of 0 or more"),
     (lambda text: text.replace('layers = ["diff", "tap"]', 'layers = ["diff", "taps"]'),
      "layers must list layers of the [layers] table"),
     (lambda text: text.replace('space_rule = "difftap.3"', 'space_rule = " "'), "space_rule must name the kit rule"),

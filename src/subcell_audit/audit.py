@@ -46,7 +46,8 @@ def audit_cell(library, name, checks=tuple(CHECKS)):
     for check in checks:
         try:
             if check == "abutment":
-                result.edges = abutment.profiles(cell, library.template)
+                result.edges, found = abutment.profiles(cell, library.template)
+                result.findings += found
                 result.run.append(check)
                 continue
             for item in CHECKS[check](cell, library.template):

@@ -36,8 +36,8 @@ SCHEMA = {
     "implants": {"profile": None, "source": None},
     "implants.profile": dict.fromkeys(("name",) + IMPLANTS),
     "taps": {"cells": None, "source": None},
-    "abutment": dict.fromkeys(ABUTMENT_LAYERS + ("source",)),
-    "abutment.layer": dict.fromkeys(("layers", "width_um", "width_rule", "space_um", "space_rule")),
+    "abutment": dict.fromkeys(ABUTMENT_LAYERS + ("source", "reach_source")),
+    "abutment.layer": dict.fromkeys(("layers", "width_um", "width_rule", "space_um", "space_rule", "reach_um")),
 }
 
 
@@ -71,6 +71,7 @@ class AbutmentRule:
     width_rule: str
     space: float
     space_rule: str
+    reach: float                     # farthest that a shape may lie past a cell edge, in um
 
 
 @dataclass
@@ -187,6 +188,7 @@ def load_template(path):
     sources = {section: _source(data[section], f"{path} [{section}]")
                for section in ("boundary", "site", "grid", "tracks", "layers", "wells", "implants", "taps",
                                "abutment")}
+    sources["abutment.reach"] = _source(data["abutment"], f"{path} [abutment]", "reach_source")
     masks = data["grid"]["mask_layers"]
     if not isinstance(masks, list) or not masks:
         raise TemplateError(f"{path} [grid]: mask_layers must list at least one layer")
@@ -240,8 +242,12 @@ def load_template(path):
         for key in ("width_rule", "space_rule"):
             if not isinstance(table[key], str) or not table[key].strip():
                 raise TemplateError(f"{where}.{key} must name the kit rule")
+        reach = table["reach_um"]
+        if not _number(reach) or reach < 0:
+            raise TemplateError(f"{where}.reach_um must be a figure of 0 or more")
         abutment[name] = AbutmentRule(name, tuple(layer_names), _positive(table, "width_um", where),
-                                      table["width_rule"], _positive(table, "space_um", where), table["space_rule"])
+                                      table["width_rule"], _positive(table, "space_um", where), table["space_rule"],
+                                      float(reach))
 
     gds = data["gds"] if isinstance(data["gds"], list) else [data["gds"]]
     lef = data["lef"] if isinstance(data["lef"], list) else [data["lef"]]

@@ -64,6 +64,7 @@ SEVERITIES = {
         "p-tap not contacted to its rail": "error",
     },
     "abutment": {
+        "shape past an edge farther than the template's reach": "error",
         "gap or notch across a side edge narrower than the spacing rule": "error",
         "width across a side edge narrower than the width rule": "error",
         "gap or notch across a row edge narrower than the spacing rule": "error",

@@ -1,16 +1,18 @@
 """Abutment of every pair of cells of a library, by edge profiles.
 
-A side profile is one layer's shapes at one side edge of one row of a cell, clipped to a window of twice
-the layer's spacing rule inside the edge and the spacing rule past it, and moved so that the edge lies on
-x = 0 with the cell at x < 0, in a row of orientation N. A neighbour's shapes past its own edge reach into
-the cell by up to the spacing rule, so a piece of the cell up to twice that distance in can meet them.
-Profiles that agree to the database unit are one profile. Two cells side by side, in any of the four flips,
-put one profile of each against the other, the second mirrored about the edge; each pair of profiles of a
-layer is checked once.
+The template gives each layer a reach, the farthest its shapes may lie past a cell edge (the nwell's
+0.19 um, half a rail). A neighbour's shapes can come that far into the cell, and meet the cell's own
+within the spacing rule beyond, so every profile is clipped to the spacing rule plus the reach on both
+sides of its edge. A shape past an edge by more than the reach is a finding of its own.
 
-A row band is one layer's shapes within the spacing rule of a cell's top or bottom edge, clipped to the
-cell's width, moved so that the edge lies on y = 0 with the cell below it. A band meets the bands of the
-mirrored row across the same rail, VPWR or VGND, at every offset by whole sites.
+A side profile is one layer's shapes at one side edge of one row of a cell, so clipped, and moved so that
+the edge lies on x = 0 with the cell at x < 0, in a row of orientation N. Profiles that agree to the
+database unit are one profile. Two cells side by side, in any of the four flips, put one profile of each
+against the other, the second mirrored about the edge; each pair of profiles of a layer is checked once.
+
+A row band is one layer's shapes near a cell's top or bottom edge, so clipped and cut to the cell's width,
+moved so that the edge lies on y = 0 with the cell below it. A band meets the bands of the mirrored row
+across the same rail, VPWR or VGND, at every offset by whole sites.
 
 Both are checked on the merged shapes of the two cells with klayout.db's space and width checks. A
 violation counts where its two edges are not both edges of one cell alone, so that a fault inside a cell
@@ -27,6 +29,7 @@ from subcell_audit.template import ABUTMENT_LAYERS
 
 NAME = "abutment"
 RAILS = ("VGND", "VPWR")
+BEYOND = "shape past an edge farther than the template's reach"
 KINDS = {("side", "space"): "gap or notch across a side edge narrower than the spacing rule",
          ("side", "width"): "width across a side edge narrower than the width rule",
          ("row", "space"): "gap or notch across a row edge narrower than the spacing rule",
@@ -88,37 +91,39 @@ def half(space):
     return (space + 1) // 2
 
 
-def regular_side(region, space, height):
+def regular_side(region, space, reach, height):
     """The strips of a side profile where it is regular, else None. Regular: the shapes on the line just
-    inside the edge run at least twice the spacing rule into the cell at full height, anything past the edge
-    lies within those heights, and nothing else comes nearer the edge than half the spacing rule. Two regular
-    profiles with the same strips meet without a new gap, notch or width: the strips run on, and every other
-    piece lies at least half the rule from the edge, nearer its own cell's strip than the neighbour's."""
-    strips = intervals(region, -1, 0, -space, height + space)
+    inside the edge run across the whole window into the cell at full height, anything past the edge lies
+    within those heights, and nothing else comes nearer the edge than half the spacing rule. Two regular
+    profiles with the same strips meet without a new gap, notch or width: the strips run on, the
+    neighbour's shapes past the edge lie on the cell's own strips, and every other piece lies at least half
+    the rule from the edge, nearer its own cell's strip than the neighbour's."""
+    window = space + reach
+    strips = intervals(region, -1, 0, -window, height + window)
     inside = db.Region()
-    reach = db.Region()
+    across = db.Region()
     for bottom, top in strips:
-        inside.insert(db.Box(-2 * space, bottom, 0, top))
-        reach.insert(db.Box(-2 * space, bottom, space, top))
+        inside.insert(db.Box(-window, bottom, 0, top))
+        across.insert(db.Box(-window, bottom, window, top))
     if not (inside - region).is_empty():
         return None
-    near = region & db.Region(db.Box(-half(space), -space, space, height + space))
-    return strips if (near - reach).is_empty() else None
+    near = region & db.Region(db.Box(-half(space), -window, window, height + window))
+    return strips if (near - across).is_empty() else None
 
 
-def quiet_band(region, space, width):
-    """The strips of a row band where it is quiet, else None. Quiet: within half the spacing rule of the
-    edge, the band holds only strips across the cell's whole width (rails, well, implant bands), each of
-    which reaches the edge and runs at least as far below it as above, so that the mirrored row's strip of
-    the same heights lies within it."""
-    reach = half(space)
-    near = region & db.Region(db.Box(0, -reach, width, reach))
-    strips = intervals(near, 0, 1, -reach, reach)
+def quiet_band(region, space, reach, width):
+    """The strips of a row band where it is quiet, else None. Quiet: from half the spacing rule below the
+    edge up to the window's top, the band holds only strips across the cell's whole width (rails, well,
+    implant bands), each of which reaches the edge and runs at least as far below it as above, so that the
+    mirrored row's strip of the same heights lies within it."""
+    window = space + reach
+    near = region & db.Region(db.Box(0, -half(space), width, window))
+    strips = intervals(region.interacting(near), 0, 1, -window, window)
     across = db.Region()
     for bottom, top in strips:
         if top < 0 or bottom > -top:
             return None
-        across.insert(db.Box(0, bottom, width, top))
+        across.insert(db.Box(0, max(bottom, -half(space)), width, top))
     return strips if (near ^ across).is_empty() else None
 
 
@@ -126,10 +131,10 @@ def quiet_band(region, space, width):
 _STRIPS = {}
 
 
-def strips_of(judge, key, profile, space, extent):
-    memo = (judge.__name__, space, extent, key)
+def strips_of(judge, key, profile, space, reach, extent):
+    memo = (judge.__name__, space, reach, extent, key)
     if memo not in _STRIPS:
-        _STRIPS[memo] = judge(profile, space, extent)
+        _STRIPS[memo] = judge(profile, space, reach, extent)
     return _STRIPS[memo]
 
 
@@ -141,15 +146,42 @@ def layer_region(cell, template, name):
     return region
 
 
+def beyond(cell, name, region, box, reach, label, rule):
+    """A finding where the region lies past the box's side by more than reach; box is the part of the
+    plane past the edge by more than reach."""
+    past = region & db.Region(box)
+    if past.is_empty():
+        return []
+    corner = past.bbox()
+    return [Finding(NAME, BEYOND, cell.name, f"abutment.{name}", um(cell, corner.left), um(cell, corner.bottom),
+                    f"{name} past the {label}, {round(past.area() * cell.dbu ** 2, 4)} um2 beyond the reach; its "
+                    f"pairs are checked within the reach alone", f"{um(cell, reach)} um at most ({rule})")]
+
+
 def profiles(cell, template):
-    """[Edge] of one cell: each side edge of each row, and the bottom and top edges."""
+    """([Edge], [Finding]) of one cell: each side edge of each row and the bottom and top edges, and the
+    shapes that lie past an edge farther than the template's reach."""
     box, height, rows = frame(cell, template)
     try:
         spaces = {name: cell.dbu_of(template.abutment[name].space) for name in ABUTMENT_LAYERS}
+        reaches = {name: cell.dbu_of(template.abutment[name].reach) for name in ABUTMENT_LAYERS}
     except AuditError as error:
         raise CheckError(str(error)) from None
     regions = {name: layer_region(cell, template, name) for name in ABUTMENT_LAYERS}
-    edges = []
+    far = 10 * box.width() + 10 * box.height()
+    edges, found = [], []
+    for name, reach in reaches.items():
+        rule = f"abutment.{name}.reach_um"
+        found += beyond(cell, name, regions[name], db.Box(box.left - far, box.bottom - far, box.left - reach,
+                                                          box.top + far), reach, "left edge", rule)
+        found += beyond(cell, name, regions[name], db.Box(box.right + reach, box.bottom - far, box.right + far,
+                                                          box.top + far), reach, "right edge", rule)
+        found += beyond(cell, name, regions[name], db.Box(box.left, box.bottom - far, box.right,
+                                                          box.bottom - reach), reach, "bottom edge", rule)
+        found += beyond(cell, name, regions[name], db.Box(box.left, box.top + reach, box.right, box.top + far),
+                        reach, "top edge", rule)
+
+    # SIDE EDGES
     for row in rows:
         for side in SIDES:
             x = box.left if side == "left" else box.right
@@ -159,12 +191,14 @@ def profiles(cell, template):
             edge = Edge(cell.name, label, "side", "", 0, place)
             trans = place.trans()
             for name, space in spaces.items():
-                left_reach, right_reach = (2 * space, space) if side == "right" else (space, 2 * space)
-                window = db.Box(x - left_reach, row.bottom - space, x + right_reach, row.top + space)
-                profile = (regions[name] & db.Region(window)).transformed(trans)
+                window = space + reaches[name]
+                clip = db.Box(x - window, row.bottom - window, x + window, row.top + window)
+                profile = (regions[name] & db.Region(clip)).transformed(trans)
                 edge.keys[name] = key_of(profile)
-                edge.strips[name] = strips_of(regular_side, edge.keys[name], profile, space, height)
+                edge.strips[name] = strips_of(regular_side, edge.keys[name], profile, space, reaches[name], height)
             edges.append(edge)
+
+    # ROW EDGES
     count = len(rows)
     for number, y, sy, where in ((0, box.bottom, -1, "bottom"), (count, box.top, 1, "top")):
         rail = RAILS[number % 2]
@@ -172,12 +206,12 @@ def profiles(cell, template):
         edge = Edge(cell.name, f"{where} edge ({rail})", "row", rail, box.width(), place)
         trans = place.trans()
         for name, space in spaces.items():
-            window = db.Box(box.left, y - space, box.right, y + space)
-            profile = (regions[name] & db.Region(window)).transformed(trans)
+            window = space + reaches[name]
+            profile = (regions[name] & db.Region(db.Box(box.left, y - window, box.right, y + window))).transformed(trans)
             edge.keys[name] = key_of(profile)
-            edge.strips[name] = strips_of(quiet_band, edge.keys[name], profile, space, box.width())
+            edge.strips[name] = strips_of(quiet_band, edge.keys[name], profile, space, reaches[name], box.width())
         edges.append(edge)
-    return edges
+    return edges, found
 
 
 # CHECK OF TWO PROFILES
@@ -235,15 +269,14 @@ def box_edges(*boxes):
     return edges
 
 
-def check_sides(first, second, space, width, height):
+def check_sides(first, second, space, width, window, height):
     """The first profile as it is, the second mirrored about the edge."""
     mirrored = second.transformed(db.Trans(db.Trans.M90))
-    clips = box_edges(db.Box(-2 * space, -space, space, height + space),
-                      db.Box(-space, -space, 2 * space, height + space))
+    clips = box_edges(db.Box(-window, -window, window, height + window))
     return [item.placed(lambda x, y: (-x, y)) for item in violations(first, mirrored, space, width, clips)]
 
 
-def check_rows(first, first_width, second, second_width, space, width, site):
+def check_rows(first, first_width, second, second_width, space, width, window, site):
     """The first band as it is; the second mirrored about the edge, at every offset by whole sites at which
     it comes within the spacing rule of the first, as it is and flipped left to right."""
     found = []
@@ -255,8 +288,8 @@ def check_rows(first, first_width, second, second_width, space, width, site):
         for shape, back in ((second, lambda x, y, o=offset: (x - o, -y)),
                             (flipped, lambda x, y, o=offset: (second_width - (x - o), -y))):
             placed = shape.transformed(db.Trans(db.Trans.M0)).moved(offset, 0)
-            clips = box_edges(db.Box(0, -space, first_width, space), db.Box(offset, -space, offset + second_width,
-                                                                                space))
+            clips = box_edges(db.Box(0, -window, first_width, window),
+                              db.Box(offset, -window, offset + second_width, window))
             # Each band stops at its cell's side edges, where the neighbours' shapes go on, so a violation
             # must lie where the two bands overlap.
             span = (max(0, offset), min(first_width, offset + second_width))
@@ -264,12 +297,13 @@ def check_rows(first, first_width, second, second_width, space, width, site):
     return found
 
 
-def check_strips(band, band_width, strips, space, width):
+def check_strips(band, band_width, strips, space, width, window):
     """A band against the mirrored row's strips, which run across it and past both its ends."""
     across = db.Region()
     for bottom, top in strips:
-        across.insert(db.Box(-2 * space, -top, band_width + 2 * space, -bottom))
-    clips = box_edges(db.Box(0, -space, band_width, space), db.Box(-2 * space, -space, band_width + 2 * space, space))
+        across.insert(db.Box(-2 * window, -top, band_width + 2 * window, -bottom))
+    clips = box_edges(db.Box(0, -window, band_width, window),
+                      db.Box(-2 * window, -window, band_width + 2 * window, window))
     inside = lambda x, y: (min(max(x, 0), band_width), -y)      # the strips' row, along the band
     return [item.placed(inside) for item in violations(band, across, space, width, clips)]
 
@@ -309,6 +343,7 @@ def pair_sides(edges, template, dbu_of, matrix):
     for layer in ABUTMENT_LAYERS:
         rule = template.abutment[layer]
         space, width = dbu_of(rule.space), dbu_of(rule.width)
+        window = space + dbu_of(rule.reach)
         numbers = group(edges, "side", "", layer, matrix)
         keys = sorted(numbers, key=numbers.get)
         strips = {key: matrix.members[("side", "", layer, numbers[key])][0].strips[layer] for key in keys}
@@ -329,7 +364,7 @@ def pair_sides(edges, template, dbu_of, matrix):
                     if key not in regions:
                         regions[key] = region_of(key)
                 checked += 1
-                found = check_sides(regions[first], regions[second], space, width, height)
+                found = check_sides(regions[first], regions[second], space, width, window, height)
                 if found:
                     matrix.failing.append(Pair(layer, "side", "", numbers[first], numbers[second], found))
         matrix.checked[("side", "", layer)] = checked
@@ -343,6 +378,7 @@ def pair_rows(edges, template, dbu_of, matrix):
         for layer in ABUTMENT_LAYERS:
             rule = template.abutment[layer]
             space, width = dbu_of(rule.space), dbu_of(rule.width)
+            window = space + dbu_of(rule.reach)
             numbers = group(bands, "row", rail, layer, matrix)
             keys = sorted(numbers, key=numbers.get)
             first_of = {key: matrix.members[("row", rail, layer, numbers[key])][0] for key in keys}
@@ -361,7 +397,8 @@ def pair_rows(edges, template, dbu_of, matrix):
                     if strips == first_of[key].strips[layer]:
                         continue
                     checked += 1
-                    against[(key, strips)] = check_strips(regions[key], first_of[key].width, strips, space, width)
+                    against[(key, strips)] = check_strips(regions[key], first_of[key].width, strips, space, width,
+                                                          window)
             for index, first in enumerate(quiet):
                 for second in quiet[index:]:
                     one, two = first_of[first].strips[layer], first_of[second].strips[layer]
@@ -377,7 +414,7 @@ def pair_rows(edges, template, dbu_of, matrix):
                         continue
                     checked += 1
                     found = check_rows(regions[first], first_of[first].width, regions[second],
-                                       first_of[second].width, space, width, site)
+                                       first_of[second].width, space, width, window, site)
                     if found:
                         low, high = sorted((numbers[first], numbers[second]))
                         if numbers[first] > numbers[second]:
