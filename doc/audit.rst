@@ -422,7 +422,7 @@ The pytest plugin adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` an
 Surveys
 -------
 
-``make audit`` runs the three checks on our library, which must have no error, no warning and no rule not measured, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit 30f2721, which wrote the committed reports.
+``make audit`` runs the seven checks on our library, which must have no error, no warning and no rule not measured, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit 3599f4f, which wrote the committed reports. Every pair of our four cells abuts cleanly in every flip and across both rails.
 
 .. list-table::
    :header-rows: 1
@@ -444,6 +444,22 @@ Surveys
      - 0 / 0 / 0
      - 5 / 0 / 117
      - 798 / 770 / 4
+   * - wells
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - implants
+     - 0 / 0 / 0
+     - 8 / 0 / 0
+     - 1 / 0 / 0
+   * - taps
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - abutment
+     - 0 / 0 / 0
+     - 1 / 0 / 0
+     - 0 / 0 / 0
    * - could not run, rules not measured
      - 0, 0
      - 0, 0
@@ -484,14 +500,21 @@ hd's fifteen warnings are unchanged. The first eight are defects that the librar
      - 0
      - none now that nets run up to met5; the two notes of probec_p_8 in the last step became the findings above
 
+The wells, implants, taps and abutment checks find little in the kit's libraries, and each finding was read against the cell:
+
+- hd implants, 8 errors on the six two-row level shifters with a tap (lpflow_lsbuf_lh_isowell_tap_* and lpflow_lsbuf_lh_hl_isowell_tap_*). The first row's side edges carry a p-tap's psdm from 0.19 to 0.975 um under the logic psdm from 1.355 um, with nsdm only below 0.19 um, a mix of the template's two profiles. No pair with these edges fails the abutment check, so the cells are sound, and a library owner would add the profile to the template rather than change the cells.
+- hd abutment, 1 error: probec_p_8's VGND and VPWR met1 rails run on 0.32 um past its right edge (to x 5.84 um), past the 0.24 um of half a rail. Beside any cell with rails at the same heights the metal merges, and the second method of DR-5 found no violation against any single-row hd cell, but the cell draws metal on its neighbour's site. A library owner would end the rails at the boundary.
+- hs implants, 1 error: einvp_1's psdm at its left edge is two rectangles, 1.66 to 2.715 um and 3.105 to 3.52 um. The hole of 0.39 um keeps psdm.1 (0.38 um), no pair with this edge fails, and an owner could join the two rectangles but need not.
+- No wells or taps finding in either library, and no failing profile pair. Every row band of both libraries is quiet. A side edge's profile is not regular on 96 layers of side edges in hd (psdm 42, nwell 32, nsdm 22) and 229 in hs (psdm 193, nwell 26, nsdm 10). Only 630 pairs of hd's side profiles and 94 of its row bands needed a check (7,136 and 134 in hs, most of them psdm, whose bottom moves from cell to cell); the report's table gives them per layer.
+
 The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1 at the left end of the VGND and VPWR rails, which come from the platform, not from the library (DR-13). Each square lies on the rail of the same use, which is the warning two supply pins of one use on one net (VNB on VGND on 384 cells, VPB on VPWR on 386), because the platform's pdn.tcl connects them to one net anyway. Each square also reaches 5 nm past the rail's inner edge (0.0012 um2, 98 % of it on the rail), which is an error for each of the 768 squares and a choice of the platform that the hs report names in its note. On the two tap cells tapvgnd_1 and tapvgnd2_1 VPB has a labelled met1 island of its own, and the platform's square on the VPWR rail is off that net (57.10 % of VPB's LEF metal on it). The other 28 errors are the same as before this step: pin shapes of the flops' clock and scan inputs that lie where the hs GDS has no li1 (sdfrtp_1 CLK, 0.23 um2), and li1 under neither PIN nor OBS in the flops and decaps. The second reading reproduced every lefgds error and warning of both reports with the same areas.
 
-The whole hd survey took 11.9 to 16.1 s on one core (median 14.0 s) with the code of commit 30f2721, against 12.6 to 16.0 s (median 14.8 s) with commit 39dd567, in eight runs of scripts/audit_speed.py each, the two run alternately on one core of the 8-core machine while other work used the other cores. Four of the runs of the new code were made on its working tree before the commit, which differed in names and comments only. Commit 39dd567 alone measured 10.1 to 19.0 s over the day on one core, so the machine's own spread is larger than the difference between the two. The plan's goal is 10 s on one core for all the checks, and five checks are still to come. A cProfile run of the whole survey (14.6 s under the profiler) gave 8.7 s to lefgds, of which 1.1 s went to the two extractions and 4.7 s to the per-pin rules, and 4.6 s to grid and rails.
+The whole hd survey with the seven checks took 18.1 to 21.4 s on one core (median 19.8 s) in five runs of scripts/audit_speed.py on the working tree of commit 3599f4f, on one core of the 8-core machine while CI ran on two others. With the three checks of commit 30f2721 it had taken 11.9 to 16.1 s. The plan's goal of 10 s on one core is not met. A cProfile run of the whole survey (25.3 s under the profiler) gave 8.5 s to lefgds, 5.1 s to abutment (4.1 s to the profiles of each cell and 1.0 s to pairing them), 2.8 s to grid, 2.7 s to rails, 2.3 s to reading each cell's LEF geometry, 1.3 s to reading the GDS and LEF, 0.9 s to wells and 0.6 s to implants. The abutment profiles go mostly to clipping nine layers at four edges of each cell and testing each profile for its strips, which each worker does once a distinct profile.
 
 Faults
 ------
 
-Two planted faults prove the checks in ``signoff run``. Each is a patch applied to a copy of the project and a [[fault]] entry whose command runs the audit from the copy's own source. Each ``says`` quotes the severity with the finding, so that a fault filed at a lower severity is no longer caught.
+Three planted faults prove the checks in ``signoff run``. Each is a patch applied to a copy of the project and a [[fault]] entry whose command runs the audit from the copy's own source. Each ``says`` quotes the severity with the finding, so that a fault filed at a lower severity is no longer caught.
 
 .. list-table::
    :header-rows: 1
@@ -506,6 +529,9 @@ Two planted faults prove the checks in ``signoff run``. Each is a patch applied 
    * - lef_pin_uncovered
      - moves the LEF pin A of subcell__carrymux_1 up by 0.2 um, off its li1
      - error lefgds: LEF pin shape off its net
+   * - nwell_gap
+     - pulls the nwell of subcell__inv_1 back 0.3 um from its right edge, in the cell's generator
+     - error wells: nwell gap at a side edge
 
 Cases on copies of kit cells
 ----------------------------

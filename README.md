@@ -2,7 +2,7 @@
 
 subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry-mux follows the GDI MUX (section 2, table 1), and the full-adder carry to come will follow the modified carry (section 3.1), of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
 
-The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails and lefgds are built. lefgds compares each LEF pin and obstruction with the nets of the GDS, traced through the metals up to met5 and through poly, and finds shorted pins and isolated gates. Each finding is graded as an error, a warning or a note (the Audit kit note, section Severities). Wells, implants, abutment and access come in a later step.
+The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails, lefgds, wells, implants, taps and abutment are built. lefgds compares each LEF pin and obstruction with the nets of the GDS, traced through the metals up to met5 and through poly, and finds shorted pins and isolated gates. abutment groups the side edges and row edges of every cell by profile and checks each pair of profiles once, side by side in every flip and across each rail at every site offset. Each finding is graded as an error, a warning or a note (the Audit kit note, section Severities). The access check comes in a later step.
 
 ## Cells
 
@@ -40,15 +40,15 @@ make test     # builds the GDS, LEF, extracted netlists and Liberty that the tes
 
 | target | what it does | 2 cores (s) |
 |---|---|---|
-| `make venv` | `.venv` with the kit and pytest, from pyproject.toml | 16 |
-| `make gds lef extract` | GDS of every cell, Magic LEF, and `signoff extract` of our cells and the mux2_1 peer | 7 |
-| `make char` | Liberty at tt, ss and ss_cold, and Verilog with specify delays | 234 |
-| `make block` | subcell_demo, a carry chain of our cells, placed and routed by OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst) | 48 |
-| `make audit` | audits our library, which must have no error or warning, and surveys sky130_fd_sc_hd and sky130_fd_sc_hs | 16 |
-| `make test` | pytest, with one audit test per cell and check of our library | 121 |
-| `make signoff` | `signoff run signoff/subcell.toml`, after every target above | 99 |
+| `make venv` | `.venv` with the kit and pytest, from pyproject.toml | 20 |
+| `make gds lef extract` | GDS of every cell, Magic LEF, and `signoff extract` of our cells and the mux2_1 peer | 9 |
+| `make char` | Liberty at tt, ss and ss_cold, and Verilog with specify delays | 273 |
+| `make block` | subcell_demo, a carry chain of our cells, placed and routed by OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst) | 52 |
+| `make audit` | audits our library, which must have no error or warning, and surveys sky130_fd_sc_hd and sky130_fd_sc_hs | 24 |
+| `make test` | pytest, with one audit test per cell and check of our library | 191 |
+| `make signoff` | `signoff run signoff/subcell.toml`, after every target above | 97 |
 
-The times are the stage times of `.ci/run` on a clean clone of commit 01e558b held to two cores with `taskset -c 0,1` (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Three more targets are not part of CI. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), one job a core; its last run took about 25 minutes with five jobs on 8 cores. `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
+The times are the stage times of `.ci/run` on a clean clone of commit 3599f4f held to two cores with `taskset -c 0,1` (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Three more targets are not part of CI. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), one job a core; its last run took about 25 minutes with five jobs on 8 cores. `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
 
 ### Results
 
@@ -92,6 +92,7 @@ To audit a library of your own, copy the template nearest to it (templates/sky13
 - `library`, to a new name. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it), and a run without `--cells` first clears the cell reports of that folder. A copy that keeps its template's name writes over that library's reports.
 - `note`, to words of its own. The library report prints the note with its inputs, and the hs template's note describes the sky130hs platform's merged LEF.
 - `gds` and `lef`, to the library's files, and the row's figures, each with the rule or file that it comes from.
+- `[wells] band_um`, the `[[implants.profile]]` tables, `[taps] cells` and each `reach_um` of `[abutment]`, to the library's nwell band and implant profiles at the side edges, its tap cells and how far its shapes lie past a cell edge. A shape past an edge by more than its reach is an error, because the abutment check reads no farther.
 
 The template must give every layer that a rule reads, and a layer key that is missing or empty is refused (exit 2). The Audit kit note lists every key (section Template). The `gds` and `lef` paths of a template may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder. Any other variable in them is refused (exit 2). `--gds` and `--lef` replace the template's files. Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
 
@@ -111,8 +112,9 @@ A new cell NAME touches these files:
 - signoff/subcell.toml, `cells` of [library], and a [[bench]] for a GDI cell;
 - block/generate.py and `CELLS` of block/platform_copy.py, so that the routed block uses it;
 - `LEF_CLASSES` in tests/support.py for a new tap or fill cell.
+- `[taps] cells` of templates/subcell.toml for a new tap cell.
 
-Then `make views` writes its committed LEF, Liberty, Verilog and the audit report.
+`make audit` checks the new cell's edges against every other cell's, side by side in every flip and across both rails, and fails on any finding. Then `make views` writes its committed LEF, Liberty, Verilog and the audit report.
 
 ## Layout of the repository
 
