@@ -58,6 +58,16 @@ def magic_command_line():
     return [magic, "-dnull", "-noconsole", "-rcfile", str(rc_file)]
 
 
+# CASE MODULES
+
+def load_case(name):
+    """A helper module of tests/cases, which is no package."""
+    spec = importlib.util.spec_from_file_location(name, require_file(CASES / f"{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 # CELL LAYOUTS
 
 def load_layout_module(name):

@@ -1,4 +1,3 @@
-import importlib.util
 import random
 
 import klayout.db as db
@@ -7,19 +6,12 @@ import pytest
 from subcell_audit.audit import abut, audit_cell
 from subcell_audit.library import Library
 from subcell_audit.template import ABUTMENT_LAYERS, load_template
-from support import CASES, ROOT
+from support import ROOT, load_case
 
 TEMPLATES = ROOT / "templates"
 HD = "sky130_fd_sc_hd"
 SEED = 130
 PAIRS = 300
-
-
-def load_case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 direct = load_case("abutment_direct")

@@ -1,4 +1,3 @@
-import importlib.util
 import re
 
 import klayout.db as db
@@ -7,14 +6,12 @@ import pytest
 from subcell_audit.audit import audit_cell
 from subcell_audit.library import Library
 from subcell_audit.template import load_template
-from support import CASES, FAULTS, LEF, ROOT, require_file
+from support import FAULTS, LEF, ROOT, load_case, require_file
 
 TEMPLATES = ROOT / "templates"
 HD = "sky130_fd_sc_hd"
 
-spec = importlib.util.spec_from_file_location("audit_copies", CASES / "audit_copies.py")
-copies = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(copies)
+copies = load_case("audit_copies")
 
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,3 @@
-import importlib.util
 import re
 
 import klayout.db as db
@@ -8,19 +7,12 @@ from subcell_audit.audit import abut, audit_cell
 from subcell_audit.cli import main
 from subcell_audit.library import Library
 from subcell_audit.template import TemplateError, load_template
-from support import CASES, ROOT, require_file
+from support import ROOT, load_case, require_file
 
 TEMPLATES = ROOT / "templates"
 HD = "sky130_fd_sc_hd"
 WIDTH = 960                         # two sites of our template, in database units
 CELL_CHECKS = ("wells", "implants", "taps")
-
-
-def load_case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 drawing = load_case("audit_edges")

@@ -48,24 +48,18 @@ def run(cell, template):
     layers = template.layers
     gates = cell.region(layers["poly"].drawing) & (cell.region(layers["diff"].drawing))
     nsdm, psdm = cell.region(layers["nsdm"].drawing), cell.region(layers["psdm"].drawing)
-    outside = (gates & psdm) - nwell
-    if not outside.is_empty():
-        piece = outside.bbox()
-        found.append(Finding(NAME, "pfet outside nwell", cell.name, "layers.nwell", um(cell, piece.left),
-                             um(cell, piece.bottom), f"{outside.count()} piece(s) of pfet gate, "
-                             f"{round(outside.area() * cell.dbu ** 2, 4)} um2, outside nwell",
-                             "every gate under psdm inside nwell"))
-    inside = (gates & nsdm) & nwell
-    if not inside.is_empty():
-        piece = inside.bbox()
-        found.append(Finding(NAME, "nfet inside nwell", cell.name, "layers.nwell", um(cell, piece.left),
-                             um(cell, piece.bottom), f"{inside.count()} piece(s) of nfet gate, "
-                             f"{round(inside.area() * cell.dbu ** 2, 4)} um2, inside nwell",
-                             "every gate under nsdm outside nwell"))
+    wrong = {"pfet outside nwell": ((gates & psdm) - nwell, "pfet", "outside", "every gate under psdm inside nwell"),
+             "nfet inside nwell": ((gates & nsdm) & nwell, "nfet", "inside", "every gate under nsdm outside nwell")}
+    for kind, (pieces, device, where, required) in wrong.items():
+        if not pieces.is_empty():
+            piece = min((polygon.bbox() for polygon in pieces.each_merged()), key=lambda box: (box.left, box.bottom))
+            found.append(Finding(NAME, kind, cell.name, "layers.nwell", um(cell, piece.left), um(cell, piece.bottom),
+                                 f"{pieces.count()} piece(s) of {device} gate, "
+                                 f"{round(pieces.area() * cell.dbu ** 2, 4)} um2, {where} nwell", required))
     unknown = gates - nsdm - psdm
     items = []
     if not unknown.is_empty():
-        piece = unknown.bbox()
+        piece = min((polygon.bbox() for polygon in unknown.each_merged()), key=lambda box: (box.left, box.bottom))
         items.append(Unmeasured(NAME, f"gate at ({um(cell, piece.left)}, {um(cell, piece.bottom)}) um",
                                 "under neither nsdm nor psdm, so neither a pfet nor an nfet"))
     return found + items
