@@ -115,6 +115,14 @@ def test_vertex_one_unit_off_the_grid(tmp_path, ours):
     assert result.findings[0].severity == "error"
 
 
+def test_vertex_off_the_grid_under_a_larger_shape(tmp_path, ours):
+    """The grid check reads the shapes as drawn: a merge would hide the inner box's vertices."""
+    result = audit_test_cell(tmp_path, ours, {"extra": [((66, 20), (400, 2000, 700, 2300)),
+                                                        ((66, 20), (451, 2050, 600, 2200))]})
+    assert kinds(result, "grid") == ["vertex off the manufacturing grid on a mask layer"]
+    assert [finding.measured for finding in result.findings if finding.check == "grid"] == ["2 vertices off it on 66/20"]
+
+
 @pytest.mark.parametrize("marker_first", [False, True])
 def test_mask_and_marker_vertices_are_two_findings_in_either_order(tmp_path, ours, marker_first):
     """The lower-left off-grid vertex is on the marker layer in one order and on poly in the other: the mask

@@ -34,7 +34,7 @@ def main(argv=None):
         library = Library(template, args.gds, args.lef)
         names = args.cells or library.cells
         for name in names:
-            library.cell(name)
+            library.require(name)
     except (TemplateError, AuditError) as error:
         print(f"subcell-audit: {error}", file=sys.stderr)
         return 2

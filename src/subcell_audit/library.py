@@ -27,16 +27,21 @@ class Cell:
     macro: object                                  # lefheader.Macro
     pins: dict = field(default_factory=dict)       # name -> LefPin
     obstructions: dict = field(default_factory=dict)   # LEF layer name -> Region
+    regions: dict = field(default_factory=dict)    # (layer, own) -> Region, read once a cell
 
     def region(self, layer, own=False):
-        """Every shape of one GDS layer/datatype, flattened and merged, or the cell's own shapes alone."""
-        found = self.layout.find_layer(*layer)
-        if found is None:
-            return db.Region()
-        cell = self.layout.cell(self.index)
-        region = db.Region(cell.shapes(found) if own else cell.begin_shapes_rec(found))
-        region.merge()
-        return region
+        """Every shape of one GDS layer/datatype, flattened and merged, or the cell's own shapes alone. Each
+        call gets a copy of its own, which the caller may change."""
+        key = (tuple(layer), own)
+        if key not in self.regions:
+            found = self.layout.find_layer(*layer)
+            region = db.Region()
+            if found is not None:
+                cell = self.layout.cell(self.index)
+                region = db.Region(cell.shapes(found) if own else cell.begin_shapes_rec(found))
+                region.merge()
+            self.regions[key] = region
+        return self.regions[key].dup()
 
     def texts(self, layer, own=False):
         """(text, x, y) of every label on one layer, flattened, or of the cell's own labels alone."""
@@ -119,15 +124,19 @@ class Library:
         """GDS cells with no LEF macro, which are not audited."""
         return sorted(name for name in self.layouts if name not in self.macros)
 
-    def cell(self, name):
+    def require(self, name):
+        """Refuses a cell that is not in both the LEF and the GDS."""
         if name not in self.macros:
             raise AuditError(f"unknown cell {name}: no LEF macro of that name")
         if name not in self.layouts:
             raise AuditError(f"{name}: a LEF macro with no GDS cell")
-        layout, index, _ = self.layouts[name]
-        cell = Cell(name, layout.dbu, layout, index, self.macros[name])
         if name not in self.geometry:
             raise AuditError(f"{name}: KLayout's LEF reader gave no geometry")
+
+    def cell(self, name):
+        self.require(name)
+        layout, index, _ = self.layouts[name]
+        cell = Cell(name, layout.dbu, layout, index, self.macros[name])
         lef_layout, lef_index = self.geometry[name]
         scale = lef_layout.dbu / layout.dbu
         if abs(scale - round(scale)) > 1e-9:

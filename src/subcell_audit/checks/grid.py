@@ -1,3 +1,5 @@
+import klayout.db as db
+
 from subcell_audit.checks import CheckError, Finding, um
 from subcell_audit.library import AuditError
 
@@ -24,11 +26,24 @@ def span(cell, box):
     return f"({um(cell, box.left)}, {um(cell, box.bottom)}) to ({um(cell, box.right)}, {um(cell, box.top)}) um"
 
 
-def vertices(cell):
-    """Every vertex of every shape of the flattened cell, on every layer; labels aside."""
+def off_grid(cell, step):
+    """Indexes of the layers with a vertex off the grid, by klayout.db's grid check on the shapes as drawn,
+    unmerged, so that no vertex hidden under another shape is lost."""
+    top = cell.layout.cell(cell.index)
+    found = []
+    for layer_index in cell.layout.layer_indexes():
+        region = db.Region(top.begin_shapes_rec(layer_index))
+        region.merged_semantics = False
+        if not region.grid_check(step, step).is_empty():
+            found.append(layer_index)
+    return found
+
+
+def vertices(cell, layer_indexes):
+    """Every vertex of every shape of the flattened cell on the layers given; labels aside."""
     layout = cell.layout
     top = layout.cell(cell.index)
-    for layer_index in layout.layer_indexes():
+    for layer_index in layer_indexes:
         shapes = top.begin_shapes_rec(layer_index)
         while not shapes.at_end():
             shape = shapes.shape()
@@ -57,7 +72,7 @@ def run(cell, template):
     # VERTICES
     # A mask layer and a marker layer are separate findings, so that a marker never hides a mask defect.
     off = {True: [], False: []}
-    for point, layer in vertices(cell):
+    for point, layer in vertices(cell, off_grid(cell, step)):
         if point.x % step or point.y % step:
             off[layer in template.mask_layers].append((point.x, point.y, layer))
     for mask, kind in ((True, "mask"), (False, "marker")):
