@@ -509,7 +509,7 @@ The wells, implants, taps and abutment checks find little in the kit's libraries
 
 The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1 at the left end of the VGND and VPWR rails, which come from the platform, not from the library (DR-13). Each square lies on the rail of the same use, which is the warning two supply pins of one use on one net (VNB on VGND on 384 cells, VPB on VPWR on 386), because the platform's pdn.tcl connects them to one net anyway. Each square also reaches 5 nm past the rail's inner edge (0.0012 um2, 98 % of it on the rail), which is an error for each of the 768 squares and a choice of the platform that the hs report names in its note. On the two tap cells tapvgnd_1 and tapvgnd2_1 VPB has a labelled met1 island of its own, and the platform's square on the VPWR rail is off that net (57.10 % of VPB's LEF metal on it). The other 28 errors are the same as before this step: pin shapes of the flops' clock and scan inputs that lie where the hs GDS has no li1 (sdfrtp_1 CLK, 0.23 um2), and li1 under neither PIN nor OBS in the flops and decaps. The second reading reproduced every lefgds error and warning of both reports with the same areas.
 
-The whole hd survey with the seven checks took 18.1 to 21.4 s on one core (median 19.8 s) in five runs of scripts/audit_speed.py on the working tree of commit 3599f4f, on one core of the 8-core machine while CI ran on two others. With the three checks of commit 30f2721 it had taken 11.9 to 16.1 s. The plan's goal of 10 s on one core is not met. A cProfile run of the whole survey (25.3 s under the profiler) gave 8.5 s to lefgds, 5.1 s to abutment (4.1 s to the profiles of each cell and 1.0 s to pairing them), 2.8 s to grid, 2.7 s to rails, 2.3 s to reading each cell's LEF geometry, 1.3 s to reading the GDS and LEF, 0.9 s to wells and 0.6 s to implants. The abutment profiles go mostly to clipping nine layers at four edges of each cell and testing each profile for its strips, which each worker does once a distinct profile.
+The whole hd survey with the seven checks took 12.3 to 13.5 s on one core with commit 0305e80, against 14.9 to 17.6 s with commit 3599f4f, in four runs of each alternated on one core of the 8-core machine while CI ran on two others. Commit 0305e80 reads each flattened layer of a cell once for every check, looks the cells up before the run without building them, and runs the Python vertex loop of the grid check only on layers that klayout.db's grid check flags. With the three checks of commit 30f2721 the survey had taken 11.9 to 16.1 s, and the machine's own spread is several seconds, so each comparison here is made in alternating runs. The plan's goal of 10 s on one core is not met (plan:goal:audit_speed in signoff/pending). A cProfile run of the whole survey with commit 0305e80 (15.9 s under the profiler) gave 6.3 s to lefgds, 3.8 s to abutment (2.6 s to the profiles of each cell and 1.2 s to pairing them), 1.7 s to rails, 1.3 s to flattening layers, 1.0 s to reading each cell's LEF geometry, 0.9 s to reading the GDS and LEF, 0.6 s to grid, 0.6 s to wells and 0.4 s to implants. The abutment profiles go mostly to clipping nine layers at four edges of each cell and testing each distinct profile for its strips once a worker.
 
 Faults
 ------

@@ -58,7 +58,7 @@ We ran ``.ci/run`` on a clean clone of commit 3599f4f with an empty HOME and the
      -
      -
 
-The characteriser runs one ngspice process per cell and corner. On two cores the three carry-mux runs, about 140 s of ngspice each, take most of its stage, and more cores do not help past six processes. On eight free cores ``make char`` took 149 s (doc/characterisation.rst). The block's flow is short and mostly single-threaded, so its stage takes the same time on two cores as on six. The hd survey alone took 11.2 to 14.3 s on one core, 7.1 to 8.2 s with two jobs and 3.4 to 5.2 s with eight, with the severities of commit 01e558b. With the net rules of commit 30f2721 it took 11.9 to 16.1 s on one core, against 12.6 to 16.0 s for the commit before it, the two run alternately on one core (doc/audit.rst). With the seven checks of commit 3599f4f it took 18.1 to 21.4 s on one core in five runs of scripts/audit_speed.py, against the plan's goal of 10 s, which is not met. doc/audit.rst (section Surveys) gives where the time goes.
+The characteriser runs one ngspice process per cell and corner. On two cores the three carry-mux runs, about 140 s of ngspice each, take most of its stage, and more cores do not help past six processes. On eight free cores ``make char`` took 149 s (doc/characterisation.rst). The block's flow is short and mostly single-threaded, so its stage takes the same time on two cores as on six. The hd survey alone took 11.2 to 14.3 s on one core, 7.1 to 8.2 s with two jobs and 3.4 to 5.2 s with eight, with the severities of commit 01e558b. With the net rules of commit 30f2721 it took 11.9 to 16.1 s on one core, against 12.6 to 16.0 s for the commit before it, the two run alternately on one core (doc/audit.rst). With the seven checks it took 14.9 to 17.6 s on one core with commit 3599f4f and 12.3 to 13.5 s with commit 0305e80, in alternating runs, against the plan's goal of 10 s, which is not met. doc/audit.rst (section Surveys) gives where the time goes.
 
 The five hold bench runs of the tests take most of the test stage, one a core. In ``signoff run`` the spec check runs hold_carrymux at tt, ss and ss_cold, and the four faults each rebuild or audit a copy of the project.
 
