@@ -89,15 +89,11 @@ def abut(results, template):
         dbu = units.pop()
         matrix = abutment.pair([edge for result in ready for edge in result.edges], template, dbu)
         found = abutment.findings(matrix, template, dbu)
-    except (CheckError, AuditError) as error:
+    except (CheckError, AuditError, RuntimeError) as error:
+        why = f"klayout: {str(error).splitlines()[0]}" if isinstance(error, RuntimeError) else str(error)
         for result in ready:
             result.run.remove("abutment")
-            result.errors["abutment"] = str(error)
-        return None
-    except RuntimeError as error:
-        for result in ready:
-            result.run.remove("abutment")
-            result.errors["abutment"] = f"klayout: {str(error).splitlines()[0]}"
+            result.errors["abutment"] = why
         return None
     for result in ready:
         result.findings += found.get(result.name, [])

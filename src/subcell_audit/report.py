@@ -3,6 +3,7 @@ import textwrap
 from pathlib import Path
 
 from subcell_audit.checks import LEVELS
+from subcell_audit.checks.abutment import members_of, profile_name
 
 
 def shown(path):
@@ -55,7 +56,6 @@ def short_label(edge):
 
 def abutment_report(matrix, layers):
     """The profile counts, every failing pair and the table from cell to profile."""
-    from subcell_audit.checks.abutment import members_of, profile_name
     lines = ["", "Abutment profiles",
              "  Side profiles are each layer's shapes at a side edge of one row; row bands are each layer's "
              "shapes",
@@ -83,7 +83,7 @@ def abutment_report(matrix, layers):
                          f"({plural(len(first), 'edge')}, first {first[0].cell} {first[0].label}) against "
                          f"{profile_name(item.kind, item.rail, item.layer, item.second)} "
                          f"({plural(len(second), 'edge')}, first {second[0].cell} {second[0].label}): "
-                         f"{kind} {least} database units at {len(found)} "
+                         f"{kind} {round(least * matrix.dbu, 4)} um at {len(found)} "
                          f"{'place' if len(found) == 1 else 'places'}")
 
     # CELL TO PROFILE

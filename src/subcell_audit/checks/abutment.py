@@ -328,6 +328,7 @@ class Matrix:
     checked: dict = field(default_factory=dict)    # (kind, rail, layer) -> pairs checked
     skipped: dict = field(default_factory=dict)    # (kind, rail, layer) -> pairs clean by their strips
     failing: list = field(default_factory=list)    # [Pair]
+    dbu: float = 0.0
 
 
 def group(edges, kind, rail, layer, matrix):
@@ -426,7 +427,7 @@ def pair_rows(edges, template, dbu_of, matrix):
 
 def pair(edges, template, dbu):
     """The matrix of every profile pair of the edges given, and the failing pairs."""
-    matrix = Matrix()
+    matrix = Matrix(dbu=dbu)
 
     def dbu_of(microns):
         units = round(microns / dbu)

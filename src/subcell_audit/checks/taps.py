@@ -45,7 +45,7 @@ def run(cell, template):
         contacts = drawn[DIFFUSION_CONTACT] & pieces
         joined = {nets.of_piece(DIFFUSION_CONTACT, polygon) for polygon in contacts.each_merged()}
         if not joined & rails:
-            piece = pieces.bbox()
+            piece = min((polygon.bbox() for polygon in pieces.each_merged()), key=lambda box: (box.left, box.bottom))
             measured = ("no licon on it" if contacts.is_empty()
                         else f"{contacts.count()} licon(s) on it, on no net of a {rail} rail")
             found.append(Finding(NAME, f"{kind} not contacted to its rail", cell.name, "taps.cells",
