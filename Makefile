@@ -87,7 +87,7 @@ signoff: gds lef extract char block audit
 # The hold bench tests simulate beside the extracted mux2_1 and drive inputs with the extracted inv_1.
 # The characteriser's tests read the Liberty just built. The audit plugin adds a test per cell and check,
 # on the GDS and LEF just built.
-test: venv lef extract char
+test: venv lef extract char block
 	$(PYTHON) -m pytest -q --audit-template templates/subcell.toml --audit-fail-on warning
 
 # Restoring forms of the carry-mux at tt, ss and ss_cold; not part of CI (69 runs, about 25 minutes with

@@ -1,7 +1,7 @@
 Audit kit
 =========
 
-``subcell-audit`` checks a SKY130 standard-cell library against a template of its row: the boundary, site and grid, the supply rails, and the LEF against the GDS. It reads any library that has a GDS and LEF files, ours and the kit's alike, and writes one plain-text report per cell and one per library. The same checks run as a pytest suite through a plugin in the package. This note covers the first three checks (grid, rails and lefgds) and the severities of their findings. Wells, implants, abutment and pin access come in a later step and stand in signoff/pending.
+``subcell-audit`` checks a SKY130 standard-cell library against a template of its row: the boundary, site and grid, the supply rails, and the LEF against the GDS. It reads any library that has a GDS and LEF files, ours and the kit's alike, and writes one plain-text report per cell and one per library. The same checks run as a pytest suite through a plugin in the package. This note covers its eight checks, the severities of their findings, the templates, the reports and the surveys of the kit's hd and hs libraries.
 
 Geometry is read with klayout.db. The GDS is flattened cell by cell, and every coordinate is compared in whole database units of that GDS, never in floating-point microns, because the hs GDS has a database unit of 0.0009999999999999998 um. A template figure that is no whole number of database units is an error. Labels and pin-purpose shapes (67/16, 68/16) are read from the cell itself, not from its children, while the geometry that carries the nets is flattened. The LEF geometry comes from KLayout's LEF reader, with each pin shape tagged by its pin name. The MACRO header (CLASS, FOREIGN, ORIGIN, SIZE, SYMMETRY, SITE, and DIRECTION and USE of each pin) comes from our own reader, which takes cells of two rows, SYMMETRY X Y R90, pins with no USE and macros with no FOREIGN, and fails on any line that it cannot parse, naming the file and line (DR-8).
 
@@ -36,6 +36,9 @@ Checks
    * - abutment
      - two edges of the library that, side by side in any flip or across a rail against the mirrored row at any whole-site offset, leave a gap or notch narrower than a layer's spacing rule or a piece narrower than its width rule
      - ``abutment.LAYER``
+   * - access
+     - a signal pin with no access point, or with one only, at the crossings of the li1 x tracks and the met1 y tracks, in the placement where it has the fewest
+     - ``tracks``, ``access``
 
 The boundary is the box on the first of the template's boundary layers that the cell carries. Every other boundary layer that the cell carries must hold the same box. A cell with no boundary layer at all cannot be checked, which is an error. The off-grid vertices of mask layers and of all other layers are two findings, so that a poly vertex is never hidden behind a pin marker of the same cell (DR-26). The template lists the mask layers.
 
@@ -79,6 +82,29 @@ A row band is one layer's shapes near the bottom or top edge, clipped the same w
 The checked layers and their rules, from the kit's KLayout deck, are nwell (nwell.1 0.84 um, nwell.2a 1.27 um), diff and tap merged (difftap.1 0.15 um, difftap.3 0.27 um), poly (poly.1a 0.15 um, poly.2 0.21 um), li1 (li.1 and li.3, 0.17 um), met1 (m1.1 and m1.2, 0.14 um), and nsdm, psdm, hvtp and lvtn (0.38 um each). Rules between two layers, such as nwell to n-diffusion (difftap.9), are not checked.
 
 A finding is given to every cell edge whose profile fails against another, with the least distance over every failing partner and the number of such partners, so that the report shows each cell's own worst case. The library report has a table of profile counts and pairs checked per layer, every failing pair of profiles, and one line a cell with each edge's profile number per layer (L and R, with the row of a multi-row cell, and B and T for the row bands).
+
+Access
+------
+
+The router reaches a pin on li1 through an mcon, whose met1 pad then carries the route. The access check looks for such places at the crossings of the li1 x tracks (met2 runs on the same x tracks) and the met1 y tracks of the template. The met1 x tracks are left out, because their pitch is no whole fraction of the site and they fall at a different place in each flip (DR-12). The check reads the LEF alone, as the router does.
+
+A crossing is an access point of a pin on li1 where all of these hold:
+
+- an mcon of the template's size (ct.1_a and ct.1_b, 0.17 um) centred on it lies inside the pin's li1 with the li1 enclosure (ct.4, 0 um);
+- the mcon overlaps no li1 or mcon OBS;
+- a met1 pad around the mcon keeps the met1 spacing (m1.2, 0.14 um, euclidian) to every other met1 of the macro, rails and OBS included. The pad reaches 0.06 um past the mcon at two opposite sides (m1.5) and 0.03 um at the other two (791_m1.4), either way round, which is the L1M1_PR via of the technology LEF (0.29 by 0.23 um), and one of the two must fit.
+
+A crossing is an access point of a pin on met1 where it lies inside the pin's met1, its edge included, and outside met1 OBS. A pin on both layers counts each crossing once. A signal pin is every pin whose USE is not POWER or GROUND. A pin on other layers alone (the met2 to met5 of hd's probe cells) is a rule not measured, and a signal pin with no LEF shape at all stops the check on that cell.
+
+The tracks are counted from the origin of the row, as in a block whose core origin lies a whole number of pitches from the die origin (subcell_demo's core starts at 9.6 and 9.99 um, 20 and 27 pitches). A cell sits a whole number of sites along its row and in a row that is mirrored or not. The check works out where the tracks fall in the cell's own frame for each flip and, where the site or row is no whole number of pitches, for each offset, and it counts each pin where it has the fewest points. On our 0.48 um site and 3.33 um row (9 met1 pitches) the li1 x tracks lie at 0.24 um from each side edge and the met1 y tracks at 0.185 um from the row edges, so a point stays on the tracks in every flip. The same holds for hd and hs, and the library report says so, or names the cells where it does not hold.
+
+A pin with no point is an error and a pin with one point a warning, which names the point. Each finding gives the crossings within the extent of the pin's shapes and why each was refused. The cell report lists each signal pin's points in um, and the library report counts the pins with none, one, and two or more. ``make audit`` fails on a warning in our library, so every signal pin of ours has two points or more.
+
+The check is stricter than the router. TritonRoute also lands off the tracks (half-track, centre and enclosure-driven points), so a pin with no point here is often still routed. The check asks whether the pin can be reached where the routing grid lies, which is what a dense block needs.
+
+Two second opinions stand beside the check. tests/test_audit_access.py counts the points of hd nand2_1's pin A by hand from its LEF rectangle and the hd track figures, one point at (1.15, 1.19) um, and compares that with the check's list. block/pin_access.py reads every access point that the detailed router stored in subcell_demo's 6_final.odb (through ``openroad -python``) and each instance's preferred points, and compares them with the check's points for the same master and orientation. A pin that the router reached and the check finds unreachable, or the reverse, and a track crossing that the router uses and the check refuses, are disagreements. The comparison runs in ``make test``.
+
+On the block built from the working tree of issue 18, the comparison read four classes (inv_1 and carrymux_1, each in N and FS) with 12 signal pins on a net. The router reached all 12. Of its 52 points, 50 lie on track crossings and the check lists all 50, and 2 lie off the tracks (inv_1's A at x 0.96 um, between its two points). The router found 50 of the check's 54 points, because it stops looking once a pin has enough (the carry-mux's C at 2.16 and 2.64 um in both orientations). No disagreement remained. The first run had two, the carry-mux's C at (1.68, 1.295) um on met1 in N and FS, which the check's first reading of met1 pins refused (doc/design_review.rst, section Audit access). The block places no cell in FN or S, so those orientations are compared only once the crowded block of plan step 7 places them.
 
 Severities
 ----------
@@ -311,6 +337,14 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors and fro
      - width across a row edge narrower than the width rule
      - error
      - a cell and its neighbour in the mirrored row fail the kit's DRC
+   * - access
+     - signal pin with no access point
+     - error
+     - the router cannot reach the pin on the routing grid, and a dense block may leave it unrouted
+   * - access
+     - signal pin with one access point only
+     - warning
+     - a neighbour's route over that one crossing leaves the pin unreachable
 
 Template
 --------
@@ -338,7 +372,9 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
    * - ``[grid] mask_layers``, ``mask_source``
      - the layers that make a mask, whose off-grid vertices are errors, and where the list comes from
    * - ``[tracks]``
-     - the li1 x and met1 y track pitches and offsets, for the access check of the next step
+     - the li1 x and met1 y track pitches and offsets, from the origin of the row; an offset is less than its pitch
+   * - ``[access]``
+     - the mcon's width (``mcon_um``), the li1 enclosure of it, the met1 enclosure at two sides and at the other two (``met1_enclosure_um``, ``met1_end_enclosure_um``) and the met1 spacing, each with the kit's rule name in the key ending ``_rule``
    * - ``[rails.li1]``, ``[rails.met1]``
      - each rail's least width
    * - ``[layers.poly]``
@@ -396,6 +432,10 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
      - 0.24 um
      - 0.24 um
      - 0.245 um
+   * - li1 x and met1 y tracks (pitch, offset)
+     - 0.48, 0.24 and 0.37, 0.185 um
+     - 0.46, 0.23 and 0.34, 0.17 um
+     - 0.48, 0.24 and 0.37, 0.185 um
 
 The kit's GDS files carry no 235/4 (DR-8). Their cell box is on 236/0 and on areaid.standardc (81/4). In seven two-row cells of hd, 236/0 holds one row while 81/4 and the LEF SIZE hold two, so 81/4 comes first in the kit's templates. The met1 rail width of each kit template is the followpin width of its platform's pdn.tcl (0.48 um on sky130hd and sky130hs), which a unit test reads from the file.
 
@@ -422,7 +462,7 @@ The pytest plugin adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` an
 Surveys
 -------
 
-``make audit`` runs the seven checks on our library, which must have no error, no warning and no rule not measured, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree that became commit 3599f4f, which wrote the committed reports. Every pair of our four cells abuts cleanly in every flip and across both rails.
+``make audit`` runs the eight checks on our library, which must have no error, no warning and no rule not measured, and on every cell of sky130_fd_sc_hd and sky130_fd_sc_hs with ``--survey``. CI runs it. Its library reports are committed as reports/audit/subcell.txt, reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt, which ``signoff run`` holds equal to the built ones through [[rebuilt]] (DR-18). The counts below come from the run of ``make audit`` on the working tree of the access check (issue 18), which wrote the committed reports. The checks other than access found the same as with commit 3599f4f. Every pair of our four cells abuts cleanly in every flip and across both rails, and every signal pin of ours has two access points or more in every flip.
 
 .. list-table::
    :header-rows: 1
@@ -460,9 +500,13 @@ Surveys
      - 0 / 0 / 0
      - 1 / 0 / 0
      - 0 / 0 / 0
+   * - access
+     - 0 / 0 / 0
+     - 160 / 367 / 0
+     - 1 / 717 / 0
    * - could not run, rules not measured
      - 0, 0
-     - 0, 0
+     - 0, 2
      - 0, 0
 
 Neither kit library has an isolated gate or two pins on one metal net. The only joins of two pins are those through poly.short in the tie cells (conb_1 of hd and hs, HI to VPWR and LO to VGND, and the conb inside hd macro_sparecell, LO to VGND), which are notes. A second reading with scripts written apart from the kit's code (its own union of merged polygons, through the metals and again through poly) on every GDS cell of hd and hs found the same joins and nothing more.
@@ -507,14 +551,25 @@ The wells, implants, taps and abutment checks find little in the kit's libraries
 - hs implants, 1 error: einvp_1's psdm at its left edge is two rectangles, 1.66 to 2.715 um and 3.105 to 3.52 um. The hole of 0.39 um keeps psdm.1 (0.38 um), no pair with this edge fails, and an owner could join the two rectangles but need not.
 - No wells or taps finding in either library, and no failing profile pair. Every row band of both libraries is quiet. A side edge's profile is not regular on 96 layers of side edges in hd (psdm 42, nwell 32, nsdm 22) and 229 in hs (psdm 193, nwell 26, nsdm 10). Only 630 pairs of hd's side profiles and 94 of its row bands needed a check (7,136 and 134 in hs, most of them psdm, whose bottom moves from cell to cell); the report's table gives them per layer.
 
+The access check counts the signal pins by their points in the library report. hd has 1,763 signal pins, of which 160 have no point, 367 one and 1,236 two or more. Two, the met2 to met5 pins X of probe_p_8 and probec_p_8, lie on no layer that the check reads and are the two rules not measured. Of the 160 pins with no point, 27 have no crossing within their extent, because their li1 lies between two li1 x tracks, and 133 have crossings where the mcon does not fit in the li1. hs has 1,674 signal pins, of which one has no point, 717 one and 956 two or more. Most hs inputs are drawn as a small li1 pad around a single crossing, so one point is that library's usual form, and hd's pins are placed without regard to its li1 x tracks. The tracks fall alike in every flip, site and row of both libraries. The findings are true by the check's own terms, and the router still reaches these pins, off the tracks. We read these pins against the kit's GDS, where the li1 under each pin's label is the LEF rectangle to the database unit:
+
+- hd inv_1, A (error): li1 from x 0.32 to 0.65 um, between the li1 x tracks at 0.23 and 0.69 um, so no crossing lies within it.
+- hd inv_1, Y (error): li1 from x 0.72 to 1.05 um, between the tracks at 0.69 and 1.15 um.
+- hd dfrbp_1, Q (error): li1 from x 8.6 to 9.005 um. The track at 8.97 um needs li1 to 9.055 um for the mcon, so all six crossings on it are refused.
+- hd lpflow_lsbuf_lh_isowell_4, A (error): li1 from x 2.97 to 3.29 um, and the track at 2.99 um needs li1 from 2.905 um.
+- hd nand2_1, A (warning): the one point (1.15, 1.19) um, the same as the count by hand in tests/test_audit_access.py.
+- hd a21oi_1, A2 (warning): li1 1.445 to 1.74 by 0.995 to 1.325 um holds the mcon at (1.61, 1.19) um alone. At y 0.85 and 1.53 um the li1 ends 0.23 and 0.12 um short.
+- hd ebufn_2, TE_B (warning): the crossing (1.15, 1.19) um lies under the met1 strap of OBS from x 0.085 to 3.61 um at y 1.12 to 1.26 um, so its pad would short, and the pad at (1.15, 0.85) um keeps 0.155 um from the strap laid along x but only 0.125 um laid along y, so one pad of the two fits.
+- hs xor3_1, B (error, the only hs pin with no point): li1 4.92 to 5.25 by 1.35 to 1.78 um holds the mcon at (5.04, 1.665) um, but the OBS met1 from x 2.975 to 5.665 um at y 1.55 to 1.78 um runs over it.
+
 The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1 at the left end of the VGND and VPWR rails, which come from the platform, not from the library (DR-13). Each square lies on the rail of the same use, which is the warning two supply pins of one use on one net (VNB on VGND on 384 cells, VPB on VPWR on 386), because the platform's pdn.tcl connects them to one net anyway. Each square also reaches 5 nm past the rail's inner edge (0.0012 um2, 98 % of it on the rail), which is an error for each of the 768 squares and a choice of the platform that the hs report names in its note. On the two tap cells tapvgnd_1 and tapvgnd2_1 VPB has a labelled met1 island of its own, and the platform's square on the VPWR rail is off that net (57.10 % of VPB's LEF metal on it). The other 28 errors are the same as before this step: pin shapes of the flops' clock and scan inputs that lie where the hs GDS has no li1 (sdfrtp_1 CLK, 0.23 um2), and li1 under neither PIN nor OBS in the flops and decaps. The second reading reproduced every lefgds error and warning of both reports with the same areas.
 
-The whole hd survey with the seven checks took 12.3 to 13.5 s on one core with commit 0305e80, against 14.9 to 17.6 s with commit 3599f4f, in four runs of each alternated on one core of the 8-core machine while CI ran on two others. Commit 0305e80 reads each flattened layer of a cell once for every check, looks the cells up before the run without building them, and runs the Python vertex loop of the grid check only on layers that klayout.db's grid check flags. With the three checks of commit 30f2721 the survey had taken 11.9 to 16.1 s, and the machine's own spread is several seconds, so each comparison here is made in alternating runs. The plan's goal of 10 s on one core is not met (plan:goal:audit_speed in signoff/pending). A cProfile run of the whole survey with commit 0305e80 (15.9 s under the profiler) gave 6.3 s to lefgds, 3.8 s to abutment (2.6 s to the profiles of each cell and 1.2 s to pairing them), 1.7 s to rails, 1.3 s to flattening layers, 1.0 s to reading each cell's LEF geometry, 0.9 s to reading the GDS and LEF, 0.6 s to grid, 0.6 s to wells and 0.4 s to implants. The abutment profiles go mostly to clipping nine layers at four edges of each cell and testing each distinct profile for its strips once a worker.
+With the eight checks the whole hd survey took 12.7 to 15.3 s on one core, in three runs alternated on one core with three of commit 16a521a (seven checks, 12.7 to 14.4 s); the access check alone reads hd in 1.6 to 3.1 s. The whole hd survey with the seven checks took 12.3 to 13.5 s on one core with commit 0305e80, against 14.9 to 17.6 s with commit 3599f4f, in four runs of each alternated on one core of the 8-core machine while CI ran on two others. Commit 0305e80 reads each flattened layer of a cell once for every check, looks the cells up before the run without building them, and runs the Python vertex loop of the grid check only on layers that klayout.db's grid check flags. With the three checks of commit 30f2721 the survey had taken 11.9 to 16.1 s, and the machine's own spread is several seconds, so each comparison here is made in alternating runs. The plan's goal of 10 s on one core is not met (plan:goal:audit_speed in signoff/pending). A cProfile run of the whole survey with commit 0305e80 (15.9 s under the profiler) gave 6.3 s to lefgds, 3.8 s to abutment (2.6 s to the profiles of each cell and 1.2 s to pairing them), 1.7 s to rails, 1.3 s to flattening layers, 1.0 s to reading each cell's LEF geometry, 0.9 s to reading the GDS and LEF, 0.6 s to grid, 0.6 s to wells and 0.4 s to implants. The abutment profiles go mostly to clipping nine layers at four edges of each cell and testing each distinct profile for its strips once a worker.
 
 Faults
 ------
 
-Three planted faults prove the checks in ``signoff run``. Each is a patch applied to a copy of the project and a [[fault]] entry whose command runs the audit from the copy's own source. Each ``says`` quotes the severity with the finding, so that a fault filed at a lower severity is no longer caught.
+Four planted faults prove the checks in ``signoff run``. Each is a patch applied to a copy of the project and a [[fault]] entry whose command runs the audit from the copy's own source. Each ``says`` quotes the severity with the finding, so that a fault filed at a lower severity is no longer caught.
 
 .. list-table::
    :header-rows: 1
@@ -532,6 +587,9 @@ Three planted faults prove the checks in ``signoff run``. Each is a patch applie
    * - nwell_gap
      - pulls the nwell of subcell__inv_1 back 0.3 um from its right edge, in the cell's generator
      - error wells: nwell gap at a side edge
+   * - no_access
+     - cuts the pin A of subcell__inv_1 back to the li1 of its poly contact, in the cell's generator, with the LEF rebuilt from it; the contact's li1 holds an mcon on the li1 x track at 0.72 um but on no met1 y track
+     - error access: signal pin with no access point
 
 Cases on copies of kit cells
 ----------------------------

@@ -80,9 +80,9 @@ Every form in which a keeper must restore the pass pfet's weak 0 (full, conditio
 Drawn cell
 ----------
 
-The cell is 11 sites wide (5.28 x 3.33 um, 17.58 um2), against 7.04 of our sites for mux2_1's 11.26 um2. Its three diffusion chains are, from the left, the input inverters (BB |B| VPWR |A| AB), the GDI chain with the assists (B or C |A| M |AB| KP or KN |CB or BB| VPWR or VGND |C| CB) and the restoring and output inverters. A reaches the two halves of the pass gate on two poly straps, with AB on poly between them to the assists' gate, so that neither net crosses the li1 of M. BB, C, M and B cross on met1, on tracks 2 to 5. The pins, their access points and the template's rules are in doc/template.rst.
+The cell is 11 sites wide (5.28 x 3.33 um, 17.58 um2), against 7.04 of our sites for mux2_1's 11.26 um2. Its three diffusion chains are, from the left, the input inverters (BB |B| VPWR |A| AB), the GDI chain with the assists (B or C |A| M |AB| KP or KN |CB or BB| VPWR or VGND |C| CB) and the restoring and output inverters. A reaches the two halves of the pass gate on two poly straps, with AB on poly between them to the assists' gate, so that neither net crosses the li1 of M. BB, C, M and B cross on met1, on tracks 2 to 5, and a met1 strap on track 3 gives A its second access point. The pins, their access points and the template's rules are in doc/template.rst.
 
-The drawn cell passes the sign-off checks drc, abutment, lvs, pex, lef and original, and its LEF (lef/subcell__carrymux_1.lef) is the rebuilt one. The extracted netlist has 8.63 fF of wiring capacitance.
+The drawn cell passes the sign-off checks drc, abutment, lvs, pex, lef and original, and its LEF (lef/subcell__carrymux_1.lef) is the rebuilt one. The extracted netlist has 8.74 fF of wiring capacitance, with the met1 strap of A (the wiring_fF figure of ``signoff run`` on the working tree of issue 18).
 
 On its extracted netlist the sweep's own bench finds the cell right in all 57 arrivals at tt, ss and ss_cold (the row marked extracted above). The figures below come from the hold_carrymux bench in ``signoff run``, on the same netlist beside the extracted mux2_1, in the CI run of commit 59f0487 on two cores.
 

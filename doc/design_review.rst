@@ -76,7 +76,7 @@ Findings
      - The met1 x tracks are not symmetric under flips, so an access point on one of them leaves its track when the cell is mirrored.
      - minor
      - Access uses the li1 x tracks and the met1 y tracks only, as the plan and the Cell template (section Tracks and access points) state.
-     - Step 5, the access check with the fault no_access. Listed in signoff/pending as plan:step:audit_access and plan:fault:no_access.
+     - The access check finds its points on the li1 x and met1 y tracks in every flip, and says where the tracks fall differently (test_least_count_over_flips_in_both_orders, test_site_that_is_no_whole_number_of_pitches_gives_a_frame_for_each_phase). The fault no_access.
    * - DR-13
      - The only hs LEF on the machine is the platform's merged LEF, whose VNB and VPB squares on met1 come from the platform and not from the library.
      - minor
@@ -394,3 +394,38 @@ Connectivity is now extracted once a cell with klayout.db's LayoutToNetlist, thr
      - minor
      - On a pin that the LEF does not declare INPUT, both joins through poly are warnings (LEF pin shape joined to its net through poly on an output, and pin shape joined to its LEF pin through poly on an output), because the pin's current would run through poly. On an input they stay notes.
      - test_a31oi_2_a1_as_an_output_joined_through_poly_is_a_warning and test_output_joined_through_poly_is_a_warning.
+
+Audit access
+------------
+
+Cases met while the access check was built, on our cells, on the kit's and in the routed block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 8 22 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - One access point on the carry-mux's A
+     - The access check's first run on our library gave subcell__carrymux_1's input A one point, (0.72, 1.295) um. AB's drain holds the next li1 x track and B's contact the met1 y track above, so the pin's li1 reaches no second crossing. The router had reached A at that point and at two off-track points.
+     - serious
+     - A met1 strap on the met1 y track at 1.295 um runs from A's mcon to the next li1 x track, 0.35 um clear of C's met1, which gives A a second point at (1.20, 1.295) um. The cell was characterised and signed off again with the strap.
+     - test_our_library_has_two_points_on_every_pin_in_every_flip, ``make audit`` with ``--fail-on warning``, and block/pin_access.py, where the router now uses both points.
+   * - Met1 points read too narrowly
+     - A first form of the check asked for a met1 wire of the least width (m1.1) to fit inside a met1 pin around the crossing. The router uses the carry-mux's C at (1.68, 1.295) um on its met1, 0.06 um inside the met1's left end, which that form refused, so block/pin_access.py listed two disagreements.
+     - minor
+     - A crossing is a point of a met1 pin where it lies in the pin's met1, its edge included, as the plan defines it. The router's via1 pad there merges with the pin's met1.
+     - test_met1_pin_points_in_its_met1 and test_routed_block_agrees_with_the_audit.
+   * - Kit pins off the tracks
+     - The hd survey finds 160 signal pins with no access point and 367 with one; hs finds one and 717.
+     - minor
+     - None in the check. The kit's pins are drawn for the router's off-track access, and its hs inputs for one crossing each. Eight of these pins were read against the GDS (the Audit kit note, section Surveys), and each finding holds.
+     - reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt.
+   * - Flips the block does not place
+     - subcell_demo places every cell in its row's orientation (N and FS), so the router's pin access covers no FN or S instance and the comparison reads those two only.
+     - minor
+     - The crowded block of plan step 7 places every cell in all four orientations. Our tracks fall alike in every flip, so the check's points are the same there.
+     - plan:step:study in signoff/pending, which holds the crowded block. block/pin_access.py names each master and orientation that it compared.

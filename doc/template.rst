@@ -356,7 +356,7 @@ Tracks and access points
 
 These are the routing tracks of the sky130hs platform. A cell placed in MX, MY or R180 must keep its access points on track. W is a multiple of 0.48 and the row height is nine met1 pitches, so the li1 x tracks and the met1 y tracks map onto themselves under both flips. The met1 x tracks do not, because 0.48 n is no multiple of 0.37 unless n is a multiple of 37. Access therefore uses li1 x and met1 y tracks only (DR-12). The met1 tracks at y 0.185 and 3.145 lie under the rails, which leaves seven (0.555 to 2.775) for signals.
 
-An access point is a crossing of a li1 x track and a met1 y track where a 0.17 mcon centred on the crossing lies inside the pin's li1 and the mcon's met1 pad (0.29 square) keeps m1.2 (0.14) to other met1. The counts below come from the pin rectangles of the committed LEF, which equal the 67/16 shapes of the GDS.
+An access point is a crossing of a li1 x track and a met1 y track where a 0.17 mcon centred on the crossing lies inside the pin's li1 and the mcon's met1 pad (0.29 by 0.23, either way round) keeps m1.2 (0.14) to other met1, or a crossing that lies on the pin's met1 where Magic's LEF carries a met1 strap in the pin's PORT. The audit's access check finds them (doc/audit.rst, section Access), and the points below are those that ``make audit`` lists in the cell reports (build/audit/subcell/). The carry-mux's A has a met1 strap on track 3 to the next li1 x track, because AB's drain holds that track and B's contact the track above, which would leave A one point.
 
 .. list-table::
    :header-rows: 1
@@ -379,19 +379,19 @@ An access point is a crossing of a li1 x track and a met1 y track where a 0.17 m
      - 7
    * - subcell__carrymux_1
      - A
-     - 0.72
+     - 0.72, 1.20 (met1)
      - 1.295
-     - 1
+     - 2
    * - subcell__carrymux_1
      - B
-     - 1.68
-     - 2.775
-     - 1
+     - 1.68 (li1), 0.72 to 1.68 (met1)
+     - 2.775 (li1), 2.035 (met1)
+     - 4
    * - subcell__carrymux_1
      - C
-     - 1.68
-     - 0.555
-     - 1
+     - 1.68 (li1), 1.68 to 3.12 (met1)
+     - 0.555 (li1), 1.295 (met1)
+     - 5
    * - subcell__carrymux_1
      - X
      - 5.04

@@ -48,7 +48,7 @@ def draw(path, move=None):
     for x in (155, 635):
         box((67, 44), x, -85, x + 170, 85)
         box((67, 44), x, 3245, x + 170, 3415)
-    pin = (200, 1000, 370, 1500)
+    pin = (155, 1000, 370, 1750)
     box((67, 20), *pin)
     box((67, 16), *pin)
     cell.shapes(layout.layer(67, 5)).insert(db.Text("A", db.Trans(285, 1250)))
@@ -66,7 +66,7 @@ def draw(path, move=None):
     return path
 
 
-def lef_text(pin=(0.200, 1.000, 0.370, 1.500), size="0.960 BY 3.330"):
+def lef_text(pin=(0.155, 1.000, 0.370, 1.750), size="0.960 BY 3.330"):
     rect = " ".join(f"{value:.3f}" for value in pin)
     rails = {"VGND": ("-0.240 0.960 0.240", "-0.085 0.960 0.085"), "VPWR": ("3.090 0.960 3.570", "3.245 0.960 3.415")}
     text = ["VERSION 5.7 ;", "  BUSBITCHARS \"[]\" ;", "  DIVIDERCHAR \"/\" ;", "MACRO t", "  CLASS CORE ;",
@@ -260,14 +260,14 @@ def test_inner_li1_rail_gap_at_or_one_unit_inside_a_side_edge(gap, kind):
 # LEF AGAINST GDS
 
 def test_pin_one_unit_short_of_its_li1(tmp_path, ours):
-    inside = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.200, 1.000, 0.370, 1.500)))
+    inside = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.155, 1.000, 0.370, 1.750)))
     assert kinds(inside, "lefgds") == []
-    past = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.200, 1.000, 0.370, 1.501)))
+    past = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.155, 1.000, 0.370, 1.751)))
     assert kinds(past, "lefgds") == ["LEF pin shape off its net"]
 
 
 def test_pin_that_leaves_part_of_its_li1_uncovered(tmp_path, ours):
-    result = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.200, 1.000, 0.370, 1.250)))
+    result = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.155, 1.000, 0.370, 1.375)))
     assert kinds(result, "lefgds") == ["metal under neither PIN nor OBS",
                                        "pin shape outside the LEF pin, joined to it through metal"]
     assert "covers 50.00 % of its pin shapes from above" in next(
@@ -330,9 +330,9 @@ POLY_JOIN = [((67, 20), (200, 1500, 370, 1850)), ((67, 20), (590, 1000, 760, 185
 
 def poly_join_lef():
     text = lef_text()
-    return text.replace("      LAYER li1 ;\n        RECT 0.200 1.000 0.370 1.500 ;",
+    return text.replace("      LAYER li1 ;\n        RECT 0.155 1.000 0.370 1.750 ;",
                         "      LAYER met1 ;\n        RECT 0.150 0.950 0.810 1.550 ;").replace(
-        "END t\n", "  OBS\n    LAYER li1 ;\n      RECT 0.200 1.000 0.370 1.850 ;\n"
+        "END t\n", "  OBS\n    LAYER li1 ;\n      RECT 0.155 1.000 0.370 1.750 ;\n      RECT 0.200 1.750 0.370 1.850 ;\n"
                    "      RECT 0.590 1.000 0.760 1.850 ;\n  END\nEND t\n")
 
 
@@ -408,7 +408,8 @@ def body_pin_lef(use):
                                                  ("SIGNAL", "error", "two pins on one net")])
 def test_lef_pin_on_a_supply_rail_by_its_use(tmp_path, ours, use, severity, kind):
     result = audit_test_cell(tmp_path, ours, lef=body_pin_lef(use))
-    assert [(finding.severity, finding.kind, finding.measured) for finding in result.findings] == [
+    assert [(finding.severity, finding.kind, finding.measured) for finding in result.findings
+            if finding.check == "lefgds"] == [
         (severity, kind, "LEF shape of pin VNB on met1 lies on the net of VGND")]
 
 
@@ -672,20 +673,20 @@ def test_pytest_plugin_fails_a_cell_with_a_finding(tmp_path):
     (tmp_path / "t.lef").write_text(lef_text())
     result = run_plugin(tmp_path, gds, tmp_path / "t.lef")
     assert result.returncode == 1, result.stdout
-    assert "1 failed, 6 passed" in result.stdout
+    assert "1 failed, 7 passed" in result.stdout
     assert "error grid: vertex off the manufacturing grid on a mask layer" in result.stdout
 
 
 def test_pytest_plugin_fails_a_rule_not_measured(tmp_path):
     result = run_plugin(tmp_path, *without_li1_pin_shape(tmp_path))
-    assert result.returncode == 1 and "1 failed, 6 passed" in result.stdout
+    assert result.returncode == 1 and "1 failed, 7 passed" in result.stdout
     assert "not measured lefgds: coverage of pin A" in result.stdout
 
 
 def test_pytest_plugin_fails_a_warning_only_when_asked(tmp_path):
     gds = draw(tmp_path / "t.gds", {"extra": [((122, 16), (401, 2000, 600, 2200))]})
     (tmp_path / "t.lef").write_text(lef_text())
-    assert "7 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
+    assert "8 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
     result = run_plugin(tmp_path, gds, tmp_path / "t.lef", "--audit-fail-on", "warning")
-    assert result.returncode == 1 and "1 failed, 6 passed" in result.stdout
+    assert result.returncode == 1 and "1 failed, 7 passed" in result.stdout
     assert "warning grid: vertex off the manufacturing grid on a marker layer" in result.stdout

@@ -88,11 +88,12 @@ def test_pin_with_no_pin_shape_is_not_measured_and_obs_part_is_found(hd, tmp_pat
 @pytest.mark.parametrize("cell, pin", [("buf_1", "VGND"), ("dfsbp_1", "SET_B"), ("xor2_2", "B"), ("clkinv_16", "A")])
 def test_met1_pin_over_li1_pin_shape_is_a_note(hd, tmp_path, cell, pin):
     result = audit_copy(hd, tmp_path, cell)
-    notes = [finding for finding in result.findings if f"pin {pin} " in finding.measured]
+    checked = [finding for finding in result.findings if finding.check == "lefgds"]
+    notes = [finding for finding in checked if f"pin {pin} " in finding.measured]
     assert [(finding.severity, finding.kind) for finding in notes] == [
         ("note", "met1 pin over its li1 pin shape through an mcon")], lines(result)
     assert "covers 100.00 % of its pin shapes from above" in notes[0].measured
-    assert [finding for finding in result.findings if finding.severity != "note"] == []
+    assert [finding for finding in checked if finding.severity != "note"] == []
 
 
 # CASE 6: A LEF SHAPE JOINED THROUGH POLY

@@ -14,8 +14,8 @@ module subcell__carrymux_1 (
 );
   assign X = A ? C : B;
   specify
-    (A => X) = (0.2928, 0.3335);
-    (B => X) = (0.3017, 0.3082);
+    (A => X) = (0.2929, 0.3338);
+    (B => X) = (0.3018, 0.3088);
     (C => X) = (0.2470, 0.2366);
   endspecify
 endmodule

@@ -221,7 +221,13 @@ def build():
     npc(cell, m_pad, mb_pad)
 
     # A
+    # AB's drain holds the next li1 x track and B's contact the track above, so A's second access point is
+    # a met1 strap on track 3 from its mcon to the next li1 x track.
     cell.pin("A", *pin_a)
+    a_track = r.track_x((pin_a[0] + r.MCON // 2 - r.TRACK_X_OFFSET) // r.TRACK_X_PITCH)
+    assert pin_a[0] <= a_track - r.MCON // 2 and a_track + r.MCON // 2 <= pin_a[2], "no mcon on the pin A"
+    cell.place("Contact", {"kind": "mcon"}, a_track, track(3))
+    cell.box("met1", a_track, track(3) - r.M1_W // 2, a_track + r.TRACK_X_PITCH + r.M1_W // 2, track(3) + r.M1_W // 2)
 
     # B AND C
     source_b, source_c = mux_p[0], mux_n[0]

@@ -3,13 +3,14 @@ import sys
 from dataclasses import dataclass, field
 from multiprocessing import get_context
 
-from subcell_audit.checks import CheckError, Unmeasured, abutment, failing, grid, implants, lefgds, rails, taps, wells
+from subcell_audit.checks import (CheckError, Unmeasured, abutment, access, failing, grid, implants, lefgds, rails, taps,
+                                  wells)
 from subcell_audit.library import AuditError, Library
 
 # Each check but abutment runs on one cell. Abutment reads the edge profiles of one cell here and pairs them
-# over the library in abut().
+# over the library in abut(). Access keeps each pin's points for the reports.
 CHECKS = {"grid": grid.run, "rails": rails.run, "lefgds": lefgds.run, "wells": wells.run,
-          "implants": implants.run, "taps": taps.run, "abutment": abutment.profiles}
+          "implants": implants.run, "taps": taps.run, "abutment": abutment.profiles, "access": access.cell_access}
 
 
 @dataclass
@@ -20,6 +21,7 @@ class CellResult:
     unmeasured: list = field(default_factory=list)
     errors: dict = field(default_factory=dict)     # check -> why it could not run
     edges: list = field(default_factory=list)      # abutment.Edge of the cell's edges
+    access: object = None                          # access.CellAccess
     dbu: float = 0.0
 
     def count(self, severity, check=None):
@@ -50,7 +52,10 @@ def audit_cell(library, name, checks=tuple(CHECKS)):
                 result.findings += found
                 result.run.append(check)
                 continue
-            for item in CHECKS[check](cell, library.template):
+            items = CHECKS[check](cell, library.template)
+            if check == "access":
+                result.access, items = items
+            for item in items:
                 (result.unmeasured if isinstance(item, Unmeasured) else result.findings).append(item)
             result.run.append(check)
         except (CheckError, AuditError) as error:

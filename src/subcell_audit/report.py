@@ -38,7 +38,28 @@ def cell_report(result, library_name, template_path):
     lines += [f"  {finding.line()}" for finding in ordered(result.findings)]
     lines.append("not measured: " + ("none" if not result.unmeasured else ""))
     lines += [f"  {item.line()}" for item in result.unmeasured]
+    lines += access_points(result)
     return "\n".join(lines) + "\n"
+
+
+def access_points(result):
+    """Each signal pin's access points in um, in each frame where the tracks fall differently."""
+    access = result.access
+    if access is None:
+        return []
+    if len(access.frames) == 1:
+        lines = ["access points (um), alike in every flip:"]
+    else:
+        lines = [f"access points (um), in each of {len(access.frames)} placements where the tracks fall differently:"]
+    for pin in access.pins:
+        for frame, points in zip(access.frames, pin.points):
+            where = "" if len(access.frames) == 1 else " " + "/".join(frame.labels)
+            shown = " ".join(f"({x * result.dbu:.3f}, {y * result.dbu:.3f})" for x, y in points) or "none"
+            lines.append(f"  {pin.name} on {'/'.join(pin.layers)}{where}: {len(points)}: {shown}")
+    lines += [f"  {name}: not read, on neither li1 nor met1" for name in access.unread]
+    if not access.pins and not access.unread:
+        lines.append("  no signal pin")
+    return lines
 
 
 def wrap(items, indent="    "):
@@ -166,6 +187,34 @@ def library_report(results, library, inputs, checks, note="", selected=None, mat
     for result in failed:
         for check, why in result.errors.items():
             lines.append(f"  {result.name} {check}: {why}")
+    if any(result.access is not None for result in results):
+        lines += access_report(results)
     if matrix is not None:
         lines += abutment_report(matrix, layers)
     return "\n".join(lines) + "\n"
+
+
+def access_report(results):
+    """Signal pins by their least count of access points, and the cells whose tracks fall differently under
+    flips or site offsets."""
+    read = [result for result in results if result.access is not None]
+    counts = [0, 0, 0]
+    for result in read:
+        for pin in result.access.pins:
+            counts[min(len(pin.least()[1]), 2)] += 1
+    unread = sum(len(result.access.unread) for result in read)
+    uneven = sorted(result.name for result in read if len(result.access.frames) > 1)
+    lines = ["", "Access",
+             "  Signal pins by their access points, in the placement with the fewest where the tracks fall",
+             "  differently under flips or site offsets:",
+             f"  {'points':<12} {'pins':>6}"]
+    lines += [f"  {label:<12} {count:>6}" for label, count in zip(("0", "1", "2 or more"), counts)]
+    lines.append(f"  {'not read':<12} {unread:>6}  (on neither li1 nor met1)")
+    if uneven:
+        lines.append(f"  The li1 x or met1 y tracks fall differently under flips or site offsets in "
+                     f"{plural(len(uneven), 'cell')}:")
+        lines.append(wrap(uneven))
+    else:
+        lines.append(f"  The li1 x and met1 y tracks fall alike in every flip, site and row of the "
+                     f"{plural(len(read), 'cell')} read.")
+    return lines

@@ -15,6 +15,8 @@ WELL_LAYERS = ("nwell", "nsdm", "psdm", "hvtp", "lvtn")
 IMPLANTS = ("nsdm", "psdm", "hvtp", "lvtn")
 # The layers whose shapes at an edge the abutment check compares; diff and tap are one layer to difftap.3.
 ABUTMENT_LAYERS = ("nwell", "difftap", "poly", "li1", "met1", "nsdm", "psdm", "hvtp", "lvtn")
+# The via and wire that reach a pin at a track crossing, each figure with the kit rule that sets it.
+ACCESS_RULES = ("mcon_um", "li1_enclosure_um", "met1_enclosure_um", "met1_end_enclosure_um", "met1_space_um")
 LAYER_KINDS = {name: "metal" for name in METALS} | {"poly": "poly"}
 
 # KEYS
@@ -38,6 +40,7 @@ SCHEMA = {
     "taps": {"cells": None, "source": None},
     "abutment": dict.fromkeys(ABUTMENT_LAYERS + ("source", "reach_source")),
     "abutment.layer": dict.fromkeys(("layers", "width_um", "width_rule", "space_um", "space_rule", "reach_um")),
+    "access": dict.fromkeys(ACCESS_RULES + tuple(key.replace("_um", "_rule") for key in ACCESS_RULES) + ("source",)),
 }
 
 
@@ -96,6 +99,7 @@ class Template:
     implant_profiles: list = field(default_factory=list)
     tap_cells: tuple = ()
     abutment: dict = field(default_factory=dict)     # ABUTMENT_LAYERS name -> AbutmentRule
+    access: dict = field(default_factory=dict)       # ACCESS_RULES key -> figure in um, and each rule's name
 
     def source(self, section):
         return self.sources[section]
@@ -166,7 +170,8 @@ def load_template(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise TemplateError(f"{path}: {error}") from None
 
-    sections = ("boundary", "site", "grid", "tracks", "rails", "layers", "wells", "implants", "taps", "abutment")
+    sections = ("boundary", "site", "grid", "tracks", "rails", "layers", "wells", "implants", "taps", "abutment",
+                "access")
     unknown = sorted(set(data) - set(SCHEMA[""]) - set(sections))
     if unknown:
         raise TemplateError(f"{path}: unknown key {unknown[0]}")
@@ -187,7 +192,7 @@ def load_template(path):
 
     sources = {section: _source(data[section], f"{path} [{section}]")
                for section in ("boundary", "site", "grid", "tracks", "layers", "wells", "implants", "taps",
-                               "abutment")}
+                               "abutment", "access")}
     sources["abutment.reach"] = _source(data["abutment"], f"{path} [abutment]", "reach_source")
     masks = data["grid"]["mask_layers"]
     if not isinstance(masks, list) or not masks:
@@ -249,6 +254,17 @@ def load_template(path):
                                       table["width_rule"], _positive(table, "space_um", where), table["space_rule"],
                                       float(reach))
 
+    access = {}
+    where = f"{path} [access]"
+    for key in ACCESS_RULES:
+        value = data["access"][key]
+        if not _number(value) or value < 0 or (value == 0 and key != "li1_enclosure_um"):
+            raise TemplateError(f"{where}.{key} must be a positive figure (0 allowed for li1_enclosure_um)")
+        rule = key.replace("_um", "_rule")
+        if not isinstance(data["access"][rule], str) or not data["access"][rule].strip():
+            raise TemplateError(f"{where}.{rule} must name the kit rule")
+        access[key], access[rule] = float(value), data["access"][rule]
+
     gds = data["gds"] if isinstance(data["gds"], list) else [data["gds"]]
     lef = data["lef"] if isinstance(data["lef"], list) else [data["lef"]]
     if not all(isinstance(item, str) for item in gds + lef):
@@ -261,10 +277,21 @@ def load_template(path):
         row_height=row_height,
         grid=_positive(data["grid"], "manufacturing_um", f"{path} [grid]"),
         mask_layers=frozenset(_layer(layer, f"{path} [grid] mask_layers") for layer in masks),
-        tracks={key: _positive(data["tracks"], key, f"{path} [tracks]")
-                for key in SCHEMA["tracks"] if key != "source"},
+        tracks=_tracks(data["tracks"], f"{path} [tracks]"),
         rails=rails, layers=layers, sources=sources, wells_band=wells_band, implant_profiles=profiles,
-        tap_cells=tuple(taps), abutment=abutment)
+        tap_cells=tuple(taps), abutment=abutment, access=access)
+
+
+def _tracks(table, where):
+    """Pitches above 0, offsets of 0 or more and less than their pitch."""
+    tracks = {}
+    for layer in ("li1_x", "met1_y"):
+        pitch = _positive(table, f"{layer}_pitch_um", where)
+        offset = table[f"{layer}_offset_um"]
+        if not _number(offset) or not 0 <= offset < pitch:
+            raise TemplateError(f"{where}.{layer}_offset_um must be a figure of 0 or more, less than the pitch")
+        tracks[f"{layer}_pitch_um"], tracks[f"{layer}_offset_um"] = pitch, float(offset)
+    return tracks
 
 
 def _number(value):

@@ -70,6 +70,10 @@ SEVERITIES = {
         "gap or notch across a row edge narrower than the spacing rule": "error",
         "width across a row edge narrower than the width rule": "error",
     },
+    "access": {
+        "signal pin with no access point": "error",
+        "signal pin with one access point only": "warning",
+    },
 }
 LEVELS = ("error", "warning", "note")
 

@@ -1,0 +1,283 @@
+import re
+
+import pytest
+
+from subcell_audit.audit import audit_cell
+from subcell_audit.checks.access import cell_access
+from subcell_audit.cli import main
+from subcell_audit.library import Library
+from subcell_audit.report import cell_report, library_report
+from subcell_audit.template import TemplateError, load_template
+from support import LEF, ROOT, load_case, require_file
+
+TEMPLATES = ROOT / "templates"
+HD = "sky130_fd_sc_hd"
+
+case = load_case("audit_access")
+box = case.mcon_box
+
+
+@pytest.fixture(scope="module")
+def ours():
+    return load_template(TEMPLATES / "subcell.toml")
+
+
+def changed_template(tmp_path, change):
+    text = (TEMPLATES / "subcell.toml").read_text()
+    changed = change(text)
+    assert changed != text, "the change did not apply to the template"
+    path = tmp_path / "changed.toml"
+    path.write_text(changed)
+    return path
+
+
+def access(tmp_path, template, pins, obstructions=None, width=960):
+    library = case.library(template, tmp_path / "cells", pins, obstructions, width)
+    result = audit_cell(library, "t", ("access",))
+    assert result.errors == {}, result.errors
+    return result
+
+
+def points(result, pin):
+    found = next(item for item in result.access.pins if item.name == pin)
+    return [[(x / 1000, y / 1000) for x, y in frame] for frame in found.points]
+
+
+def access_findings(result):
+    return [(finding.severity, finding.kind, finding.measured) for finding in result.findings]
+
+
+# LI1 AROUND THE MCON
+# The pin's li1 is exactly the mcon at the crossing (0.24, 1.665) um, its only crossing, or one unit short of
+# it at one side.
+
+def test_li1_exactly_the_mcon_gives_one_point(tmp_path, ours):
+    result = access(tmp_path, ours, {"P": {"li1": [box(240, 1665)]}})
+    assert points(result, "P") == [[(0.24, 1.665)]]
+    assert [(severity, kind) for severity, kind, _ in access_findings(result)] == [
+        ("warning", "signal pin with one access point only")]
+
+
+@pytest.mark.parametrize("side", range(4))
+def test_li1_one_unit_short_of_the_mcon_gives_none(tmp_path, ours, side):
+    short = list(box(240, 1665))
+    short[side] += 1 if side < 2 else -1
+    result = access(tmp_path, ours, {"P": {"li1": [tuple(short)]}})
+    assert points(result, "P") == [[]]
+    [(severity, kind, measured)] = access_findings(result)
+    assert (severity, kind) == ("error", "signal pin with no access point")
+    assert "none of 1 crossings in every flip (1 li1 too small for the via)" in measured
+
+
+def test_li1_between_tracks_has_no_crossing(tmp_path, ours):
+    result = access(tmp_path, ours, {"P": {"li1": [(330, 1400, 630, 1900)]}})
+    [(severity, _, measured)] = access_findings(result)
+    assert severity == "error" and "none of 0 crossings" in measured
+    assert "no crossing within the extent of its shapes" in measured
+
+
+def test_two_points_are_clean_and_listed_in_um(tmp_path, ours):
+    result = access(tmp_path, ours, {"P": {"li1": [(155, 1210, 325, 1750)]}})
+    assert points(result, "P") == [[(0.24, 1.295), (0.24, 1.665)]]
+    assert result.findings == []
+    report = cell_report(result, "subcell", TEMPLATES / "subcell.toml")
+    assert "access points (um), alike in every flip:\n  P on li1: 2: (0.240, 1.295) (0.240, 1.665)" in report
+
+
+# MET1 PAD SPACING
+# The pad is 0.29 by 0.23 um either way round. Met1 to the right at 0.525 um keeps 0.14 um from the wide
+# pad and 0.17 um from the tall one; met1 above at 1.95 um keeps 0.14 um from the tall pad and 0.17 um from
+# the wide one. A point needs one pad of the two to keep the spacing.
+
+@pytest.mark.parametrize("right, top, expected", [(525, 1950, 1), (524, 1949, 0), (524, 1950, 1), (525, 1949, 1)])
+@pytest.mark.parametrize("owner", ["OBS", "pin"])
+def test_pad_at_the_spacing_and_one_unit_inside_it(tmp_path, ours, right, top, expected, owner):
+    neighbours = [(right, 1300, 900, 1900), (0, top, 450, 2300)]
+    pins = {"P": {"li1": [box(240, 1665)]}}
+    obstructions = None
+    if owner == "OBS":
+        obstructions = {"met1": neighbours}
+    else:
+        pins["Q"] = {"met1": neighbours}
+    result = access(tmp_path, ours, pins, obstructions)
+    assert len(points(result, "P")[0]) == expected
+    if not expected:
+        measured = next(measured for _, _, measured in access_findings(result) if "pin P" in measured)
+        assert "1 met1 pad too close to other met1" in measured
+
+
+def test_pad_over_a_rail_is_refused(tmp_path, ours):
+    result = access(tmp_path, ours, {"P": {"li1": [box(240, 185), box(240, 555)]}})
+    assert points(result, "P") == [[(0.24, 0.555)]]
+    assert "1 met1 pad too close to other met1" in access_findings(result)[0][2]
+
+
+# OBS
+
+@pytest.mark.parametrize("layer, obstruction, expected", [
+    ("li1", (200, 1600, 300, 1700), 0),          # over the mcon
+    ("li1", (325, 1580, 500, 1750), 1),          # touching the mcon at its right side
+    ("mcon", (155, 1580, 325, 1750), 0),
+    ("met1", (200, 1600, 300, 1700), 0),         # over the pad
+])
+def test_obs_over_the_only_point(tmp_path, ours, layer, obstruction, expected):
+    result = access(tmp_path, ours, {"P": {"li1": [box(240, 1665)]}}, {layer: [obstruction]})
+    assert len(points(result, "P")[0]) == expected
+    if not expected:
+        assert "error" == access_findings(result)[0][0]
+
+
+# PINS ON MET1
+# The crossing must lie in the pin's met1, its edge included, and under no met1 OBS.
+
+@pytest.mark.parametrize("met1, expected", [
+    ((100, 1600, 800, 1730), [(0.24, 1.665), (0.72, 1.665)]),
+    ((240, 1600, 720, 1665), [(0.24, 1.665), (0.72, 1.665)]),
+    ((241, 1600, 719, 1665), []),
+    ((240, 1600, 720, 1664), []),
+])
+def test_met1_pin_points_in_its_met1(tmp_path, ours, met1, expected):
+    result = access(tmp_path, ours, {"P": {"met1": [met1]}})
+    assert points(result, "P") == [expected]
+
+
+def test_met1_pin_point_under_obs(tmp_path, ours):
+    result = access(tmp_path, ours, {"P": {"met1": [(100, 1600, 800, 1730)]}}, {"met1": [(600, 1500, 800, 1800)]})
+    assert points(result, "P") == [[(0.24, 1.665)]]
+
+
+def test_pin_on_li1_and_met1_counts_a_crossing_once(tmp_path, ours):
+    result = access(tmp_path, ours, {"P": {"li1": [box(240, 1665)], "met1": [(100, 1600, 800, 1730)]}})
+    assert points(result, "P") == [[(0.24, 1.665), (0.72, 1.665)]]
+
+
+# FLIPS
+# With the li1 x tracks at 0.20 um, a two-site cell has tracks at 0.20 and 0.68 um in N and at 0.28 and
+# 0.76 um when mirrored. P has two points in N and one mirrored, Q the reverse; each is counted where it has
+# fewer.
+
+def test_least_count_over_flips_in_both_orders(tmp_path):
+    template = load_template(changed_template(tmp_path, lambda text: text.replace(
+        "li1_x_offset_um = 0.24", "li1_x_offset_um = 0.2")))
+    pins = {"P": {"li1": [box(200, 1665), box(680, 1665), box(280, 2035)]},
+            "Q": {"li1": [box(280, 1665), box(760, 1665), box(200, 2035)]}}
+    result = access(tmp_path, template, pins)
+    assert [frame.labels for frame in result.access.frames] == [("N", "FS"), ("FN", "S")]
+    assert points(result, "P") == [[(0.2, 1.665), (0.68, 1.665)], [(0.28, 2.035)]]
+    assert points(result, "Q") == [[(0.2, 2.035)], [(0.28, 1.665), (0.76, 1.665)]]
+    found = {measured.split(",")[0]: measured for _, _, measured in access_findings(result)}
+    assert "in FN/S" in found["pin P on li1"] and "(0.28, 2.035)" in found["pin P on li1"]
+    assert "in N/FS" in found["pin Q on li1"] and "(0.2, 2.035)" in found["pin Q on li1"]
+
+
+def test_site_that_is_no_whole_number_of_pitches_gives_a_frame_for_each_phase(tmp_path):
+    template = load_template(changed_template(tmp_path, lambda text: text.replace(
+        "li1_x_pitch_um = 0.48\nli1_x_offset_um = 0.24", "li1_x_pitch_um = 0.46\nli1_x_offset_um = 0.23")))
+    result = access(tmp_path, template, {"P": {"li1": [(0, 1210, 960, 1750)]}})
+    assert len(result.access.frames) > 4
+    assert all("phase" in label for frame in result.access.frames for label in frame.labels)
+    report = library_report([result], "t", [("template", "changed.toml")], ["access"])
+    assert "fall differently under flips or site offsets in 1 cell" in report
+
+
+# LIBRARY COUNTS
+
+def test_library_report_counts_pins_by_points(tmp_path, ours):
+    pins = {"NONE": {"li1": [(330, 1400, 630, 1900)]}, "ONE": {"li1": [box(240, 2405)]},
+            "TWO": {"li1": [(155, 470, 325, 1010)]}, "HIGH": {"met2": [(100, 1000, 300, 2000)]}}
+    result = access(tmp_path, ours, pins)
+    report = library_report([result], "t", [("template", "subcell.toml")], ["access"])
+    counts = dict(re.findall(r"^  (0|1|2 or more|not read) +(\d+)", report, re.M))
+    assert counts == {"0": "1", "1": "1", "2 or more": "1", "not read": "1"}
+    assert [item.line() for item in result.unmeasured] == [
+        "access: pin HIGH: on met2 alone, which the access check does not read"]
+    assert "alike in every flip, site and row of the 1 cell read" in report
+
+
+# INPUTS THAT CANNOT BE READ
+
+def test_pin_with_no_shape_could_not_run(tmp_path, ours):
+    result = audit_cell(case.library(ours, tmp_path, {"P": {}}), "t", ("access",))
+    assert result.errors == {"access": "signal pin P has no LEF shape on any layer"}
+
+
+def test_pin_with_no_shape_exits_2(tmp_path, ours):
+    case.library(ours, tmp_path / "cells", {"P": {}})
+    arguments = ["--template", str(TEMPLATES / "subcell.toml"), "--gds", str(tmp_path / "cells" / "t.gds"),
+                 "--lef", str(tmp_path / "cells" / "t.lef"), "--out", str(tmp_path / "out"), "--survey"]
+    assert main(arguments) == 2
+
+
+def test_odd_mcon_could_not_run(tmp_path):
+    template = load_template(changed_template(tmp_path, lambda text: text.replace("mcon_um = 0.17", "mcon_um = 0.171")))
+    result = audit_cell(case.library(template, tmp_path, {"P": {"li1": [box(240, 1665)]}}), "t", ("access",))
+    assert "even number of database units" in result.errors["access"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: re.sub(r"\[tracks\]\n(.*\n)*?source = .*\n", "", text), "no table [tracks]"),
+    (lambda text: text.replace("li1_x_offset_um = 0.24", "li1_x_offset_um = 0.48"), "less than the pitch"),
+    (lambda text: text.replace("met1_y_offset_um = 0.185", "met1_y_offset_um = -0.185"), "less than the pitch"),
+    (lambda text: re.sub(r"\n\[access\]\n(.*\n)*", "\n", text), "no table [access]"),
+    (lambda text: text.replace("met1_space_um = 0.14", "met1_space_um = 0"), "positive figure"),
+    (lambda text: text.replace('met1_space_rule = "m1.2"', 'met1_space_rule = ""'), "must name the kit rule"),
+    (lambda text: text.replace('met1_space_rule = "m1.2"\n', ""), "no key met1_space_rule"),
+    (lambda text: text.replace("li1_enclosure_um = 0", "li1_enclosure_um = -0.01"), "positive figure"),
+])
+def test_bad_access_template_fails(tmp_path, change, words):
+    with pytest.raises(TemplateError, match=re.escape(words)):
+        load_template(changed_template(tmp_path, change))
+
+
+def test_template_with_no_tracks_exits_2(tmp_path):
+    path = changed_template(tmp_path, lambda text: re.sub(r"\[tracks\]\n(.*\n)*?source = .*\n", "", text))
+    assert main(["--template", str(path), "--out", str(tmp_path / "out")]) == 2
+
+
+# A COUNT FROM THE COORDINATES
+# sky130_fd_sc_hd__nand2_1, pin A: LEF RECT 0.940 1.075 1.275 1.325 on li1, no OBS on li1, mcon or met1
+# near it. hd tracks: li1 x at 0.23 + 0.46 k, met1 y at 0.17 + 0.34 k; the cell is 1.38 um wide, so
+# x = 0.23, 0.69, 1.15 and y = 0.17, 0.51, 0.85, 1.19, 1.53, 1.87, 2.21, 2.55.
+# The mcon (0.17 um, li1 enclosure 0) needs its centre 0.085 um inside the RECT: x in [1.025, 1.19] and
+# y in [1.16, 1.24]. Only x = 1.15 and y = 1.19 fall there: one point, (1.15, 1.19). The pad at that point
+# reaches y = 1.19 + 0.145 = 1.335 at most, 1.145 um below the VPWR rail at 2.48, and x = 1.295 at most,
+# inside the 1.38 um cell with no other met1 in it.
+
+def test_hd_nand2_pin_a_against_its_coordinates(pdk_root):
+    template = load_template(TEMPLATES / f"{HD}.toml")
+    library = Library(template)
+    rect = (0.940, 1.075, 1.275, 1.325)
+    half = 0.17 / 2
+    xs = [round(0.23 + 0.46 * k, 3) for k in range(3)]
+    ys = [round(0.17 + 0.34 * k, 3) for k in range(8)]
+    by_hand = [(x, y) for x in xs for y in ys
+               if rect[0] + half <= x <= rect[2] - half and rect[1] + half <= y <= rect[3] - half]
+    assert by_hand == [(1.15, 1.19)]
+    cell = library.cell(f"{HD}__nand2_1")
+    shape = cell.pins["A"].shapes["li1"]
+    assert shape.count() == 1 and shape.is_box() and list(cell.pins["A"].shapes) == ["li1"]
+    assert [value / 1000 for value in (shape.bbox().left, shape.bbox().bottom, shape.bbox().right,
+                                       shape.bbox().top)] == list(rect)
+    result, _ = cell_access(cell, template)
+    pin = next(item for item in result.pins if item.name == "A")
+    assert [[(x / 1000, y / 1000) for x, y in frame] for frame in pin.points] == [by_hand]
+
+
+# OUR LIBRARY
+# Every signal pin of the committed LEF has two points or more in every flip.
+
+def test_our_library_has_two_points_on_every_pin_in_every_flip(ours):
+    gds = sorted(str(path) for path in (ROOT / "build" / "gds").glob("subcell__*.gds"))
+    lef = sorted(str(path) for path in LEF.glob("subcell__*.lef"))
+    if not gds:
+        require_file(ROOT / "build" / "gds" / "subcell__inv_1.gds")
+    library = Library(ours, gds, lef)
+    counted = 0
+    for name in library.cells:
+        result, _ = cell_access(library.cell(name), ours)
+        assert len(result.frames) == 1 and set(result.frames[0].labels) == {"N", "FN", "FS", "S"}
+        for pin in result.pins:
+            assert len(pin.least()[1]) >= 2, f"{name} {pin.name}: {pin.points}"
+            counted += 1
+        assert result.unread == []
+    assert counted >= 6

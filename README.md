@@ -2,7 +2,7 @@
 
 subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry-mux follows the GDI MUX (section 2, table 1), and the full-adder carry to come will follow the modified carry (section 3.1), of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
 
-The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails, lefgds, wells, implants, taps and abutment are built. lefgds compares each LEF pin and obstruction with the nets of the GDS, traced through the metals up to met5 and through poly, and finds shorted pins and isolated gates. abutment groups the side edges and row edges of every cell by profile and checks each pair of profiles once, side by side in every flip and across each rail at every site offset. Each finding is graded as an error, a warning or a note (the Audit kit note, section Severities). The access check comes in a later step.
+The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails, lefgds, wells, implants, taps, abutment and access are built. lefgds compares each LEF pin and obstruction with the nets of the GDS, traced through the metals up to met5 and through poly, and finds shorted pins and isolated gates. abutment groups the side edges and row edges of every cell by profile and checks each pair of profiles once, side by side in every flip and across each rail at every site offset. Each finding is graded as an error, a warning or a note (the Audit kit note, section Severities). access looks for the places where the router can land a via on each signal pin at the crossings of the li1 x and met1 y tracks, in every flip, and block/pin_access.py compares its points with the pin access of the routed block.
 
 ## Cells
 
@@ -33,7 +33,7 @@ On a fresh machine with the tools above, two commands set everything up and run 
 
 ```
 make          # venv, every GDS, LEF, extracted netlist and Liberty, the routed block and the audit, then signoff
-make test     # builds the GDS, LEF, extracted netlists and Liberty that the tests read, then runs pytest
+make test     # builds the GDS, LEF, extracted netlists, Liberty and routed block that the tests read, then runs pytest
 ```
 
 `make` installs the kit into `.venv`, so the command line tool is `.venv/bin/subcell-audit` (or plain `subcell-audit` after `. .venv/bin/activate`).
@@ -93,6 +93,7 @@ To audit a library of your own, copy the template nearest to it (templates/sky13
 - `note`, to words of its own. The library report prints the note with its inputs, and the hs template's note describes the sky130hs platform's merged LEF.
 - `gds` and `lef`, to the library's files, and the row's figures, each with the rule or file that it comes from.
 - `[wells] band_um`, the `[[implants.profile]]` tables, `[taps] cells` and each `reach_um` of `[abutment]`, to the library's nwell band and implant profiles at the side edges, its tap cells and how far its shapes lie past a cell edge. A shape past an edge by more than its reach is an error, because the abutment check reads no farther.
+- `[tracks]`, to the li1 x and met1 y tracks of the library's platform (its make_tracks.tcl), and `[access]`, to the mcon and met1 rules of its technology LEF's L1M1_PR via, which the access check uses to find each pin's access points.
 
 The template must give every layer that a rule reads, and a layer key that is missing or empty is refused (exit 2). The Audit kit note lists every key (section Template). The `gds` and `lef` paths of a template may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder. Any other variable in them is refused (exit 2). `--gds` and `--lef` replace the template's files. Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
 
@@ -124,7 +125,7 @@ A new cell NAME touches these files:
 | src/subcell_audit/ | the audit kit and the `subcell` PCell library |
 | benches/ | the hold bench of the carry-mux and its sweep of restoring forms, in ngspice |
 | char/ | the characteriser, its cell table and grid, and the Liberty and Verilog writers |
-| block/ | the netlist generator, SDC, flow configuration and platform copy of the routed block |
+| block/ | the netlist generator, SDC, flow configuration and platform copy of the routed block, its report and the comparison of its pin access with the audit's |
 | lib/, verilog/ | committed Liberty and Verilog views, written by char/ |
 | scripts/ | the Magic script that writes LEF, and the timing of the audit survey |
 | lef/ | committed LEF views |
