@@ -10,13 +10,12 @@ from pathlib import Path
 import klayout.db as db
 
 from subcell_audit.checks import CheckError
-from subcell_audit.checks.access import cell_access
+from subcell_audit.checks.access import FLIPS, cell_access
 from subcell_audit.library import AuditError, Library
 from subcell_audit.template import TemplateError, load_template
 
 HERE = Path(__file__).resolve().parent
 DATABASE = Path("results") / "sky130hs" / "subcell_demo" / "base" / "6_final.odb"
-MIRRORED = {"N": (False, False), "FN": (True, False), "FS": (False, True), "S": (True, True)}
 
 
 class CompareError(Exception):
@@ -43,7 +42,7 @@ def dump(database, out):
 def oriented(point, orientation, width, height):
     """A point of the master's frame in the frame of the placed instance, from its lower left; the map is its
     own inverse."""
-    mirror_x, mirror_y = MIRRORED[orientation]
+    mirror_x, mirror_y = FLIPS[orientation]
     x, y = point
     return (width - x if mirror_x else x, height - y if mirror_y else y)
 
@@ -69,7 +68,7 @@ def compare(dumped, library, template):
     per_um = dumped["dbu_per_um"]
     classes = {}
     for instance in dumped["instances"]:
-        if instance["orientation"] not in MIRRORED:
+        if instance["orientation"] not in FLIPS:
             raise CompareError(f"{instance['name']}: orientation {instance['orientation']} is no flip of a row")
         if instance["pins"]:
             classes.setdefault((instance["master"], instance["orientation"]), []).append(instance)

@@ -102,7 +102,7 @@ A pin with no point is an error and a pin with one point a warning, which names 
 
 The check is stricter than the router. TritonRoute also lands off the tracks (half-track, centre and enclosure-driven points), so a pin with no point here is often still routed. The check asks whether the pin can be reached where the routing grid lies, which is what a dense block needs.
 
-Two second opinions stand beside the check. tests/test_audit_access.py counts the points of hd nand2_1's pin A by hand from its LEF rectangle and the hd track figures, one point at (1.15, 1.19) um, and compares that with the check's list. block/pin_access.py reads every access point that the detailed router stored in subcell_demo's 6_final.odb (through ``openroad -python``) and each instance's preferred points, and compares them with the check's points for the same master and orientation. A pin that the router reached and the check finds unreachable, or the reverse, and a track crossing that the router uses and the check refuses, are disagreements. The comparison runs in ``make test``.
+Two second opinions stand beside the check. tests/test_audit_access.py counts the points of hd nand2_1's pin A from its LEF rectangle and the hd track figures, in arithmetic written out in the test, one point at (1.15, 1.19) um, and compares that with the check's list. block/pin_access.py reads every access point that the detailed router stored in subcell_demo's 6_final.odb (through ``openroad -python``) and each instance's preferred points, and compares them with the check's points for the same master and orientation. A pin that the router reached and the check finds unreachable, or the reverse, and a track crossing that the router uses and the check refuses, are disagreements. The comparison runs in ``make test``.
 
 On the block built from the working tree of issue 18, the comparison read four classes (inv_1 and carrymux_1, each in N and FS) with 12 signal pins on a net. The router reached all 12. Of its 52 points, 50 lie on track crossings and the check lists all 50, and 2 lie off the tracks (inv_1's A at x 0.96 um, between its two points). The router found 50 of the check's 54 points, because it stops looking once a pin has enough (the carry-mux's C at 2.16 and 2.64 um in both orientations). No disagreement remained. The first run had two, the carry-mux's C at (1.68, 1.295) um on met1 in N and FS, which the check's first reading of met1 pins refused (doc/design_review.rst, section Audit access). The block places no cell in FN or S, so those orientations are compared only once the crowded block of plan step 7 places them.
 
@@ -557,7 +557,7 @@ The access check counts the signal pins by their points in the library report. h
 - hd inv_1, Y (error): li1 from x 0.72 to 1.05 um, between the tracks at 0.69 and 1.15 um.
 - hd dfrbp_1, Q (error): li1 from x 8.6 to 9.005 um. The track at 8.97 um needs li1 to 9.055 um for the mcon, so all six crossings on it are refused.
 - hd lpflow_lsbuf_lh_isowell_4, A (error): li1 from x 2.97 to 3.29 um, and the track at 2.99 um needs li1 from 2.905 um.
-- hd nand2_1, A (warning): the one point (1.15, 1.19) um, the same as the count by hand in tests/test_audit_access.py.
+- hd nand2_1, A (warning): the one point (1.15, 1.19) um, the same as the count from the coordinates in tests/test_audit_access.py.
 - hd a21oi_1, A2 (warning): li1 1.445 to 1.74 by 0.995 to 1.325 um holds the mcon at (1.61, 1.19) um alone. At y 0.85 and 1.53 um the li1 ends 0.23 and 0.12 um short.
 - hd ebufn_2, TE_B (warning): the crossing (1.15, 1.19) um lies under the met1 strap of OBS from x 0.085 to 3.61 um at y 1.12 to 1.26 um, so its pad would short, and the pad at (1.15, 0.85) um keeps 0.155 um from the strap laid along x but only 0.125 um laid along y, so one pad of the two fits.
 - hs xor3_1, B (error, the only hs pin with no point): li1 4.92 to 5.25 by 1.35 to 1.78 um holds the mcon at (5.04, 1.665) um, but the OBS met1 from x 2.975 to 5.665 um at y 1.55 to 1.78 um runs over it.

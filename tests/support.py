@@ -68,6 +68,18 @@ def load_case(name):
     return module
 
 
+# TEMPLATES
+
+def changed_template(tmp_path, change, name="subcell.toml"):
+    """A copy of a template of templates/ with change applied to its text; a change that does not apply fails."""
+    text = require_file(ROOT / "templates" / name).read_text()
+    changed = change(text)
+    assert changed != text, "the change did not apply to the template"
+    path = tmp_path / "changed.toml"
+    path.write_text(changed)
+    return path
+
+
 # CELL LAYOUTS
 
 def load_layout_module(name):

@@ -13,7 +13,7 @@ from subcell_audit.cli import main
 from subcell_audit.library import Library
 from subcell_audit.nets import Nets, drawn_layers
 from subcell_audit.template import TemplateError, load_template
-from support import CASES, ROOT, require_file
+from support import CASES, ROOT, changed_template, require_file
 
 TEMPLATES = ROOT / "templates"
 WIDTH = 960                         # two sites of our template, in database units
@@ -332,8 +332,8 @@ def poly_join_lef():
     text = lef_text()
     return text.replace("      LAYER li1 ;\n        RECT 0.155 1.000 0.370 1.750 ;",
                         "      LAYER met1 ;\n        RECT 0.150 0.950 0.810 1.550 ;").replace(
-        "END t\n", "  OBS\n    LAYER li1 ;\n      RECT 0.155 1.000 0.370 1.750 ;\n      RECT 0.200 1.750 0.370 1.850 ;\n"
-                   "      RECT 0.590 1.000 0.760 1.850 ;\n  END\nEND t\n")
+        "END t\n", "  OBS\n    LAYER li1 ;\n      RECT 0.155 1.000 0.370 1.750 ;\n"
+                   "      RECT 0.200 1.750 0.370 1.850 ;\n      RECT 0.590 1.000 0.760 1.850 ;\n  END\nEND t\n")
 
 
 def test_pin_joined_through_poly_is_a_note(tmp_path, ours):
@@ -480,13 +480,6 @@ def test_hs_grid_in_whole_database_units(flow_home):
 
 # TEMPLATES
 
-def write_template(tmp_path, change):
-    text = (TEMPLATES / "subcell.toml").read_text()
-    path = tmp_path / "bad.toml"
-    path.write_text(change(text))
-    return path
-
-
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace('kit = "sky130A"', 'kit = "nokit"'), "not under $PDK_ROOT"),
     (lambda text: text.replace("manufacturing_um = 0.005\n", ""), "no key manufacturing_um"),
@@ -512,7 +505,7 @@ def write_template(tmp_path, change):
 ])
 def test_bad_template_fails(tmp_path, change, words):
     with pytest.raises(TemplateError, match=re.escape(words) if words else None):
-        load_template(write_template(tmp_path, change))
+        load_template(changed_template(tmp_path, change))
 
 
 # COMMAND LINE
@@ -595,7 +588,7 @@ def test_bad_template_exits_2(tmp_path, kind):
 
 
 def test_template_without_its_pin_layers_exits_2(tmp_path):
-    path = write_template(tmp_path, lambda text: re.sub(r'pin = "\d+/16"\n', "", text))
+    path = changed_template(tmp_path, lambda text: re.sub(r'pin = "\d+/16"\n', "", text))
     assert main(["--template", str(path), "--out", str(tmp_path / "out")]) == 2
 
 

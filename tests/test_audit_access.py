@@ -8,7 +8,7 @@ from subcell_audit.cli import main
 from subcell_audit.library import Library
 from subcell_audit.report import cell_report, library_report
 from subcell_audit.template import TemplateError, load_template
-from support import LEF, ROOT, load_case, require_file
+from support import LEF, ROOT, changed_template, load_case, require_file
 
 TEMPLATES = ROOT / "templates"
 HD = "sky130_fd_sc_hd"
@@ -20,15 +20,6 @@ box = case.mcon_box
 @pytest.fixture(scope="module")
 def ours():
     return load_template(TEMPLATES / "subcell.toml")
-
-
-def changed_template(tmp_path, change):
-    text = (TEMPLATES / "subcell.toml").read_text()
-    changed = change(text)
-    assert changed != text, "the change did not apply to the template"
-    path = tmp_path / "changed.toml"
-    path.write_text(changed)
-    return path
 
 
 def access(tmp_path, template, pins, obstructions=None, width=960):

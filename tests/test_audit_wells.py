@@ -7,7 +7,7 @@ from subcell_audit.audit import abut, audit_cell
 from subcell_audit.cli import main
 from subcell_audit.library import Library
 from subcell_audit.template import TemplateError, load_template
-from support import ROOT, load_case, require_file
+from support import ROOT, changed_template, load_case, require_file
 
 TEMPLATES = ROOT / "templates"
 HD = "sky130_fd_sc_hd"
@@ -22,15 +22,6 @@ copies = load_case("audit_copies")
 @pytest.fixture(scope="module")
 def ours():
     return load_template(TEMPLATES / "subcell.toml")
-
-
-def write_template(tmp_path, change):
-    text = (TEMPLATES / "subcell.toml").read_text()
-    changed = change(text)
-    assert changed != text, "the change did not apply to the template"
-    path = tmp_path / "changed.toml"
-    path.write_text(changed)
-    return path
 
 
 def audit(tmp_path, template, shapes, checks=CELL_CHECKS, rows=1, name="t"):
@@ -180,8 +171,8 @@ def test_tap_profile_of_two_intervals_to_the_unit(tmp_path, ours, nsdm_bottom, f
 @pytest.mark.parametrize("hvtp_top, found", [(3140, 0), (3100, 0), (3099, 2)])
 def test_profile_end_given_as_a_range(tmp_path, ours, hvtp_top, found):
     """The logic profile's hvtp top widened to the range 3.1 to 3.14 um in a copy of the template."""
-    path = write_template(tmp_path, lambda text: text.replace("hvtp = [[1.66, 3.14]]",
-                                                              "hvtp = [[1.66, [3.1, 3.14]]]", 1))
+    path = changed_template(tmp_path, lambda text: text.replace("hvtp = [[1.66, 3.14]]",
+                                                                "hvtp = [[1.66, [3.1, 3.14]]]", 1))
     shapes = drawing.cut(drawing.logic(), "hvtp", 0, hvtp_top, WIDTH, 3140)
     result = audit(tmp_path, load_template(path), shapes)
     assert kinds(result, "implants") == ["implant profile at a side edge outside the allowed set"] * found
@@ -199,8 +190,8 @@ P_TAP = {"tap": (240, 230, 720, 630), "implant": (190, 180, 770, 680), "licon": 
 
 @pytest.fixture
 def tap_template(tmp_path):
-    return load_template(write_template(tmp_path, lambda text: text.replace('cells = ["subcell__tap_1"]',
-                                                                            'cells = ["t"]')))
+    return load_template(changed_template(tmp_path, lambda text: text.replace('cells = ["subcell__tap_1"]',
+                                                                              'cells = ["t"]')))
 
 
 def tap_cell(parts, n_strap=N_TAP["strap"]):
@@ -565,14 +556,14 @@ BAD_TEMPLATES = [
 @pytest.mark.parametrize("change, words", BAD_TEMPLATES)
 def test_bad_template_fails(tmp_path, change, words):
     with pytest.raises(TemplateError, match=re.escape(words)):
-        load_template(write_template(tmp_path, change))
+        load_template(changed_template(tmp_path, change))
 
 
 @pytest.mark.parametrize("change, words", [case for case in BAD_TEMPLATES if case[1] in (
     "no table [wells]", "[abutment.psdm]: no key space_um",
     "profile 2.nsdm: intervals must rise within the row without overlap")])
 def test_bad_template_exits_2(tmp_path, change, words):
-    assert main(["--template", str(write_template(tmp_path, change)), "--out", str(tmp_path / "out")]) == 2
+    assert main(["--template", str(changed_template(tmp_path, change)), "--out", str(tmp_path / "out")]) == 2
 
 
 # FIGURES THAT ARE NO WHOLE NUMBER OF DATABASE UNITS
@@ -583,7 +574,7 @@ def test_bad_template_exits_2(tmp_path, change, words):
     (with_key("abutment.psdm", "space_um", 0.3805), "abutment", 0.3805),
 ])
 def test_figure_off_the_database_unit_stops_its_check(tmp_path, change, check, figure):
-    path = write_template(tmp_path, change)
+    path = changed_template(tmp_path, change)
     library = drawing.library(load_template(path), tmp_path / "cells", {"t": (drawing.logic(), WIDTH, 1)})
     assert main(["--template", str(path), "--gds", *library.gds_files, "--lef", *library.lef_files,
                  "--out", str(tmp_path / "out"), "--survey"]) == 2

@@ -4,10 +4,10 @@ from math import gcd
 import klayout.db as db
 
 from subcell_audit.checks import CheckError, Finding, Unmeasured, um
+from subcell_audit.checks.lefgds import SUPPLY_USES
 from subcell_audit.library import AuditError
 
 NAME = "access"
-SUPPLY_USES = ("POWER", "GROUND")
 READ_LAYERS = ("li1", "met1")
 FLIPS = {"N": (False, False), "FN": (True, False), "FS": (False, True), "S": (True, True)}   # x, y mirrored
 REASONS = ("li1 too small for the via", "via under OBS", "met1 pad too close to other met1",
@@ -161,7 +161,7 @@ def reach(rules, shapes, others, obstructions, frame):
         box = shape.bbox()
         for x in (x for x in frame.xs if box.left <= x <= box.right):
             for y in (y for y in frame.ys if box.bottom <= y <= box.top):
-                if reasons.get((x, y), "") is None:
+                if (x, y) in reasons and reasons[(x, y)] is None:
                     continue
                 reason = refusal(rules, layer, shape, others, obstructions, x, y)
                 if reason is None or (x, y) not in reasons:
