@@ -56,9 +56,10 @@ def shown(points, per_um):
     return " ".join(f"({x / per_um:.3f}, {y / per_um:.3f})" for x, y in sorted(points)) or "none"
 
 
-def on_track(point, tracks):
-    x_pitch, x_offset, y_pitch, y_offset = tracks
-    return (point[0] - x_offset) % x_pitch == 0 and (point[1] - y_offset) % y_pitch == 0
+def on_tracks(point, frame, orientation, width, height):
+    """The point lies on a track crossing of the access check's frame for the orientation."""
+    x, y = oriented(point, orientation, width, height)
+    return x in frame.xs and y in frame.ys
 
 
 def compare(dumped, library, template):
@@ -90,10 +91,8 @@ def compare(dumped, library, template):
             except CheckError as error:
                 raise CompareError(f"{master}: the access check could not run: {error}") from None
             width, height = (cell.dbu_of(value) for value in cell.macro.size)
-            tracks = tuple(cell.dbu_of(template.tracks[key]) for key in (
-                "li1_x_pitch_um", "li1_x_offset_um", "met1_y_pitch_um", "met1_y_offset_um"))
-            cells[master] = (cell, access, width, height, tracks)
-        cell, access, width, height, tracks = cells[master]
+            cells[master] = (cell, access, width, height)
+        cell, access, width, height = cells[master]
         frame = next((index for index, item in enumerate(access.frames) if orientation in item.labels), None)
         if frame is None:
             raise CompareError(f"{master}: the access check has no frame for {orientation} alone, so its tracks "
@@ -112,7 +111,7 @@ def compare(dumped, library, template):
                      and on_pin(cell, pin.name, point[2], oriented(point[:2], orientation, width, height))}
             router = found | preferred
             reached = all(instance["pins"][pin.name]["preferred"] for instance in placed)
-            tracked = {point for point in router if on_track(point, tracks)}
+            tracked = {point for point in router if on_tracks(point, access.frames[frame], orientation, width, height)}
             totals["pins"] += 1
             totals["reached"] += reached
             totals["router on track"] += len(tracked)

@@ -258,11 +258,8 @@ def test_hd_nand2_pin_a_against_its_coordinates(pdk_root):
 # Every signal pin of the committed LEF has two points or more in every flip.
 
 def test_our_library_has_two_points_on_every_pin_in_every_flip(ours):
-    gds = sorted(str(path) for path in (ROOT / "build" / "gds").glob("subcell__*.gds"))
-    lef = sorted(str(path) for path in LEF.glob("subcell__*.lef"))
-    if not gds:
-        require_file(ROOT / "build" / "gds" / "subcell__inv_1.gds")
-    library = Library(ours, gds, lef)
+    require_file(ROOT / "build" / "gds" / "subcell__inv_1.gds")
+    library = Library(ours, [str(ROOT / "build" / "gds" / "subcell__*.gds")], [str(LEF / "subcell__*.lef")])
     counted = 0
     for name in library.cells:
         result, _ = cell_access(library.cell(name), ours)
