@@ -37,7 +37,7 @@ Checks
      - two edges of the library that, side by side in any flip or across a rail against the mirrored row at any whole-site offset, leave a gap or notch narrower than a layer's spacing rule or a piece narrower than its width rule
      - ``abutment.LAYER``
    * - access
-     - a signal pin with no access point, or with one only, at the crossings of the li1 x tracks and the met1 y tracks, in the placement where it has the fewest
+     - a signal pin with no on-track access point, or with one only, at the crossings of the li1 x tracks and the met1 y tracks, in the placement where it has the fewest
      - ``tracks``, ``access``
 
 The boundary is the box on the first of the template's boundary layers that the cell carries. Every other boundary layer that the cell carries must hold the same box. A cell with no boundary layer at all cannot be checked, which is an error. The off-grid vertices of mask layers and of all other layers are two findings, so that a poly vertex is never hidden behind a pin marker of the same cell (DR-26). The template lists the mask layers.
@@ -90,17 +90,21 @@ The router reaches a pin on li1 through an mcon, whose met1 pad then carries the
 
 A crossing is an access point of a pin on li1 where all of these hold:
 
-- an mcon of the template's size (ct.1_a and ct.1_b, 0.17 um) centred on it lies inside the pin's li1 with the li1 enclosure (ct.4, 0 um);
-- the mcon overlaps no li1 or mcon OBS;
+- it lies on the pin's li1, its edge included;
+- the mcon (ct.1_a and ct.1_b, 0.17 um) overlaps no mcon OBS, and the via's li1 pad (the mcon with the li1 enclosure of ct.4, 0 um) overlaps no li1 OBS;
+- the li1 pad keeps li.3 (0.17 um) to the li1 of every other pin, rails included, and to li1 OBS;
+- the pin's li1 joined with the pad has no li.1 or li.3 error (width 0.17 um, spacing 0.17 um, notches included) that the pin's li1 alone does not have;
 - a met1 pad around the mcon keeps the met1 spacing (m1.2, 0.14 um, euclidian) to every other met1 of the macro, rails and OBS included. The pad reaches 0.06 um past the mcon at two opposite sides (m1.5) and 0.03 um at the other two (791_m1.4), either way round, which is the L1M1_PR via of the technology LEF (0.29 by 0.23 um), and one of the two must fit.
 
-A crossing is an access point of a pin on met1 where it lies inside the pin's met1, its edge included, and outside met1 OBS. A pin on both layers counts each crossing once. A signal pin is every pin whose USE is not POWER or GROUND. A pin on other layers alone (the met2 to met5 of hd's probe cells) is a rule not measured, and a signal pin with no LEF shape at all stops the check on that cell.
+The li1 pad may reach past the pin's edge, as the router's via does. The router was seen to reach 0.005 to 0.06 um past a pin of the kit, and the rule admits up to half the pad (0.085 um), on a crossing that lies on the pin's edge (DR-37). A pad that reaches past the pin can leave a slit beside the pin's own li1. On hd fa_2 the crossing (5.75, 1.87) um of CIN lies on the pin, and its pad, 0.005 um past the pin's left edge, leaves a notch of 0.10 um above the pin's arm at y 1.685 um, so that crossing is refused (DR-36).
+
+A crossing is an access point of a pin on met1 where it lies on the pin's met1, its edge included, and on no met1 OBS. No via is needed there (DR-35). A pin on both layers counts each crossing once. A signal pin is every pin whose USE is not POWER or GROUND. A pin on other layers alone (the met2 to met5 of hd's probe cells) is a rule not measured, and a signal pin with no LEF shape at all stops the check on that cell.
 
 The tracks are counted from the origin of the row, as in a block whose core origin lies a whole number of pitches from the die origin (subcell_demo's core starts at 9.6 and 9.99 um, 20 and 27 pitches). A cell sits a whole number of sites along its row and in a row that is mirrored or not. The check works out where the tracks fall in the cell's own frame for each flip and, where the site or row is no whole number of pitches, for each offset, and it counts each pin where it has the fewest points. On our 0.48 um site and 3.33 um row (9 met1 pitches) the li1 x tracks lie at 0.24 um from each side edge and the met1 y tracks at 0.185 um from the row edges, so a point stays on the tracks in every flip. The same holds for hd and hs, and the library report says so, or names the cells where it does not hold.
 
-A pin with no point is an error and a pin with one point a warning, which names the point. Each finding gives the crossings within the extent of the pin's shapes and why each was refused. The cell report lists each signal pin's points in um, and the library report counts the pins with none, one, and two or more. ``make audit`` fails on a warning in our library, so every signal pin of ours has two points or more.
+A pin with no point is an error and a pin with one point a warning, which names the point. Each finding counts the crossings within the extent of the pin's shapes and why each was refused. A pin with no point also names the crossing nearest to its shapes and what fails there, or how far off the pin that crossing lies. The cell report lists each signal pin's points in um, and the library report counts the pins with none, one, and two or more. ``make audit`` fails on a warning in our library, so every signal pin of ours has two points or more.
 
-The check is stricter than the router. TritonRoute also lands off the tracks (half-track, centre and enclosure-driven points), so a pin with no point here is often still routed. The check asks whether the pin can be reached where the routing grid lies, which is what a dense block needs.
+The check is stricter than the router. TritonRoute also lands off the tracks (half-track, centre and enclosure-driven points), so a pin with no on-track point is often still routed, and the finding says "no on-track access point" for that reason. The check asks whether the pin can be reached where the routing grid lies, which is what a dense block needs.
 
 Two second opinions stand beside the check. tests/test_audit_access.py counts the points of hd nand2_1's pin A from its LEF rectangle and the hd track figures, in arithmetic written out in the test, one point at (1.15, 1.19) um, and compares that with the check's list. block/pin_access.py reads every access point that the detailed router stored in subcell_demo's 6_final.odb (through ``openroad -python``) and each instance's preferred points, and compares them with the check's points for the same master and orientation. A pin that the router reached and the check finds unreachable, or the reverse, and a track crossing that the router uses and the check refuses, are disagreements. The comparison runs in ``make test``.
 
@@ -338,11 +342,11 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors and fro
      - error
      - a cell and its neighbour in the mirrored row fail the kit's DRC
    * - access
-     - signal pin with no access point
+     - signal pin with no on-track access point
      - error
      - the router cannot reach the pin on the routing grid, and a dense block may leave it unrouted
    * - access
-     - signal pin with one access point only
+     - signal pin with one on-track access point only
      - warning
      - a neighbour's route over that one crossing leaves the pin unreachable
 
@@ -374,7 +378,7 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
    * - ``[tracks]``
      - the li1 x and met1 y track pitches and offsets, from the origin of the row; an offset is less than its pitch
    * - ``[access]``
-     - the mcon's width (``mcon_um``), the li1 enclosure of it, the met1 enclosure at two sides and at the other two (``met1_enclosure_um``, ``met1_end_enclosure_um``) and the met1 spacing, each with the kit's rule name in the key ending ``_rule``
+     - the mcon's width (``mcon_um``), the li1 enclosure of it, the li1 width and spacing that the pin's li1 keeps with the via's li1 pad (``li1_width_um``, ``li1_space_um``), the met1 enclosure at two sides and at the other two (``met1_enclosure_um``, ``met1_end_enclosure_um``) and the met1 spacing, each with the kit's rule name in the key ending ``_rule``
    * - ``[rails.li1]``, ``[rails.met1]``
      - each rail's least width
    * - ``[layers.poly]``
@@ -589,7 +593,7 @@ Four planted faults prove the checks in ``signoff run``. Each is a patch applied
      - error wells: nwell gap at a side edge
    * - no_access
      - cuts the pin A of subcell__inv_1 back to the li1 of its poly contact, in the cell's generator, with the LEF rebuilt from it; the contact's li1 holds an mcon on the li1 x track at 0.72 um but on no met1 y track
-     - error access: signal pin with no access point
+     - error access: signal pin with no on-track access point
 
 Cases on copies of kit cells
 ----------------------------

@@ -1,9 +1,10 @@
 import re
 
+import klayout.db as db
 import pytest
 
 from subcell_audit.audit import audit_cell
-from subcell_audit.checks.access import cell_access
+from subcell_audit.checks.access import LI1_PAD_NOTCH, Surroundings, cell_access, li1_refusal, via
 from subcell_audit.cli import main
 from subcell_audit.library import Library
 from subcell_audit.report import cell_report, library_report
@@ -39,32 +40,41 @@ def access_findings(result):
 
 
 # LI1 AROUND THE MCON
-# The pin's li1 is exactly the mcon at the crossing (0.24, 1.665) um, its only crossing, or one unit short of
-# it at one side.
+# The pin's li1 is exactly the mcon at the crossing (0.24, 1.665) um, its only crossing, or short of it at one
+# side, so that the via's li1 pad reaches past the pin there.
 
 def test_li1_exactly_the_mcon_gives_one_point(tmp_path, ours):
     result = access(tmp_path, ours, {"P": {"li1": [box(240, 1665)]}})
     assert points(result, "P") == [[(0.24, 1.665)]]
     assert [(severity, kind) for severity, kind, _ in access_findings(result)] == [
-        ("warning", "signal pin with one access point only")]
+        ("warning", "signal pin with one on-track access point only")]
 
 
+@pytest.mark.parametrize("short", [1, 5, 85])
 @pytest.mark.parametrize("side", range(4))
-def test_li1_one_unit_short_of_the_mcon_gives_none(tmp_path, ours, side):
-    short = list(box(240, 1665))
-    short[side] += 1 if side < 2 else -1
-    result = access(tmp_path, ours, {"P": {"li1": [tuple(short)]}})
-    assert points(result, "P") == [[]]
-    [(severity, kind, measured)] = access_findings(result)
-    assert (severity, kind) == ("error", "signal pin with no access point")
-    assert "none of 1 crossings in every flip (1 li1 too small for the via)" in measured
+def test_pad_past_the_pin_edge_is_a_point(tmp_path, ours, side, short):
+    li1 = list(box(240, 1665))
+    li1[side] += short if side < 2 else -short
+    result = access(tmp_path, ours, {"P": {"li1": [tuple(li1)]}})
+    assert points(result, "P") == [[(0.24, 1.665)]]
+
+
+@pytest.mark.parametrize("left, expected", [(240, [(0.24, 1.665)]), (241, [])])
+def test_crossing_on_the_pin_edge_and_one_unit_off_it(tmp_path, ours, left, expected):
+    result = access(tmp_path, ours, {"P": {"li1": [(left, 1500, 600, 1830)]}})
+    assert points(result, "P") == [expected]
+    if not expected:
+        [(severity, kind, measured)] = access_findings(result)
+        assert (severity, kind) == ("error", "signal pin with no on-track access point")
+        assert "none of 0 crossings in its extent" in measured
+        assert "nearest crossing (0.24, 1.665) um lies 0.001 um off the pin's li1" in measured
 
 
 def test_li1_between_tracks_has_no_crossing(tmp_path, ours):
     result = access(tmp_path, ours, {"P": {"li1": [(330, 1400, 630, 1900)]}})
     [(severity, _, measured)] = access_findings(result)
-    assert severity == "error" and "none of 0 crossings" in measured
-    assert "no crossing within the extent of its shapes" in measured
+    assert severity == "error" and "none of 0 crossings in its extent in every flip (none)" in measured
+    assert "nearest crossing (0.24, 1.665) um lies 0.09 um off the pin's li1" in measured
 
 
 def test_two_points_are_clean_and_listed_in_um(tmp_path, ours):
@@ -73,6 +83,63 @@ def test_two_points_are_clean_and_listed_in_um(tmp_path, ours):
     assert result.findings == []
     report = cell_report(result, "subcell", TEMPLATES / "subcell.toml")
     assert "access points (um), alike in every flip:\n  P on li1: 2: (0.240, 1.295) (0.240, 1.665)" in report
+
+
+# LI1 PAD AGAINST THE PIN'S OWN LI1
+# P runs up the li1 x track at 0.24 um on its left edge from y 1.30 um, with an arm to the cell's left edge
+# below. The pad at (0.24, 2.035) um reaches 0.085 um left of the pin, and its bottom edge at y 1.95 um faces
+# the arm's top. A gap of 0.165 um there is a notch under li.3; 0.17 um is clean. (0.24, 1.665) um lies inside
+# the pin and is a point in both.
+
+@pytest.mark.parametrize("arm_top, expected", [
+    (1785, [(0.24, 1.665)]),
+    (1780, [(0.24, 1.665), (0.24, 2.035)]),
+])
+def test_pad_notch_to_the_pins_own_li1(tmp_path, ours, arm_top, expected):
+    result = access(tmp_path, ours, {"P": {"li1": [(240, 1300, 600, 2400), (0, 1300, 240, arm_top)]}})
+    assert points(result, "P") == [expected]
+    if len(expected) == 1:
+        measured = access_findings(result)[0][2]
+        assert "1 li1 pad makes a width or spacing error with the pin's li1" in measured
+
+
+def test_width_error_of_the_pin_alone_is_not_held_against_the_pad(tmp_path, ours):
+    result = access(tmp_path, ours, {"P": {"li1": [(200, 1300, 365, 2100)]}})
+    assert points(result, "P") == [[(0.24, 1.665), (0.24, 2.035)]]
+
+
+def test_hd_fa_2_cin_pad_leaves_a_notch(pdk_root):
+    template = load_template(TEMPLATES / f"{HD}.toml")
+    cell = Library(template).cell(f"{HD}__fa_2")
+    rules = via(cell, template)
+    li1 = cell.pins["CIN"].shapes["li1"].merged()
+    around = Surroundings(li1, db.Region(), db.Region(), db.Region(), db.Region(), db.Region(), db.Region())
+    assert li1_refusal(rules, around, 5750, 1870) == (LI1_PAD_NOTCH, 100)
+    result, _ = cell_access(cell, template)
+    pin = next(item for item in result.pins if item.name == "CIN")
+    assert (5750, 1870) not in pin.points[0]
+
+
+# LI1 PAD AGAINST OTHER PINS AND OBS
+# P's top edge holds the crossing (0.24, 1.665) um, so the pad reaches 0.085 um above it, to y 1.75 um. The
+# li1 above starts 0.165 or 0.17 um higher.
+
+@pytest.mark.parametrize("bottom, expected", [(1915, 0), (1920, 1)])
+@pytest.mark.parametrize("owner", ["OBS", "pin"])
+def test_pad_at_the_li1_spacing_and_one_step_inside_it(tmp_path, ours, bottom, expected, owner):
+    neighbour = [(0, bottom, 700, 2300)]
+    pins = {"P": {"li1": [(100, 1400, 600, 1665)]}}
+    obstructions = None
+    if owner == "OBS":
+        obstructions = {"li1": neighbour}
+    else:
+        pins["Q"] = {"li1": neighbour}
+    result = access(tmp_path, ours, pins, obstructions)
+    assert len(points(result, "P")[0]) == expected
+    if not expected:
+        measured = next(measured for _, _, measured in access_findings(result) if "pin P" in measured)
+        assert "1 li1 pad too close to another pin or OBS" in measured
+        assert "li1: li1 pad too close to another pin or OBS (0.165 um)" in measured
 
 
 # MET1 PAD SPACING
@@ -100,14 +167,23 @@ def test_pad_at_the_spacing_and_one_unit_inside_it(tmp_path, ours, right, top, e
 def test_pad_over_a_rail_is_refused(tmp_path, ours):
     result = access(tmp_path, ours, {"P": {"li1": [box(240, 185), box(240, 555)]}})
     assert points(result, "P") == [[(0.24, 0.555)]]
-    assert "1 met1 pad too close to other met1" in access_findings(result)[0][2]
+    assert "1 li1 pad too close to another pin or OBS" in access_findings(result)[0][2]
+
+
+def test_met1_pad_alone_too_close_is_refused(tmp_path, ours):
+    result = access(tmp_path, ours, {"P": {"li1": [box(240, 555)]}}, {"met1": [(0, 700, 960, 900)]})
+    assert points(result, "P") == [[]]
+    measured = access_findings(result)[0][2]
+    assert "1 met1 pad too close to other met1" in measured
+    assert "li1: met1 pad too close to other met1 (0.03 um)" in measured
 
 
 # OBS
 
 @pytest.mark.parametrize("layer, obstruction, expected", [
     ("li1", (200, 1600, 300, 1700), 0),          # over the mcon
-    ("li1", (325, 1580, 500, 1750), 1),          # touching the mcon at its right side
+    ("li1", (325, 1580, 500, 1750), 0),          # touching the pad at its right side
+    ("li1", (495, 1580, 700, 1750), 1),          # 0.17 um from the pad
     ("mcon", (155, 1580, 325, 1750), 0),
     ("met1", (200, 1600, 300, 1700), 0),         # over the pad
 ])
@@ -143,22 +219,23 @@ def test_pin_on_li1_and_met1_counts_a_crossing_once(tmp_path, ours):
 
 
 # FLIPS
-# With the li1 x tracks at 0.20 um, a two-site cell has tracks at 0.20 and 0.68 um in N and at 0.28 and
-# 0.76 um when mirrored. P has two points in N and one mirrored, Q the reverse; each is counted where it has
-# fewer.
+# With the li1 x tracks at 0.16 um, a two-site cell has tracks at 0.16 and 0.64 um in N and at 0.32 and
+# 0.80 um when mirrored, each 0.16 um from the nearest of the other flip, farther than a pad reaches. P has two
+# points in N and one mirrored, Q the reverse; each is counted where it has fewer. Q's squares lie two met1
+# tracks lower, so that each pad keeps li.3 to the other pin.
 
 def test_least_count_over_flips_in_both_orders(tmp_path):
     template = load_template(changed_template(tmp_path, lambda text: text.replace(
-        "li1_x_offset_um = 0.24", "li1_x_offset_um = 0.2")))
-    pins = {"P": {"li1": [box(200, 1665), box(680, 1665), box(280, 2035)]},
-            "Q": {"li1": [box(280, 1665), box(760, 1665), box(200, 2035)]}}
+        "li1_x_offset_um = 0.24", "li1_x_offset_um = 0.16")))
+    pins = {"P": {"li1": [box(160, 1665), box(640, 1665), box(320, 2035)]},
+            "Q": {"li1": [box(320, 1295), box(800, 1295), box(160, 925)]}}
     result = access(tmp_path, template, pins)
     assert [frame.labels for frame in result.access.frames] == [("N", "FS"), ("FN", "S")]
-    assert points(result, "P") == [[(0.2, 1.665), (0.68, 1.665)], [(0.28, 2.035)]]
-    assert points(result, "Q") == [[(0.2, 2.035)], [(0.28, 1.665), (0.76, 1.665)]]
+    assert points(result, "P") == [[(0.16, 1.665), (0.64, 1.665)], [(0.32, 2.035)]]
+    assert points(result, "Q") == [[(0.16, 0.925)], [(0.32, 1.295), (0.8, 1.295)]]
     found = {measured.split(",")[0]: measured for _, _, measured in access_findings(result)}
-    assert "in FN/S" in found["pin P on li1"] and "(0.28, 2.035)" in found["pin P on li1"]
-    assert "in N/FS" in found["pin Q on li1"] and "(0.2, 2.035)" in found["pin Q on li1"]
+    assert "in FN/S" in found["pin P on li1"] and "(0.32, 2.035)" in found["pin P on li1"]
+    assert "in N/FS" in found["pin Q on li1"] and "(0.16, 0.925)" in found["pin Q on li1"]
 
 
 def test_site_that_is_no_whole_number_of_pitches_gives_a_frame_for_each_phase(tmp_path):
@@ -214,6 +291,9 @@ def test_odd_mcon_could_not_run(tmp_path):
     (lambda text: text.replace('met1_space_rule = "m1.2"', 'met1_space_rule = ""'), "must name the kit rule"),
     (lambda text: text.replace('met1_space_rule = "m1.2"\n', ""), "no key met1_space_rule"),
     (lambda text: text.replace("li1_enclosure_um = 0", "li1_enclosure_um = -0.01"), "positive figure"),
+    (lambda text: text.replace("li1_space_um = 0.17\n", ""), "no key li1_space_um"),
+    (lambda text: text.replace("li1_width_um = 0.17", "li1_width_um = 0"), "positive figure"),
+    (lambda text: text.replace('li1_space_rule = "li.3"', 'li1_space_rule = " "'), "must name the kit rule"),
 ])
 def test_bad_access_template_fails(tmp_path, change, words):
     with pytest.raises(TemplateError, match=re.escape(words)):
@@ -256,6 +336,24 @@ def test_hd_nand2_pin_a_against_its_coordinates(pdk_root):
 
 # OUR LIBRARY
 # Every signal pin of the committed LEF has two points or more in every flip.
+
+def test_hd_met1_only_pin_keeps_its_points(pdk_root):
+    template = load_template(TEMPLATES / f"{HD}.toml")
+    result, _ = cell_access(Library(template).cell(f"{HD}__a211oi_4"), template)
+    pin = next(item for item in result.pins if item.name == "B1")
+    assert pin.layers == ("met1",)
+    assert [(x / 1000, y / 1000) for x, y in pin.points[0]] == [(x, 1.53) for x in (3.91, 4.37, 4.83, 5.29, 5.75,
+                                                                                      6.21, 6.67)]
+
+
+def test_carrymux_a_keeps_its_met1_strap_point(ours):
+    require_file(ROOT / "build" / "gds" / "subcell__carrymux_1.gds")
+    library = Library(ours, [str(ROOT / "build" / "gds" / "subcell__carrymux_1.gds")],
+                      [str(LEF / "subcell__carrymux_1.lef")])
+    result, _ = cell_access(library.cell("subcell__carrymux_1"), ours)
+    pin = next(item for item in result.pins if item.name == "A")
+    assert [(x / 1000, y / 1000) for x, y in pin.points[0]] == [(0.72, 1.295), (1.2, 1.295)]
+
 
 def test_our_library_has_two_points_on_every_pin_in_every_flip(ours):
     require_file(ROOT / "build" / "gds" / "subcell__inv_1.gds")

@@ -15,8 +15,10 @@ WELL_LAYERS = ("nwell", "nsdm", "psdm", "hvtp", "lvtn")
 IMPLANTS = ("nsdm", "psdm", "hvtp", "lvtn")
 # The layers whose shapes at an edge the abutment check compares; diff and tap are one layer to difftap.3.
 ABUTMENT_LAYERS = ("nwell", "difftap", "poly", "li1", "met1", "nsdm", "psdm", "hvtp", "lvtn")
-# The via and wire that reach a pin at a track crossing, each figure with the kit rule that sets it.
-ACCESS_RULES = ("mcon_um", "li1_enclosure_um", "met1_enclosure_um", "met1_end_enclosure_um", "met1_space_um")
+# The via that reaches a pin at a track crossing and the li1 rules that its pad keeps, each figure with the kit
+# rule that sets it.
+ACCESS_RULES = ("mcon_um", "li1_enclosure_um", "li1_width_um", "li1_space_um", "met1_enclosure_um",
+                "met1_end_enclosure_um", "met1_space_um")
 LAYER_KINDS = {name: "metal" for name in METALS} | {"poly": "poly"}
 
 # KEYS

@@ -71,8 +71,8 @@ SEVERITIES = {
         "width across a row edge narrower than the width rule": "error",
     },
     "access": {
-        "signal pin with no access point": "error",
-        "signal pin with one access point only": "warning",
+        "signal pin with no on-track access point": "error",
+        "signal pin with one on-track access point only": "warning",
     },
 }
 LEVELS = ("error", "warning", "note")

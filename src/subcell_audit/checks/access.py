@@ -1,5 +1,5 @@
 from dataclasses import dataclass, field
-from math import gcd
+from math import gcd, hypot
 
 import klayout.db as db
 
@@ -10,8 +10,16 @@ from subcell_audit.library import AuditError
 NAME = "access"
 READ_LAYERS = ("li1", "met1")
 FLIPS = {"N": (False, False), "FN": (True, False), "FS": (False, True), "S": (True, True)}   # x, y mirrored
-REASONS = ("li1 too small for the via", "via under OBS", "met1 pad too close to other met1",
-           "crossing outside the pin's met1")
+
+# REASONS A CROSSING IS REFUSED
+OFF_LI1 = "off the pin's li1"
+VIA_UNDER_OBS = "mcon or li1 pad under OBS"
+LI1_PAD_NEAR = "li1 pad too close to another pin or OBS"
+LI1_PAD_NOTCH = "li1 pad makes a width or spacing error with the pin's li1"
+MET1_PAD_NEAR = "met1 pad too close to other met1"
+OFF_MET1 = "off the pin's met1"
+MET1_UNDER_OBS = "under met1 OBS"
+REASONS = (VIA_UNDER_OBS, LI1_PAD_NEAR, LI1_PAD_NOTCH, MET1_PAD_NEAR, MET1_UNDER_OBS, OFF_LI1, OFF_MET1)
 
 
 @dataclass(frozen=True)
@@ -27,7 +35,7 @@ class PinAccess:
     name: str
     layers: tuple
     points: list = field(default_factory=list)     # per frame, a tuple of (x, y) in database units
-    refused: list = field(default_factory=list)    # per frame, {reason: crossings refused for it}
+    refused: list = field(default_factory=list)    # per frame, {reason: crossings in the pin's extent}
 
     def least(self):
         """(frame index, points) of the frame with the fewest points, the first of a tie."""
@@ -86,31 +94,31 @@ def frame_name(frame, count):
 @dataclass(frozen=True)
 class Via:
     mcon: int            # half the mcon width
-    li1: int             # li1 enclosure of mcon
+    pad: int             # half the li1 pad, the mcon with its li1 enclosure
     pads: tuple          # (half width, half height) of each met1 pad
     space: int           # met1 spacing
+    li1_width: int
+    li1_space: int
 
 
 def via(cell, template):
     rules = template.access
     try:
-        mcon, li1, side, end, space = (cell.dbu_of(value) for value in (
-            rules["mcon_um"], rules["li1_enclosure_um"], rules["met1_enclosure_um"],
-            rules["met1_end_enclosure_um"], rules["met1_space_um"]))
+        mcon, li1, side, end, space, li1_width, li1_space = (cell.dbu_of(rules[key]) for key in (
+            "mcon_um", "li1_enclosure_um", "met1_enclosure_um", "met1_end_enclosure_um", "met1_space_um",
+            "li1_width_um", "li1_space_um"))
     except AuditError as error:
         raise CheckError(str(error)) from None
     if mcon % 2:
         raise CheckError("the mcon width must be an even number of database units")
     half = mcon // 2
-    return Via(half, li1, ((half + end, half + side), (half + side, half + end)), space)
+    return Via(half, half + li1, ((half + end, half + side), (half + side, half + end)), space, li1_width,
+               li1_space)
 
 
-def square(x, y, half):
-    return db.Region(db.Box(x - half, y - half, x + half, y + half))
-
-
-def inside(shape, x, y, half):
-    return (square(x, y, half) - shape).is_empty()
+def box(x, y, half_width, half_height=None):
+    half_height = half_width if half_height is None else half_height
+    return db.Region(db.Box(x - half_width, y - half_height, x + half_width, y + half_height))
 
 
 def on(region, x, y):
@@ -119,57 +127,153 @@ def on(region, x, y):
     return any(polygon.inside(point) for polygon in region.each_merged())
 
 
-def under(obstructions, layers, box):
-    """The box overlaps a LEF OBS of one of the layers; touching is no overlap."""
-    return any(not obstructions[layer].overlapping(box).is_empty() for layer in layers if layer in obstructions)
+def overlaps(region, shape):
+    """The shape overlaps the region; touching is no overlap."""
+    return not region.overlapping(shape).is_empty()
 
 
-def pad_clear(others, x, y, pad, space):
-    """A met1 pad at (x, y) keeps the spacing to every other met1, a shape at exactly the spacing allowed."""
-    outline = db.Box(x - pad[0], y - pad[1], x + pad[0], y + pad[1])
-    box = db.Region(outline)
-    near = others.interacting(db.Region(outline.enlarged(space, space)))
+def gap(shape, others, space):
+    """The least distance from the shape to others in database units where it is less than space, 0 where they
+    touch or overlap, and None where the spacing is kept; a shape at exactly the spacing keeps it."""
+    near = others.interacting(db.Region(shape.bbox().enlarged(space, space)))
     if near.is_empty():
-        return True
-    return near.interacting(box).is_empty() and box.separation_check(near, space).is_empty()
-
-
-# ONE PIN
-
-def refusal(rules, layer, shape, others, obstructions, x, y):
-    """Why the crossing (x, y) gives no access to the pin's shape on layer, or None where it does."""
-    if layer == "li1":
-        if not inside(shape, x, y, rules.mcon + rules.li1):
-            return REASONS[0]
-        if under(obstructions, ("li1", "mcon"), square(x, y, rules.mcon)):
-            return REASONS[1]
-        if not any(pad_clear(others, x, y, pad, rules.space) for pad in rules.pads):
-            return REASONS[2]
         return None
-    if not on(shape, x, y):
-        return REASONS[3]
-    if "met1" in obstructions and on(obstructions["met1"], x, y):
-        return REASONS[1]
+    if not near.interacting(shape).is_empty():
+        return 0
+    found = shape.separation_check(near, space)
+    return min((pair.distance() for pair in found.each()), default=None)
+
+
+def new_errors(rules, pin, pad):
+    """Width and spacing errors of the pin's li1 joined with the pad, notches included, that lie where the pin
+    alone has none, as edge pairs."""
+    joined = (pin + pad).merged()
+    alone = pin.width_check(rules.li1_width).polygons(1) + pin.space_check(rules.li1_space).polygons(1)
+    found = db.EdgePairs()
+    for pairs in (joined.width_check(rules.li1_width), joined.space_check(rules.li1_space)):
+        for pair in pairs.each():
+            if not (db.Region(pair.polygon(1)) - alone).is_empty():
+                found.insert(pair)
+    return found
+
+
+@dataclass
+class Surroundings:
+    """What the crossings of one pin are tried against, each merged."""
+    li1: db.Region
+    met1: db.Region
+    li1_others: db.Region       # other pins' li1 and li1 OBS
+    met1_others: db.Region      # other pins' met1 and met1 OBS, rails included
+    li1_obs: db.Region
+    mcon_obs: db.Region
+    met1_obs: db.Region
+
+
+def li1_refusal(rules, around, x, y):
+    """(reason, measured) where the crossing gives no via onto the pin's li1, or None where it does."""
+    if not on(around.li1, x, y):
+        return OFF_LI1, None
+    pad = box(x, y, rules.pad)
+    if overlaps(around.mcon_obs, box(x, y, rules.mcon)) or overlaps(around.li1_obs, pad):
+        return VIA_UNDER_OBS, None
+    distance = gap(pad, around.li1_others, rules.li1_space)
+    if distance is not None:
+        return LI1_PAD_NEAR, distance
+    errors = new_errors(rules, around.li1, pad)
+    if not errors.is_empty():
+        return LI1_PAD_NOTCH, min(pair.distance() for pair in errors.each())
+    distances = [gap(box(x, y, *half), around.met1_others, rules.space) for half in rules.pads]
+    if None not in distances:
+        return MET1_PAD_NEAR, max(distances)
     return None
 
 
-def reach(rules, shapes, others, obstructions, frame):
-    """Points of one frame where the pin can be reached, and the crossings within its shapes' bounding boxes
-    that were refused, {reason: count}; a crossing refused on every layer counts under its first reason."""
-    reasons = {}
-    for layer, shape in shapes.items():
-        box = shape.bbox()
-        for x in (x for x in frame.xs if box.left <= x <= box.right):
-            for y in (y for y in frame.ys if box.bottom <= y <= box.top):
-                if (x, y) in reasons and reasons[(x, y)] is None:
-                    continue
-                reason = refusal(rules, layer, shape, others, obstructions, x, y)
-                if reason is None or (x, y) not in reasons:
-                    reasons[(x, y)] = reason
-    points = tuple(sorted(point for point, reason in reasons.items() if reason is None))
-    refused = {reason: sum(1 for found in reasons.values() if found == reason) for reason in REASONS}
-    return points, {reason: count for reason, count in refused.items() if count}
+def met1_refusal(around, x, y):
+    if not on(around.met1, x, y):
+        return OFF_MET1, None
+    if on(around.met1_obs, x, y):
+        return MET1_UNDER_OBS, None
+    return None
 
+
+def refusals(rules, around, x, y):
+    """{layer: (reason, measured)} of the crossing on each layer of the pin; an empty dict where one layer
+    takes it."""
+    found = {}
+    for layer, shape in (("li1", around.li1), ("met1", around.met1)):
+        if shape.is_empty():
+            continue
+        reason = li1_refusal(rules, around, x, y) if layer == "li1" else met1_refusal(around, x, y)
+        if reason is None:
+            return {}
+        found[layer] = reason
+    return found
+
+
+def first_reason(found):
+    """The reason that counts for a crossing refused on every layer: one on a layer whose shape holds the
+    crossing before one off a layer."""
+    reasons = [reason for reason, _ in found.values()]
+    return min(reasons, key=REASONS.index)
+
+
+def reach(rules, around, frame):
+    """Points of one frame, and the crossings within the pin's extent that were refused, {reason: count}."""
+    extent = (around.li1 + around.met1).bbox()
+    points, refused = [], {}
+    for x in (x for x in frame.xs if extent.left <= x <= extent.right):
+        for y in (y for y in frame.ys if extent.bottom <= y <= extent.top):
+            found = refusals(rules, around, x, y)
+            if not found:
+                points.append((x, y))
+            else:
+                reason = first_reason(found)
+                refused[reason] = refused.get(reason, 0) + 1
+    return tuple(sorted(points)), {reason: refused[reason] for reason in REASONS if reason in refused}
+
+
+# NEAREST CROSSING
+# A pin with no point is described by the crossing nearest to its shapes and what fails there.
+
+def distance_to(region, x, y):
+    if on(region, x, y):
+        return 0.0
+    least = None
+    for polygon in region.each_merged():
+        for edge in polygon.each_edge():
+            (x1, y1), (x2, y2) = (edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)
+            length = (x2 - x1) ** 2 + (y2 - y1) ** 2
+            share = 0.0 if length == 0 else max(0.0, min(1.0, ((x - x1) * (x2 - x1) + (y - y1) * (y2 - y1)) / length))
+            distance = hypot(x - x1 - share * (x2 - x1), y - y1 - share * (y2 - y1))
+            least = distance if least is None else min(least, distance)
+    return least
+
+
+def nearest(cell, rules, around, frame):
+    """Words on the crossing nearest to the pin's shapes in the frame, or None where the frame has none."""
+    shapes = around.li1 + around.met1
+    crossings = [(distance_to(shapes, x, y), x, y) for x in frame.xs for y in frame.ys]
+    if not crossings:
+        return None
+    distance, x, y = min(crossings)
+    where = f"nearest crossing ({um(cell, x)}, {um(cell, y)}) um"
+    if distance > 0:
+        layers = "/".join(layer for layer in READ_LAYERS if not getattr(around, layer).is_empty())
+        return f"{where} lies {round(distance * cell.dbu, 4)} um off the pin's {layers}"
+    parts = []
+    for layer, (reason, measured) in refusals(rules, around, x, y).items():
+        if reason in (OFF_LI1, OFF_MET1):
+            continue
+        text = f"{layer}: {reason}"
+        if measured == 0:
+            text += " (touching or overlapping)"
+        elif measured is not None:
+            text += f" ({um(cell, measured)} um)"
+        parts.append(text)
+    return f"{where}: " + "; ".join(parts)
+
+
+# ONE CELL
 
 def cell_access(cell, template):
     """The access points of every signal pin in every distinct frame, and the findings."""
@@ -183,10 +287,9 @@ def cell_access(cell, template):
     result = CellAccess(frames(template, cell, width, height))
     obstructions = cell.obstructions
     signals = [pin for pin in cell.macro.pins if pin.use not in SUPPLY_USES]
-    metal = {}
-    for name, pin in cell.pins.items():
-        if "met1" in pin.shapes:
-            metal[name] = pin.shapes["met1"]
+
+    def obs(layer):
+        return obstructions.get(layer, db.Region()).dup()
 
     found, unmeasured = [], []
     for header in signals:
@@ -194,28 +297,32 @@ def cell_access(cell, template):
         layers = tuple(sorted(pin.shapes)) if pin else ()
         if not layers:
             raise CheckError(f"signal pin {header.name} has no LEF shape on any layer")
-        shapes = {layer: pin.shapes[layer] for layer in READ_LAYERS if layer in pin.shapes}
-        if not shapes:
+        read = tuple(layer for layer in READ_LAYERS if layer in pin.shapes)
+        if not read:
             result.unread.append(header.name)
             unmeasured.append(Unmeasured(NAME, f"pin {header.name}",
                                          f"on {', '.join(layers)} alone, which the access check does not read"))
             continue
-        others = obstructions.get("met1", db.Region()).dup()
-        for name, region in metal.items():
+        others = {layer: obs(layer) for layer in READ_LAYERS}
+        for name, other in cell.pins.items():
             if name != header.name:
-                others += region
-        others.merge()
-        access = PinAccess(header.name, tuple(shapes))
+                for layer in READ_LAYERS:
+                    if layer in other.shapes:
+                        others[layer] += other.shapes[layer]
+        around = Surroundings(pin.shapes.get("li1", db.Region()).merged(), pin.shapes.get("met1", db.Region()).merged(),
+                              others["li1"].merged(), others["met1"].merged(), obs("li1").merged(),
+                              obs("mcon").merged(), obs("met1").merged())
+        access = PinAccess(header.name, read)
         for frame in result.frames:
-            points, refused = reach(rules, shapes, others, obstructions, frame)
+            points, refused = reach(rules, around, frame)
             access.points.append(points)
             access.refused.append(refused)
         result.pins.append(access)
-        found += pin_findings(cell, result, access)
+        found += pin_findings(cell, result, access, rules, around)
     return result, found + unmeasured
 
 
-def pin_findings(cell, result, access):
+def pin_findings(cell, result, access, rules, around):
     index, points = access.least()
     if len(points) >= 2:
         return []
@@ -223,16 +330,18 @@ def pin_findings(cell, result, access):
     where = frame_name(frame, len(result.frames))
     refused = access.refused[index]
     crossings = len(points) + sum(refused.values())
-    why = (", ".join(f"{count} {reason}" for reason, count in refused.items())
-           or "no crossing within the extent of its shapes")
-    required = "a track crossing with room for an mcon and its met1 pad on the pin's li1, or on its met1"
+    why = ", ".join(f"{count} {reason}" for reason, count in refused.items()) or "none"
+    pin = f"pin {access.name} on {'/'.join(access.layers)}"
+    required = ("a track crossing on the pin's li1 whose mcon, li1 pad and met1 pad fit, or on its met1 under no "
+                "met1 OBS")
     if not points:
-        box = cell.pins[access.name].shapes[access.layers[0]].bbox()
-        return [Finding(NAME, "signal pin with no access point", cell.name, "access", um(cell, box.left),
-                        um(cell, box.bottom),
-                        f"pin {access.name} on {'/'.join(access.layers)}, none of {crossings} crossings in {where}"
-                        f" ({why})", required)]
+        extent = (around.li1 + around.met1).bbox()
+        detail = nearest(cell, rules, around, frame)
+        return [Finding(NAME, "signal pin with no on-track access point", cell.name, "access", um(cell, extent.left),
+                        um(cell, extent.bottom),
+                        f"{pin}, none of {crossings} crossings in its extent in {where} ({why})"
+                        + (f", {detail}" if detail else ""), required)]
     x, y = points[0]
-    return [Finding(NAME, "signal pin with one access point only", cell.name, "access", um(cell, x), um(cell, y),
-                    f"pin {access.name} on {'/'.join(access.layers)}, one point at ({um(cell, x)}, {um(cell, y)}) um "
-                    f"of {crossings} crossings in {where} ({why})", "at least two such points")]
+    return [Finding(NAME, "signal pin with one on-track access point only", cell.name, "access", um(cell, x),
+                    um(cell, y), f"{pin}, one point at ({um(cell, x)}, {um(cell, y)}) um of {crossings} crossings in "
+                    f"its extent in {where} ({why})", "at least two such points")]
