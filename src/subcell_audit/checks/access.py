@@ -179,7 +179,7 @@ def li1_refusal(rules, around, x, y):
     distance = gap(pad, around.li1_others, rules.li1_space)
     if distance is not None:
         return LI1_PAD_NEAR, distance
-    errors = new_errors(rules, around.li1, pad)
+    errors = new_errors(rules, around.li1, pad) if not (pad - around.li1).is_empty() else db.EdgePairs()
     if not errors.is_empty():
         return LI1_PAD_NOTCH, min(pair.distance() for pair in errors.each())
     distances = [gap(box(x, y, *half), around.met1_others, rules.space) for half in rules.pads]
