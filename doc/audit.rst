@@ -555,16 +555,22 @@ The wells, implants, taps and abutment checks find little in the kit's libraries
 - hs implants, 1 error: einvp_1's psdm at its left edge is two rectangles, 1.66 to 2.715 um and 3.105 to 3.52 um. The hole of 0.39 um keeps psdm.1 (0.38 um), no pair with this edge fails, and an owner could join the two rectangles but need not.
 - No wells or taps finding in either library, and no failing profile pair. Every row band of both libraries is quiet. A side edge's profile is not regular on 96 layers of side edges in hd (psdm 42, nwell 32, nsdm 22) and 229 in hs (psdm 193, nwell 26, nsdm 10). Only 630 pairs of hd's side profiles and 94 of its row bands needed a check (7,136 and 134 in hs, most of them psdm, whose bottom moves from cell to cell); the report's table gives them per layer.
 
-The access check counts the signal pins by their points in the library report. hd has 1,763 signal pins, of which 160 have no point, 367 one and 1,236 two or more. Two, the met2 to met5 pins X of probe_p_8 and probec_p_8, lie on no layer that the check reads and are the two rules not measured. Of the 160 pins with no point, 27 have no crossing within their extent, because their li1 lies between two li1 x tracks, and 133 have crossings where the mcon does not fit in the li1. hs has 1,674 signal pins, of which one has no point, 717 one and 956 two or more. Most hs inputs are drawn as a small li1 pad around a single crossing, so one point is that library's usual form, and hd's pins are placed without regard to its li1 x tracks. The tracks fall alike in every flip, site and row of both libraries. The findings are true by the check's own terms, and the router still reaches these pins, off the tracks. We read these pins against the kit's GDS, where the li1 under each pin's label is the LEF rectangle to the database unit:
+The access check counts the signal pins by their on-track points in the library report. The counts below come from ``make audit`` with commit aaa9c4e. hd has 1,763 signal pins, of which 98 have no point, 360 one and 1,305 two or more. Two, the met2 to met5 pins X of probe_p_8 and probec_p_8, lie on no layer that the check reads and are the two rules not measured. Of the 98 pins with no point, 27 have no crossing within their extent, because their li1 lies between two li1 x tracks. At the nearest crossing of 69 others the via's li1 pad comes within li.3 of another pin's li1 or of li1 OBS, and at that of the last 2 the met1 pad meets other met1. hs has 1,674 signal pins, of which one has no point, 685 one and 988 two or more. Most hs inputs are drawn as a small li1 pad around a single crossing, so one point is that library's usual form, and hd's pins are placed without regard to its li1 x tracks. The tracks fall alike in every flip, site and row of both libraries.
 
-- hd inv_1, A (error): li1 from x 0.32 to 0.65 um, between the li1 x tracks at 0.23 and 0.69 um, so no crossing lies within it.
+Before the via's pad was allowed past the pin's edge (commit 41a5978), hd had 160 pins with no point, 367 with one and 1,236 with two or more, and hs one, 717 and 956. The new rule gave a point to 62 of the 160 hd pins and a second point to 32 hd and 32 hs pins, and took no point away from any pin of either library, as a comparison of each pin's points from the two commits showed. The router's own pin access on placed kit cells is the second opinion on these figures (section Router on kit cells below).
+
+We read these pins against the kit's LEF, whose li1 under each pin's label is the GDS's to the database unit:
+
+- hd inv_1, A (error): li1 from x 0.32 to 0.65 um, between the li1 x tracks at 0.23 and 0.69 um, so no crossing lies on it. The nearest, (0.69, 1.19) um, lies 0.04 um off the pin.
 - hd inv_1, Y (error): li1 from x 0.72 to 1.05 um, between the tracks at 0.69 and 1.15 um.
-- hd dfrbp_1, Q (error): li1 from x 8.6 to 9.005 um. The track at 8.97 um needs li1 to 9.055 um for the mcon, so all six crossings on it are refused.
-- hd lpflow_lsbuf_lh_isowell_4, A (error): li1 from x 2.97 to 3.29 um, and the track at 2.99 um needs li1 from 2.905 um.
+- hd dfrbp_1, Q (error): li1 from x 8.6 to 9.005 um. On the track at 8.97 um the via's li1 pad reaches 9.055 um, 0.14 um from the li1 OBS at x 9.195 um (li.3, 0.17 um), so all six crossings on it are refused.
+- hd lpflow_lsbuf_lh_isowell_4, A (error): li1 from x 2.97 to 3.29 um. On the track at 2.99 um the pad reaches 2.905 um, 0.105 um from the li1 OBS that ends at x 2.80 um.
+- hd a211o_2, B1 (warning, an error before): li1 from x 2.62 to 3.07 um holds the crossing (2.99, 1.19) um, whose pad reaches 0.005 um past the pin's right edge with nothing within li.3 beyond it.
+- hd fa_2, CIN (error): the crossing (5.75, 1.87) um lies on the pin, but its pad leaves a notch of 0.10 um above the pin's arm at y 1.685 um (DR-36).
 - hd nand2_1, A (warning): the one point (1.15, 1.19) um, the same as the count from the coordinates in tests/test_audit_access.py.
-- hd a21oi_1, A2 (warning): li1 1.445 to 1.74 by 0.995 to 1.325 um holds the mcon at (1.61, 1.19) um alone. At y 0.85 and 1.53 um the li1 ends 0.23 and 0.12 um short.
+- hd a21oi_1, A2 (warning): li1 1.445 to 1.74 by 0.995 to 1.325 um holds the crossing (1.61, 1.19) um alone. At y 0.85 and 1.53 um the li1 ends 0.23 and 0.12 um short.
 - hd ebufn_2, TE_B (warning): the crossing (1.15, 1.19) um lies under the met1 strap of OBS from x 0.085 to 3.61 um at y 1.12 to 1.26 um, so its pad would short, and the pad at (1.15, 0.85) um keeps 0.155 um from the strap laid along x but only 0.125 um laid along y, so one pad of the two fits.
-- hs xor3_1, B (error, the only hs pin with no point): li1 4.92 to 5.25 by 1.35 to 1.78 um holds the mcon at (5.04, 1.665) um, but the OBS met1 from x 2.975 to 5.665 um at y 1.55 to 1.78 um runs over it.
+- hs xor3_1, B (error, the only hs pin with no point): li1 4.92 to 5.25 by 1.35 to 1.78 um holds the crossing (5.04, 1.665) um, but the OBS met1 from x 2.975 to 5.665 um at y 1.55 to 1.78 um runs over it.
 
 The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1 at the left end of the VGND and VPWR rails, which come from the platform, not from the library (DR-13). Each square lies on the rail of the same use, which is the warning two supply pins of one use on one net (VNB on VGND on 384 cells, VPB on VPWR on 386), because the platform's pdn.tcl connects them to one net anyway. Each square also reaches 5 nm past the rail's inner edge (0.0012 um2, 98 % of it on the rail), which is an error for each of the 768 squares and a choice of the platform that the hs report names in its note. On the two tap cells tapvgnd_1 and tapvgnd2_1 VPB has a labelled met1 island of its own, and the platform's square on the VPWR rail is off that net (57.10 % of VPB's LEF metal on it). The other 28 errors are the same as before this step: pin shapes of the flops' clock and scan inputs that lie where the hs GDS has no li1 (sdfrtp_1 CLK, 0.23 um2), and li1 under neither PIN nor OBS in the flops and decaps. The second reading reproduced every lefgds error and warning of both reports with the same areas.
 

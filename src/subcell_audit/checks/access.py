@@ -252,10 +252,20 @@ def distance_to(region, x, y):
 def nearest(cell, rules, around, frame):
     """Words on the crossing nearest to the pin's shapes in the frame, or None where the frame has none."""
     shapes = around.li1 + around.met1
-    crossings = [(distance_to(shapes, x, y), x, y) for x in frame.xs for y in frame.ys]
-    if not crossings:
+    extent = shapes.bbox()
+
+    def bound(x, y):
+        return hypot(max(extent.left - x, 0, x - extent.right), max(extent.bottom - y, 0, y - extent.top))
+
+    # The distance to the extent is a lower bound, so most crossings need no exact distance.
+    best = None
+    for low, x, y in sorted((bound(x, y), x, y) for x in frame.xs for y in frame.ys):
+        if best is not None and low > best[0]:
+            break
+        best = min(best or (float("inf"),), (distance_to(shapes, x, y), x, y))
+    if best is None:
         return None
-    distance, x, y = min(crossings)
+    distance, x, y = best
     where = f"nearest crossing ({um(cell, x)}, {um(cell, y)}) um"
     if distance > 0:
         layers = "/".join(layer for layer in READ_LAYERS if not getattr(around, layer).is_empty())
