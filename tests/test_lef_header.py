@@ -125,6 +125,7 @@ def test_size_off_the_site_fails():
     ("lef_second_use.lef", 8, "second USE in VPWR"),
     ("lef_truncated.lef", 7, "file ends inside PIN A of MACRO subcell__inv_1"),
     ("lef_no_end_library.lef", 6, "file ends without END LIBRARY"),
+    ("lef_no_size.lef", 3, "MACRO subcell__inv_1 has no SIZE"),
 ])
 def test_reader_names_file_and_line(case, line, words):
     path = CASES / case

@@ -213,6 +213,8 @@ class _Reader:
         elif keyword == "END" and len(tokens) == 2:
             if tokens[1] != self.macro.name:
                 self.fail(f"END {tokens[1]} inside MACRO {self.macro.name}")
+            if self.macro.size is None:
+                raise LefError(f"{self.path}:{self.macro.line}: MACRO {self.macro.name} has no SIZE")
             self.macros[self.macro.name] = self.macro
             self.macro = None
         elif keyword in _MACRO_STATEMENTS and words is not None:

@@ -109,8 +109,6 @@ def run(cell, template):
 
     # LEF SIZE AND ORIGIN
     macro = cell.macro
-    if macro.size is None:
-        raise CheckError("the LEF macro has no SIZE")
     try:
         width, height = (cell.dbu_of(value) for value in macro.size)
     except AuditError as error:
