@@ -69,13 +69,14 @@ class Cell:
 
 
 class Library:
-    """The GDS and LEF files of one library, as a template names them or as given."""
+    """The GDS and LEF files of one library, as a template names them or as given; options are the names of
+    the command line options that give them, for the messages."""
 
-    def __init__(self, template, gds=None, lef=None):
+    def __init__(self, template, gds=None, lef=None, options=("--gds", "--lef")):
         self.template = template
         try:
-            self.gds_files = inputs(gds or template.gds, f"{template.path} gds")
-            self.lef_files = inputs(lef or template.lef, f"{template.path} lef")
+            self.gds_files = inputs(gds or template.gds, options[0] if gds else f"{template.path} gds")
+            self.lef_files = inputs(lef or template.lef, options[1] if lef else f"{template.path} lef")
         except TemplateError as error:
             raise AuditError(str(error)) from None
         self.layouts = {}

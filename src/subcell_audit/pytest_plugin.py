@@ -65,7 +65,8 @@ def pytest_collection_modifyitems(session, config, items):
         return
     try:
         template = load_template(path)
-        library = Library(template, config.getoption("audit_gds"), config.getoption("audit_lef"))
+        library = Library(template, config.getoption("audit_gds"), config.getoption("audit_lef"),
+                          ("--audit-gds", "--audit-lef"))
     except (TemplateError, AuditError) as error:
         raise pytest.UsageError(f"subcell-audit: {error}") from None
     config.stash[_RESULTS] = {}
