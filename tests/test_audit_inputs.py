@@ -1,14 +1,19 @@
+import re
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from subcell_audit.cli import main
-from support import CASES, ROOT, require_file
+from subcell_audit.template import TemplateError, load_template
+from support import CASES, ROOT, changed_template, load_case, require_file
 
 TEMPLATES = ROOT / "templates"
 BUILD = ROOT / "build"
 CELLS = ("subcell__inv_1", "subcell__tap_1", "subcell__fill_1", "subcell__carrymux_1")
+
+inputs = load_case("audit_inputs")
 
 
 # OUR LIBRARY
@@ -40,6 +45,119 @@ def run_plugin(tmp_path, template, *arguments):
     command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
                str(template), *arguments]
     return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+
+
+# THE LIBRARY'S NAME
+# It names the folder of cell reports and the library report, so a path in it, or no name, would put the
+# reports over another folder's files.
+
+@pytest.mark.parametrize("value, shown", [('"../keep"', "'../keep'"), ('""', "''"), ("5", "5"), ('"."', "'.'"),
+                                         ('".."', "'..'"), ('"a/b"', "'a/b'"), ('".keep"', "'.keep'"),
+                                         ('"keep/"', "'keep/'")])
+def test_library_that_is_no_plain_name_is_refused(tmp_path, value, shown):
+    with pytest.raises(TemplateError, match=re.escape(f"library = {shown} must be a plain name")):
+        load_template(changed_template(tmp_path, inputs.library_name(value)))
+
+
+def test_library_up_one_folder_touches_no_file(tmp_path, capsys):
+    keep = tmp_path / "z" / "keep"
+    keep.mkdir(parents=True)
+    (keep / "important.txt").write_text("kept\n")
+    template = changed_template(tmp_path, inputs.library_name('"../keep"'))
+    assert run(template, tmp_path / "z" / "out", *ours()) == 2
+    assert sorted(path.name for path in (tmp_path / "z").rglob("*")) == ["important.txt", "keep"]
+    assert (keep / "important.txt").read_text() == "kept\n"
+    assert len(messages(capsys)) == 1
+
+
+def test_library_named_keep_is_audited(tmp_path):
+    """The name just inside the rule: the same run with library = "keep" writes its reports."""
+    template = changed_template(tmp_path, inputs.library_name('"keep"'))
+    assert run(template, tmp_path / "z" / "out", *ours()) == 0
+    assert (tmp_path / "z" / "out" / "keep.txt").read_text().startswith("Audit of keep\n")
+    assert (tmp_path / "z" / "out" / "keep" / "subcell__inv_1.txt").is_file()
+
+
+def test_empty_library_leaves_another_library_report(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "sky130_fd_sc_hd.txt").write_text("Audit of sky130_fd_sc_hd\n")
+    assert run(changed_template(tmp_path, inputs.library_name('""')), out, *ours()) == 2
+    assert sorted(path.name for path in out.iterdir()) == ["sky130_fd_sc_hd.txt"]
+    assert (out / "sky130_fd_sc_hd.txt").read_text() == "Audit of sky130_fd_sc_hd\n"
+
+
+def test_library_that_is_a_number_writes_no_folder(tmp_path):
+    assert run(changed_template(tmp_path, inputs.library_name("5")), tmp_path / "out", *ours()) == 2
+    assert not (tmp_path / "out").exists()
+
+
+# REPORTS THAT THE AUDIT DID NOT WRITE
+# A report is the audit's own where its first line is the one that the audit writes for that library (and
+# that cell, named by the file).
+
+def test_run_deletes_only_the_reports_that_it_wrote(tmp_path):
+    out = tmp_path / "out"
+    assert run(TEMPLATES / "subcell.toml", out, *ours()) == 0
+    folder = out / "subcell"
+    foreign = {"notes.txt": "notes on the carry-mux\n",
+               "other__inv_1.txt": "other__inv_1 in other (other.toml)\n",
+               "renamed.txt": "subcell__inv_1 in subcell (templates/subcell.toml)\n",
+               "subcell__gone_2.txt": "subcell__gone_2 in subcell\n"}
+    for name, text in foreign.items():
+        (folder / name).write_text(text)
+    (folder / "subcell__gone_1.txt").write_text("subcell__gone_1 in subcell (templates/subcell.toml)\n")
+    assert run(TEMPLATES / "subcell.toml", out, *ours()) == 0
+    assert sorted(path.name for path in folder.iterdir()) == sorted([f"{cell}.txt" for cell in CELLS] + list(foreign))
+    assert all((folder / name).read_text() == text for name, text in foreign.items())
+
+
+@pytest.mark.parametrize("place, text", [("subcell.txt", "my notes\n"),
+                                         ("subcell.txt", "Audit of sky130_fd_sc_hd\n"),
+                                         ("subcell/subcell__inv_1.txt", "my notes\n"),
+                                         ("subcell/subcell__inv_1.txt", "subcell__tap_1 in subcell (t.toml)\n")])
+@pytest.mark.parametrize("cells", [[], ["--cells", "subcell__inv_1"]])
+def test_foreign_file_at_a_report_path_is_refused_before_any_write(tmp_path, place, text, cells):
+    out = tmp_path / "out"
+    path = out / place
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    assert run(TEMPLATES / "subcell.toml", out, *ours(), *cells) == 2
+    assert path.read_text() == text
+    assert [item for item in out.rglob("*") if item.is_file()] == [path]
+
+
+def test_link_at_a_report_path_is_refused(tmp_path):
+    out = tmp_path / "out"
+    target = tmp_path / "elsewhere.txt"
+    target.write_text("Audit of subcell\n")
+    out.mkdir()
+    (out / "subcell.txt").symlink_to(target)
+    assert run(TEMPLATES / "subcell.toml", out, *ours()) == 2
+    assert target.read_text() == "Audit of subcell\n" and not (out / "subcell").exists()
+
+
+def test_report_folder_that_is_a_file_is_refused(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "subcell").write_text("a file\n")
+    assert run(TEMPLATES / "subcell.toml", out, *ours()) == 2
+    assert (out / "subcell").read_text() == "a file\n" and not (out / "subcell.txt").exists()
+
+
+def test_cell_whose_name_leaves_the_report_folder_is_refused(tmp_path, capsys):
+    """A macro and GDS cell named ../t would put its report beside the library report."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("../t")
+    cell.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 960, 3330))
+    layout.write(str(tmp_path / "t.gds"))
+    (tmp_path / "t.lef").write_text(inputs.macro("../t", 0.96))
+    assert run(TEMPLATES / "subcell.toml", tmp_path / "out", "--gds", str(tmp_path / "t.gds"), *built("gds"),
+               "--lef", str(tmp_path / "t.lef"), *built("lef"), "--cells", "../t") == 2
+    assert not (tmp_path / "out").exists()
+    assert messages(capsys) == [f"subcell-audit: cell ../t: its name cannot name a report file in "
+                                f"{tmp_path / 'out' / 'subcell'}"]
 
 
 # A LEF MACRO WITH NO SIZE

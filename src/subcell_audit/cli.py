@@ -5,7 +5,7 @@ from pathlib import Path
 from subcell_audit.audit import CHECKS, abut, audit, cores
 from subcell_audit.checks import LEVELS
 from subcell_audit.library import AuditError, Library
-from subcell_audit.report import cell_report, library_report, plural, shown
+from subcell_audit.report import cell_report, library_report, plural, shown, written_by_audit
 from subcell_audit.template import ABUTMENT_LAYERS, TemplateError, load_template
 
 
@@ -24,6 +24,25 @@ def parser():
     return parser
 
 
+def report_paths(out, library, names):
+    """(folder of cell reports, library report, {cell: its report}), refused where a path holds a file that
+    the audit did not write, or where a cell's name would put its report outside the folder."""
+    folder = out / library
+    summary = out / f"{library}.txt"
+    for path in (out, folder):
+        if path.exists() and not path.is_dir():
+            raise AuditError(f"{path}: no folder, so no report is written there")
+    reports = {}
+    for name in names:
+        if Path(f"{name}.txt").name != f"{name}.txt":
+            raise AuditError(f"cell {name}: its name cannot name a report file in {folder}")
+        reports[name] = folder / f"{name}.txt"
+    for path, cell in [(summary, None)] + [(path, name) for name, path in reports.items()]:
+        if (path.exists() or path.is_symlink()) and not written_by_audit(path, library, cell):
+            raise AuditError(f"{path}: a file that the audit did not write, which it will not overwrite")
+    return folder, summary, reports
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     if args.jobs < 1:
@@ -35,6 +54,8 @@ def main(argv=None):
         names = args.cells or library.cells
         for name in names:
             library.require(name)
+        out = Path(args.out)
+        folder, summary, reports = report_paths(out, template.library, names)
     except (TemplateError, AuditError) as error:
         print(f"subcell-audit: {error}", file=sys.stderr)
         return 2
@@ -54,14 +75,15 @@ def main(argv=None):
     matrix = abut(results, template)
 
     # REPORTS
-    out = Path(args.out)
-    folder = out / template.library
+    # A run without --cells deletes the reports of cells no longer audited, and only those that the audit
+    # wrote for this library.
     folder.mkdir(parents=True, exist_ok=True)
     if not args.cells:
         for old in folder.glob("*.txt"):
-            old.unlink()
+            if old.stem not in reports and written_by_audit(old, template.library, old.stem):
+                old.unlink()
     for result in results:
-        (folder / f"{result.name}.txt").write_text(cell_report(result, template.library, template.path))
+        reports[result.name].write_text(cell_report(result, template.library, template.path))
     inputs = [("template", shown(template.path))]
     inputs += [("gds", shown(path)) for path in library.gds_files]
     inputs += [("lef", shown(path)) for path in library.lef_files]
@@ -70,9 +92,8 @@ def main(argv=None):
     if library.unmatched:
         inputs.append(("not audited", f"{plural(len(library.unmatched), 'GDS cell')} with no LEF macro: "
                                       + ", ".join(library.unmatched)))
-    (out / f"{template.library}.txt").write_text(
-        library_report(results, template.library, inputs, list(CHECKS), template.note,
-                       sorted(names) if args.cells else None, matrix, ABUTMENT_LAYERS))
+    summary.write_text(library_report(results, template.library, inputs, list(CHECKS), template.note,
+                                      sorted(names) if args.cells else None, matrix, ABUTMENT_LAYERS))
 
     failed = [result for result in results if result.errors]
     counts = ", ".join(plural(sum(result.count(level) for result in results), level) for level in LEVELS)
@@ -80,8 +101,7 @@ def main(argv=None):
         for check, why in result.errors.items():
             print(f"subcell-audit: {result.name}: {check} could not run: {why}", file=sys.stderr)
     print(f"subcell-audit: {template.library}: {plural(len(results), 'cell')}, {counts}, "
-          f"{plural(len(failed), 'cell')} where a check could not run; report {out / template.library}.txt",
-          file=sys.stderr)
+          f"{plural(len(failed), 'cell')} where a check could not run; report {summary}", file=sys.stderr)
     if failed:
         return 2
     blocking = [(result.name, line) for result in results for line in result.failures(args.fail_on)]

@@ -19,6 +19,19 @@ def shown(path):
         return text
 
 
+def written_by_audit(path, library, cell=None):
+    """True where path is a file that holds the audit's own report of the library, or of the cell of that
+    library where a cell is given, as its first line tells."""
+    path = Path(path)
+    if path.is_symlink() or not path.is_file():
+        return False
+    with path.open("rb") as file:
+        first = file.readline(4096).decode("utf-8", "replace").rstrip("\n")
+    if cell is None:
+        return first == f"Audit of {library}"
+    return first.startswith(f"{cell} in {library} (") and first.endswith(")")
+
+
 def plural(count, noun):
     return f"{count} {noun}" + ("" if count == 1 else "s")
 

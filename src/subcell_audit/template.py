@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 LAYER = re.compile(r"^(\d+)/(\d+)$")
+# A library's name names its report folder and file, so it is one plain file name.
+LIBRARY_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.-]*")
 
 METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 VIAS = ("mcon", "via", "via2", "via3", "via4")      # VIAS[i] joins METALS[i] to METALS[i + 1]
@@ -183,6 +185,11 @@ def load_template(path):
             raise TemplateError(f"{path}: no table [{section}]")
         _check_keys(data[section], SCHEMA[section], f"{path} [{section}]")
 
+    library = data["library"]
+    if not isinstance(library, str) or not LIBRARY_NAME.fullmatch(library):
+        raise TemplateError(f"{path}: library = {library!r} must be a plain name of letters, digits, '_', '.' "
+                            f"and '-', not starting with '.', because it names the reports")
+
     kit = data["kit"]
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -270,7 +277,7 @@ def load_template(path):
     if not all(isinstance(item, str) for item in gds + lef):
         raise TemplateError(f"{path}: gds and lef must be paths")
     return Template(
-        path=path, library=str(data["library"]), kit=kit, gds=gds, lef=lef, note=str(data.get("note", "")),
+        path=path, library=library, kit=kit, gds=gds, lef=lef, note=str(data.get("note", "")),
         boundary=[_layer(layer, f"{path} [boundary]") for layer in boundary],
         site_name=str(data["site"]["name"]),
         site_width=_positive(data["site"], "width_um", f"{path} [site]"),
