@@ -20,7 +20,9 @@ WIDTH = 960                         # two sites of our template, in database uni
 
 
 # A TEST CELL, DRAWN HERE
-# Two sites wide, with both rails on li1 and met1 tied by mcons, and one input A on li1.
+# Two sites wide, with both rails on li1 and met1 tied by mcons, and one input A on li1. A diff, a poly and a
+# tap with its licon lie apart, more than the spacing rule plus the reach from every edge, so that the cell
+# draws every layer that a library must draw and abuts itself cleanly.
 
 def draw(path, move=None):
     """The test cell t; move maps a part ('vertex', 'met1_rail', 'li1_rail', 'nwell') to its changed box,
@@ -39,6 +41,10 @@ def draw(path, move=None):
     box((93, 44), 0, -190, WIDTH, 1660)
     box((94, 20), 0, 1660, WIDTH, 3520)
     box((78, 44), 0, 1660, WIDTH, 3140)
+    box((65, 20), 300, 2850, 660, 3000)
+    box((66, 20), 300, 2360, 660, 2420)
+    box((65, 44), 300, 2480, 660, 2780)
+    box((66, 44), 395, 2545, 565, 2715)
     box((68, 20), *move.get("met1_rail", (0, -240, WIDTH, 240)))
     box((68, 20), 0, 3090, WIDTH, 3570)
     box((68, 16), 0, -240, WIDTH, 240)
@@ -618,14 +624,12 @@ def test_unknown_cell_exits_2(tmp_path):
 
 
 def test_check_that_cannot_run_exits_2_even_in_a_survey(tmp_path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("t")
-    cell.shapes(layout.layer(68, 20)).insert(db.Box(0, -240, WIDTH, 240))
-    layout.write(str(tmp_path / "t.gds"))
+    """The test cell with a second box on its boundary layer, which leaves no single box to check against."""
+    gds = draw(tmp_path / "t.gds", {"extra": [((235, 4), (WIDTH, 0, WIDTH + 480, 1000))]})
     (tmp_path / "t.lef").write_text(lef_text())
-    assert run_cli(tmp_path, "--gds", str(tmp_path / "t.gds"), "--lef", str(tmp_path / "t.lef"), "--survey") == 2
-    assert "grid: no boundary" in (tmp_path / "out" / "subcell" / "t.txt").read_text()
+    arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef"), "--survey"]
+    assert run_cli(tmp_path, *arguments) == 2
+    assert "grid: the boundary on 235/4 is no single box" in (tmp_path / "out" / "subcell" / "t.txt").read_text()
 
 
 def test_jobs_give_the_same_report(tmp_path):

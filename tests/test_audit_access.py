@@ -193,10 +193,14 @@ def test_pin_with_no_shape_could_not_run(tmp_path, ours):
 
 
 def test_pin_with_no_shape_exits_2(tmp_path, ours):
+    """The cell also draws every layer that a library must draw, so that the run reaches the access check."""
     case.library(ours, tmp_path / "cells", {"P": {}})
+    load_case("audit_inputs").draw_required_layers(tmp_path / "cells" / "t.gds", "t")
     arguments = ["--template", str(TEMPLATES / "subcell.toml"), "--gds", str(tmp_path / "cells" / "t.gds"),
                  "--lef", str(tmp_path / "cells" / "t.lef"), "--out", str(tmp_path / "out"), "--survey"]
     assert main(arguments) == 2
+    report = (tmp_path / "out" / "subcell" / "t.txt").read_text()
+    assert "\n  access: signal pin P has no LEF shape on any layer\n" in report
 
 
 def test_odd_mcon_could_not_run(tmp_path):

@@ -1,11 +1,13 @@
 import re
 import subprocess
 import sys
+import tomllib
 
 import klayout.db as db
 import pytest
 
 from subcell_audit.cli import main
+from subcell_audit.library import REQUIRED_LAYERS, AuditError, Library
 from subcell_audit.template import TemplateError, load_template
 from support import CASES, ROOT, changed_template, load_case, require_file
 
@@ -16,7 +18,7 @@ CELLS = ("subcell__inv_1", "subcell__tap_1", "subcell__fill_1", "subcell__carrym
 inputs = load_case("audit_inputs")
 
 
-# OUR LIBRARY
+# OUR LIBRARY AND THE SIX HS CELLS
 
 def built(kind, *cells):
     """Our built GDS or LEF files of the cells named, or of every cell."""
@@ -45,6 +47,18 @@ def run_plugin(tmp_path, template, *arguments):
     command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
                str(template), *arguments]
     return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+
+
+@pytest.fixture
+def six(flow_home, tmp_path):
+    """--gds and --lef of the six hs cells, copied at test time."""
+    gds, lef = inputs.hs_library(flow_home, tmp_path / "mylib")
+    return ["--gds", str(gds), "--lef", str(lef)]
+
+
+def mylib(tmp_path, *changes):
+    """The hs template copied for the six cells as a new user would: a name of its own."""
+    return changed_template(tmp_path, inputs.both(inputs.library_name('"mylib"'), *changes), "sky130_fd_sc_hs.toml")
 
 
 # THE LIBRARY'S NAME
@@ -158,6 +172,132 @@ def test_cell_whose_name_leaves_the_report_folder_is_refused(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
     assert messages(capsys) == [f"subcell-audit: cell ../t: its name cannot name a report file in "
                                 f"{tmp_path / 'out' / 'subcell'}"]
+
+
+# LAYERS THAT NO CELL DRAWS
+# Every row cell needs these, so a library with none of them drawn has its template's key wrong, and every
+# rule that reads the layer would fail on every cell.
+
+@pytest.mark.parametrize("name", REQUIRED_LAYERS)
+def test_layer_that_no_cell_draws_is_refused_before_any_cell(tmp_path, capsys, name):
+    template = changed_template(tmp_path, inputs.layer_drawing(name, "199/99"))
+    assert run(template, tmp_path / "out", *ours()) == 2
+    assert messages(capsys) == [f"subcell-audit: {template}: no cell of the GDS draws "
+                                f'[layers.{name}] drawing = "199/99"']
+    assert not (tmp_path / "out").exists()
+
+
+def test_boundary_that_no_cell_draws_is_refused(tmp_path, capsys):
+    template = changed_template(tmp_path, inputs.boundary_layers(["199/99", "198/99"]))
+    assert run(template, tmp_path / "out", *ours()) == 2
+    assert messages(capsys) == [f'subcell-audit: {template}: no cell of the GDS draws '
+                                f'[boundary] layers = ["199/99", "198/99"]']
+
+
+def test_two_layers_that_no_cell_draws_are_named_in_one_line(tmp_path, capsys):
+    template = changed_template(tmp_path, inputs.both(inputs.layer_drawing("nwell", "198/99"),
+                                                      inputs.layer_drawing("met1", "199/99")))
+    assert run(template, tmp_path / "out", *ours()) == 2
+    assert messages(capsys) == [f'subcell-audit: {template}: no cell of the GDS draws [layers.nwell] drawing = '
+                                f'"198/99", nor [layers.met1] drawing = "199/99"']
+
+
+@pytest.mark.parametrize("name", ["hvtp", "lvtn", "met2", "met3", "met4", "met5"])
+def test_optional_layer_may_be_absent(tmp_path, name):
+    template = changed_template(tmp_path, inputs.layer_drawing(name, "199/99"))
+    assert run(template, tmp_path / "out", *ours(), "--cells", "subcell__inv_1", "--survey") == 0
+    assert "could not run on 0 cells" in (tmp_path / "out" / "subcell.txt").read_text()
+
+
+def test_layer_that_one_cell_draws_is_enough(tmp_path, capsys):
+    """Of our cells only subcell__tap_1 draws tap: without it the tap layer is refused, with it the run
+    goes on."""
+    out = tmp_path / "out"
+    assert run(TEMPLATES / "subcell.toml", out, *ours("subcell__fill_1", "subcell__inv_1")) == 2
+    assert messages(capsys) == [f'subcell-audit: {TEMPLATES / "subcell.toml"}: no cell of the GDS draws '
+                                f'[layers.tap] drawing = "65/44"']
+    assert run(TEMPLATES / "subcell.toml", out, *ours("subcell__fill_1", "subcell__inv_1", "subcell__tap_1")) == 0
+
+
+def test_six_hs_cells_with_no_boundary_layer(flow_home, tmp_path, capsys):
+    gds, lef = inputs.hs_library(flow_home, tmp_path / "mylib", inputs.without_boundary)
+    template = mylib(tmp_path)
+    assert run(template, tmp_path / "out", "--gds", str(gds), "--lef", str(lef), "--survey") == 2
+    assert messages(capsys) == [f'subcell-audit: {template}: no cell of the GDS draws '
+                                f'[boundary] layers = ["81/4", "236/0"]']
+    assert not (tmp_path / "out").exists()
+
+
+# FIGURES THAT ARE NO WHOLE NUMBER OF DATABASE UNITS
+# Every figure in um of our template, found in the template's text: each key ending _um, and the implant
+# profiles' intervals. Each is moved by 0.0005 um, half a database unit of our GDS.
+
+def figures_of(text):
+    data = tomllib.loads(text)
+    found = []
+    for table, body in data.items():
+        if not isinstance(body, dict):
+            continue
+        for key, value in body.items():
+            if key.endswith("_um"):
+                found.append((table, key, value, f"[{table}] {key}"))
+            elif isinstance(value, dict):
+                found += [(f"{table}.{key}", inner, number, f"[{table}.{key}] {inner}")
+                          for inner, number in value.items() if inner.endswith("_um")]
+    for number, profile in enumerate(data["implants"]["profile"]):
+        found += [(("implants.profile", number), implant, profile[implant],
+                   f"[[implants.profile]] {profile['name']} {implant}")
+                  for implant in ("nsdm", "psdm", "hvtp", "lvtn") if profile[implant]]
+    return found
+
+
+def moved(value):
+    """The value with its first figure 0.0005 um higher."""
+    if isinstance(value, list):
+        return [moved(value[0])] + value[1:]
+    return round(value + 0.0005, 6)
+
+
+FIGURES = figures_of((TEMPLATES / "subcell.toml").read_text())
+
+
+def test_every_check_figure_is_among_those_found():
+    keys = {shown for *_, shown in FIGURES}
+    assert {"[site] width_um", "[site] height_um", "[grid] manufacturing_um", "[tracks] met1_y_pitch_um",
+            "[rails.li1] width_um", "[wells] band_um", "[[implants.profile]] tap psdm", "[abutment.nwell] reach_um",
+            "[access] li1_enclosure_um"} <= keys
+    assert len(keys) == 2 + 1 + 4 + 2 + 1 + 6 + 27 + 5
+
+
+@pytest.mark.parametrize("table, key, value, shown", FIGURES, ids=[shown for *_, shown in FIGURES])
+def test_figure_off_the_database_unit_is_refused_with_its_key(tmp_path, table, key, value, shown):
+    if isinstance(table, tuple):
+        change = inputs.figure(f"[{table[0]}]", key, repr(moved(value)), table[1])
+    else:
+        change = inputs.figure(table, key, repr(moved(value)))
+    library = Library(load_template(changed_template(tmp_path, change)), built("gds"), built("lef"))
+    with pytest.raises(AuditError) as error:
+        library.check_template()
+    assert str(error.value).endswith(f"no whole number of database units (0.001 um): {shown} = {moved(value)!r}")
+
+
+def test_site_and_pitch_off_the_unit_are_refused_once_before_any_cell(tmp_path, capsys):
+    template = changed_template(tmp_path, inputs.both(inputs.figure("site", "width_um", "0.4805"),
+                                                      inputs.figure("tracks", "met1_y_pitch_um", "0.3701")))
+    assert run(template, tmp_path / "out", *ours(), "--survey") == 2
+    assert messages(capsys) == [f"subcell-audit: {template}: no whole number of database units (0.001 um): "
+                                f"[site] width_um = 0.4805, [tracks] met1_y_pitch_um = 0.3701"]
+    assert not (tmp_path / "out").exists()
+
+
+def test_six_hs_cells_with_their_site_off_the_unit(tmp_path, six, capsys):
+    """The hs GDS's database unit is 0.0009999999999999998 um: 0.48 um is whole in it, 0.4805 um is not."""
+    assert run(mylib(tmp_path), tmp_path / "out", *six, "--survey") == 0
+    capsys.readouterr()
+    template = mylib(tmp_path, inputs.figure("site", "width_um", "0.4805"))
+    assert run(template, tmp_path / "out2", *six, "--survey") == 2
+    assert messages(capsys) == [f"subcell-audit: {template}: no whole number of database units "
+                                f"(0.0009999999999999998 um): [site] width_um = 0.4805"]
 
 
 # A LEF MACRO WITH NO SIZE

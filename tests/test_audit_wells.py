@@ -5,7 +5,7 @@ import pytest
 
 from subcell_audit.audit import abut, audit_cell
 from subcell_audit.cli import main
-from subcell_audit.library import Library
+from subcell_audit.library import AuditError, Library
 from subcell_audit.template import TemplateError, load_template
 from support import ROOT, changed_template, load_case, require_file
 
@@ -567,16 +567,23 @@ def test_bad_template_exits_2(tmp_path, change, words):
 
 
 # FIGURES THAT ARE NO WHOLE NUMBER OF DATABASE UNITS
+# The library refuses such a template before any cell, naming the key (tests/test_audit_inputs.py runs the
+# command line). A check given one all the same stops on it.
 
-@pytest.mark.parametrize("change, check, figure", [
-    (lambda text: text.replace("band_um = [1.66, 3.33]", "band_um = [1.6605, 3.33]"), "wells", 1.6605),
-    (lambda text: text.replace("psdm = [[1.66, 3.33]]", "psdm = [[1.6605, 3.33]]"), "implants", 1.6605),
-    (with_key("abutment.psdm", "space_um", 0.3805), "abutment", 0.3805),
+@pytest.mark.parametrize("change, check, figure, key", [
+    (lambda text: text.replace("band_um = [1.66, 3.33]", "band_um = [1.6605, 3.33]"), "wells", 1.6605,
+     "[wells] band_um = [1.6605, 3.33]"),
+    (lambda text: text.replace("psdm = [[1.66, 3.33]]", "psdm = [[1.6605, 3.33]]"), "implants", 1.6605,
+     "[[implants.profile]] logic psdm = [[1.6605, 3.33]]"),
+    (with_key("abutment.psdm", "space_um", 0.3805), "abutment", 0.3805, "[abutment.psdm] space_um = 0.3805"),
 ])
-def test_figure_off_the_database_unit_stops_its_check(tmp_path, change, check, figure):
+def test_figure_off_the_database_unit_stops_its_check(tmp_path, change, check, figure, key):
     path = changed_template(tmp_path, change)
-    library = drawing.library(load_template(path), tmp_path / "cells", {"t": (drawing.logic(), WIDTH, 1)})
-    assert main(["--template", str(path), "--gds", *library.gds_files, "--lef", *library.lef_files,
-                 "--out", str(tmp_path / "out"), "--survey"]) == 2
-    report = (tmp_path / "out" / "subcell" / "t.txt").read_text()
-    assert f"could not run: \n  {check}: {figure} um is no whole number of database units (0.001)\n" in report
+    shapes = drawing.logic()
+    for layer in ("diff", "tap", "poly", "licon"):
+        drawing.add(shapes, layer, 400, 2400, 560, 2560)
+    library = drawing.library(load_template(path), tmp_path / "cells", {"t": (shapes, WIDTH, 1)})
+    with pytest.raises(AuditError, match=re.escape(f"no whole number of database units (0.001 um): {key}")):
+        library.check_template()
+    result = audit_cell(library, "t", (check,))
+    assert result.errors == {check: f"{figure} um is no whole number of database units (0.001)"}

@@ -51,6 +51,7 @@ def main(argv=None):
     try:
         template = load_template(args.template)
         library = Library(template, args.gds, args.lef)
+        library.check_template()
         names = args.cells or library.cells
         for name in names:
             library.require(name)

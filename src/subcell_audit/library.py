@@ -11,6 +11,31 @@ class AuditError(Exception):
     pass
 
 
+# Layers that every cell of a row needs, so that some cell of the library must draw each; hvtp, lvtn and the
+# metals above met1 may be absent.
+REQUIRED_LAYERS = ("nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "nsdm", "psdm")
+
+
+def database_units(microns, dbu):
+    """A figure in um in whole database units, or None where it is no whole number of them."""
+    units = Decimal(str(microns)) / Decimal(repr(dbu))
+    whole = units.to_integral_value()
+    if abs(units - whole) > Decimal("1e-6"):
+        return None
+    return int(whole)
+
+
+def drawn_layers(layout):
+    """(layer, datatype) of every layer on which some cell of the layout has a shape other than a label."""
+    found = set()
+    for index in layout.layer_indexes():
+        if any(next(iter(cell.shapes(index).each(db.Shapes.SRegions)), None) is not None
+               for cell in layout.each_cell()):
+            info = layout.get_info(index)
+            found.add((info.layer, info.datatype))
+    return found
+
+
 @dataclass
 class LefPin:
     name: str
@@ -61,11 +86,10 @@ class Cell:
 
     def dbu_of(self, microns):
         """A figure in um in whole database units; one that is not a whole number of them is an error."""
-        units = Decimal(str(microns)) / Decimal(repr(self.dbu))
-        whole = units.to_integral_value()
-        if abs(units - whole) > Decimal("1e-6"):
+        units = database_units(microns, self.dbu)
+        if units is None:
             raise AuditError(f"{microns} um is no whole number of database units ({self.dbu})")
-        return int(whole)
+        return units
 
 
 class Library:
@@ -80,6 +104,7 @@ class Library:
         except TemplateError as error:
             raise AuditError(str(error)) from None
         self.layouts = {}
+        self.gds_layouts = []                          # (path, db.Layout) of each GDS file
         for path in self.gds_files:
             layout = db.Layout()
             try:
@@ -88,6 +113,7 @@ class Library:
                 raise AuditError(f"{path}: unreadable GDS: {str(error).splitlines()[0]}") from None
             if layout.cells() == 0:
                 raise AuditError(f"{path}: no cell in the GDS")
+            self.gds_layouts.append((path, layout))
             for cell in layout.each_cell():
                 self.layouts.setdefault(cell.name, (layout, cell.cell_index(), path))
         self.macros = {}
@@ -114,6 +140,28 @@ class Library:
         for cell in layout.each_cell():
             if cell.name in self.macros:
                 self.geometry.setdefault(cell.name, (layout, cell.cell_index()))
+
+    def check_template(self):
+        """Refuses, before any cell, a template that does not fit the GDS: a layer that every row cell needs
+        and no cell draws, or a figure in um that is no whole number of the GDS's database units."""
+        template = self.template
+        drawn = set().union(*(drawn_layers(layout) for _, layout in self.gds_layouts))
+        missing = []
+        if not drawn & set(template.boundary):
+            shown = ", ".join(f'"{layer}/{datatype}"' for layer, datatype in template.boundary)
+            missing.append(f"[boundary] layers = [{shown}]")
+        for name in REQUIRED_LAYERS:
+            layer, datatype = template.layers[name].drawing
+            if (layer, datatype) not in drawn:
+                missing.append(f'[layers.{name}] drawing = "{layer}/{datatype}"')
+        if missing:
+            raise AuditError(f"{template.path}: no cell of the GDS draws " + ", nor ".join(missing))
+        for dbu in sorted({layout.dbu for _, layout in self.gds_layouts}):
+            off = [item.line() for item in template.figures
+                   if any(database_units(value, dbu) is None for value in item.values)]
+            if off:
+                raise AuditError(f"{template.path}: no whole number of database units ({dbu} um): "
+                                 + ", ".join(off))
 
     @property
     def cells(self):

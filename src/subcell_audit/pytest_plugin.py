@@ -67,6 +67,7 @@ def pytest_collection_modifyitems(session, config, items):
         template = load_template(path)
         library = Library(template, config.getoption("audit_gds"), config.getoption("audit_lef"),
                           ("--audit-gds", "--audit-lef"))
+        library.check_template()
     except (TemplateError, AuditError) as error:
         raise pytest.UsageError(f"subcell-audit: {error}") from None
     config.stash[_RESULTS] = {}

@@ -79,6 +79,26 @@ class AbutmentRule:
     reach: float                     # farthest that a shape may lie past a cell edge, in um
 
 
+@dataclass(frozen=True)
+class Figure:
+    """A template value in um, with its key and its text as the template gives it."""
+    key: str
+    text: str
+    values: tuple
+
+    def line(self):
+        return f"{self.key} = {self.text}"
+
+
+def figure(key, value):
+    """The Figure of a number, or of a list that holds numbers at any depth."""
+    def numbers(item):
+        if isinstance(item, list):
+            return tuple(number for member in item for number in numbers(member))
+        return (float(item),)
+    return Figure(key, repr(value), numbers(value))
+
+
 @dataclass
 class Template:
     path: Path
@@ -102,6 +122,7 @@ class Template:
     tap_cells: tuple = ()
     abutment: dict = field(default_factory=dict)     # ABUTMENT_LAYERS name -> AbutmentRule
     access: dict = field(default_factory=dict)       # ACCESS_RULES key -> figure in um, and each rule's name
+    figures: list = field(default_factory=list)      # Figure of every um value that a check converts
 
     def source(self, section):
         return self.sources[section]
@@ -272,6 +293,23 @@ def load_template(path):
             raise TemplateError(f"{where}.{rule} must name the kit rule")
         access[key], access[rule] = float(value), data["access"][rule]
 
+    # FIGURES IN UM
+    # Each is converted to database units by some check; the library refuses the template at once where
+    # one is no whole number of them.
+    figures = [figure(f"[site] {key}", data["site"][key]) for key in ("width_um", "height_um")]
+    figures.append(figure("[grid] manufacturing_um", data["grid"]["manufacturing_um"]))
+    figures += [figure(f"[tracks] {key}", data["tracks"][key]) for key in (
+        "li1_x_pitch_um", "li1_x_offset_um", "met1_y_pitch_um", "met1_y_offset_um")]
+    figures += [figure(f"[rails.{metal}] width_um", data["rails"][metal]["width_um"]) for metal in RAILS]
+    figures.append(figure("[wells] band_um", data["wells"]["band_um"]))
+    for entry in data["implants"]["profile"]:
+        figures += [figure(f"[[implants.profile]] {entry['name']} {implant}", entry[implant])
+                    for implant in IMPLANTS if entry[implant]]
+    for name in ABUTMENT_LAYERS:
+        figures += [figure(f"[abutment.{name}] {key}", data["abutment"][name][key])
+                    for key in ("width_um", "space_um", "reach_um")]
+    figures += [figure(f"[access] {key}", data["access"][key]) for key in ACCESS_RULES]
+
     gds = data["gds"] if isinstance(data["gds"], list) else [data["gds"]]
     lef = data["lef"] if isinstance(data["lef"], list) else [data["lef"]]
     if not all(isinstance(item, str) for item in gds + lef):
@@ -286,7 +324,7 @@ def load_template(path):
         mask_layers=frozenset(_layer(layer, f"{path} [grid] mask_layers") for layer in masks),
         tracks=_tracks(data["tracks"], f"{path} [tracks]"),
         rails=rails, layers=layers, sources=sources, wells_band=wells_band, implant_profiles=profiles,
-        tap_cells=tuple(taps), abutment=abutment, access=access)
+        tap_cells=tuple(taps), abutment=abutment, access=access, figures=figures)
 
 
 def _tracks(table, where):
