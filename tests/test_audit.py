@@ -516,8 +516,14 @@ def test_bad_template_fails(tmp_path, change, words):
 
 # COMMAND LINE
 
-def run_cli(tmp_path, *arguments):
-    return main(["--template", str(TEMPLATES / "subcell.toml"), "--out", str(tmp_path / "out"), *arguments])
+def run_cli(tmp_path, *arguments, template=TEMPLATES / "subcell.toml"):
+    return main(["--template", str(template), "--out", str(tmp_path / "out"), *arguments])
+
+
+def untapped(tmp_path):
+    """Our template with no tap cell, for a library of the test cell alone, which the taps rule would
+    otherwise find lacking subcell__tap_1."""
+    return changed_template(tmp_path, lambda text: text.replace('cells = ["subcell__tap_1"]', "cells = []"))
 
 
 def test_our_library_is_clean(tmp_path):
@@ -533,8 +539,8 @@ def test_findings_exit_1_and_0_with_survey(tmp_path, ours):
     gds = draw(tmp_path / "t.gds", {"vertex": (401, 2000, 600, 2200)})
     (tmp_path / "t.lef").write_text(lef_text())
     arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef")]
-    assert run_cli(tmp_path, *arguments) == 1
-    assert run_cli(tmp_path, *arguments, "--survey") == 0
+    assert run_cli(tmp_path, *arguments, template=untapped(tmp_path)) == 1
+    assert run_cli(tmp_path, *arguments, "--survey", template=untapped(tmp_path)) == 0
     assert "error grid: vertex off the manufacturing grid on a mask layer" in (
         tmp_path / "out" / "subcell" / "t.txt").read_text()
 
@@ -543,9 +549,10 @@ def test_warning_alone_exits_0_and_1_when_warnings_fail(tmp_path, ours):
     gds = draw(tmp_path / "t.gds", {"extra": [((122, 16), (401, 2000, 600, 2200))]})
     (tmp_path / "t.lef").write_text(lef_text())
     arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef")]
-    assert run_cli(tmp_path, *arguments) == 0
-    assert run_cli(tmp_path, *arguments, "--fail-on", "warning") == 1
-    assert run_cli(tmp_path, *arguments, "--fail-on", "warning", "--survey") == 0
+    template = untapped(tmp_path)
+    assert run_cli(tmp_path, *arguments, template=template) == 0
+    assert run_cli(tmp_path, *arguments, "--fail-on", "warning", template=template) == 1
+    assert run_cli(tmp_path, *arguments, "--fail-on", "warning", "--survey", template=template) == 0
     report = (tmp_path / "out" / "subcell.txt").read_text()
     assert re.search(r"^  grid +0 +1 +0  0$", report, re.M), report
 
@@ -612,8 +619,8 @@ def without_li1_pin_shape(tmp_path):
 def test_rule_not_measured_exits_1_and_0_with_survey(tmp_path, ours):
     gds, lef = without_li1_pin_shape(tmp_path)
     arguments = ["--gds", str(gds), "--lef", str(lef)]
-    assert run_cli(tmp_path, *arguments) == 1
-    assert run_cli(tmp_path, *arguments, "--survey") == 0
+    assert run_cli(tmp_path, *arguments, template=untapped(tmp_path)) == 1
+    assert run_cli(tmp_path, *arguments, "--survey", template=untapped(tmp_path)) == 0
     report = (tmp_path / "out" / "subcell.txt").read_text()
     assert "rules not measured: 1 on 1 cell\n" in report
     assert "t lefgds: coverage of pin A: no pin shape on 67/16 on its net" in report
@@ -628,7 +635,7 @@ def test_check_that_cannot_run_exits_2_even_in_a_survey(tmp_path):
     gds = draw(tmp_path / "t.gds", {"extra": [((235, 4), (WIDTH, 0, WIDTH + 480, 1000))]})
     (tmp_path / "t.lef").write_text(lef_text())
     arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef"), "--survey"]
-    assert run_cli(tmp_path, *arguments) == 2
+    assert run_cli(tmp_path, *arguments, template=untapped(tmp_path)) == 2
     assert "grid: the boundary on 235/4 is no single box" in (tmp_path / "out" / "subcell" / "t.txt").read_text()
 
 
@@ -657,11 +664,12 @@ def test_committed_reports_name_their_inputs():
 
 
 def run_plugin(tmp_path, gds, lef, *extra):
-    """pytest with the audit plugin on one GDS and LEF, in an empty folder of tests."""
+    """pytest with the audit plugin on one GDS and LEF, in an empty folder of tests, with a template that
+    names no tap cell."""
     folder = tmp_path / "suite"
     folder.mkdir(exist_ok=True)
     command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
-               str(TEMPLATES / "subcell.toml"), "--audit-gds", str(gds), "--audit-lef", str(lef), *extra]
+               str(untapped(tmp_path)), "--audit-gds", str(gds), "--audit-lef", str(lef), *extra]
     return subprocess.run(command, cwd=folder, capture_output=True, text=True)
 
 
@@ -670,20 +678,20 @@ def test_pytest_plugin_fails_a_cell_with_a_finding(tmp_path):
     (tmp_path / "t.lef").write_text(lef_text())
     result = run_plugin(tmp_path, gds, tmp_path / "t.lef")
     assert result.returncode == 1, result.stdout
-    assert "1 failed, 7 passed" in result.stdout
+    assert "1 failed, 8 passed" in result.stdout
     assert "error grid: vertex off the manufacturing grid on a mask layer" in result.stdout
 
 
 def test_pytest_plugin_fails_a_rule_not_measured(tmp_path):
     result = run_plugin(tmp_path, *without_li1_pin_shape(tmp_path))
-    assert result.returncode == 1 and "1 failed, 7 passed" in result.stdout
+    assert result.returncode == 1 and "1 failed, 8 passed" in result.stdout
     assert "not measured lefgds: coverage of pin A" in result.stdout
 
 
 def test_pytest_plugin_fails_a_warning_only_when_asked(tmp_path):
     gds = draw(tmp_path / "t.gds", {"extra": [((122, 16), (401, 2000, 600, 2200))]})
     (tmp_path / "t.lef").write_text(lef_text())
-    assert "8 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
+    assert "9 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
     result = run_plugin(tmp_path, gds, tmp_path / "t.lef", "--audit-fail-on", "warning")
-    assert result.returncode == 1 and "1 failed, 7 passed" in result.stdout
+    assert result.returncode == 1 and "1 failed, 8 passed" in result.stdout
     assert "warning grid: vertex off the manufacturing grid on a marker layer" in result.stdout

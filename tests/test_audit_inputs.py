@@ -174,6 +174,57 @@ def test_cell_whose_name_leaves_the_report_folder_is_refused(tmp_path, capsys):
                                 f"{tmp_path / 'out' / 'subcell'}"]
 
 
+# TAP CELLS THAT THE LIBRARY LACKS
+
+@pytest.mark.parametrize("case", ["named", "no macro"])
+def test_tap_cell_that_the_library_lacks_fails_the_run(tmp_path, capsys, case):
+    """A tap cell that the template adds to ours, and our own tap cell with its LEF left out."""
+    if case == "named":
+        template = changed_template(tmp_path, inputs.tap_cells(["subcell__tap_1", "mylib__tap_9"]))
+        arguments = ours()
+        lacking, why = "mylib__tap_9", "no LEF macro and no GDS cell of that name"
+    else:
+        template = TEMPLATES / "subcell.toml"
+        arguments = ["--gds", *built("gds"), "--lef", *built("lef", *(cell for cell in CELLS
+                                                                       if cell != "subcell__tap_1"))]
+        lacking, why = "subcell__tap_1", "no LEF macro of that name"
+    assert run(template, tmp_path / "out", *arguments) == 1
+    assert f"subcell: not measured taps: tap cell {lacking}: {why}" in capsys.readouterr().out
+    assert run(template, tmp_path / "out", *arguments, "--survey") == 0
+    report = (tmp_path / "out" / "subcell.txt").read_text()
+    assert f"{lacking} (not in the library)" in report
+    assert "rules not measured: 0 on 0 cells and 1 on the library\n" in report
+    assert f"Rules not measured\n  (library) taps: tap cell {lacking}: {why}\n" in report
+
+
+def test_tap_cell_left_out_by_cells_is_not_audited_and_passes(tmp_path):
+    assert run(TEMPLATES / "subcell.toml", tmp_path / "out", *ours(), "--cells", "subcell__inv_1") == 0
+    report = (tmp_path / "out" / "subcell.txt").read_text()
+    assert "subcell__tap_1 (not audited)" in report and "Rules not measured\n  none\n" in report
+
+
+def test_six_hs_cells_with_a_tap_cell_they_lack(tmp_path, six, capsys):
+    template = mylib(tmp_path, inputs.tap_cells(["mylib__tap_9"]))
+    assert run(template, tmp_path / "out", *six) == 1
+    assert "mylib: not measured taps: tap cell mylib__tap_9" in capsys.readouterr().out
+    assert run(template, tmp_path / "out", *six, "--survey") == 0
+    report = (tmp_path / "out" / "mylib.txt").read_text()
+    assert re.search(r"^tap cells +mylib__tap_9 \(not in the library\)$", report, re.M), report
+    assert "(library) taps: tap cell mylib__tap_9: no LEF macro and no GDS cell of that name" in report
+    assert re.search(r"^  rules not measured: \d+ on \d+ cells? and 1 on the library$", report, re.M)
+
+
+def test_pytest_plugin_fails_the_library_taps_item(tmp_path):
+    gds, lef = built("gds")[0], built("lef")[0]
+    plain = run_plugin(tmp_path, TEMPLATES / "subcell.toml", "--audit-gds", gds, "--audit-lef", lef)
+    assert plain.returncode == 0 and "33 passed" in plain.stdout, plain.stdout
+    template = changed_template(tmp_path, inputs.tap_cells(["subcell__tap_1", "mylib__tap_9"]))
+    result = run_plugin(tmp_path, template, "--audit-gds", gds, "--audit-lef", lef)
+    assert result.returncode == 1 and "1 failed, 32 passed" in result.stdout, result.stdout
+    assert "audit[subcell-library-taps]" in result.stdout
+    assert "not measured taps: tap cell mylib__tap_9: no LEF macro and no GDS cell of that name" in result.stdout
+
+
 # LAYERS THAT NO CELL DRAWS
 # Every row cell needs these, so a library with none of them drawn has its template's key wrong, and every
 # rule that reads the layer would fail on every cell.

@@ -126,5 +126,12 @@ def audit(template, names, gds=None, lef=None, jobs=1, progress=None, library=No
     return [results[name] for name in names]
 
 
+def missing_taps(library):
+    """A rule not measured for each tap cell of the template that the library lacks, so that the taps rule
+    is never passed on a library where it was not measured."""
+    return [Unmeasured("taps", f"tap cell {name}", f"no {' and no '.join(library.lacks(name))} of that name")
+            for name in library.template.tap_cells if library.lacks(name)]
+
+
 def cores():
     return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)

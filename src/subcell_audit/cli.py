@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from subcell_audit.audit import CHECKS, abut, audit, cores
+from subcell_audit.audit import CHECKS, abut, audit, cores, missing_taps
 from subcell_audit.checks import LEVELS
 from subcell_audit.library import AuditError, Library
 from subcell_audit.report import cell_report, library_report, plural, shown, written_by_audit
@@ -85,16 +85,18 @@ def main(argv=None):
                 old.unlink()
     for result in results:
         reports[result.name].write_text(cell_report(result, template.library, template.path))
+    missing = missing_taps(library)
     inputs = [("template", shown(template.path))]
     inputs += [("gds", shown(path)) for path in library.gds_files]
     inputs += [("lef", shown(path)) for path in library.lef_files]
-    taps = [f"{name}" + ("" if name in names else " (not audited)") for name in template.tap_cells]
+    taps = [name + (" (not in the library)" if library.lacks(name) else "" if name in names else " (not audited)")
+            for name in template.tap_cells]
     inputs.append(("tap cells", ", ".join(taps) or "none in the template"))
     if library.unmatched:
         inputs.append(("not audited", f"{plural(len(library.unmatched), 'GDS cell')} with no LEF macro: "
                                       + ", ".join(library.unmatched)))
     summary.write_text(library_report(results, template.library, inputs, list(CHECKS), template.note,
-                                      sorted(names) if args.cells else None, matrix, ABUTMENT_LAYERS))
+                                      sorted(names) if args.cells else None, matrix, ABUTMENT_LAYERS, missing))
 
     failed = [result for result in results if result.errors]
     counts = ", ".join(plural(sum(result.count(level) for result in results), level) for level in LEVELS)
@@ -105,7 +107,8 @@ def main(argv=None):
           f"{plural(len(failed), 'cell')} where a check could not run; report {summary}", file=sys.stderr)
     if failed:
         return 2
-    blocking = [(result.name, line) for result in results for line in result.failures(args.fail_on)]
+    blocking = [(template.library, f"not measured {item.line()}") for item in missing]
+    blocking += [(result.name, line) for result in results for line in result.failures(args.fail_on)]
     if blocking and not args.survey:
         for name, line in blocking:
             print(f"{name}: {line}")

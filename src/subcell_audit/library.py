@@ -173,6 +173,10 @@ class Library:
         """GDS cells with no LEF macro, which are not audited."""
         return sorted(name for name in self.layouts if name not in self.macros)
 
+    def lacks(self, name):
+        """What the library lacks of a cell: its LEF macro, its GDS cell, both or neither."""
+        return [what for what, found in (("LEF macro", self.macros), ("GDS cell", self.layouts)) if name not in found]
+
     def require(self, name):
         """Refuses a cell that is not in both the LEF and the GDS."""
         if name not in self.macros:

@@ -1,6 +1,6 @@
 import pytest
 
-from subcell_audit.audit import CHECKS, abut, audit_cell
+from subcell_audit.audit import CHECKS, abut, audit_cell, missing_taps
 from subcell_audit.library import AuditError, Library
 from subcell_audit.template import TemplateError, load_template
 
@@ -58,6 +58,19 @@ class AuditItem(pytest.Item):
         return self.path, None, f"audit {self.cell} {self.check}"
 
 
+class LibraryItem(AuditItem):
+    """The taps rule over the library: a tap cell of the template that the library lacks is a rule not
+    measured, which fails as on a cell."""
+
+    def runtest(self):
+        missing = missing_taps(self.library)
+        if missing:
+            raise AuditFailure("\n".join(f"not measured {item.line()}" for item in missing))
+
+    def reportinfo(self):
+        return self.path, None, f"audit {self.library.template.library} {self.check}"
+
+
 @pytest.hookimpl(tryfirst=True)
 def pytest_collection_modifyitems(session, config, items):
     path = config.getoption("audit_template")
@@ -76,3 +89,5 @@ def pytest_collection_modifyitems(session, config, items):
         for check in CHECKS:
             items.append(AuditItem.from_parent(session, name=f"audit[{template.library}-{cell}-{check}]",
                                                library=library, cell=cell, check=check))
+    items.append(LibraryItem.from_parent(session, name=f"audit[{template.library}-library-taps]", library=library,
+                                         cell=None, check="taps"))

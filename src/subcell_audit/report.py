@@ -135,9 +135,11 @@ def abutment_report(matrix, layers):
     return lines
 
 
-def library_report(results, library, inputs, checks, note="", selected=None, matrix=None, layers=()):
+def library_report(results, library, inputs, checks, note="", selected=None, matrix=None, layers=(),
+                   unmeasured=()):
     """inputs: [(label, shown path)]; selected: the cells named by --cells, or None for every cell;
-    matrix: the abutment.Matrix of the cells audited, or None where abutment did not run."""
+    matrix: the abutment.Matrix of the cells audited, or None where abutment did not run; unmeasured: the
+    rules not measured on the library as a whole."""
     lines = [f"Audit of {library}", ""]
     width = max(len(label) for label, _ in inputs)
     lines += [f"{label:<{width}}  {value}" for label, value in inputs]
@@ -156,9 +158,10 @@ def library_report(results, library, inputs, checks, note="", selected=None, mat
         lines.append(f"  {check:<8} {counts}  {cells}")
     failed = [result for result in results if result.errors]
     lines.append(f"  could not run on {plural(len(failed), 'cell')}")
-    unmeasured = [item for result in results for item in result.unmeasured]
-    lines.append(f"  rules not measured: {len(unmeasured)} on "
-                 f"{plural(sum(1 for result in results if result.unmeasured), 'cell')}")
+    on_cells = [item for result in results for item in result.unmeasured]
+    lines.append(f"  rules not measured: {len(on_cells)} on "
+                 f"{plural(sum(1 for result in results if result.unmeasured), 'cell')}"
+                 + (f" and {len(unmeasured)} on the library" if unmeasured else ""))
 
     # FINDINGS BY KIND
     # Findings that agree in all but the cell are one entry, with the cells listed once.
@@ -187,8 +190,9 @@ def library_report(results, library, inputs, checks, note="", selected=None, mat
 
     # RULES NOT MEASURED
     lines += ["", "Rules not measured"]
-    if not unmeasured:
+    if not on_cells and not unmeasured:
         lines.append("  none")
+    lines += [f"  (library) {item.line()}" for item in unmeasured]
     for result in results:
         for item in result.unmeasured:
             lines.append(f"  {result.name} {item.line()}")
