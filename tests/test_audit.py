@@ -554,7 +554,7 @@ def test_warning_alone_exits_0_and_1_when_warnings_fail(tmp_path, ours):
     assert run_cli(tmp_path, *arguments, "--fail-on", "warning", template=template) == 1
     assert run_cli(tmp_path, *arguments, "--fail-on", "warning", "--survey", template=template) == 0
     report = (tmp_path / "out" / "subcell.txt").read_text()
-    assert re.search(r"^  grid +0 +1 +0  0$", report, re.M), report
+    assert re.search(r"^  grid +0 +1 +0  0 +0$", report, re.M), report
 
 
 def test_cells_leaves_other_reports_in_place(tmp_path):
@@ -660,7 +660,7 @@ def test_committed_reports_name_their_inputs():
         assert "could not run on 0 cells" in text
     assert "merged LEF of the sky130hs platform" in (ROOT / "reports" / "audit" / "sky130_fd_sc_hs.txt").read_text()
     ours = (ROOT / "reports" / "audit" / "subcell.txt").read_text()
-    assert len(re.findall(r"^  (grid|rails|lefgds) +0 +0 +0  0$", ours, re.M)) == 3
+    assert len(re.findall(r"^  (grid|rails|lefgds) +0 +0 +0  0 +0$", ours, re.M)) == 3
 
 
 def run_plugin(tmp_path, gds, lef, *extra):

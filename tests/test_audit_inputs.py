@@ -359,6 +359,24 @@ def test_macro_with_no_size_is_refused_with_file_and_line(tmp_path, capsys):
     assert messages(capsys) == [f"subcell-audit: {CASES / 'lef_no_size.lef'}:3: MACRO subcell__inv_1 has no SIZE"]
 
 
+# A CHECK THAT COULD NOT RUN ON SOME CELLS
+# subcell__inv_1 with a LEF SIZE half a database unit wide of its own stops grid and access on that cell
+# alone.
+
+def test_library_report_names_only_the_checks_that_ran_on_every_cell(tmp_path):
+    lef = tmp_path / "subcell__inv_1.lef"
+    lef.write_text(inputs.size_off_the_unit(require_file(BUILD / "lef" / "subcell__inv_1.lef").read_text()))
+    others = [str(BUILD / "lef" / f"{cell}.lef") for cell in CELLS if cell != "subcell__inv_1"]
+    assert run(TEMPLATES / "subcell.toml", tmp_path / "out", "--gds", *built("gds"), "--lef", str(lef), *others,
+               "--survey") == 2
+    report = (tmp_path / "out" / "subcell.txt").read_text()
+    assert "\n4 cells audited by rails, lefgds, wells, implants, taps, abutment\n" in report
+    rows = dict(re.findall(r"^  (\w+) +\d+ +\d+ +\d+  \d+ +(\d+)$", report, re.M))
+    assert rows == {"grid": "1", "rails": "0", "lefgds": "0", "wells": "0", "implants": "0", "taps": "0",
+                    "abutment": "0", "access": "1"}
+    assert "subcell__inv_1 grid: LEF SIZE: 1.4405 um is no whole number of database units (0.001)" in report
+
+
 # FILES NAMED BY AN OPTION
 
 @pytest.mark.parametrize("option", ["--gds", "--lef"])

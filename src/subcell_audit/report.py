@@ -145,17 +145,19 @@ def library_report(results, library, inputs, checks, note="", selected=None, mat
     lines += [f"{label:<{width}}  {value}" for label, value in inputs]
     if note:
         lines += ["", textwrap.fill(f"Note: {note}", width=110)]
-    lines += ["", f"{plural(len(results), 'cell')} audited by {', '.join(checks)}"]
+    everywhere = [check for check in checks if all(check in result.run for result in results)]
+    lines += ["", f"{plural(len(results), 'cell')} audited by {', '.join(everywhere) or 'no check'}"]
     if selected is not None:
         lines += ["  only the cells given with --cells:", wrap(selected)]
 
     # COUNTS
     lines += ["", "Findings per check", f"  {'check':<8} " + " ".join(f"{level + 's':>8}" for level in LEVELS)
-              + "  cells with an error"]
+              + "  cells with an error  cells where it could not run"]
     for check in checks:
         counts = " ".join(f"{sum(result.count(level, check) for result in results):>8}" for level in LEVELS)
         cells = sum(1 for result in results if result.count("error", check))
-        lines.append(f"  {check:<8} {counts}  {cells}")
+        stopped = sum(1 for result in results if check in result.errors)
+        lines.append(f"  {check:<8} {counts}  {cells:<19}  {stopped}")
     failed = [result for result in results if result.errors]
     lines.append(f"  could not run on {plural(len(failed), 'cell')}")
     on_cells = [item for result in results for item in result.unmeasured]
