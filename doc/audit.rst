@@ -3,7 +3,7 @@ Audit kit
 
 ``subcell-audit`` checks a SKY130 standard-cell library against a template of its row: the boundary, site and grid, the supply rails, and the LEF against the GDS. It reads any library that has a GDS and LEF files, ours and the kit's alike, and writes one plain-text report per cell and one per library. The same checks run as a pytest suite through a plugin in the package. This note covers its eight checks, the severities of their findings, the templates, the reports and the surveys of the kit's hd and hs libraries.
 
-Geometry is read with klayout.db. The GDS is flattened cell by cell, and every coordinate is compared in whole database units of that GDS, never in floating-point microns, because the hs GDS has a database unit of 0.0009999999999999998 um. A template figure that is no whole number of database units is an error. Labels and pin-purpose shapes (67/16, 68/16) are read from the cell itself, not from its children, while the geometry that carries the nets is flattened. The LEF geometry comes from KLayout's LEF reader, with each pin shape tagged by its pin name. The MACRO header (CLASS, FOREIGN, ORIGIN, SIZE, SYMMETRY, SITE, and DIRECTION and USE of each pin) comes from our own reader, which takes cells of two rows, SYMMETRY X Y R90, pins with no USE and macros with no FOREIGN, and fails on any line that it cannot parse, naming the file and line (DR-8).
+Geometry is read with klayout.db. The GDS is flattened cell by cell, and every coordinate is compared in whole database units of that GDS, never in floating-point microns, because the hs GDS has a database unit of 0.0009999999999999998 um. A template figure that is no whole number of database units is refused once, with its key, before any cell is audited. Labels and pin-purpose shapes (67/16, 68/16) are read from the cell itself, not from its children, while the geometry that carries the nets is flattened. The LEF geometry comes from KLayout's LEF reader, with each pin shape tagged by its pin name. The MACRO header (CLASS, FOREIGN, ORIGIN, SIZE, SYMMETRY, SITE, and DIRECTION and USE of each pin) comes from our own reader, which takes cells of two rows, SYMMETRY X Y R90, pins with no USE and macros with no FOREIGN, and fails on any line that it cannot parse and on a macro with no SIZE, naming the file and line (DR-8).
 
 Checks
 ------
@@ -64,7 +64,7 @@ Each side edge is read on the line one database unit inside it, row by row. A ro
 
 The implants at each side edge (nsdm, psdm, hvtp and lvtn on the same line, clipped to the row) must match one of the template's profiles. A profile lists each implant's intervals from bottom to top, and an end may be a range. The kit's cells move the bottom of psdm from cell to cell (hd from 1.355 to 2.53 um, hs from 1.655 to 3.14 um), so their templates give that end as a range, bounded by the top of nsdm and by psdm.2 below the top of the row's psdm. The tap cells have a profile of their own.
 
-The template names its tap cells. A tap cell must hold a tap under nsdm inside nwell and a tap under psdm outside it, and a licon on each must reach, through li1 and the metals, a rail of the right name (VPWR at odd row edges, VGND at even ones). The kit's platforms name tapvpwrvgnd_1 as their tap cell, and the templates list that cell alone, because the other tap cells tie one well by name or carry no rail contact.
+The template names its tap cells. A tap cell must hold a tap under nsdm inside nwell and a tap under psdm outside it, and a licon on each must reach, through li1 and the metals, a rail of the right name (VPWR at odd row edges, VGND at even ones). The kit's platforms name tapvpwrvgnd_1 as their tap cell, and the templates list that cell alone, because the other tap cells tie one well by name or carry no rail contact. A tap cell that the template names and the library lacks, with no LEF macro or no GDS cell of that name, leaves the rule unapplied, so it is a rule not measured of the library.
 
 Abutment
 --------
@@ -349,7 +349,7 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors and fro
 Template
 --------
 
-A template is a TOML file in templates/. Every figure comes with the kit rule or file that it was taken from, in the ``source`` key of its table. A key that is absent or unknown, a layer that is no layer/datatype pair, a layer key that is no string or is empty, two metals with one LEF name, a figure that is not positive, and a kit that is not a folder under $PDK_ROOT are errors (exit 2). A template must give every layer that a rule reads, so that no rule is left unmeasured for want of a layer. To audit another library, copy the template nearest to it, point ``gds`` and ``lef`` at its files and set the figures of its row.
+A template is a TOML file in templates/. Every figure comes with the kit rule or file that it was taken from, in the ``source`` key of its table. A key that is absent or unknown, a layer that is no layer/datatype pair, a layer key that is no string or is empty, two metals with one LEF name, a figure that is not positive, a ``library`` that is no plain name, and a kit that is not a folder under $PDK_ROOT are errors (exit 2). A template must give every layer that a rule reads, so that no rule is left unmeasured for want of a layer. To audit another library, copy the template nearest to it, point ``gds`` and ``lef`` at its files and set the figures of its row.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +358,7 @@ A template is a TOML file in templates/. Every figure comes with the kit rule or
    * - Key
      - Meaning
    * - ``library``, ``kit``
-     - the library's name, which names its reports, and its kit under $PDK_ROOT
+     - the library's name, which names its reports and so is a plain name of letters, digits, ``_``, ``.`` and ``-`` that does not start with a dot, and its kit under $PDK_ROOT
    * - ``gds``, ``lef``
      - the inputs, as patterns that start with $PDK_ROOT or $FLOW_HOME or are relative to the working folder (the project's root when make runs the audit); ``--gds`` and ``--lef`` replace them
    * - ``note``
@@ -442,7 +442,7 @@ The kit's GDS files carry no 235/4 (DR-8). Their cell box is on 236/0 and on are
 Reports and exit codes
 ----------------------
 
-``subcell-audit --template T [--gds F ...] [--lef F ...] [--cells C ...] [--jobs N] [--survey] [--fail-on error|warning] [--out D]`` writes D/LIB/CELL.txt for each cell and D/LIB.txt for the library. A cell report lists the checks run, each finding with its severity, rule, place in um and measured and required values (errors first), the rules that could not be measured on the cell, and the checks that could not run. The library report gives its inputs, the cells audited (those of ``--cells`` by name), the count of findings per check and severity, every finding under its severity, the rules not measured and the checks that could not run. Findings that agree in all but the cell are one entry, with the cells listed once. ``--cells`` rewrites the reports of the cells named and leaves the other cell reports in place. ``--jobs`` runs that many worker processes, each of which reads the library once. A progress line with the count of cells done goes to stderr.
+``subcell-audit --template T [--gds F ...] [--lef F ...] [--cells C ...] [--jobs N] [--survey] [--fail-on error|warning] [--out D]`` writes D/LIB/CELL.txt for each cell and D/LIB.txt for the library. A cell report lists the checks run, each finding with its severity, rule, place in um and measured and required values (errors first), the rules that could not be measured on the cell, and the checks that could not run. The library report gives its inputs, the cells audited (those of ``--cells`` by name) with the checks that ran on every one of them, the count of findings per check and severity with the cells where each check could not run, every finding under its severity, the rules not measured and the checks that could not run. Findings that agree in all but the cell are one entry, with the cells listed once. ``--cells`` rewrites the reports of the cells named and leaves the other cell reports in place. A run without ``--cells`` deletes the other cell reports in D/LIB that the audit wrote for LIB, which it tells by their first line, and no other file. ``--jobs`` runs that many worker processes, each of which reads the library once. A progress line with the count of cells done goes to stderr.
 
 .. list-table::
    :header-rows: 1
@@ -453,11 +453,32 @@ Reports and exit codes
    * - 0
      - no error (and no warning with ``--fail-on warning``), or any findings with ``--survey``
    * - 1
-     - errors, rules not measured, or warnings with ``--fail-on warning``, without ``--survey``
+     - errors, rules not measured (a tap cell that the library lacks among them), or warnings with ``--fail-on warning``, without ``--survey``
    * - 2
-     - a missing, truncated or garbled GDS, LEF or template, an unknown cell, or a check that could not run on a cell, with or without ``--survey``
+     - a missing, truncated or garbled GDS, LEF or template, an input refused as below, an unknown cell, or a check that could not run on a cell, with or without ``--survey``
 
-The pytest plugin adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` and ``--audit-fail-on`` and collects one test for each cell and check. A test fails on an error of its check, on a rule of its check not measured, and with ``--audit-fail-on warning`` on a warning. ``make test`` runs it on our library with ``--audit-fail-on warning``.
+The tool refuses these inputs before it writes any report, each with one message that names the key, option, or file and line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Refused
+     - Because
+   * - a ``library`` that is no plain name (``"../keep"``, ``""``, ``5``)
+     - it names the folder of cell reports and the library report, so a path or an empty name would write and delete reports among other files
+   * - a report path (D/LIB.txt, D/LIB/CELL.txt) that holds a file that the audit did not write, a D or D/LIB that is no folder, or a cell whose name would put its report outside D/LIB
+     - the tool never deletes or overwrites a file that it did not write
+   * - a layer that every row cell needs (the boundary, nwell, diff, tap, poly, licon, li1, mcon, met1, nsdm and psdm) that no cell of the GDS draws
+     - the template's key is wrong, and every rule that reads the layer would fail on every cell. hvtp, lvtn and met2 to met5 may be absent.
+   * - a figure in um that is no whole number of the GDS's database units
+     - every check compares in whole database units, and one refusal with the key replaces a line for each cell and check
+   * - a LEF macro with no SIZE
+     - grid and access measure the cell against its SIZE
+   * - a file of ``--gds`` or ``--lef`` that is missing
+     - the message names the option, not the template whose files it replaces
+
+The pytest plugin adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` and ``--audit-fail-on`` and collects one test for each cell and check, and one for the library's tap cells (``audit[LIB-library-taps]``). A test fails on an error of its check, on a rule of its check not measured, and with ``--audit-fail-on warning`` on a warning. The library's test fails on a tap cell that the library lacks. ``make test`` runs it on our library with ``--audit-fail-on warning``.
 
 Surveys
 -------

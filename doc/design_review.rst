@@ -429,3 +429,68 @@ Cases met while the access check was built, on our cells, on the kit's and in th
      - minor
      - The crowded block of plan step 7 places every cell in all four orientations. Our tracks fall alike in every flip, so the check's points are the same there.
      - plan:step:study in signoff/pending, which holds the crowded block. block/pin_access.py names each master and orientation that it compared.
+
+Audit inputs
+------------
+
+A new user tried the tool with a template copied from templates/ and a library of six hs cells. We ran each failing case below again with the code of commit 41a5978, on a copy of six hs cells (inv_1, buf_1, nand2_1, nor2_1, conb_1 and tapvpwrvgnd_1) or on our library. Each case is now a test whose input lies in tests/cases/: LEF files, and audit_inputs.py, which copies the six cells from the sky130hs platform at test time and edits the templates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Library name with a path
+     - ``library = "../keep"`` with ``--out z/out`` on the six cells gave exit 1, deleted z/keep/important.txt, wrote the cell reports into z/keep and the library report as z/keep.txt.
+     - serious
+     - ``library`` must be a plain name of letters, digits, ``_``, ``.`` and ``-`` that does not start with a dot, or the template is refused (exit 2) before any file is read or written. A run deletes only the cell reports that the audit wrote for that library, which it tells by their first line. A report path that holds any other file, a link among them, is refused with exit 2 before anything is written, as is a cell whose name would put its report outside the folder.
+     - test_library_up_one_folder_touches_no_file, test_library_named_keep_is_audited, test_library_that_is_no_plain_name_is_refused, test_run_deletes_only_the_reports_that_it_wrote, test_foreign_file_at_a_report_path_is_refused_before_any_write, test_link_at_a_report_path_is_refused, test_report_folder_that_is_a_file_is_refused and test_cell_whose_name_leaves_the_report_folder_is_refused.
+   * - Empty library name
+     - ``library = ""`` made the ``--out`` folder itself the folder of cell reports, so the run deleted another library's report there and wrote the library report as ``.txt``.
+     - serious
+     - The plain name of the case above, which refuses it with exit 2.
+     - test_empty_library_leaves_another_library_report and test_library_that_is_no_plain_name_is_refused.
+   * - Library name that is a number
+     - ``library = 5`` was taken as the text 5, and the run wrote 5/ and 5.txt.
+     - minor
+     - ``library`` must be a string, and a plain name.
+     - test_library_that_is_a_number_writes_no_folder and test_library_that_is_no_plain_name_is_refused.
+   * - Tap cell that the library lacks
+     - ``[taps] cells = ["mylib__tap_9"]`` on the six cells gave a clean taps row (0, 0, 0), "(not audited)" beside the name in the header alone, and nothing in pytest, so the rule passed without being applied.
+     - serious
+     - A tap cell of the template with no LEF macro or no GDS cell in the library is a rule not measured of the library. It is listed under "Rules not measured" and counted, marked "(not in the library)" in the header, fails the run without ``--survey`` (exit 1) and fails the plugin's item ``audit[LIB-library-taps]``. A tap cell that the library has and ``--cells`` leaves out stays "(not audited)" and passes.
+     - test_tap_cell_that_the_library_lacks_fails_the_run, test_six_hs_cells_with_a_tap_cell_they_lack, test_pytest_plugin_fails_the_library_taps_item and test_tap_cell_left_out_by_cells_is_not_audited_and_passes.
+   * - Layer that no cell draws
+     - ``[layers.met1] drawing = "199/99"``, or the same for nwell, gave exit 1 with errors of the checks that read the layer on every cell, none of which pointed to the template. The same for diff or poly passed our library with exit 0, because no gate was found for the wells and net rules to read.
+     - serious
+     - Once the GDS is read, and before any cell, the template is refused (exit 2) where no cell of the GDS draws one of the layers that every row cell needs: a boundary layer, nwell, diff, tap, poly, licon, li1, mcon, met1, nsdm and psdm. The message names each such key with its layer. hvtp, lvtn and met2 to met5 may be absent.
+     - test_layer_that_no_cell_draws_is_refused_before_any_cell (each of the ten layers), test_two_layers_that_no_cell_draws_are_named_in_one_line, test_optional_layer_may_be_absent and test_layer_that_one_cell_draws_is_enough.
+   * - Figure off the database unit
+     - A site of 0.4805 um and a met1 pitch of 0.3701 um gave one "could not run" line for each cell and check (12 on our library), none naming the template key.
+     - minor
+     - Once the GDS is read, every figure in um that a check converts (site, row, grid, tracks, rails, the wells band, the implant profiles' ends, the abutment widths, spaces and reaches, and the access figures) is held to the database unit of each GDS, and the template is refused (exit 2) once, before any cell, with each key and value. A check given such a figure through a library of its own still stops on it.
+     - test_site_and_pitch_off_the_unit_are_refused_once_before_any_cell, test_figure_off_the_database_unit_is_refused_with_its_key (each of the 48 figures of our template), test_six_hs_cells_with_their_site_off_the_unit and test_figure_off_the_database_unit_stops_its_check.
+   * - GDS with no boundary layer
+     - The six cells with 81/4 and 236/0 taken out gave 38 lines, 31 of them a "could not run" line for a cell and check.
+     - minor
+     - The boundary layers are among the layers that some cell must draw, so the run stops with one line that names the layers looked for. A cell without a boundary in a library where others have one still cannot be checked.
+     - test_six_hs_cells_with_no_boundary_layer, test_boundary_that_no_cell_draws_is_refused and test_check_that_cannot_run_exits_2_even_in_a_survey.
+   * - LEF macro with no SIZE
+     - A macro with no SIZE gave two "could not run" lines for the cell, from grid and access.
+     - minor
+     - The LEF reader refuses the macro, naming the file and the line of its MACRO statement (exit 2).
+     - test_reader_names_file_and_line (tests/cases/lef_no_size.lef) and test_macro_with_no_size_is_refused_with_file_and_line.
+   * - Check that could not run on some cells
+     - The library report's first line still named the check among those that audited every cell, and its row read 0, 0, 0.
+     - minor
+     - The first line names only the checks that ran on every cell, and each check's row gives the cells where it could not run.
+     - test_library_report_names_only_the_checks_that_ran_on_every_cell.
+   * - Missing file of ``--gds``
+     - ``--gds`` naming a missing file was reported against the template file, whose ``gds`` it replaces.
+     - minor
+     - The message names the option (``--gds``, ``--lef``, or the plugin's ``--audit-gds`` and ``--audit-lef``).
+     - test_missing_file_of_an_option_names_the_option and test_missing_file_of_a_plugin_option_names_the_option.

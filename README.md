@@ -81,21 +81,21 @@ The audit reads a template, a GDS and LEF files, and writes a report per cell an
 |---|---|
 | 0 | no error and no rule not measured (and no warning with `--fail-on warning`), or any findings with `--survey` |
 | 1 | without `--survey`, an error, a rule not measured, or a warning with `--fail-on warning` |
-| 2 | a missing or unreadable GDS or LEF, a template that is refused, an unknown cell, or a check that could not run on a cell, with or without `--survey` |
+| 2 | a missing or unreadable GDS or LEF (a LEF macro with no SIZE among them), a template that is refused, a template that does not fit the GDS, an unknown cell, a report path that holds a file the tool did not write, or a check that could not run on a cell, with or without `--survey` |
 
-A rule not measured is one that a check could not measure on a cell, such as the coverage of a pin with no pin-purpose shape on its net. Without `--survey` it fails the run as an error does (exit 1), and in pytest it fails the item of its check. With `--survey` it is listed as not measured in the cell and library reports, and the exit is 0.
+A rule not measured is one that a check could not measure on a cell, such as the coverage of a pin with no pin-purpose shape on its net. A tap cell of the template that the library lacks (no LEF macro or no GDS cell of that name) is a rule not measured of the library, because the taps rule was never applied to it. Without `--survey` it fails the run as an error does (exit 1), and in pytest it fails the item of its check, or for a tap cell the library's item `audit[LIB-library-taps]`. With `--survey` it is listed as not measured in the cell and library reports, and the exit is 0.
 
 With `--cells`, build/audit/LIB.txt covers the cells named and says so, and the other cell reports stay in place. `make audit` writes the whole report again.
 
 To audit a library of your own, copy the template nearest to it (templates/sky130_fd_sc_hs.toml for a library on the 3.33 um row) and change these keys in the copy:
 
-- `library`, to a new name. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it), and a run without `--cells` first clears the cell reports of that folder. A copy that keeps its template's name writes over that library's reports.
+- `library`, to a new name of letters, digits, `_`, `.` and `-` that does not start with a dot. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it). A run without `--cells` first deletes the cell reports of that folder that the tool wrote for that library, which it tells by their first line. A copy that keeps its template's name writes over that library's reports. The tool never deletes or overwrites a file that it did not write, and a report path that holds one is refused (exit 2) before anything is written.
 - `note`, to words of its own. The library report prints the note with its inputs, and the hs template's note describes the sky130hs platform's merged LEF.
 - `gds` and `lef`, to the library's files, and the row's figures, each with the rule or file that it comes from.
 - `[wells] band_um`, the `[[implants.profile]]` tables, `[taps] cells` and each `reach_um` of `[abutment]`, to the library's nwell band and implant profiles at the side edges, its tap cells and how far its shapes lie past a cell edge. A shape past an edge by more than its reach is an error, because the abutment check reads no farther.
 - `[tracks]`, to the li1 x and met1 y tracks of the library's platform (its make_tracks.tcl), and `[access]`, to the mcon and met1 rules of its technology LEF's L1M1_PR via, which the access check uses to find each pin's access points.
 
-The template must give every layer that a rule reads, and a layer key that is missing or empty is refused (exit 2). The Audit kit note lists every key (section Template). The `gds` and `lef` paths of a template may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder. Any other variable in them is refused (exit 2). `--gds` and `--lef` replace the template's files. Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
+The template must give every layer that a rule reads, and a layer key that is missing or empty is refused (exit 2). The Audit kit note lists every key (section Template). Once the GDS is read, and before any cell is audited, the template is refused (exit 2) where no cell of the GDS draws one of the layers that every row cell needs (a boundary layer, nwell, diff, tap, poly, licon, li1, mcon, met1, nsdm and psdm), or where a figure in um is no whole number of the GDS's database units. The message names each such key. The `gds` and `lef` paths of a template may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder. Any other variable in them is refused (exit 2). `--gds` and `--lef` replace the template's files, and a file missing there is reported against the option. Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
 
 ```
 .venv/bin/subcell-audit --template mylib.toml --gds /path/to/mylib.gds --lef /path/to/mylib.lef --out build/audit_mylib
