@@ -470,7 +470,7 @@ The tool refuses these inputs before it writes any report, each with one message
    * - a report path (D/LIB.txt, D/LIB/CELL.txt) that holds a file that the audit did not write, a D or D/LIB that is no folder, or a cell whose name would put its report outside D/LIB
      - the tool never deletes or overwrites a file that it did not write
    * - a layer that every row cell needs (the boundary, nwell, diff, tap, poly, licon, li1, mcon, met1, nsdm and psdm) that no cell of the GDS draws
-     - the template's key is wrong, and every rule that reads the layer would fail on every cell. hvtp, lvtn and met2 to met5 may be absent.
+     - the template's key is wrong, and every rule that reads the layer would fail on every cell, or pass without a measurement where it finds no gate (diff or poly). hvtp, lvtn and met2 to met5 may be absent.
    * - a figure in um that is no whole number of the GDS's database units
      - every check compares in whole database units, and one refusal with the key replaces a line for each cell and check
    * - a LEF macro with no SIZE
