@@ -20,7 +20,9 @@ WIDTH = 960                         # two sites of our template, in database uni
 
 
 # A TEST CELL, DRAWN HERE
-# Two sites wide, with both rails on li1 and met1 tied by mcons, and one input A on li1.
+# Two sites wide, with both rails on li1 and met1 tied by mcons, and one input A on li1. A diff, a poly and a
+# tap with its licon lie apart, more than the spacing rule plus the reach from every edge, so that the cell
+# draws every layer that a library must draw and abuts itself cleanly.
 
 def draw(path, move=None):
     """The test cell t; move maps a part ('vertex', 'met1_rail', 'li1_rail', 'nwell') to its changed box,
@@ -39,6 +41,10 @@ def draw(path, move=None):
     box((93, 44), 0, -190, WIDTH, 1660)
     box((94, 20), 0, 1660, WIDTH, 3520)
     box((78, 44), 0, 1660, WIDTH, 3140)
+    box((65, 20), 300, 2850, 660, 3000)
+    box((66, 20), 300, 2360, 660, 2420)
+    box((65, 44), 300, 2480, 660, 2780)
+    box((66, 44), 395, 2545, 565, 2715)
     box((68, 20), *move.get("met1_rail", (0, -240, WIDTH, 240)))
     box((68, 20), 0, 3090, WIDTH, 3570)
     box((68, 16), 0, -240, WIDTH, 240)
@@ -510,8 +516,14 @@ def test_bad_template_fails(tmp_path, change, words):
 
 # COMMAND LINE
 
-def run_cli(tmp_path, *arguments):
-    return main(["--template", str(TEMPLATES / "subcell.toml"), "--out", str(tmp_path / "out"), *arguments])
+def run_cli(tmp_path, *arguments, template=TEMPLATES / "subcell.toml"):
+    return main(["--template", str(template), "--out", str(tmp_path / "out"), *arguments])
+
+
+def untapped(tmp_path):
+    """Our template with no tap cell, for a library of the test cell alone, which the taps rule would
+    otherwise find lacking subcell__tap_1."""
+    return changed_template(tmp_path, lambda text: text.replace('cells = ["subcell__tap_1"]', "cells = []"))
 
 
 def test_our_library_is_clean(tmp_path):
@@ -527,8 +539,8 @@ def test_findings_exit_1_and_0_with_survey(tmp_path, ours):
     gds = draw(tmp_path / "t.gds", {"vertex": (401, 2000, 600, 2200)})
     (tmp_path / "t.lef").write_text(lef_text())
     arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef")]
-    assert run_cli(tmp_path, *arguments) == 1
-    assert run_cli(tmp_path, *arguments, "--survey") == 0
+    assert run_cli(tmp_path, *arguments, template=untapped(tmp_path)) == 1
+    assert run_cli(tmp_path, *arguments, "--survey", template=untapped(tmp_path)) == 0
     assert "error grid: vertex off the manufacturing grid on a mask layer" in (
         tmp_path / "out" / "subcell" / "t.txt").read_text()
 
@@ -537,11 +549,12 @@ def test_warning_alone_exits_0_and_1_when_warnings_fail(tmp_path, ours):
     gds = draw(tmp_path / "t.gds", {"extra": [((122, 16), (401, 2000, 600, 2200))]})
     (tmp_path / "t.lef").write_text(lef_text())
     arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef")]
-    assert run_cli(tmp_path, *arguments) == 0
-    assert run_cli(tmp_path, *arguments, "--fail-on", "warning") == 1
-    assert run_cli(tmp_path, *arguments, "--fail-on", "warning", "--survey") == 0
+    template = untapped(tmp_path)
+    assert run_cli(tmp_path, *arguments, template=template) == 0
+    assert run_cli(tmp_path, *arguments, "--fail-on", "warning", template=template) == 1
+    assert run_cli(tmp_path, *arguments, "--fail-on", "warning", "--survey", template=template) == 0
     report = (tmp_path / "out" / "subcell.txt").read_text()
-    assert re.search(r"^  grid +0 +1 +0  0$", report, re.M), report
+    assert re.search(r"^  grid +0 +1 +0  0 +0$", report, re.M), report
 
 
 def test_cells_leaves_other_reports_in_place(tmp_path):
@@ -606,8 +619,8 @@ def without_li1_pin_shape(tmp_path):
 def test_rule_not_measured_exits_1_and_0_with_survey(tmp_path, ours):
     gds, lef = without_li1_pin_shape(tmp_path)
     arguments = ["--gds", str(gds), "--lef", str(lef)]
-    assert run_cli(tmp_path, *arguments) == 1
-    assert run_cli(tmp_path, *arguments, "--survey") == 0
+    assert run_cli(tmp_path, *arguments, template=untapped(tmp_path)) == 1
+    assert run_cli(tmp_path, *arguments, "--survey", template=untapped(tmp_path)) == 0
     report = (tmp_path / "out" / "subcell.txt").read_text()
     assert "rules not measured: 1 on 1 cell\n" in report
     assert "t lefgds: coverage of pin A: no pin shape on 67/16 on its net" in report
@@ -618,14 +631,12 @@ def test_unknown_cell_exits_2(tmp_path):
 
 
 def test_check_that_cannot_run_exits_2_even_in_a_survey(tmp_path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("t")
-    cell.shapes(layout.layer(68, 20)).insert(db.Box(0, -240, WIDTH, 240))
-    layout.write(str(tmp_path / "t.gds"))
+    """The test cell with a second box on its boundary layer, which leaves no single box to check against."""
+    gds = draw(tmp_path / "t.gds", {"extra": [((235, 4), (WIDTH, 0, WIDTH + 480, 1000))]})
     (tmp_path / "t.lef").write_text(lef_text())
-    assert run_cli(tmp_path, "--gds", str(tmp_path / "t.gds"), "--lef", str(tmp_path / "t.lef"), "--survey") == 2
-    assert "grid: no boundary" in (tmp_path / "out" / "subcell" / "t.txt").read_text()
+    arguments = ["--gds", str(gds), "--lef", str(tmp_path / "t.lef"), "--survey"]
+    assert run_cli(tmp_path, *arguments, template=untapped(tmp_path)) == 2
+    assert "grid: the boundary on 235/4 is no single box" in (tmp_path / "out" / "subcell" / "t.txt").read_text()
 
 
 def test_jobs_give_the_same_report(tmp_path):
@@ -649,15 +660,16 @@ def test_committed_reports_name_their_inputs():
         assert "could not run on 0 cells" in text
     assert "merged LEF of the sky130hs platform" in (ROOT / "reports" / "audit" / "sky130_fd_sc_hs.txt").read_text()
     ours = (ROOT / "reports" / "audit" / "subcell.txt").read_text()
-    assert len(re.findall(r"^  (grid|rails|lefgds) +0 +0 +0  0$", ours, re.M)) == 3
+    assert len(re.findall(r"^  (grid|rails|lefgds) +0 +0 +0  0 +0$", ours, re.M)) == 3
 
 
 def run_plugin(tmp_path, gds, lef, *extra):
-    """pytest with the audit plugin on one GDS and LEF, in an empty folder of tests."""
+    """pytest with the audit plugin on one GDS and LEF, in an empty folder of tests, with a template that
+    names no tap cell."""
     folder = tmp_path / "suite"
     folder.mkdir(exist_ok=True)
     command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(folder), "--audit-template",
-               str(TEMPLATES / "subcell.toml"), "--audit-gds", str(gds), "--audit-lef", str(lef), *extra]
+               str(untapped(tmp_path)), "--audit-gds", str(gds), "--audit-lef", str(lef), *extra]
     return subprocess.run(command, cwd=folder, capture_output=True, text=True)
 
 
@@ -666,20 +678,20 @@ def test_pytest_plugin_fails_a_cell_with_a_finding(tmp_path):
     (tmp_path / "t.lef").write_text(lef_text())
     result = run_plugin(tmp_path, gds, tmp_path / "t.lef")
     assert result.returncode == 1, result.stdout
-    assert "1 failed, 7 passed" in result.stdout
+    assert "1 failed, 8 passed" in result.stdout
     assert "error grid: vertex off the manufacturing grid on a mask layer" in result.stdout
 
 
 def test_pytest_plugin_fails_a_rule_not_measured(tmp_path):
     result = run_plugin(tmp_path, *without_li1_pin_shape(tmp_path))
-    assert result.returncode == 1 and "1 failed, 7 passed" in result.stdout
+    assert result.returncode == 1 and "1 failed, 8 passed" in result.stdout
     assert "not measured lefgds: coverage of pin A" in result.stdout
 
 
 def test_pytest_plugin_fails_a_warning_only_when_asked(tmp_path):
     gds = draw(tmp_path / "t.gds", {"extra": [((122, 16), (401, 2000, 600, 2200))]})
     (tmp_path / "t.lef").write_text(lef_text())
-    assert "8 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
+    assert "9 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
     result = run_plugin(tmp_path, gds, tmp_path / "t.lef", "--audit-fail-on", "warning")
-    assert result.returncode == 1 and "1 failed, 7 passed" in result.stdout
+    assert result.returncode == 1 and "1 failed, 8 passed" in result.stdout
     assert "warning grid: vertex off the manufacturing grid on a marker layer" in result.stdout

@@ -19,6 +19,19 @@ def shown(path):
         return text
 
 
+def written_by_audit(path, library, cell=None):
+    """True where path is a file that holds the audit's own report of the library, or of the cell of that
+    library where a cell is given, as its first line tells."""
+    path = Path(path)
+    if path.is_symlink() or not path.is_file():
+        return False
+    with path.open("rb") as file:
+        first = file.readline(4096).decode("utf-8", "replace").rstrip("\n")
+    if cell is None:
+        return first == f"Audit of {library}"
+    return first.startswith(f"{cell} in {library} (") and first.endswith(")")
+
+
 def plural(count, noun):
     return f"{count} {noun}" + ("" if count == 1 else "s")
 
@@ -122,30 +135,35 @@ def abutment_report(matrix, layers):
     return lines
 
 
-def library_report(results, library, inputs, checks, note="", selected=None, matrix=None, layers=()):
+def library_report(results, library, inputs, checks, note="", selected=None, matrix=None, layers=(),
+                   unmeasured=()):
     """inputs: [(label, shown path)]; selected: the cells named by --cells, or None for every cell;
-    matrix: the abutment.Matrix of the cells audited, or None where abutment did not run."""
+    matrix: the abutment.Matrix of the cells audited, or None where abutment did not run; unmeasured: the
+    rules not measured on the library as a whole."""
     lines = [f"Audit of {library}", ""]
     width = max(len(label) for label, _ in inputs)
     lines += [f"{label:<{width}}  {value}" for label, value in inputs]
     if note:
         lines += ["", textwrap.fill(f"Note: {note}", width=110)]
-    lines += ["", f"{plural(len(results), 'cell')} audited by {', '.join(checks)}"]
+    everywhere = [check for check in checks if all(check in result.run for result in results)]
+    lines += ["", f"{plural(len(results), 'cell')} audited by {', '.join(everywhere) or 'no check'}"]
     if selected is not None:
         lines += ["  only the cells given with --cells:", wrap(selected)]
 
     # COUNTS
     lines += ["", "Findings per check", f"  {'check':<8} " + " ".join(f"{level + 's':>8}" for level in LEVELS)
-              + "  cells with an error"]
+              + "  cells with an error  cells where it could not run"]
     for check in checks:
         counts = " ".join(f"{sum(result.count(level, check) for result in results):>8}" for level in LEVELS)
         cells = sum(1 for result in results if result.count("error", check))
-        lines.append(f"  {check:<8} {counts}  {cells}")
+        stopped = sum(1 for result in results if check in result.errors)
+        lines.append(f"  {check:<8} {counts}  {cells:<19}  {stopped}")
     failed = [result for result in results if result.errors]
     lines.append(f"  could not run on {plural(len(failed), 'cell')}")
-    unmeasured = [item for result in results for item in result.unmeasured]
-    lines.append(f"  rules not measured: {len(unmeasured)} on "
-                 f"{plural(sum(1 for result in results if result.unmeasured), 'cell')}")
+    on_cells = [item for result in results for item in result.unmeasured]
+    lines.append(f"  rules not measured: {len(on_cells)} on "
+                 f"{plural(sum(1 for result in results if result.unmeasured), 'cell')}"
+                 + (f" and {len(unmeasured)} on the library" if unmeasured else ""))
 
     # FINDINGS BY KIND
     # Findings that agree in all but the cell are one entry, with the cells listed once.
@@ -174,8 +192,9 @@ def library_report(results, library, inputs, checks, note="", selected=None, mat
 
     # RULES NOT MEASURED
     lines += ["", "Rules not measured"]
-    if not unmeasured:
+    if not on_cells and not unmeasured:
         lines.append("  none")
+    lines += [f"  (library) {item.line()}" for item in unmeasured]
     for result in results:
         for item in result.unmeasured:
             lines.append(f"  {result.name} {item.line()}")
