@@ -316,8 +316,8 @@ def test_every_check_figure_is_among_those_found():
     keys = {shown for *_, shown in FIGURES}
     assert {"[site] width_um", "[site] height_um", "[grid] manufacturing_um", "[tracks] met1_y_pitch_um",
             "[rails.li1] width_um", "[wells] band_um", "[[implants.profile]] tap psdm", "[abutment.nwell] reach_um",
-            "[access] li1_enclosure_um"} <= keys
-    assert len(keys) == 2 + 1 + 4 + 2 + 1 + 6 + 27 + 5
+            "[access] li1_enclosure_um", "[access] li1_space_um"} <= keys
+    assert len(keys) == 2 + 1 + 4 + 2 + 1 + 6 + 27 + 7
 
 
 @pytest.mark.parametrize("table, key, value, shown", FIGURES, ids=[shown for *_, shown in FIGURES])

@@ -287,8 +287,6 @@ def nearest(cell, rules, around, frame):
 
 def cell_access(cell, template):
     """The access points of every signal pin in every distinct frame, and the findings."""
-    if cell.macro.size is None:
-        raise CheckError("the LEF macro has no SIZE")
     try:
         width, height = (cell.dbu_of(value) for value in cell.macro.size)
     except AuditError as error:
