@@ -420,9 +420,9 @@ Cases met while the access check was built, on our cells, on the kit's and in th
      - A crossing is a point of a met1 pin where it lies in the pin's met1, its edge included, as the plan defines it. The router's via1 pad there merges with the pin's met1.
      - test_met1_pin_points_in_its_met1 and test_routed_block_agrees_with_the_audit.
    * - Kit pins off the tracks
-     - The hd survey finds 160 signal pins with no access point and 367 with one; hs finds one and 717.
+     - The hd survey found 160 signal pins with no access point and 367 with one, and hs one and 717. The router's pin access on 292 placed hd cells reached all 160, 62 of them on the check's own crossing with the via 0.005 to 0.06 um past the pin's li1, and 98 halfway between li1 x tracks.
      - minor
-     - None in the check. The kit's pins are drawn for the router's off-track access, and its hs inputs for one crossing each. Eight of these pins were read against the GDS (the Audit kit note, section Surveys), and each finding holds.
+     - The check now takes a via whose li1 pad reaches past the pin (DR-35 to DR-37), and its finding says no on-track access point, with the crossing nearest the pin and what fails there. hd has 98 pins with no point and 360 with one, hs one and 685. The kit's other pins are drawn for the router's off-track access, and its hs inputs for one crossing each. Ten of these pins were read against the LEF (the Audit kit note, section Surveys), and each finding holds.
      - reports/audit/sky130_fd_sc_hd.txt and reports/audit/sky130_fd_sc_hs.txt.
    * - Flips the block does not place
      - subcell_demo places every cell in its row's orientation (N and FS), so the router's pin access covers no FN or S instance and the comparison reads those two only.
