@@ -1,5 +1,6 @@
-# Run by openroad -python from block/pin_access.py: writes the router's access points of a routed database
-# as JSON, points in database units from the lower left of the placed instance, as odb gives them.
+# Run by openroad -python from block/pin_access.py: writes the router's access points of a database after pin
+# access or routing as JSON, points in database units from the lower left of the placed instance, as odb gives
+# them.
 import json
 import sys
 
@@ -40,9 +41,18 @@ def main(database_path, out_path):
         instances.append({"name": instance.getName(), "master": instance.getMaster().getName(),
                           "orientation": ORIENTATIONS.get(orientation, orientation),
                           "origin": list(instance.getLocation()), "pins": pins})
+
+    # ROWS AND TRACKS
+    rows = [{"name": row.getName(), "site": row.getSite().getName(), "origin": list(row.getOrigin()),
+             "orientation": ORIENTATIONS.get(row.getOrient(), row.getOrient())} for row in block.getRows()]
+    tracks = {}
+    for grid in block.getTrackGrids():
+        tracks[grid.getTechLayer().getName()] = {
+            "x": [list(grid.getGridPatternX(index)) for index in range(grid.getNumGridPatternsX())],
+            "y": [list(grid.getGridPatternY(index)) for index in range(grid.getNumGridPatternsY())]}
     with open(out_path, "w") as out:
-        json.dump({"dbu_per_um": block.getDbUnitsPerMicron(), "points": points, "instances": instances}, out,
-                  indent=1)
+        json.dump({"dbu_per_um": block.getDbUnitsPerMicron(), "points": points, "instances": instances,
+                   "rows": rows, "tracks": tracks}, out, indent=1)
 
 
 main(sys.argv[1], sys.argv[2])
