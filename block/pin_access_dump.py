@@ -16,7 +16,7 @@ def main(database_path, out_path):
         raise SystemExit(f"pin_access_dump: {database_path}: unreadable")
     block = database.getChip().getBlock()
 
-    # EVERY ACCESS POINT OF A MASTER PIN
+    # EVERY ACCESS POINT OF A MASTER PIN, WITH ITS LEF PORT
     points = {}
     for point in block.getAccessPoints():
         pin = point.getMPin()
@@ -24,8 +24,9 @@ def main(database_path, out_path):
             continue
         term = pin.getMTerm()
         key = f"{term.getMaster().getName()}/{term.getName()}"
+        port = [other.getId() for other in term.getMPins()].index(pin.getId())
         x, y = point.getPoint()
-        points.setdefault(key, []).append([x, y, point.getLayer().getName()])
+        points.setdefault(key, []).append([x, y, point.getLayer().getName(), port])
 
     # INSTANCES AND THEIR PREFERRED POINTS
     instances = []
@@ -37,7 +38,8 @@ def main(database_path, out_path):
             if master_term.getSigType() in SUPPLIES:
                 continue
             preferred = [[*point.getPoint(), point.getLayer().getName()] for point in term.getPrefAccessPoints()]
-            pins[master_term.getName()] = {"net": term.getNet() is not None, "preferred": preferred}
+            pins[master_term.getName()] = {"net": term.getNet() is not None, "preferred": preferred,
+                                           "ports": len(master_term.getMPins())}
         instances.append({"name": instance.getName(), "master": instance.getMaster().getName(),
                           "orientation": ORIENTATIONS.get(orientation, orientation),
                           "origin": list(instance.getLocation()), "pins": pins})
