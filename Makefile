@@ -8,7 +8,7 @@ PCELLS := $(wildcard src/subcell_audit/*.py src/subcell_audit/pcells/*.py)
 
 lef_class = $(if $(filter subcell__tap_%,$1),CORE WELLTAP,$(if $(filter subcell__fill_%,$1),CORE SPACER,CORE))
 
-.PHONY: all venv gds lef extract char block audit compare views signoff test sweep clean
+.PHONY: all venv gds lef extract char block kit-access audit compare views signoff test sweep clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -60,6 +60,11 @@ $(BLOCK_RESULTS)/6_final.gds: block/generate.py block/platform_copy.py block/rep
 	test -s $(BLOCK_RESULTS)/6_final.odb
 	$(PYTHON) block/report.py build/block
 
+# The router's pin access on a fixed list of hd and hs kit cells in N and FS against the access check, two
+# router runs at once, written to build/kit_pin_access
+kit-access: | venv
+	$(PYTHON) block/kit_pin_access.py --jobs 2
+
 # 6. AUDIT of our library, which must have no error or warning, and surveys of the kit's hd and hs libraries
 AUDIT := $(VENV)/bin/subcell-audit --jobs $(shell nproc)
 audit: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) | venv
@@ -86,7 +91,7 @@ signoff: gds lef extract char block audit
 
 # The hold bench tests simulate beside the extracted mux2_1 and drive inputs with the extracted inv_1.
 # The characteriser's tests read the Liberty just built. The audit plugin adds a test per cell and check,
-# on the GDS and LEF just built.
+# on the GDS and LEF just built. tests/test_kit_pin_access.py runs the kit-access comparison itself.
 test: venv lef extract char block
 	$(PYTHON) -m pytest -q --audit-template templates/subcell.toml --audit-fail-on warning
 
