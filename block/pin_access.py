@@ -166,12 +166,10 @@ def results(dumps, library, template):
 
 
 def disagreements(result, per_um):
-    """A pin reached where the audit finds no point, audit points on a pin that no instance reached, and track
-    crossings that the router uses and the audit refuses."""
+    """Audit points on a pin that no instance reached, and track crossings that the router uses and the audit
+    refuses. A pin that the router reaches off the tracks alone, where the audit finds no point, agrees with
+    the audit's finding of no on-track point."""
     found = []
-    if result.reached and not result.audit:
-        found.append(f"{result.name}: the router reached it at {shown(result.preferred, per_um)} um and the audit "
-                     "finds no point")
     if not result.reached and result.audit:
         found.append(f"{result.name}: the audit lists {shown(result.audit, per_um)} um and the router reached it on "
                      "no instance")

@@ -106,9 +106,60 @@ A pin with no point is an error and a pin with one point a warning, which names 
 
 The check is stricter than the router. TritonRoute also lands off the tracks (half-track, centre and enclosure-driven points), so a pin with no on-track point is often still routed, and the finding says "no on-track access point" for that reason. The check asks whether the pin can be reached where the routing grid lies, which is what a dense block needs.
 
-Two second opinions stand beside the check. tests/test_audit_access.py counts the points of hd nand2_1's pin A from its LEF rectangle and the hd track figures, in arithmetic written out in the test, one point at (1.15, 1.19) um, and compares that with the check's list. block/pin_access.py reads every access point that the detailed router stored in subcell_demo's 6_final.odb (through ``openroad -python``) and each instance's preferred points, and compares them with the check's points for the same master and orientation. A pin that the router reached and the check finds unreachable, or the reverse, and a track crossing that the router uses and the check refuses, are disagreements. The comparison runs in ``make test``.
+Three second opinions stand beside the check. tests/test_audit_access.py counts the points of hd nand2_1's pin A from its LEF rectangle and the hd track figures, in arithmetic written out in the test, one point at (1.15, 1.19) um, and compares that with the check's list. block/pin_access.py reads every access point that the detailed router stored in subcell_demo's 6_final.odb (through ``openroad -python``) and each instance's preferred points, and compares them with the check's points for the same master and orientation. block/kit_pin_access.py does the same on a fixed list of kit cells placed for the purpose (below). Two findings disagree. The router uses a track crossing that the check refuses, or the check lists points on a pin that the router reached on no instance. A pin that the router reaches off the tracks alone, where the check finds no point, agrees with the check's finding of no on-track point. The router stops looking once a pin has enough points, so a point of the check that the router did not list is no disagreement. Both comparisons run in ``make test``.
 
 On the block built from the working tree of issue 18, the comparison read four classes (inv_1 and carrymux_1, each in N and FS) with 12 signal pins on a net. The router reached all 12. Of its 52 points, 50 lie on track crossings and the check lists all 50, and 2 lie off the tracks (inv_1's A at x 0.96 um, between its two points). The router found 50 of the check's 54 points, because it stops looking once a pin has enough (the carry-mux's C at 2.16 and 2.64 um in both orientations). No disagreement remained. The first run had two, the carry-mux's C at (1.68, 1.295) um on met1 in N and FS, which the check's first reading of met1 pins refused (doc/design_review.rst, section Audit access). The block places no cell in FN or S, so those orientations are compared only once the crowded block of plan step 7 places them.
+
+Router on kit cells
+-------------------
+
+block/kit_pin_access.py places 25 hd cells on the sky130hd platform and 3 hs cells on the sky130hs platform, each cell once in N and once in FS, with every signal pin on a net of its own, because the router's pin access skips a pin with no net. Each platform and flip is a database of its own, because ``getAccessPoints`` of the block returns the points of every orientation of a master together. The cells sit a whole number of sites from the die origin, where make_tracks.tcl starts the tracks, and the script checks that the li1 x and met1 y tracks fall from every row origin as the check counts them. OpenROAD then runs ``pin_access`` after the platform's make_tracks.tcl and fastroute.tcl, as global_route.tcl does, and ``openroad -python`` reads the points back. The Python binding gives getLowType and getHighType as an opaque pointer, so a point is on the tracks where its coordinates lie on a crossing. ``make kit-access`` runs the comparison and writes build/kit_pin_access/kit_pin_access.rst, and tests/test_kit_pin_access.py runs it in ``make test``, with one test per listed pin. A pin that disagrees stays in the list as a strict expected failure, with its disagreements in tests/cases/kit_pin_access.toml and a row in signoff/pending.
+
+The router reads the platform's merged LEF, so the check reads the same LEF and GDS here. On hd that is not the LEF of the hd survey. The sky130hd platform's merged LEF adds mcon obstructions on the rails of every cell and splits some pins into li1 and met1 ports. The check's points differ between the two LEFs in 16 hd cells, among them a211oi_4 and clkinv_16 of the list. hs reads the platform's merged LEF in both.
+
+The list holds the hd cells a211o_2, a221oi_1, mux4_1, fa_2, a2111oi_2, a32oi_1, nor4_2, dfrbp_1, edfxbp_1, lpflow_lsbuf_lh_isowell_tap_1, a211oi_4, clkinv_16, buf_1, inv_1, nand2_1, a21oi_1, ebufn_2, dfxtp_1, lpflow_lsbuf_lh_isowell_4, xor3_1, mux2_1, maj3_1, or2_2, a222oi_1 and o2bb2a_1, and the hs cells mux2_2, buf_16 and xor3_1. Run with commit COMMIT_KIT by ``make kit-access``, the router's summary of each run was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Platform and flip
+     - Instances
+     - #stdCellPinCnt
+     - #stdCellGenAp
+     - #stdCellValidViaAp
+     - #stdCellValidPlanarAp
+     - #stdCellPinNoAp
+   * - sky130hd, N and FS alike
+     - 25
+     - 103
+     - 1343
+     - 701
+     - 43
+     - 2
+   * - sky130hs, N and FS alike
+     - 3
+     - 10
+     - 107
+     - 51
+     - 14
+     - 0
+
+#stdCellPinNoAp counts the LEF ports of each unique instance that got no access point, not pins. A pin with no point on any of its ports stops ``pin_access`` with DRT-0073, so every port counted there belongs to a pin that the router reached through another port. The two here are fa_2's A port 3 of 5 (an li1 stub from x 4.72 to 5.08 um) and B port 2 of 4, in both flips. The script counts the ports with no point in its own reading of the database and fails where the two counts differ.
+
+Of the 230 pins compared, 228 agree and 1 pin disagrees in both flips:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Cell and pin
+     - Router, on track
+     - Check
+   * - hs xor3_1 B
+     - (5.04, 1.295) um in N, (5.04, 2.035) um in FS
+     - refuses the crossing, which lies 0.055 um below the pin's li1 (4.92 to 5.25 by 1.35 to 1.78 um). The via's li1 pad overlaps the pin by 0.03 um, and the router takes that as reaching the pin. The check takes a crossing only on the pin, as the plan's access row defines it. Listed as plan:miss:access_off_pin_crossing.
+
+The crossings of DR-35 to DR-37 agree. The router's preferred point is the check's crossing for a211o_2 B1 (2.99, 1.19) um, a221oi_1 B2 (0.69, 1.19) um, mux4_1 A3 (4.83, 1.19) um, a2111oi_2 A1 (5.29, 1.19) um, a32oi_1 Y (1.15, 0.51) um and hs mux2_2 S (3.12, 1.295) um, and on nor4_2 D it uses (3.91, 1.19) um and prefers (3.45, 1.19) um, both points of the check. On fa_2 CIN the router avoids the crossing (5.75, 1.87) um that the check refuses for its notch, and lands 5 nm right of it at (5.755, 1.87) um, off the track. The router reaches dfrbp_1 Q at x 8.74 um, edfxbp_1 D at x 1.78 to 1.84 um and lpflow_lsbuf_lh_isowell_tap_1 A at x 3.13 and 3.22 um, each between li1 x tracks, where the check finds no on-track point. With the rule of commit 41a5978, which wanted the mcon inside the pin's li1, the comparison's first form listed 152 disagreements on 43 pins. Most were pads that reach just past a narrow li1, and the rest pins reached off the tracks alone, which that form still counted.
 
 Severities
 ----------

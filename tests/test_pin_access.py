@@ -55,8 +55,14 @@ def test_point_in_the_wrong_orientation_is_a_disagreement(tmp_path, ours):
 def test_pin_that_only_the_router_reaches(tmp_path, ours):
     library = case.library(ours, tmp_path, {"P": {"li1": [box(240, 1295)]}}, {"met1": [(200, 1250, 300, 1350)]})
     _, misses = pin_access.compare(dumped("N", [[240, 1295, "li1"]]), library, ours)
-    assert misses == ["t N P: the router reached it at (0.240, 1.295) um and the audit finds no point",
-                      "t N P: the router uses the track crossing (0.240, 1.295) um, which the audit refuses"]
+    assert misses == ["t N P: the router uses the track crossing (0.240, 1.295) um, which the audit refuses"]
+
+
+def test_pin_that_the_router_reaches_off_the_tracks_alone_agrees(tmp_path, ours):
+    library = case.library(ours, tmp_path, {"P": {"li1": [(330, 1210, 630, 1380)]}})
+    lines, misses = pin_access.compare(dumped("N", [[480, 1295, "li1"]]), library, ours)
+    assert misses == []
+    assert "router points off the tracks        1" in "\n".join(lines)
 
 
 def test_pin_that_only_the_audit_reaches(tmp_path, ours):
