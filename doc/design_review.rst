@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan went through one round of three independent readings. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets. Each finding came with a concrete failing case, and the plan was fixed after the round. The findings keep their identifiers DR-1 to DR-20. A later reading of the change to keepers enabled by the select gave DR-21 to DR-25, one of the audit's severities and the crowded block gave DR-26 to DR-30, and one of the audit's net rules gave DR-31 to DR-34 (below).
+Before design work the plan went through one round of three independent readings. One looked for faults in ordinary operation, one at limits, errors and mode changes, and one at the budgets. Each finding came with a concrete failing case, and the plan was fixed after the round. The findings keep their identifiers DR-1 to DR-20. A later reading of the change to keepers enabled by the select gave DR-21 to DR-25, one of the audit's severities and the crowded block gave DR-26 to DR-30, one of the audit's net rules gave DR-31 to DR-34, and one of the access point as the router takes it gave DR-35 to DR-37 (below).
 
 Where a finding is covered by a later step of the plan (the plan's section Order of work), the part is not built yet and stands in signoff/pending under the key given.
 
@@ -429,6 +429,36 @@ Cases met while the access check was built, on our cells, on the kit's and in th
      - minor
      - The crowded block of plan step 7 places every cell in all four orientations. Our tracks fall alike in every flip, so the check's points are the same there.
      - plan:step:study in signoff/pending, which holds the crowded block. block/pin_access.py names each master and orientation that it compared.
+
+Access point as the router takes it
+-----------------------------------
+
+The router's own pin access, run on 292 hd cells placed in N and FS, reached every one of the 160 pins that the access check called "no access point". It used the check's own crossing on 62 of them, with the mcon 0.005 to 0.06 um past the pin's li1 (a211o_2 B1, li1 from x 2.620 to 3.070 um, crossing x 2.99 um), and reached the other 98 halfway between li1 x tracks. The plan's access point became a crossing on the pin whose via fits, with the pad allowed past the pin's edge, and one more reading looked for faults in that change with klayout.db probes on hd, hs and our cells (DR-35 to DR-37). The fix of each is in commit 68bec46 and the kit comparison in commit 74012c4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-35
+     - The reworded rule lost the met1 reading. Our carrymux_1 A lost (1.20, 1.295) um on its met1 strap and C kept one point of five, so ``make audit`` failed, and 56 hd and 44 hs pins on met1 alone (a211oi_4 B1, clkinv_16 A, hs buf_16 X) had none.
+     - serious
+     - A crossing on the pin's met1, its edge included, under no met1 OBS, is a point with no via. A crossing on both layers counts once.
+     - test_carrymux_a_keeps_its_met1_strap_point, test_hd_met1_only_pin_keeps_its_points (a211oi_4 B1 keeps its seven points), test_met1_pin_points_in_its_met1, test_pin_on_li1_and_met1_counts_a_crossing_once and test_our_library_has_two_points_on_every_pin_in_every_flip. ``make audit`` with ``--fail-on warning``.
+   * - DR-36
+     - A pad can notch the pin's own li1. hd fa_2 CIN at (5.75, 1.87) um leaves a slit 0.005 um wide above the pin's arm at y 1.685 um, a notch under li.3. The reading's probe found 45 such points in hd and 35 in hs.
+     - serious
+     - The pin's li1 joined with the pad must have no li.1 or li.3 error, notches included, that the pin's li1 alone does not have. The template's [access] gained li1_width_um (li.1) and li1_space_um (li.3). The pad also keeps li.3 to the li1 of every other pin and to li1 OBS.
+     - test_pad_notch_to_the_pins_own_li1 (0.165 um refused, 0.17 um kept), test_hd_fa_2_cin_pad_leaves_a_notch, test_pad_at_the_li1_spacing_and_one_step_inside_it (another pin and OBS, 0.165 and 0.17 um) and test_width_error_of_the_pin_alone_is_not_held_against_the_pad. With the rule, the hd survey admits a point on 62 of the 160 pins that the old rule left with none, and 98 stay with none (reports/audit/sky130_fd_sc_hd.txt). The survey refuses 58 hd and 35 hs crossings for this reason first, counted over every crossing within a pin's extent with commit ee84514.
+   * - DR-37
+     - The router was seen to reach at most 0.06 um past a pin, while the rule admits a crossing on the pin's edge, with the pad 0.085 um past it. Cases: hd a2111oi_2 A1 at (5.29, 1.19) um, a32oi_1 Y at (1.15, 0.51) um, nor4_2 D at (3.91, 1.19) um and hs mux2_2 S at (3.12, 1.295) um.
+     - minor
+     - No bound is added. The router's pin access on a fixed list of placed kit cells runs in CI beside the check, these cells among them, and a crossing that one takes and the other refuses is listed. On all four the router takes the check's crossing. The one disagreement is the reverse case, hs xor3_1 B, where the router lands 0.055 um off the pin and the check refuses the crossing (plan:miss:access_off_pin_crossing).
+     - tests/test_kit_pin_access.py, one test per listed pin in N and FS, with test_router_and_check_agree[hs__xor3_1-B] a strict expected failure. test_pad_past_the_pin_edge_is_a_point (1, 5 and 85 nm on each side) and test_crossing_on_the_pin_edge_and_one_unit_off_it.
 
 Audit inputs
 ------------

@@ -2,7 +2,7 @@
 
 subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry-mux follows the GDI MUX (section 2, table 1), and the full-adder carry to come will follow the modified carry (section 3.1), of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
 
-The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails, lefgds, wells, implants, taps, abutment and access are built. lefgds compares each LEF pin and obstruction with the nets of the GDS, traced through the metals up to met5 and through poly, and finds shorted pins and isolated gates. abutment groups the side edges and row edges of every cell by profile and checks each pair of profiles once, side by side in every flip and across each rail at every site offset. Each finding is graded as an error, a warning or a note (the Audit kit note, section Severities). access looks for the places where the router can land a via on each signal pin at the crossings of the li1 x and met1 y tracks, in every flip, and block/pin_access.py compares its points with the pin access of the routed block.
+The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails, lefgds, wells, implants, taps, abutment and access are built. lefgds compares each LEF pin and obstruction with the nets of the GDS, traced through the metals up to met5 and through poly, and finds shorted pins and isolated gates. abutment groups the side edges and row edges of every cell by profile and checks each pair of profiles once, side by side in every flip and across each rail at every site offset. Each finding is graded as an error, a warning or a note (the Audit kit note, section Severities). access looks for the places where the router can land a via on each signal pin at the crossings of the li1 x and met1 y tracks, in every flip, and block/pin_access.py and block/kit_pin_access.py compare its points with the router's own pin access in the routed block and on a fixed list of kit cells placed on the sky130hd and sky130hs platforms.
 
 ## Cells
 
@@ -45,10 +45,10 @@ make test     # builds the GDS, LEF, extracted netlists, Liberty and routed bloc
 | `make char` | Liberty at tt, ss and ss_cold, and Verilog with specify delays | 199 |
 | `make block` | subcell_demo, a carry chain of our cells, placed and routed by OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst) | 33 |
 | `make audit` | audits our library, which must have no error or warning, and surveys sky130_fd_sc_hd and sky130_fd_sc_hs | 15 |
-| `make test` | pytest, with one audit test per cell and check of our library, and the routed block's pin access against the audit's | 162 |
+| `make test` | pytest, with one audit test per cell and check of our library, and the router's pin access in the routed block and on 28 placed kit cells against the audit's | 162 |
 | `make signoff` | `signoff run signoff/subcell.toml`, after every target above | 72 |
 
-The times are the stage times of `.ci/run` on a clean clone of commit a065ef7 held to two cores with `taskset -c 0,1` (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Three more targets are not part of CI. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), one job a core; its last run took about 25 minutes with five jobs on 8 cores. `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
+The times are the stage times of `.ci/run` on a clean clone of commit a065ef7 held to two cores with `taskset -c 0,1` (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Four more targets are not part of CI as targets. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), one job a core; its last run took about 25 minutes with five jobs on 8 cores. `make kit-access` runs the router's pin access on the kit cells alone and writes its table to build/kit_pin_access/ (the tests of `make test` run the same script). `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
 
 ### Results
 
