@@ -117,7 +117,7 @@ block/kit_pin_access.py places 25 hd cells on the sky130hd platform and 3 hs cel
 
 The router reads the platform's merged LEF, so the check reads the same LEF and GDS here. On hd that is not the LEF of the hd survey. The sky130hd platform's merged LEF adds mcon obstructions on the rails of every cell and splits some pins into li1 and met1 ports. The check's points differ between the two LEFs in 16 hd cells, among them a211oi_4 and clkinv_16 of the list. hs reads the platform's merged LEF in both.
 
-The list holds the hd cells a211o_2, a221oi_1, mux4_1, fa_2, a2111oi_2, a32oi_1, nor4_2, dfrbp_1, edfxbp_1, lpflow_lsbuf_lh_isowell_tap_1, a211oi_4, clkinv_16, buf_1, inv_1, nand2_1, a21oi_1, ebufn_2, dfxtp_1, lpflow_lsbuf_lh_isowell_4, xor3_1, mux2_1, maj3_1, or2_2, a222oi_1 and o2bb2a_1, and the hs cells mux2_2, buf_16 and xor3_1. Run with commit COMMIT_KIT by ``make kit-access``, the router's summary of each run was:
+The list holds the hd cells a211o_2, a221oi_1, mux4_1, fa_2, a2111oi_2, a32oi_1, nor4_2, dfrbp_1, edfxbp_1, lpflow_lsbuf_lh_isowell_tap_1, a211oi_4, clkinv_16, buf_1, inv_1, nand2_1, a21oi_1, ebufn_2, dfxtp_1, lpflow_lsbuf_lh_isowell_4, xor3_1, mux2_1, maj3_1, or2_2, a222oi_1 and o2bb2a_1, and the hs cells mux2_2, buf_16 and xor3_1. Run with commit 74012c4 by ``make kit-access``, the router's summary of each run was:
 
 .. list-table::
    :header-rows: 1
