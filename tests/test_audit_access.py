@@ -73,7 +73,7 @@ def test_crossing_on_the_pin_edge_and_one_unit_off_it(tmp_path, ours, left, expe
 def test_li1_between_tracks_has_no_crossing(tmp_path, ours):
     result = access(tmp_path, ours, {"P": {"li1": [(330, 1400, 630, 1900)]}})
     [(severity, _, measured)] = access_findings(result)
-    assert severity == "error" and "none of 0 crossings in its extent in every flip (none)" in measured
+    assert severity == "error" and "none of 0 crossings in its extent in every flip (none refused)" in measured
     assert "nearest crossing (0.24, 1.665) um lies 0.09 um off the pin's li1" in measured
 
 

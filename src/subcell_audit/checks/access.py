@@ -338,7 +338,7 @@ def pin_findings(cell, result, access, rules, around):
     where = frame_name(frame, len(result.frames))
     refused = access.refused[index]
     crossings = len(points) + sum(refused.values())
-    why = ", ".join(f"{count} {reason}" for reason, count in refused.items()) or "none"
+    why = ", ".join(f"{count} {reason}" for reason, count in refused.items()) or "none refused"
     pin = f"pin {access.name} on {'/'.join(access.layers)}"
     required = ("a track crossing on the pin's li1 whose mcon, li1 pad and met1 pad fit, or on its met1 under no "
                 "met1 OBS")
