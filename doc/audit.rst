@@ -670,7 +670,7 @@ Four planted faults prove the checks in ``signoff run``. Each is a patch applied
      - pulls the nwell of subcell__inv_1 back 0.3 um from its right edge, in the cell's generator
      - error wells: nwell gap at a side edge
    * - no_access
-     - cuts the pin A of subcell__inv_1 back to the li1 of its poly contact, in the cell's generator, with the LEF rebuilt from it; the contact's li1 holds an mcon on the li1 x track at 0.72 um but on no met1 y track
+     - cuts the pin A of subcell__inv_1 back to the li1 of its poly contact, in the cell's generator, with the LEF rebuilt from it; the contact's li1 holds an mcon on the li1 x track at 0.72 um but on no met1 y track, and the nearest crossing, (0.72, 1.665) um, lies 0.08 um above the cut pin, so no via pad reaching past the pin saves it
      - error access: signal pin with no on-track access point
 
 Cases on copies of kit cells
