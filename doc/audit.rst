@@ -497,7 +497,7 @@ The kit's GDS files carry no 235/4 (DR-8). Their cell box is on 236/0 and on are
 Reports and exit codes
 ----------------------
 
-``subcell-audit --template T [--gds F ...] [--lef F ...] [--cells C ...] [--jobs N] [--survey] [--fail-on error|warning] [--out D]`` writes D/LIB/CELL.txt for each cell and D/LIB.txt for the library. A cell report lists the checks run, each finding with its severity, rule, place in um and measured and required values (errors first), the rules that could not be measured on the cell, and the checks that could not run. The library report gives its inputs, the cells audited (those of ``--cells`` by name) with the checks that ran on every one of them, the count of findings per check and severity with the cells where each check could not run, every finding under its severity, the rules not measured and the checks that could not run. Findings that agree in all but the cell are one entry, with the cells listed once. ``--cells`` rewrites the reports of the cells named and leaves the other cell reports in place. A run without ``--cells`` deletes the other cell reports in D/LIB that the audit wrote for LIB, which it tells by their first line, and no other file. ``--jobs`` runs that many worker processes, each of which reads the library once. A progress line with the count of cells done goes to stderr.
+``subcell-audit --template T [--gds F ...] [--lef F ...] [--cells C ...] [--jobs N] [--survey] [--fail-on error|warning] [--out D]`` writes D/LIB/CELL.txt for each cell and D/LIB.txt for the library. A cell report lists the checks run, each finding with its severity, rule, place in um and measured and required values (errors first), the rules that could not be measured on the cell, and the checks that could not run. The library report gives its inputs, the cells audited (those of ``--cells`` by name) with the checks that ran on every one of them, the count of findings per check and severity with the cells where each check could not run, every finding under its severity, the rules not measured and the checks that could not run. Findings that agree in all but the cell are one entry, with the cells listed once. ``--cells`` rewrites the reports of the cells named and leaves the other cell reports in place. The audit lists every report that it writes, with the SHA-256 of its text, in D/.LIB.written. A run without ``--cells`` deletes the other cell reports in D/LIB that the list holds with the text that the audit wrote, and no other file. A report path that holds any other file, or a report changed since it was written, is refused before anything is written. An earlier form told the audit's reports by their first line, and a file of the user's whose first line copied a report's was deleted. ``--jobs`` runs that many worker processes, each of which reads the library once. A progress line with the count of cells done goes to stderr.
 
 .. list-table::
    :header-rows: 1

@@ -477,7 +477,7 @@ A new user tried the tool with a template copied from templates/ and a library o
    * - Library name with a path
      - ``library = "../keep"`` with ``--out z/out`` on the six cells gave exit 1, deleted z/keep/important.txt, wrote the cell reports into z/keep and the library report as z/keep.txt.
      - serious
-     - ``library`` must be a plain name of letters, digits, ``_``, ``.`` and ``-`` that does not start with a dot, or the template is refused (exit 2) before any file is read or written. A run deletes only the cell reports that the audit wrote for that library, which it tells by their first line. A report path that holds any other file, a link among them, is refused with exit 2 before anything is written, as is a cell whose name would put its report outside the folder.
+     - ``library`` must be a plain name of letters, digits, ``_``, ``.`` and ``-`` that does not start with a dot, or the template is refused (exit 2) before any file is read or written. A run deletes only the cell reports that the audit wrote for that library and that still hold what it wrote, as its list of reports with their SHA-256 tells (the case of a copied first line below). A report path that holds any other file, a link among them, is refused with exit 2 before anything is written, as is a cell whose name would put its report outside the folder.
      - test_library_up_one_folder_touches_no_file, test_library_named_keep_is_audited, test_library_that_is_no_plain_name_is_refused, test_run_deletes_only_the_reports_that_it_wrote, test_foreign_file_at_a_report_path_is_refused_before_any_write, test_link_at_a_report_path_is_refused, test_report_folder_that_is_a_file_is_refused and test_cell_whose_name_leaves_the_report_folder_is_refused.
    * - Empty library name
      - ``library = ""`` made the ``--out`` folder itself the folder of cell reports, so the run deleted another library's report there and wrote the library report as ``.txt``.
@@ -524,3 +524,23 @@ A new user tried the tool with a template copied from templates/ and a library o
      - minor
      - The message names the option (``--gds``, ``--lef``, or the plugin's ``--audit-gds`` and ``--audit-lef``).
      - test_missing_file_of_an_option_names_the_option and test_missing_file_of_a_plugin_option_names_the_option.
+   * - First line copied into a file of the user's
+     - A second trial from the README alone, with the fixes above, put a file of its own, sky130_fd_sc_hs__nand3_1.txt, in the folder of cell reports of a six-cell library, its first line the report's own for that name. A run without ``--cells`` deleted it without a word, because the audit told its own reports by their first line.
+     - serious
+     - The audit keeps the list of the reports that it wrote, each with the SHA-256 of its text, in D/.LIB.written, writes the list before any report, and deletes or overwrites a file only where the list holds it with its present text. A report changed since it was written is refused like a file of the user's. A garbled list is refused (exit 2).
+     - test_run_deletes_only_the_reports_that_it_wrote (a copied first line kept, a changed report kept, an unchanged report of a cell no longer in the library deleted), test_report_changed_since_the_audit_wrote_it_is_not_overwritten and test_garbled_list_of_reports_is_refused.
+   * - LEF given as ``--gds``
+     - ``--gds`` naming a LEF file was read by KLayout as a layout with no layers, and the message blamed every layer key of the template.
+     - minor
+     - A ``--gds`` file must start with a GDS HEADER record, and a folder is no file. Each is refused with the option and the path.
+     - test_gds_option_naming_no_gds_file_is_refused.
+   * - Mistyped LEF layer name
+     - ``[layers.met1] lef = "metl"`` gave exit 1 with six errors of metal under neither PIN nor OBS and notes of pins on layers that the audit does not trace, none naming the key.
+     - minor
+     - The template is refused (exit 2) where no LEF macro has a shape on the LEF name of li1 or of met1, which every row cell's rails and pins use. The upper metals may be absent from a library's LEF.
+     - test_lef_name_that_no_macro_uses_is_refused.
+   * - Mistyped optional layer
+     - ``[layers.lvtn] drawing = "125/45"`` gave the same findings as the right layer, with no word that lvtn had dropped out of the implant and abutment profiles.
+     - minor
+     - An optional layer may be absent, as a library with no lvt device has none, so the run goes on. The library report names every optional layer that no cell draws on its line ``not drawn``.
+     - test_optional_layer_that_no_cell_draws_is_named_in_the_report.

@@ -107,8 +107,8 @@ def test_library_that_is_a_number_writes_no_folder(tmp_path):
 
 
 # REPORTS THAT THE AUDIT DID NOT WRITE
-# A report is the audit's own where its first line is the one that the audit writes for that library (and
-# that cell, named by the file).
+# A report is the audit's own where the hidden list beside the library report holds its path with the digest
+# of exactly its text. A file whose first line copies a report's is still the user's.
 
 def test_run_deletes_only_the_reports_that_it_wrote(tmp_path):
     out = tmp_path / "out"
@@ -117,13 +117,41 @@ def test_run_deletes_only_the_reports_that_it_wrote(tmp_path):
     foreign = {"notes.txt": "notes on the carry-mux\n",
                "other__inv_1.txt": "other__inv_1 in other (other.toml)\n",
                "renamed.txt": "subcell__inv_1 in subcell (templates/subcell.toml)\n",
-               "subcell__gone_2.txt": "subcell__gone_2 in subcell\n"}
+               "subcell__gone_1.txt": "subcell__gone_1 in subcell (templates/subcell.toml)\n"}
     for name, text in foreign.items():
         (folder / name).write_text(text)
-    (folder / "subcell__gone_1.txt").write_text("subcell__gone_1 in subcell (templates/subcell.toml)\n")
-    assert run(TEMPLATES / "subcell.toml", out, *ours()) == 0
-    assert sorted(path.name for path in folder.iterdir()) == sorted([f"{cell}.txt" for cell in CELLS] + list(foreign))
+    changed = folder / "subcell__carrymux_1.txt"
+    changed.write_text(changed.read_text() + "my note\n")
+    kept = changed.read_text()
+
+    # inv_1 and tap_1 alone: fill_1's report is the audit's and goes, the changed carry-mux report stays
+    assert run(TEMPLATES / "subcell.toml", out, *ours("subcell__inv_1", "subcell__tap_1")) == 0
+    assert sorted(path.name for path in folder.iterdir()) == sorted(
+        ["subcell__inv_1.txt", "subcell__tap_1.txt", "subcell__carrymux_1.txt"] + list(foreign))
     assert all((folder / name).read_text() == text for name, text in foreign.items())
+    assert changed.read_text() == kept
+
+
+def test_report_changed_since_the_audit_wrote_it_is_not_overwritten(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert run(TEMPLATES / "subcell.toml", out, *ours()) == 0
+    report = out / "subcell" / "subcell__inv_1.txt"
+    report.write_text(report.read_text().replace("findings: none", "findings: none, read again"))
+    text = report.read_text()
+    assert run(TEMPLATES / "subcell.toml", out, *ours()) == 2
+    assert report.read_text() == text
+    assert messages(capsys)[-1] == (f"subcell-audit: {report}: a file that the audit did not write, or changed "
+                                    "since, which it will not overwrite")
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"library": "other", "files": {}}', '{"library": "subcell"}'])
+def test_garbled_list_of_reports_is_refused(tmp_path, text):
+    out = tmp_path / "out"
+    assert run(TEMPLATES / "subcell.toml", out, *ours()) == 0
+    (out / ".subcell.written").write_text(text)
+    before = {path: path.read_text() for path in out.rglob("*.txt")}
+    assert run(TEMPLATES / "subcell.toml", out, *ours()) == 2
+    assert {path: path.read_text() for path in out.rglob("*.txt")} == before
 
 
 @pytest.mark.parametrize("place, text", [("subcell.txt", "my notes\n"),
@@ -277,6 +305,34 @@ def test_six_hs_cells_with_no_boundary_layer(flow_home, tmp_path, capsys):
     assert messages(capsys) == [f'subcell-audit: {template}: no cell of the GDS draws '
                                 f'[boundary] layers = ["81/4", "236/0"]']
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("name, lef", [("met1", "metl"), ("li1", "met1x")])
+def test_lef_name_that_no_macro_uses_is_refused(tmp_path, capsys, name, lef):
+    template = changed_template(tmp_path, inputs.layer_lef(name, lef))
+    assert run(template, tmp_path / "out", *ours()) == 2
+    assert messages(capsys) == [f'subcell-audit: {template}: no macro of the LEF has a shape on '
+                                f'[layers.{name}] lef = "{lef}"']
+    assert not (tmp_path / "out").exists()
+
+
+def test_optional_layer_that_no_cell_draws_is_named_in_the_report(tmp_path):
+    template = changed_template(tmp_path, inputs.layer_drawing("lvtn", "125/45"))
+    assert run(template, tmp_path / "out", *ours(), "--cells", "subcell__inv_1") == 0
+    report = (tmp_path / "out" / "subcell.txt").read_text()
+    assert re.search(r"^not drawn +lvtn 125/45, met2 69/20, met3 70/20, met4 71/20, met5 72/20, via 68/44, via2 69/44, "
+                     r"via3 70/44, via4 71/44, optional layers that no cell of the GDS draws$", report, re.M), report
+
+
+@pytest.mark.parametrize("kind", ["lef", "folder"])
+def test_gds_option_naming_no_gds_file_is_refused(tmp_path, capsys, kind):
+    path = require_file(ROOT / "lef" / "subcell__inv_1.lef") if kind == "lef" else tmp_path / "folder.gds"
+    if kind == "folder":
+        path.mkdir()
+    assert run(TEMPLATES / "subcell.toml", tmp_path / "out", "--gds", str(path), *built("gds"), "--lef",
+               *built("lef")) == 2
+    why = "no GDS file, because it does not start with a GDS HEADER record" if kind == "lef" else "no file"
+    assert messages(capsys) == [f"subcell-audit: --gds {path}: {why}"]
 
 
 # FIGURES THAT ARE NO WHOLE NUMBER OF DATABASE UNITS

@@ -5,7 +5,7 @@ from pathlib import Path
 from subcell_audit.audit import CHECKS, abut, audit, cores, missing_taps
 from subcell_audit.checks import LEVELS
 from subcell_audit.library import AuditError, Library
-from subcell_audit.report import cell_report, library_report, plural, shown, written_by_audit
+from subcell_audit.report import Written, cell_report, library_report, plural, shown
 from subcell_audit.template import ABUTMENT_LAYERS, TemplateError, load_template
 
 
@@ -25,22 +25,24 @@ def parser():
 
 
 def report_paths(out, library, names):
-    """(folder of cell reports, library report, {cell: its report}), refused where a path holds a file that
-    the audit did not write, or where a cell's name would put its report outside the folder."""
+    """(folder of cell reports, library report, {cell: its report}, Written), refused where a path holds a file
+    that the audit did not write, or where a cell's name would put its report outside the folder."""
     folder = out / library
     summary = out / f"{library}.txt"
     for path in (out, folder):
         if path.exists() and not path.is_dir():
             raise AuditError(f"{path}: no folder, so no report is written there")
+    written = Written(out, library)
     reports = {}
     for name in names:
         if Path(f"{name}.txt").name != f"{name}.txt":
             raise AuditError(f"cell {name}: its name cannot name a report file in {folder}")
         reports[name] = folder / f"{name}.txt"
-    for path, cell in [(summary, None)] + [(path, name) for name, path in reports.items()]:
-        if (path.exists() or path.is_symlink()) and not written_by_audit(path, library, cell):
-            raise AuditError(f"{path}: a file that the audit did not write, which it will not overwrite")
-    return folder, summary, reports
+    for path in [summary, *reports.values()]:
+        if (path.exists() or path.is_symlink()) and not written.owns(path):
+            raise AuditError(f"{path}: a file that the audit did not write, or changed since, which it will not "
+                             "overwrite")
+    return folder, summary, reports, written
 
 
 def main(argv=None):
@@ -56,7 +58,7 @@ def main(argv=None):
         for name in names:
             library.require(name)
         out = Path(args.out)
-        folder, summary, reports = report_paths(out, template.library, names)
+        folder, summary, reports, written = report_paths(out, template.library, names)
     except (TemplateError, AuditError) as error:
         print(f"subcell-audit: {error}", file=sys.stderr)
         return 2
@@ -77,14 +79,8 @@ def main(argv=None):
 
     # REPORTS
     # A run without --cells deletes the reports of cells no longer audited, and only those that the audit
-    # wrote for this library.
-    folder.mkdir(parents=True, exist_ok=True)
-    if not args.cells:
-        for old in folder.glob("*.txt"):
-            if old.stem not in reports and written_by_audit(old, template.library, old.stem):
-                old.unlink()
-    for result in results:
-        reports[result.name].write_text(cell_report(result, template.library, template.path))
+    # wrote for this library and nobody changed since.
+    texts = {reports[result.name]: cell_report(result, template.library, template.path) for result in results}
     missing = missing_taps(library)
     inputs = [("template", shown(template.path))]
     inputs += [("gds", shown(path)) for path in library.gds_files]
@@ -92,11 +88,23 @@ def main(argv=None):
     taps = [name + (" (not in the library)" if library.lacks(name) else "" if name in names else " (not audited)")
             for name in template.tap_cells]
     inputs.append(("tap cells", ", ".join(taps) or "none in the template"))
+    if library.undrawn:
+        inputs.append(("not drawn", ", ".join(library.undrawn) + ", optional layers that no cell of the GDS draws"))
     if library.unmatched:
         inputs.append(("not audited", f"{plural(len(library.unmatched), 'GDS cell')} with no LEF macro: "
                                       + ", ".join(library.unmatched)))
-    summary.write_text(library_report(results, template.library, inputs, list(CHECKS), template.note,
-                                      sorted(names) if args.cells else None, matrix, ABUTMENT_LAYERS, missing))
+    texts[summary] = library_report(results, template.library, inputs, list(CHECKS), template.note,
+                                    sorted(names) if args.cells else None, matrix, ABUTMENT_LAYERS, missing)
+    stale = [] if args.cells else [old for old in sorted(folder.glob("*.txt"))
+                                   if old not in texts and written.owns(old)]
+    written.expect(texts)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        path.write_text(text)
+    for old in stale:
+        old.unlink()
+        written.forget(old)
+    written.save()
 
     failed = [result for result in results if result.errors]
     counts = ", ".join(plural(sum(result.count(level) for result in results), level) for level in LEVELS)

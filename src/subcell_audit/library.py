@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 from decimal import Decimal
+from pathlib import Path
 
 import klayout.db as db
 
@@ -103,9 +104,19 @@ class Library:
             self.lef_files = inputs(lef or template.lef, options[1] if lef else f"{template.path} lef")
         except TemplateError as error:
             raise AuditError(str(error)) from None
+        self.undrawn = []                              # optional template layers that no cell draws
         self.layouts = {}
         self.gds_layouts = []                          # (path, db.Layout) of each GDS file
         for path in self.gds_files:
+            # KLayout reads LEF, DEF and other formats through the same call, so the stream header is tested
+            # first to keep a LEF given as GDS from passing as a GDS with no layers.
+            option = f"{options[0]} " if gds else ""
+            if not Path(path).is_file():
+                raise AuditError(f"{option}{path}: no file")
+            with open(path, "rb") as stream:
+                if stream.read(4)[2:4] != b"\x00\x02":
+                    raise AuditError(f"{option}{path}: no GDS file, because it does not start with a GDS HEADER "
+                                     "record")
             layout = db.Layout()
             try:
                 layout.read(path)
@@ -142,8 +153,9 @@ class Library:
                 self.geometry.setdefault(cell.name, (layout, cell.cell_index()))
 
     def check_template(self):
-        """Refuses, before any cell, a template that does not fit the GDS: a layer that every row cell needs
-        and no cell draws, or a figure in um that is no whole number of the GDS's database units."""
+        """Refuses, before any cell, a template that does not fit the GDS and LEF: a layer that every row cell
+        needs and no cell draws, a figure in um that is no whole number of the GDS's database units, or an li1
+        or met1 LEF name on which no macro has a shape. Notes the optional layers that no cell draws."""
         template = self.template
         drawn = set().union(*(drawn_layers(layout) for _, layout in self.gds_layouts))
         missing = []
@@ -162,6 +174,14 @@ class Library:
             if off:
                 raise AuditError(f"{template.path}: no whole number of database units ({dbu} um): "
                                  + ", ".join(off))
+        used = {lef_layout.get_info(index).name.rsplit(".", 1)[0] for lef_layout, _ in self.geometry.values()
+                for index in lef_layout.layer_indexes()}
+        unused = [f'[layers.{name}] lef = "{template.layers[name].lef}"' for name in ("li1", "met1")
+                  if template.layers[name].lef not in used]
+        if unused:
+            raise AuditError(f"{template.path}: no macro of the LEF has a shape on " + ", nor on ".join(unused))
+        self.undrawn = [f"{name} {'/'.join(map(str, template.layers[name].drawing))}" for name in template.layers
+                        if name not in REQUIRED_LAYERS and tuple(template.layers[name].drawing) not in drawn]
 
     @property
     def cells(self):

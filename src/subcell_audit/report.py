@@ -1,9 +1,12 @@
+import hashlib
+import json
 import os
 import textwrap
 from pathlib import Path
 
 from subcell_audit.checks import LEVELS
 from subcell_audit.checks.abutment import members_of, profile_name
+from subcell_audit.library import AuditError
 
 
 def shown(path):
@@ -19,17 +22,51 @@ def shown(path):
         return text
 
 
-def written_by_audit(path, library, cell=None):
-    """True where path is a file that holds the audit's own report of the library, or of the cell of that
-    library where a cell is given, as its first line tells."""
-    path = Path(path)
-    if path.is_symlink() or not path.is_file():
-        return False
-    with path.open("rb") as file:
-        first = file.readline(4096).decode("utf-8", "replace").rstrip("\n")
-    if cell is None:
-        return first == f"Audit of {library}"
-    return first.startswith(f"{cell} in {library} (") and first.endswith(")")
+class Written:
+    """The reports that the audit wrote for one library under one folder, each with the SHA-256 of its text,
+    kept in a hidden file beside the library report. A file counts as the audit's own only where it still holds
+    exactly what the audit wrote there, so a file of the user's is never deleted or overwritten, whatever it
+    holds."""
+
+    def __init__(self, out, library):
+        self.out = Path(out)
+        self.path = self.out / f".{library}.written"
+        self.files = {}
+        if self.path.is_symlink() or (self.path.exists() and not self.path.is_file()):
+            raise AuditError(f"{self.path}: no file, so the audit cannot tell its own reports")
+        if self.path.exists():
+            try:
+                data = json.loads(self.path.read_text())
+            except (json.JSONDecodeError, UnicodeDecodeError) as error:
+                raise AuditError(f"{self.path}: unreadable ({error}), so the audit cannot tell its own reports")
+            if (not isinstance(data, dict) or data.get("library") != library or not isinstance(data.get("files"), dict)
+                    or not all(isinstance(value, str) for value in data["files"].values())):
+                raise AuditError(f"{self.path}: not the audit's list of reports of {library}")
+            self.files = data["files"]
+        self.library = library
+
+    def key(self, path):
+        return Path(path).relative_to(self.out).as_posix()
+
+    def owns(self, path):
+        path = Path(path)
+        if path.is_symlink() or not path.is_file():
+            return False
+        return self.files.get(self.key(path)) == hashlib.sha256(path.read_bytes()).hexdigest()
+
+    def expect(self, texts):
+        """Enters the texts about to be written, {path: text}, and saves the list before any is written."""
+        for path, text in texts.items():
+            self.files[self.key(path)] = hashlib.sha256(text.encode()).hexdigest()
+        self.save()
+
+    def forget(self, path):
+        self.files.pop(self.key(path), None)
+
+    def save(self):
+        self.out.mkdir(parents=True, exist_ok=True)
+        self.path.write_text(json.dumps({"library": self.library, "files": dict(sorted(self.files.items()))},
+                                        indent=1) + "\n")
 
 
 def plural(count, noun):

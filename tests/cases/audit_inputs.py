@@ -63,6 +63,11 @@ def layer_drawing(name, layer):
                                count=1, flags=re.M)
 
 
+def layer_lef(name, lef):
+    """The LEF layer name of one metal of [layers]."""
+    return lambda text: re.sub(rf'(\[layers\.{name}\]\n(?:.*\n)*?lef = )"[^"]*"', rf'\g<1>"{lef}"', text, count=1)
+
+
 def boundary_layers(layers):
     return lambda text: re.sub(r"^(\[boundary\]\nlayers = )\[[^\]]*\]",
                                lambda match: match.group(1) + "[" + ", ".join(f'"{layer}"' for layer in layers)

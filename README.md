@@ -89,19 +89,19 @@ With `--cells`, build/audit/LIB.txt covers the cells named and says so, and the 
 
 To audit a library of your own, copy the template nearest to it (templates/sky130_fd_sc_hs.toml for a library on the 3.33 um row) and change these keys in the copy:
 
-- `library`, to a new name of letters, digits, `_`, `.` and `-` that does not start with a dot. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it). A run without `--cells` first deletes the cell reports of that folder that the tool wrote for that library, which it tells by their first line. A copy that keeps its template's name writes over that library's reports. The tool never deletes or overwrites a file that it did not write, and a report path that holds one is refused (exit 2) before anything is written.
+- `library`, to a new name of letters, digits, `_`, `.` and `-` that does not start with a dot. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it). The tool keeps a list of the reports that it wrote, each with the SHA-256 of its text, in the hidden file .LIB.written beside the library report. A run without `--cells` deletes the cell reports in that list that no longer hold a cell of the library and still hold exactly what the tool wrote. A copy that keeps its template's name writes over that library's reports. The tool never deletes or overwrites any other file, whatever its first line, and a report path that holds one, or a report changed since the tool wrote it, is refused (exit 2) before anything is written. A report folder written before this list existed must be cleared once by hand.
 - `note`, to words of its own. The library report prints the note with its inputs, and the hs template's note describes the sky130hs platform's merged LEF.
-- `gds` and `lef`, to the library's files, and the row's figures, each with the rule or file that it comes from.
+- `gds` and `lef`, to the library's files, and the figures of the row (`[boundary]`, `[site]`, `[grid]`, `[rails.li1]` and `[rails.met1]`), each table's `source` naming the rule or file that its figures come from.
 - `[wells] band_um`, the `[[implants.profile]]` tables, `[taps] cells` and each `reach_um` of `[abutment]`, to the library's nwell band and implant profiles at the side edges, its tap cells and how far its shapes lie past a cell edge. A shape past an edge by more than its reach is an error, because the abutment check reads no farther.
 - `[tracks]`, to the li1 x and met1 y tracks of the library's platform (its make_tracks.tcl), and `[access]`, to the mcon and met1 rules of its technology LEF's L1M1_PR via, which the access check uses to find each pin's access points.
 
-The template must give every layer that a rule reads, and a layer key that is missing or empty is refused (exit 2). The Audit kit note lists every key (section Template). Once the GDS is read, and before any cell is audited, the template is refused (exit 2) where no cell of the GDS draws one of the layers that every row cell needs (a boundary layer, nwell, diff, tap, poly, licon, li1, mcon, met1, nsdm and psdm), or where a figure in um is no whole number of the GDS's database units. The message names each such key. The `gds` and `lef` paths of a template may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder. Any other variable in them is refused (exit 2). `--gds` and `--lef` replace the template's files, and a file missing there is reported against the option. Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
+The template must give every layer that a rule reads, and a layer key that is missing or empty is refused (exit 2). The Audit kit note lists every key (section Template). Once the GDS is read, and before any cell is audited, the template is refused (exit 2) where no cell of the GDS draws one of the layers that every row cell needs (a boundary layer, nwell, diff, tap, poly, licon, li1, mcon, met1, nsdm and psdm), where a figure in um is no whole number of the GDS's database units, or where no LEF macro has a shape on the LEF layer name of li1 or met1. The message names each such key. An optional layer that no cell draws (hvtp, lvtn, met2 and up, and their vias) is accepted and named on the library report's line `not drawn`, where a mistyped layer of that kind shows. A `--gds` file that does not start with a GDS header is refused, because KLayout would read a LEF given there as a layout with no layers. The `gds` and `lef` paths of a template may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder. Any other variable in them is refused (exit 2). `--gds` and `--lef` replace the template's files, and a file missing there is reported against the option. Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
 
 ```
 .venv/bin/subcell-audit --template mylib.toml --gds /path/to/mylib.gds --lef /path/to/mylib.lef --out build/audit_mylib
 ```
 
-The same checks run in pytest with `--audit-template`, `--audit-gds`, `--audit-lef` and `--audit-fail-on`.
+The same checks run in pytest with `--audit-template`, `--audit-gds`, `--audit-lef` and `--audit-fail-on`. The plugin adds its items (`audit[LIB-CELL-CHECK]`, and `audit[LIB-library-taps]`) to the tests collected, so `-k LIB` runs them alone.
 
 ### Adding a cell
 
