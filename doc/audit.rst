@@ -146,7 +146,33 @@ The list holds the hd cells a211o_2, a221oi_1, mux4_1, fa_2, a2111oi_2, a32oi_1,
 
 #stdCellPinNoAp counts the LEF ports of each unique instance that got no access point, not pins. A pin with no point on any of its ports stops ``pin_access`` with DRT-0073, so every port counted there belongs to a pin that the router reached through another port. The two here are fa_2's A port 3 of 5 (an li1 stub from x 4.72 to 5.08 um) and B port 2 of 4, in both flips. The script counts the ports with no point in its own reading of the database and fails where the two counts differ.
 
-Of the 230 pins compared, 228 agree and 1 pin disagrees in both flips:
+The 230 pins (115 pins, each in N and FS) fall as follows, by the check's points and where the router reached them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Router on the check's crossings
+     - Router on a crossing that the check refuses
+     - Router off the tracks only
+     - Router none
+   * - no on-track point (error)
+     - 0
+     - 2
+     - 34
+     - 0
+   * - one point (warning)
+     - 62
+     - 0
+     - 0
+     - 0
+   * - two points or more
+     - 132
+     - 0
+     - 0
+     - 0
+
+Of the 230, 228 agree and 1 pin disagrees in both flips:
 
 .. list-table::
    :header-rows: 1
