@@ -672,7 +672,7 @@ We read these pins against the kit's LEF, whose li1 under each pin's label is th
 
 The only hs LEF on this machine is the merged LEF of the sky130hs platform. Its VNB and VPB are 0.25 um squares on met1 at the left end of the VGND and VPWR rails, which come from the platform, not from the library (DR-13). Each square lies on the rail of the same use, which is the warning two supply pins of one use on one net (VNB on VGND on 384 cells, VPB on VPWR on 386), because the platform's pdn.tcl connects them to one net anyway. Each square also reaches 5 nm past the rail's inner edge (0.0012 um2, 98 % of it on the rail), which is an error for each of the 768 squares and a choice of the platform that the hs report names in its note. On the two tap cells tapvgnd_1 and tapvgnd2_1 VPB has a labelled met1 island of its own, and the platform's square on the VPWR rail is off that net (57.10 % of VPB's LEF metal on it). The other 28 errors are the same as before this step: pin shapes of the flops' clock and scan inputs that lie where the hs GDS has no li1 (sdfrtp_1 CLK, 0.23 um2), and li1 under neither PIN nor OBS in the flops and decaps. The second reading reproduced every lefgds error and warning of both reports with the same areas.
 
-With the eight checks the whole hd survey took 12.7 to 15.3 s on one core, in three runs alternated on one core with three of commit 16a521a (seven checks, 12.7 to 14.4 s); the access check alone read hd in 1.6 to 3.1 s then. With the via's pad allowed past the pin and held to li.1 and li.3 (commit ee84514) the access check alone reads hd in 3.9 to 4.3 s on one core, against 1.9 to 2.1 s with commit 41a5978, in three runs of each alternated on one core. The added time goes to the spacing of each pad to the cell's other li1 and to the nearest crossing of the pins with no point. The whole hd survey with the seven checks took 12.3 to 13.5 s on one core with commit 0305e80, against 14.9 to 17.6 s with commit 3599f4f, in four runs of each alternated on one core of the 8-core machine while CI ran on two others. Commit 0305e80 reads each flattened layer of a cell once for every check, looks the cells up before the run without building them, and runs the Python vertex loop of the grid check only on layers that klayout.db's grid check flags. With the three checks of commit 30f2721 the survey had taken 11.9 to 16.1 s, and the machine's own spread is several seconds, so each comparison here is made in alternating runs. The plan's goal of 10 s on one core is not met (plan:goal:audit_speed in signoff/pending). A cProfile run of the whole survey with commit 0305e80 (15.9 s under the profiler) gave 6.3 s to lefgds, 3.8 s to abutment (2.6 s to the profiles of each cell and 1.2 s to pairing them), 1.7 s to rails, 1.3 s to flattening layers, 1.0 s to reading each cell's LEF geometry, 0.9 s to reading the GDS and LEF, 0.6 s to grid, 0.6 s to wells and 0.4 s to implants. The abutment profiles go mostly to clipping nine layers at four edges of each cell and testing each distinct profile for its strips once a worker.
+With the eight checks the whole hd survey took 12.7 to 15.3 s on one core, in three runs alternated on one core with three of commit 16a521a (seven checks, 12.7 to 14.4 s); the access check alone read hd in 1.6 to 3.1 s then. With the via's pad allowed past the pin and held to li.1 and li.3 (commit ee84514) the access check alone reads hd in 3.9 to 4.3 s on one core, against 1.9 to 2.1 s with commit 41a5978, in three runs of each alternated on one core. The added time goes to the spacing of each pad to the cell's other li1 and to the nearest crossing of the pins with no point. The whole hd survey took 15.9 to 24.5 s on one core with commit cf5213e, against 14.8 to 20.9 s with commit 41a5978, in six runs of each alternated on one core of the machine while it carried other load, so the spread of one tree is as wide as the difference. The whole hd survey with the seven checks took 12.3 to 13.5 s on one core with commit 0305e80, against 14.9 to 17.6 s with commit 3599f4f, in four runs of each alternated on one core of the 8-core machine while CI ran on two others. Commit 0305e80 reads each flattened layer of a cell once for every check, looks the cells up before the run without building them, and runs the Python vertex loop of the grid check only on layers that klayout.db's grid check flags. With the three checks of commit 30f2721 the survey had taken 11.9 to 16.1 s, and the machine's own spread is several seconds, so each comparison here is made in alternating runs. The plan's goal of 10 s on one core is not met (plan:goal:audit_speed in signoff/pending). A cProfile run of the whole survey with commit 0305e80 (15.9 s under the profiler) gave 6.3 s to lefgds, 3.8 s to abutment (2.6 s to the profiles of each cell and 1.2 s to pairing them), 1.7 s to rails, 1.3 s to flattening layers, 1.0 s to reading each cell's LEF geometry, 0.9 s to reading the GDS and LEF, 0.6 s to grid, 0.6 s to wells and 0.4 s to implants. The abutment profiles go mostly to clipping nine layers at four edges of each cell and testing each distinct profile for its strips once a worker.
 
 Faults
 ------

@@ -6,7 +6,7 @@ CI has 60 minutes, and the machine that runs it may have only 2 cores. Each stag
 Measured stages
 ---------------
 
-We ran ``.ci/run`` on a clean clone of commit a065ef7 with an empty HOME and the shared folder beside the clone, on the 8-core machine held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores, while other work used the other cores. It ended with ``SIGNOFF OPEN`` and exit 0, with 494 passed and 1 xfailed (the listed miss plan:miss:dr2_input_current), in 500 s. Against the two-core run of commit 3599f4f (666 s), the access check and the router comparison added 61 tests, and the audit stage with the eighth check took 15 s against 24 s. The char and block stages did the same work as in that run and took 199 and 33 s against 273 and 52 s, which is the spread between two runs on this machine. The six-core column is the earlier run of commit fd3a40a, made at the same time as a two-core run of that commit (667 s in all), on the other six cores.
+We ran ``.ci/run`` on a clean clone of commit cf5213e with an empty HOME and the shared folder beside the clone, on the 8-core machine held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores, while other work used the other cores. It ended with ``SIGNOFF OPEN`` and exit 0, with 788 passed and 2 xfailed (the listed misses plan:miss:dr2_input_current and plan:miss:access_off_pin_crossing), in 780 s. Against the run of commit a065ef7 (500 s), the router's pin access on the 28 kit cells and the tests of the audit's inputs added 294 tests. The router's run on the kit cells took 66 s of the test stage, measured alone with ``pytest --durations`` on the same two cores, and OpenROAD's pin access on fa_2, dfrbp_1, clkinv_16 and mux4_1 takes most of it. The char, block and signoff stages did the same work as in the run of a065ef7 and took 247, 54 and 124 s against 199, 33 and 72 s, which is the spread of this machine under other load. The six-core column is the earlier run of commit fd3a40a, made at the same time as a two-core run of that commit (667 s in all), on the other six cores.
 
 .. list-table::
    :header-rows: 1
@@ -14,62 +14,62 @@ We ran ``.ci/run`` on a clean clone of commit a065ef7 with an empty HOME and the
 
    * - Stage
      - 6 cores, fd3a40a (s)
-     - 2 cores, 3599f4f (s)
      - 2 cores, a065ef7 (s)
+     - 2 cores, cf5213e (s)
      - Plan, 8 cores
      - Plan, 2 cores
    * - install (venv, pip install -e .[test])
      - 19
-     - 20
      - 13
+     - 17
      - 1 min
      - 2 min
    * - build (GDS, LEF and extraction of 4 cells and 1 peer)
      - 8
-     - 9
      - 6
+     - 8
      - 1 min
      - 3 min
    * - char (2 logic cells at 3 corners, 49 points each)
      - 147
-     - 273
      - 199
+     - 247
      - 3 min
      - 10 min
    * - block (subcell_demo, 954 instances with fill)
      - 52
-     - 52
      - 33
+     - 54
      - 3 min
      - 8 min
    * - audit (our library, and the hd and hs surveys)
      - 8
-     - 24
      - 15
+     - 22
      - 1 min
      - 2 min
-   * - test (``make test``, five hold bench runs among the tests)
+   * - test (``make test``, five hold bench runs and the router on 28 kit cells among the tests)
      - 114
-     - 191
      - 162
+     - 308
      - 1 min
      - 3 min
    * - signoff (``signoff run`` whole, hold_carrymux at three corners, five faults)
      - 75
-     - 97
      - 72
+     - 124
      - 15 min
      - 30 min
    * - total
      - 423
-     - 666
      - 500
+     - 780
      -
      -
 
-The characteriser runs one ngspice process per cell and corner. On two cores the three carry-mux runs, about 140 s of ngspice each, take most of its stage, and more cores do not help past six processes. On eight free cores ``make char`` took 149 s (doc/characterisation.rst). The block's flow is short and mostly single-threaded, so its stage takes the same time on two cores as on six. The hd survey alone took 11.2 to 14.3 s on one core, 7.1 to 8.2 s with two jobs and 3.4 to 5.2 s with eight, with the severities of commit 01e558b. With the net rules of commit 30f2721 it took 11.9 to 16.1 s on one core, against 12.6 to 16.0 s for the commit before it, the two run alternately on one core (doc/audit.rst). With the seven checks it took 14.9 to 17.6 s on one core with commit 3599f4f and 12.3 to 13.5 s with commit 0305e80, in alternating runs. With the eight checks of the access step it took 12.7 to 15.3 s, in three runs alternated with three of commit 16a521a (12.7 to 14.4 s), against the plan's goal of 10 s, which is not met. doc/audit.rst (section Surveys) gives where the time goes.
+The characteriser runs one ngspice process per cell and corner. On two cores the three carry-mux runs, about 140 s of ngspice each, take most of its stage, and more cores do not help past six processes. On eight free cores ``make char`` took 149 s (doc/characterisation.rst). The block's flow is short and mostly single-threaded, so its stage takes the same time on two cores as on six. The hd survey alone took 11.2 to 14.3 s on one core, 7.1 to 8.2 s with two jobs and 3.4 to 5.2 s with eight, with the severities of commit 01e558b. With the net rules of commit 30f2721 it took 11.9 to 16.1 s on one core, against 12.6 to 16.0 s for the commit before it, the two run alternately on one core (doc/audit.rst). With the seven checks it took 14.9 to 17.6 s on one core with commit 3599f4f and 12.3 to 13.5 s with commit 0305e80, in alternating runs. With the eight checks of the access step it took 12.7 to 15.3 s, in three runs alternated with three of commit 16a521a (12.7 to 14.4 s), against the plan's goal of 10 s, which is not met. With commit cf5213e, whose access check holds the via's li1 pad to li.1 and li.3, it took 15.9 to 24.5 s on one loaded core, against 14.8 to 20.9 s for commit 41a5978 in alternating runs. doc/audit.rst (section Surveys) gives where the time goes.
 
-The five hold bench runs of the tests take most of the test stage, one a core. In ``signoff run`` the spec check runs hold_carrymux at tt, ss and ss_cold, and the five faults each rebuild or audit a copy of the project.
+The five hold bench runs of the tests, one a core, and the router's pin access on the kit cells, two runs at a time, take most of the test stage. In ``signoff run`` the spec check runs hold_carrymux at tt, ss and ss_cold, and the five faults each rebuild or audit a copy of the project.
 
 The carry-mux sweep (``make sweep``) and the comparison with mux2_1 (``make compare``, 87 to 107 s of ngspice a corner for mux2_1) are not part of CI. The sweep's 69 runs took about 25 minutes with five jobs on the 8-core machine.
 

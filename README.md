@@ -40,15 +40,15 @@ make test     # builds the GDS, LEF, extracted netlists, Liberty and routed bloc
 
 | target | what it does | 2 cores (s) |
 |---|---|---|
-| `make venv` | `.venv` with the kit and pytest, from pyproject.toml | 13 |
-| `make gds lef extract` | GDS of every cell, Magic LEF, and `signoff extract` of our cells and the mux2_1 peer | 6 |
-| `make char` | Liberty at tt, ss and ss_cold, and Verilog with specify delays | 199 |
-| `make block` | subcell_demo, a carry chain of our cells, placed and routed by OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst) | 33 |
-| `make audit` | audits our library, which must have no error or warning, and surveys sky130_fd_sc_hd and sky130_fd_sc_hs | 15 |
-| `make test` | pytest, with one audit test per cell and check of our library, and the router's pin access in the routed block and on 28 placed kit cells against the audit's | 162 |
-| `make signoff` | `signoff run signoff/subcell.toml`, after every target above | 72 |
+| `make venv` | `.venv` with the kit and pytest, from pyproject.toml | 17 |
+| `make gds lef extract` | GDS of every cell, Magic LEF, and `signoff extract` of our cells and the mux2_1 peer | 8 |
+| `make char` | Liberty at tt, ss and ss_cold, and Verilog with specify delays | 247 |
+| `make block` | subcell_demo, a carry chain of our cells, placed and routed by OpenROAD-flow-scripts on a run-time copy of the sky130hs platform that holds our library alone (doc/block.rst) | 54 |
+| `make audit` | audits our library, which must have no error or warning, and surveys sky130_fd_sc_hd and sky130_fd_sc_hs | 22 |
+| `make test` | pytest, with one audit test per cell and check of our library, and the router's pin access in the routed block and on 28 placed kit cells against the audit's | 308 |
+| `make signoff` | `signoff run signoff/subcell.toml`, after every target above | 124 |
 
-The times are the stage times of `.ci/run` on a clean clone of commit a065ef7 held to two cores with `taskset -c 0,1` (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Four more targets are not part of CI as targets. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), one job a core; its last run took about 25 minutes with five jobs on 8 cores. `make kit-access` runs the router's pin access on the kit cells alone and writes its table to build/kit_pin_access/ (the tests of `make test` run the same script). `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
+The times are the stage times of `.ci/run` on a clean clone of commit cf5213e held to two cores with `taskset -c 0,1`, on a machine with other load (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Four more targets are not part of CI as targets. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), one job a core; its last run took about 25 minutes with five jobs on 8 cores. `make kit-access` runs the router's pin access on the kit cells alone and writes its table to build/kit_pin_access/ (the tests of `make test` run the same script). `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
 
 ### Results
 
