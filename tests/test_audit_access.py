@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from subcell_audit.audit import audit_cell
-from subcell_audit.checks.access import LI1_PAD_NOTCH, Surroundings, cell_access, li1_refusal, via
+from subcell_audit.checks.access import LI1_PAD_NOTCH, Surroundings, cell_access, li1_errors, li1_refusal, via
 from subcell_audit.cli import main
 from subcell_audit.library import Library
 from subcell_audit.report import cell_report, library_report
@@ -113,7 +113,8 @@ def test_hd_fa_2_cin_pad_leaves_a_notch(pdk_root):
     cell = Library(template).cell(f"{HD}__fa_2")
     rules = via(cell, template)
     li1 = cell.pins["CIN"].shapes["li1"].merged()
-    around = Surroundings(li1, db.Region(), db.Region(), db.Region(), db.Region(), db.Region(), db.Region())
+    around = Surroundings(li1, li1_errors(rules, li1), db.Region(), db.Region(), db.Region(), db.Region(), db.Region(),
+                          db.Region())
     assert li1_refusal(rules, around, 5750, 1870) == (LI1_PAD_NOTCH, 100)
     result, _ = cell_access(cell, template)
     pin = next(item for item in result.pins if item.name == "CIN")

@@ -151,6 +151,11 @@ def test_reader_refuses_a_missing_file():
         read_macros(path)
 
 
+def test_reader_refuses_a_folder(tmp_path):
+    with pytest.raises(LefError, match=re.escape(f"{tmp_path}: a folder, not a LEF file")):
+        read_macros(tmp_path)
+
+
 def test_reader_refuses_an_unknown_macro():
     with pytest.raises(LefError, match="no MACRO subcell__nand2_1"):
         read_macro(LEF / "subcell__inv_1.lef", "subcell__nand2_1")

@@ -325,6 +325,8 @@ class _Reader:
 def read_macros(path):
     """MACRO headers of a LEF file by name, in file order."""
     path = Path(path)
+    if path.is_dir():
+        raise LefError(f"{path}: a folder, not a LEF file")
     if not path.is_file():
         raise LefError(f"{path}: no such LEF file")
     try:

@@ -144,11 +144,15 @@ def gap(shape, others, space):
     return min((pair.distance() for pair in found.each()), default=None)
 
 
-def new_errors(rules, pin, pad):
+def li1_errors(rules, li1):
+    """The places of the width and spacing errors of li1, notches included, as polygons."""
+    return li1.width_check(rules.li1_width).polygons(1) + li1.space_check(rules.li1_space).polygons(1)
+
+
+def new_errors(rules, pin, alone, pad):
     """Width and spacing errors of the pin's li1 joined with the pad, notches included, that lie where the pin
-    alone has none, as edge pairs."""
+    alone has none (alone, from li1_errors), as edge pairs."""
     joined = (pin + pad).merged()
-    alone = pin.width_check(rules.li1_width).polygons(1) + pin.space_check(rules.li1_space).polygons(1)
     found = db.EdgePairs()
     for pairs in (joined.width_check(rules.li1_width), joined.space_check(rules.li1_space)):
         for pair in pairs.each():
@@ -161,6 +165,7 @@ def new_errors(rules, pin, pad):
 class Surroundings:
     """What the crossings of one pin are tried against, each merged."""
     li1: db.Region
+    li1_errors: db.Region       # the places of the pin's own li1 errors
     met1: db.Region
     li1_others: db.Region       # other pins' li1 and li1 OBS
     met1_others: db.Region      # other pins' met1 and met1 OBS, rails included
@@ -179,7 +184,7 @@ def li1_refusal(rules, around, x, y):
     distance = gap(pad, around.li1_others, rules.li1_space)
     if distance is not None:
         return LI1_PAD_NEAR, distance
-    errors = new_errors(rules, around.li1, pad) if not (pad - around.li1).is_empty() else db.EdgePairs()
+    errors = new_errors(rules, around.li1, around.li1_errors, pad) if not (pad - around.li1).is_empty() else db.EdgePairs()
     if not errors.is_empty():
         return LI1_PAD_NOTCH, min(pair.distance() for pair in errors.each())
     distances = [gap(box(x, y, *half), around.met1_others, rules.space) for half in rules.pads]
@@ -317,7 +322,8 @@ def cell_access(cell, template):
                 for layer in READ_LAYERS:
                     if layer in other.shapes:
                         others[layer] += other.shapes[layer]
-        around = Surroundings(pin.shapes.get("li1", db.Region()).merged(), pin.shapes.get("met1", db.Region()).merged(),
+        li1 = pin.shapes.get("li1", db.Region()).merged()
+        around = Surroundings(li1, li1_errors(rules, li1), pin.shapes.get("met1", db.Region()).merged(),
                               others["li1"].merged(), others["met1"].merged(), obs("li1").merged(),
                               obs("mcon").merged(), obs("met1").merged())
         access = PinAccess(header.name, read)
