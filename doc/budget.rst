@@ -6,7 +6,7 @@ CI has 60 minutes, and the machine that runs it may have only 2 cores. Each stag
 Measured stages
 ---------------
 
-We ran ``.ci/run`` on a clean clone of commit cf5213e with an empty HOME and the shared folder beside the clone, on the 8-core machine held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores, while other work used the other cores. It ended with ``SIGNOFF OPEN`` and exit 0, with 788 passed and 2 xfailed (the listed misses plan:miss:dr2_input_current and plan:miss:access_off_pin_crossing), in 780 s. Against the run of commit a065ef7 (500 s), the router's pin access on the 28 kit cells and the tests of the audit's inputs added 294 tests. The router's run on the kit cells took 66 s of the test stage, measured alone with ``pytest --durations`` on the same two cores, and OpenROAD's pin access on fa_2, dfrbp_1, clkinv_16 and mux4_1 takes most of it. The char, block and signoff stages did the same work as in the run of a065ef7 and took 247, 54 and 124 s against 199, 33 and 72 s, which is the spread of this machine under other load. The six-core column is the earlier run of commit fd3a40a, made at the same time as a two-core run of that commit (667 s in all), on the other six cores.
+We ran ``.ci/run`` on a clean clone of commit cf5213e under /tmp with an empty HOME, on the 8-core machine held to two cores with ``taskset -c 0,1``, so that ``nproc`` gave 2 and every tool saw 2 cores, while other work used the other cores. It ended with ``SIGNOFF OPEN`` and exit 0, with 788 passed and 2 xfailed (the listed misses plan:miss:dr2_input_current and plan:miss:access_off_pin_crossing), in 780 s. No shared folder lay beside that clone, so ``signoff run`` reported its lock check as not applicable. Against the run of commit a065ef7 (500 s), the router's pin access on the 28 kit cells and the tests of the audit's inputs added 294 tests. The router's run on the kit cells took 66 s of the test stage, measured alone with ``pytest --durations`` on the same two cores, and OpenROAD's pin access on fa_2, dfrbp_1, clkinv_16 and mux4_1 takes most of it. The char, block and signoff stages did the same work as in the run of a065ef7 and took 247, 54 and 124 s against 199, 33 and 72 s, which is the spread of this machine under other load. The six-core column is the earlier run of commit fd3a40a, made at the same time as a two-core run of that commit (667 s in all), on the other six cores.
 
 .. list-table::
    :header-rows: 1
