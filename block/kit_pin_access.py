@@ -14,6 +14,7 @@ from pathlib import Path
 from pin_access import CompareError, dump, results, shown
 from subcell_audit.checks.lefgds import SUPPLY_USES
 from subcell_audit.library import AuditError, Library
+from subcell_audit.report import shown as shown_path
 from subcell_audit.template import TemplateError, inputs, load_template
 
 HERE = Path(__file__).resolve().parent
@@ -335,11 +336,7 @@ def wrapped(points, per_um, count=3):
     return [shown(points[start:start + count], per_um) for start in range(0, len(points), count)] or ["none"]
 
 
-def shown_path(path, flow_home):
-    return str(path).replace(str(Path(flow_home)), "$FLOW_HOME", 1)
-
-
-def report(runs, flow_home):
+def report(runs):
     """Lines of the comparison: the router's summaries, the inputs, the table of pins and the disagreements."""
     summary_rows, pin_rows, misses, read, ports = [], [], [], [], []
     for run in runs:
@@ -350,8 +347,8 @@ def report(runs, flow_home):
                 f"{name} {pin} port {port} of {count}" for name, pin, port, count in run.portless[orientation])
                 or "none"))
         named = "the template's own" if run.template_lef else "not the LEF that the template names"
-        read.append(f"- {run.kit.platform}: {shown_path(run.settings['SC_LEF'], flow_home)} ({named}) and "
-                    f"{', '.join(shown_path(path, flow_home) for path in run.gds)}")
+        read.append(f"- {run.kit.platform}: {shown_path(run.settings['SC_LEF'])} ({named}) and "
+                    f"{', '.join(shown_path(path) for path in run.gds)}")
         for result in ordered(run):
             pin_rows.append([f"{run.kit.label} {result.master.split('__')[-1]}", result.orientation, result.pin,
                              "no" if result.misses else "yes", wrapped(result.tracked, run.per_um),
@@ -419,7 +416,7 @@ def main(argv=None):
         print(f"kit_pin_access: {error}", file=sys.stderr)
         return 2
 
-    lines = report(runs, flow_home)
+    lines = report(runs)
     entries = [{"kit": run.kit.label, "master": result.master, "orientation": result.orientation, "pin": result.pin,
                 "placed": result.placed, "reached": result.reached,
                 "router_on_track": sorted(result.tracked), "router_off_track": sorted(result.router - result.tracked),
