@@ -381,7 +381,11 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors and fro
    * - implants
      - implant profile at a side edge outside the allowed set
      - error
-     - a neighbour drawn to the template can leave a notch, a gap or an overlap of implants at the edge
+     - the edge's implants fail the abutment check beside a cell of the library, or the abutment check did not pair the edge
+   * - implants
+     - implant profile at a side edge outside the allowed set, clean beside every cell audited
+     - warning
+     - every cell audited abuts the edge cleanly, but a new cell drawn to one of the template's profiles may leave a notch or gap of implant there
    * - taps
      - tap cell without an n-tap in nwell
      - error

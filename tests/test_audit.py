@@ -695,3 +695,14 @@ def test_pytest_plugin_fails_a_warning_only_when_asked(tmp_path):
     result = run_plugin(tmp_path, gds, tmp_path / "t.lef", "--audit-fail-on", "warning")
     assert result.returncode == 1 and "1 failed, 8 passed" in result.stdout
     assert "warning grid: vertex off the manufacturing grid on a marker layer" in result.stdout
+
+
+def test_pytest_plugin_grades_an_implant_profile_by_its_pairs(tmp_path):
+    """An hvtp stub at the right edge, outside the template's profiles, that passes beside its own mirror."""
+    gds = draw(tmp_path / "t.gds", {"extra": [((78, 44), (WIDTH - 200, 500, WIDTH, 1000))]})
+    (tmp_path / "t.lef").write_text(lef_text())
+    assert "9 passed" in run_plugin(tmp_path, gds, tmp_path / "t.lef").stdout
+    result = run_plugin(tmp_path, gds, tmp_path / "t.lef", "--audit-fail-on", "warning")
+    assert result.returncode == 1 and "1 failed, 8 passed" in result.stdout
+    assert ("warning implants: implant profile at a side edge outside the allowed set, clean beside every cell "
+            "audited") in result.stdout

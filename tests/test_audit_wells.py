@@ -81,7 +81,7 @@ def test_nwell_one_unit_short_of_the_right_edge(tmp_path, ours, right, found):
     assert kinds(result, "wells") == found
     if found:
         finding = only(result, "wells")
-        assert (finding.severity, finding.x_um, finding.y_um) == ("error", 0.959, 1.66)
+        assert (finding.severity, finding.x_um, finding.y_um) == ("error", 0.96, 1.66)
         assert "right edge of row 0, first gap from 1.66 to 3.33 um" in finding.measured
 
 
@@ -99,7 +99,7 @@ def test_nwell_below_the_band_at_the_right_edge(tmp_path, ours):
     shapes = drawing.add(drawing.logic(), "nwell", 800, 1500, WIDTH + 190, 1660)
     finding = only(audit(tmp_path, ours, shapes), "wells")
     assert (finding.kind, finding.severity) == ("nwell below the band at a side edge", "error")
-    assert (finding.x_um, finding.y_um) == (0.959, 1.5)
+    assert (finding.x_um, finding.y_um) == (0.96, 1.5)
     assert finding.measured == "nwell covers y = 1.5 to 1.66 um of the right edge of row 0"
 
 
@@ -114,7 +114,7 @@ def test_nwell_gap_in_the_second_row_is_placed_in_the_cell(tmp_path, ours):
     4.2 um of the cell, and the finding sits at the band's side of it."""
     shapes = drawing.cut(drawing.logic(rows=2), "nwell", 900, 4000, WIDTH + 190, 4200)
     finding = only(audit(tmp_path, ours, shapes, rows=2), "wells")
-    assert (finding.kind, finding.x_um, finding.y_um) == ("nwell gap at a side edge", 0.959, 4.2)
+    assert (finding.kind, finding.x_um, finding.y_um) == ("nwell gap at a side edge", 0.96, 4.2)
     assert finding.measured.endswith("right edge of row 1, first gap from 2.46 to 2.66 um")
 
 
@@ -148,9 +148,10 @@ def test_psdm_notch_at_the_right_edge(tmp_path, ours, right, found):
     assert kinds(result, "implants") == ["implant profile at a side edge outside the allowed set"] * found
     if found:
         finding = only(result, "implants")
-        assert (finding.severity, finding.x_um, finding.y_um) == ("error", 0.959, 0.0)
-        assert finding.measured == ("right edge of row 0, y in um of a row of orientation N: nsdm 0.0 to 1.66; "
-                                    "psdm 1.66 to 2.0, 2.4 to 3.33; hvtp 1.66 to 3.14; lvtn none")
+        assert (finding.severity, finding.x_um, finding.y_um) == ("error", 0.96, 0.0)
+        assert finding.measured == ("right edge of row 0, heights in um as in a row of orientation N: nsdm 0.0 to "
+                                    "1.66; psdm 1.66 to 2.0, 2.4 to 3.33; hvtp 1.66 to 3.14; lvtn none; against the "
+                                    "nearest allowed profile, logic, it lacks psdm from 2.0 to 2.4")
         assert finding.required == "one of the template's profiles (logic, tap)"
 
 
@@ -166,6 +167,44 @@ def tap_implants(nsdm_bottom=2040):
 def test_tap_profile_of_two_intervals_to_the_unit(tmp_path, ours, nsdm_bottom, found):
     result = audit(tmp_path, ours, tap_implants(nsdm_bottom))
     assert kinds(result, "implants") == ["implant profile at a side edge outside the allowed set"] * found
+
+
+TAP_FIRST = '[[implants.profile]]\nname = "tap"\nnsdm = [[0, 0.19], [2.04, 3.14]]\npsdm = [[0.19, 1.275], [3.14, 3.33]]\n' \
+            'hvtp = [[1.66, 3.14]]\nlvtn = []\n\n'
+
+
+def tap_listed_first(text):
+    block = TAP_FIRST.replace("\n\n", "\n")
+    assert block in text
+    text = text.replace("\n" + block, "\n")
+    return text.replace("[[implants.profile]]\nname = \"logic\"", TAP_FIRST + "[[implants.profile]]\nname = \"logic\"", 1)
+
+
+@pytest.mark.parametrize("tap_first", [False, True])
+def test_nearest_profile_is_named_in_either_order(tmp_path, ours, tap_first):
+    """An upper nsdm that starts one unit high is 0.001 um from the tap profile and far from logic, whichever
+    the template lists first."""
+    template = load_template(changed_template(tmp_path, tap_listed_first)) if tap_first else ours
+    assert [profile.name for profile in template.implant_profiles] == (["tap", "logic"] if tap_first
+                                                                        else ["logic", "tap"])
+    found = audit(tmp_path, template, tap_implants(2041), ("implants",)).findings
+    assert [finding.measured.split("; against ")[1] for finding in found] == [
+        "the nearest allowed profile, tap, it lacks nsdm from 2.04 to 2.041"] * 2
+
+
+@pytest.mark.parametrize("first, second", [("logic", "twin"), ("twin", "logic")])
+def test_nearest_profile_on_a_tie_is_the_first_listed(tmp_path, first, second):
+    """A copy of the logic profile under the name twin, listed after it or before it."""
+    logic = '[[implants.profile]]\nname = "logic"\n'
+    twin = ('[[implants.profile]]\nname = "twin"\nnsdm = [[0, 1.66]]\npsdm = [[1.66, 3.33]]\n'
+            'hvtp = [[1.66, 3.14]]\nlvtn = []\n\n')
+    path = changed_template(tmp_path, lambda text: text.replace(logic, twin + logic, 1) if first == "twin"
+                            else text.replace("[taps]", twin + "[taps]", 1))
+    template = load_template(path)
+    assert [profile.name for profile in template.implant_profiles][:2] in ([first, second], [first, "tap"])
+    shapes = drawing.cut(drawing.logic(), "psdm", 900, 2000, WIDTH, 2400)
+    finding = only(audit(tmp_path, template, shapes, ("implants",)), "implants")
+    assert f"against the nearest allowed profile, {first}, it lacks psdm from 2.0 to 2.4" in finding.measured
 
 
 @pytest.mark.parametrize("hvtp_top, found", [(3140, 0), (3100, 0), (3099, 2)])
@@ -348,6 +387,36 @@ def test_both_orders_give_the_same_findings(tmp_path, ours):
     forward, _ = abut_cells(tmp_path / "forward", ours, cells, ("a", "b"))
     backward, _ = abut_cells(tmp_path / "backward", ours, cells, ("b", "a"))
     assert placed(forward) == placed(backward) != []
+
+
+# GRADE OF A PROFILE OUTSIDE THE SET
+# a's right edge and b's left edge are both outside the template's profiles. Their psdm fails the abutment
+# check at a gap of 0.379 um and passes at 0.38 um, so the implants finding is an error or a warning.
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("gap, severity", [(379, "error"), (380, "warning")])
+def test_profile_outside_the_set_is_graded_by_its_pairs(tmp_path, ours, order, gap, severity):
+    cells = {"a": lower_psdm(), "b": upper_psdm(gap)}
+    library = drawing.library(ours, tmp_path / "cells", {name: (cells[name], WIDTH, 1) for name in order})
+    results = {name: audit_cell(library, name, ("implants", "abutment")) for name in order}
+    abut(list(results.values()), ours)
+    for name, side in (("a", "right"), ("b", "left")):
+        finding = only(results[name], "implants")
+        assert finding.severity == severity
+        assert finding.measured.startswith(f"{side} edge of row 0")
+        if severity == "error":
+            assert finding.kind == "implant profile at a side edge outside the allowed set"
+            assert finding.measured.endswith("; its implants fail the abutment check beside a cell audited")
+        else:
+            assert finding.kind == ("implant profile at a side edge outside the allowed set, clean beside every "
+                                    "cell audited")
+            assert finding.measured.endswith("; its implants pass the abutment check beside every cell audited, "
+                                             "in every flip")
+
+
+def test_profile_outside_the_set_stays_an_error_without_abutment(tmp_path, ours):
+    result = audit(tmp_path, ours, lower_psdm(), ("implants",))
+    assert only(result, "implants").severity == "error"
 
 
 # WORST PARTNER OF AN EDGE

@@ -1,11 +1,12 @@
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from multiprocessing import get_context
 
 from subcell_audit.checks import (CheckError, Unmeasured, abutment, access, failing, grid, implants, lefgds, rails, taps,
                                   wells)
 from subcell_audit.library import AuditError, Library
+from subcell_audit.template import IMPLANTS
 
 # Each check but abutment runs on one cell. Abutment reads the edge profiles of one cell here and pairs them
 # over the library in abut(). Access keeps each pin's points for the reports.
@@ -102,7 +103,29 @@ def abut(results, template):
         return None
     for result in ready:
         result.findings += found.get(result.name, [])
+    regrade(ready, matrix)
     return matrix
+
+
+def regrade(results, matrix):
+    """An implant profile outside the template's set is a warning on an edge whose implants pass the abutment
+    check beside every cell audited, and stays an error where they fail beside one."""
+    failing = set()
+    for item in matrix.failing:
+        if item.kind == "side" and item.layer in IMPLANTS:
+            for number in (item.first, item.second):
+                failing |= {(edge.cell, edge.side, edge.row) for edge in abutment.members_of(matrix, item, number)}
+    for result in results:
+        for index, finding in enumerate(result.findings):
+            if finding.check != "implants" or finding.kind != implants.OUTSIDE:
+                continue
+            if (finding.cell, *finding.edge) in failing:
+                result.findings[index] = replace(finding, measured=finding.measured + "; its implants fail the "
+                                                 "abutment check beside a cell audited")
+            else:
+                result.findings[index] = replace(finding, kind=implants.CLEAN, measured=finding.measured
+                                                 + "; its implants pass the abutment check beside "
+                                                 "every cell audited, in every flip")
 
 
 def audit(template, names, gds=None, lef=None, jobs=1, progress=None, library=None):

@@ -30,8 +30,9 @@ class AuditItem(pytest.Item):
 
     def runtest(self):
         results = self.config.stash[_RESULTS]
-        if self.check == "abutment" and not self.config.stash[_PAIRED]:
-            # Abutment pairs every cell's edges, so every cell is audited before its first item.
+        if self.check in ("implants", "abutment") and not self.config.stash[_PAIRED]:
+            # Abutment pairs every cell's edges, and grades an implant profile outside the template's set by
+            # its pairs, so every cell is audited before the first item of either.
             for cell in self.library.cells:
                 if cell not in results:
                     results[cell] = audit_cell(self.library, cell)

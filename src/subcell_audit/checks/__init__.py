@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 # SEVERITY OF EACH KIND
 # doc/audit.rst gives the same table with the reason for each row; tests hold the two equal.
@@ -56,6 +56,7 @@ SEVERITIES = {
     },
     "implants": {
         "implant profile at a side edge outside the allowed set": "error",
+        "implant profile at a side edge outside the allowed set, clean beside every cell audited": "warning",
     },
     "taps": {
         "tap cell without an n-tap in nwell": "error",
@@ -93,6 +94,7 @@ class Finding:
     y_um: float
     measured: str
     required: str
+    edge: tuple = field(default=(), compare=False)   # (side, row) of a side-edge finding
 
     def __post_init__(self):
         if self.kind not in SEVERITIES.get(self.check, {}):

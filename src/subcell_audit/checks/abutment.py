@@ -66,6 +66,8 @@ class Edge:
     place: Place
     keys: dict = field(default_factory=dict)       # layer -> tuple of the profile's polygons as strings
     strips: dict = field(default_factory=dict)     # layer -> strips (see regular_side, quiet_band), or None
+    side: str = ""                                 # for a side edge, left or right, and its row
+    row: int = 0
 
 
 def key_of(region):
@@ -188,7 +190,7 @@ def profiles(cell, template):
             place = Place(x, row.top if row.flipped else row.bottom, -1 if side == "left" else 1,
                           -1 if row.flipped else 1)
             label = f"{side} edge" + (f" of row {row.index}" if len(rows) > 1 else "")
-            edge = Edge(cell.name, label, "side", "", 0, place)
+            edge = Edge(cell.name, label, "side", "", 0, place, side=side, row=row.index)
             trans = place.trans()
             for name, space in spaces.items():
                 window = space + reaches[name]

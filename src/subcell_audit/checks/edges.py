@@ -51,6 +51,10 @@ def column(box, side):
     return (box.left, box.left + 1) if side == "left" else (box.right - 1, box.right)
 
 
+def edge_x(box, side):
+    return box.left if side == "left" else box.right
+
+
 def cover(region, box, side, row):
     """The intervals (bottom, top) in database units, heights of a row of orientation N, that the region
     covers on the line just inside the side edge, within the row."""

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from subcell_audit.checks import CheckError, Finding, Unmeasured, um
-from subcell_audit.checks.edges import SIDES, column, cover, frame, gaps, show
+from subcell_audit.checks.edges import SIDES, cover, edge_x, frame, gaps, show
 from subcell_audit.library import AuditError
 
 NAME = "wells"
@@ -26,7 +26,7 @@ def run(cell, template):
     for row in rows:
         for side in SIDES:
             covered = cover(nwell, box, side, row)
-            x = column(box, side)[0]
+            x = edge_x(box, side)
             place = f"{side} edge of row {row.index}"
             missing = gaps(covered, low, high)
             if missing:
