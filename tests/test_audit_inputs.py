@@ -447,5 +447,12 @@ def test_missing_file_of_an_option_names_the_option(tmp_path, capsys, option):
 def test_missing_file_of_a_plugin_option_names_the_option(tmp_path):
     result = run_plugin(tmp_path, TEMPLATES / "subcell.toml", "--audit-gds", str(tmp_path / "absent"),
                         "--audit-lef", built("lef")[0])
-    assert result.returncode != 0
+    assert result.returncode == 4, result.stdout
     assert f"subcell-audit: --audit-gds: no file matches {tmp_path / 'absent'}" in result.stderr
+
+
+def test_plugin_refuses_a_template_with_exit_4(tmp_path):
+    path = changed_template(tmp_path, lambda text: text.replace('library = "subcell"', 'library = "../keep"', 1))
+    result = run_plugin(tmp_path, path, "--audit-gds", *built("gds"), "--audit-lef", *built("lef"))
+    assert result.returncode == 4, result.stdout
+    assert "subcell-audit: " in result.stderr and "library" in result.stderr
