@@ -315,9 +315,13 @@ Exit 1 without ``--survey``, and a failing pytest item, come from errors and fro
      - error
      - a gate that no label, source, drain or tie reaches floats, and extraction and LVS see an open
    * - lefgds
-     - LEF pin shape off its net
+     - LEF pin shape over no drawn metal
      - error
-     - a router connects to metal that is not the pin
+     - a route that lands there meets no metal of the cell and stays open
+   * - lefgds
+     - LEF pin shape over metal of an unlabelled net
+     - error
+     - a route that lands there meets the metal of another net and shorts it to the pin
    * - lefgds
      - LEF pin shape joined to its net through poly
      - note

@@ -269,7 +269,7 @@ def test_pin_one_unit_short_of_its_li1(tmp_path, ours):
     inside = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.155, 1.000, 0.370, 1.750)))
     assert kinds(inside, "lefgds") == []
     past = audit_test_cell(tmp_path, ours, lef=lef_text(pin=(0.155, 1.000, 0.370, 1.751)))
-    assert kinds(past, "lefgds") == ["LEF pin shape off its net"]
+    assert kinds(past, "lefgds") == ["LEF pin shape over no drawn metal"]
 
 
 def test_pin_that_leaves_part_of_its_li1_uncovered(tmp_path, ours):
@@ -325,6 +325,54 @@ def test_hd_pin_coverage_against_coordinates(pdk_root):
     assert (finding.severity, finding.kind) == ("note", "pin shape outside the LEF pin, joined to it through metal")
 
 
+# LEF PIN SHAPES OFF THE NET
+# Pin A's li1 is 215 x 750 units, 161250 units2. Each case adds a LEF rectangle of pin A beside it, over no
+# drawn li1, over an li1 piece that no label reaches, or partly over each.
+
+def pin_a_lef(*rects):
+    shapes = "".join(f"        RECT {' '.join(f'{value:.3f}' for value in rect)} ;\n" for rect in rects)
+    text = lef_text()
+    return text.replace("        RECT 0.155 1.000 0.370 1.750 ;\n", "        RECT 0.155 1.000 0.370 1.750 ;\n" + shapes)
+
+
+def off_net(result):
+    return sorted((finding.kind, finding.x_um, finding.y_um, finding.measured) for finding in result.findings
+                  if finding.kind.startswith("LEF pin shape over"))
+
+
+def test_lef_shape_beside_the_pin_over_no_drawn_li1(tmp_path, ours):
+    """200 x 200 units over nothing, 0.04 um2; 161250 of 201250 units on the net, 80.124 %."""
+    result = audit_test_cell(tmp_path, ours, lef=pin_a_lef((0.370, 1.000, 0.570, 1.200)))
+    assert off_net(result) == [("LEF pin shape over no drawn metal", 0.37, 1.0, "0.04 um2 of pin A's LEF li1 over no "
+                                "drawn li1, 80.12 % of its LEF li1 on the pin's net")]
+    assert kinds(result, "lefgds") == ["LEF pin shape over no drawn metal"]
+    assert result.findings[0].severity == "error"
+
+
+def test_lef_shape_over_the_li1_of_an_unlabelled_net(tmp_path, ours):
+    """170 x 200 units over the piece, 0.034 um2; 161250 of 195250 units on the net, 82.586 %."""
+    extra = [((67, 20), (500, 1000, 670, 1200))]
+    result = audit_test_cell(tmp_path, ours, {"extra": extra}, pin_a_lef((0.500, 1.000, 0.670, 1.200)))
+    assert off_net(result) == [("LEF pin shape over metal of an unlabelled net", 0.5, 1.0, "0.034 um2 of pin A's "
+                                "LEF li1 over li1 of an unlabelled net, 82.59 % of its LEF li1 on the pin's net")]
+    assert kinds(result, "lefgds") == ["LEF pin shape over metal of an unlabelled net"]
+    assert result.findings[0].severity == "error"
+
+
+def test_lef_shape_partly_over_no_li1_and_partly_over_an_unlabelled_net(tmp_path, ours):
+    """The LEF rectangle runs on 300 units above the same piece: 170 x 300 units over nothing, 0.051 um2,
+    and 170 x 200 over the piece, 0.034 um2; 161250 of 246250 units on the net, 65.482 %."""
+    extra = [((67, 20), (500, 1000, 670, 1200))]
+    result = audit_test_cell(tmp_path, ours, {"extra": extra}, pin_a_lef((0.500, 1.000, 0.670, 1.500)))
+    assert off_net(result) == [
+        ("LEF pin shape over metal of an unlabelled net", 0.5, 1.0, "0.034 um2 of pin A's LEF li1 over li1 of an "
+         "unlabelled net, 65.48 % of its LEF li1 on the pin's net"),
+        ("LEF pin shape over no drawn metal", 0.5, 1.2, "0.051 um2 of pin A's LEF li1 over no drawn li1, 65.48 % of "
+         "its LEF li1 on the pin's net")]
+    assert kinds(result, "lefgds") == ["LEF pin shape over metal of an unlabelled net",
+                                       "LEF pin shape over no drawn metal"]
+
+
 # A PIN JOINED THROUGH POLY
 # Pin A is on met1 alone. Its labelled li1 piece has no mcon and is joined through licon, poly and licon to a
 # second li1 piece, whose mcon reaches the met1 pin.
@@ -361,7 +409,8 @@ def test_pin_with_no_licon_to_the_poly_is_an_error(tmp_path, ours):
     extra = [item for item in POLY_JOIN if item != ((66, 44), (590, 1640, 760, 1810))]
     result = audit_test_cell(tmp_path, ours, {"extra": extra}, poly_join_lef())
     assert sorted((finding.severity, finding.kind) for finding in result.findings) == [
-        ("error", "LEF pin shape off its net"), ("error", "pin shape that no metal of the LEF pin reaches")]
+        ("error", "LEF pin shape over metal of an unlabelled net"),
+        ("error", "pin shape that no metal of the LEF pin reaches")]
 
 
 @pytest.mark.parametrize("left_first", [False, True])
@@ -421,13 +470,27 @@ def test_lef_pin_on_a_supply_rail_by_its_use(tmp_path, ours, use, severity, kind
 
 def test_lef_pin_past_the_rail_is_off_the_net_it_joins(tmp_path, ours):
     """The same square one database unit taller than the rail's upper half: 250 x 241 units, of which
-    250 x 1 lie past the rail, 0.00025 um2, and 60000 of 60250 units on it, 99.585 %."""
+    250 x 1 lie past the rail over no met1, 0.00025 um2, and 60000 of 60250 units on it, 99.585 %."""
     lef = body_pin_lef("GROUND").replace("RECT 0.000 0.000 0.250 0.240", "RECT 0.000 0.000 0.250 0.241")
     result = audit_test_cell(tmp_path, ours, lef=lef)
     assert sorted((finding.severity, finding.kind) for finding in result.findings) == [
-        ("error", "LEF pin shape off its net"), ("warning", "two supply pins of one use on one net")]
-    off = next(finding for finding in result.findings if finding.kind == "LEF pin shape off its net")
-    assert off.measured == "0.0003 um2 of pin VNB on met1 off the net of VGND, 99.59 % on it"
+        ("error", "LEF pin shape over no drawn metal"), ("warning", "two supply pins of one use on one net")]
+    off = next(finding for finding in result.findings if finding.kind == "LEF pin shape over no drawn metal")
+    assert off.measured == ("0.0003 um2 of pin VNB's LEF met1 over no drawn met1, 99.59 % of its LEF met1 on the net "
+                            "of VGND")
+    assert (off.x_um, off.y_um) == (0.0, 0.24)
+
+
+def test_lef_pin_past_the_rail_over_no_metal_and_over_an_unlabelled_net(tmp_path, ours):
+    """The square 0.40 um tall, over a met1 piece from y 0.30 to 0.40 um that no label reaches: 250 x 60
+    units over no met1, 0.015 um2, and 250 x 100 over the piece, 0.025 um2; 60000 of 100000 units on VGND."""
+    lef = body_pin_lef("GROUND").replace("RECT 0.000 0.000 0.250 0.240", "RECT 0.000 0.000 0.250 0.400")
+    result = audit_test_cell(tmp_path, ours, {"extra": [((68, 20), (0, 300, 250, 400))]}, lef)
+    assert off_net(result) == [
+        ("LEF pin shape over metal of an unlabelled net", 0.0, 0.3, "0.025 um2 of pin VNB's LEF met1 over met1 of an "
+         "unlabelled net, 60.00 % of its LEF met1 on the net of VGND"),
+        ("LEF pin shape over no drawn metal", 0.0, 0.24, "0.015 um2 of pin VNB's LEF met1 over no drawn met1, 60.00 % "
+         "of its LEF met1 on the net of VGND")]
 
 
 # ISOLATED GATES

@@ -112,7 +112,7 @@ def test_lef_shape_off_its_net_without_poly_is_an_error(hd, tmp_path):
         copies.replace(layout, cell, (66, 44), licon - licon.interacting(island))
 
     result = audit_copy(hd, tmp_path, "a31oi_2", no_licon_under_island)
-    assert found(result, "lefgds") == [("error", "LEF pin shape off its net")], lines(result)
+    assert found(result, "lefgds") == [("error", "LEF pin shape over metal of an unlabelled net")], lines(result)
 
 
 # CASES 7 AND 10: OFF-GRID VERTICES ON A MARKER AND ON A MASK LAYER
@@ -182,9 +182,9 @@ def test_labels_in_a_child_cell_with_the_uncovered_pin(tmp_path):
     result = audit_cell(Library(load_template(TEMPLATES / "subcell.toml"), [str(gds)], [str(lef)]), CARRYMUX)
     kinds = found(result, "lefgds")
     assert kinds.count(("error", "pin labelled only in a child cell")) == 6, lines(result)
-    assert ("error", "LEF pin shape off its net") in kinds
-    assert "pin A on li1 off the net" in next(finding.measured for finding in result.findings
-                                             if finding.kind == "LEF pin shape off its net")
+    assert ("error", "LEF pin shape over no drawn metal") in kinds
+    assert "pin A's LEF li1 over no drawn li1" in next(finding.measured for finding in result.findings
+                                                      if finding.kind == "LEF pin shape over no drawn metal")
 
 
 def test_clean_carrymux_with_labels_in_the_cell_itself(tmp_path):
@@ -262,9 +262,34 @@ def test_hs_platform_body_squares_are_joins_of_one_supply_use(hs, tmp_path):
         "LEF shape of pin VNB on met1 lies on the net of VGND", "LEF shape of pin VPB on met1 lies on the net of VPWR"]
     assert {finding.severity for finding in joins} == {"warning"}
     assert of_kind(result, "LEF pin with no label in the GDS") == []
-    slivers = sorted(finding.measured for finding in of_kind(result, "LEF pin shape off its net"))
-    assert slivers == ["0.0012 um2 of pin VNB on met1 off the net of VGND, 98.00 % on it",
-                       "0.0012 um2 of pin VPB on met1 off the net of VPWR, 98.00 % on it"]
+    slivers = sorted(finding.measured for finding in of_kind(result, "LEF pin shape over no drawn metal"))
+    assert slivers == ["0.0012 um2 of pin VNB's LEF met1 over no drawn met1, 98.00 % of its LEF met1 on the net of VGND",
+                       "0.0012 um2 of pin VPB's LEF met1 over no drawn met1, 98.00 % of its LEF met1 on the net of VPWR"]
+    assert of_kind(result, "LEF pin shape over metal of an unlabelled net") == []
+
+
+def test_hs_sdfrtp_1_clk_lef_li1_over_no_drawn_li1(hs, tmp_path):
+    """CLK's LEF li1 is the two rectangles of its PORT, read from the copy's LEF text, against the li1 (67/20)
+    of the copy's GDS, flattened. Every drawn li1 under them is CLK's, so the part under no li1 is all that is
+    off the net."""
+    result = audit_hs_copy(hs, tmp_path, "sdfrtp_1")
+    name = f"{HS}__sdfrtp_1"
+    text = (tmp_path / f"{name}.lef").read_text()
+    port = re.search(r"PIN CLK\n.*?LAYER li1 ;\n(.*?)\n    END", text, re.S).group(1)
+    lef = db.Region()
+    for corners in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", port):
+        lef.insert(db.Box(*(round(float(value) * 1000) for value in corners)))
+    assert lef.count() == 2
+    layout = db.Layout()
+    layout.read(str(tmp_path / f"{name}.gds"))
+    li1 = db.Region(layout.cell(name).begin_shapes_rec(layout.find_layer(67, 20)))
+    bare = round((lef - li1).area() / 1e6, 4)
+    on = 100 * (lef & li1).area() / lef.area()
+    clk = [finding for finding in result.findings if "pin CLK's" in finding.measured]
+    assert [(finding.kind, finding.measured) for finding in clk] == [
+        ("LEF pin shape over no drawn metal",
+         f"{bare} um2 of pin CLK's LEF li1 over no drawn li1, {on:.2f} % of its LEF li1 on the pin's net")]
+    assert clk[0].measured.startswith("0.2317 um2") and (clk[0].x_um, clk[0].y_um) == (3.785, 0.92)
 
 
 # CASE 2 OF THE NET RULES: AN ISOLATED GATE (DR-32)
@@ -306,12 +331,16 @@ def test_probec_p_8_intact_shows_the_findings_of_its_own_lef(hd, tmp_path):
 
 
 def test_probec_p_8_with_its_upper_metals_deleted_is_an_error(hd, tmp_path):
-    """Every LEF shape above met1 is left with no metal, and the labelled rails reach no LEF shape."""
+    """Every LEF shape on met3 to met5 is left over no metal, X's met2 over a met2 piece that no label reaches
+    once via2 is gone, and the labelled rails reach no LEF shape."""
     result = audit_copy(hd, tmp_path, "probec_p_8", copies.upper_metals_deleted)
-    off = sorted(re.match(r"[\d.]+ um2 of pin (\w+) on (\w+) off the net, 0.00 % on it$", finding.measured).groups()
-                 for finding in of_kind(result, "LEF pin shape off its net"))
-    assert off == sorted([(pin, metal) for pin in ("VGND", "VPWR") for metal in ("met3", "met4", "met5")]
-                         + [("X", metal) for metal in ("met2", "met3", "met4", "met5")]), lines(result)
+    off = sorted(re.match(r"[\d.]+ um2 of pin (\w+)'s LEF (\w+) over no drawn \2, 0.00 % of its LEF \2 on the pin's "
+                          r"net$", finding.measured).groups()
+                 for finding in of_kind(result, "LEF pin shape over no drawn metal"))
+    assert off == [(pin, metal) for pin in ("VGND", "VPWR", "X") for metal in ("met3", "met4", "met5")], lines(result)
+    [met2] = of_kind(result, "LEF pin shape over metal of an unlabelled net")
+    assert met2.measured == ("0.2156 um2 of pin X's LEF met2 over met2 of an unlabelled net, 0.00 % of its LEF met2 on "
+                             "the pin's net")
     open_rails = of_kind(result, "pin shape that no metal of the LEF pin reaches")
     assert sorted(finding.measured.split(":")[0] for finding in open_rails) == ["pin VGND", "pin VPWR"]
     assert {finding.severity for finding in result.findings} == {"error"}

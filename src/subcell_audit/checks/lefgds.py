@@ -8,6 +8,8 @@ from subcell_audit.template import METALS
 
 NAME = "lefgds"
 SUPPLY_USES = ("POWER", "GROUND")
+OVER_NO_METAL = "LEF pin shape over no drawn metal"
+OVER_UNLABELLED = "LEF pin shape over metal of an unlabelled net"
 
 
 # LABELS AND PINS
@@ -107,6 +109,20 @@ def lef_on_other_pins(cell, connectivity, name, metal, shapes):
     return found, joined, shapes
 
 
+def off_net(cell, connectivity, name, metal, off, on_net):
+    """Findings of the part off of pin name's LEF shapes on metal that no labelled net holds: the part over no
+    drawn metal of that layer and the part over the metal of an unlabelled net. on_net ends each text."""
+    bare = off - connectivity.drawn[metal]
+    found = []
+    for kind, part, over in ((OVER_NO_METAL, bare, f"no drawn {metal}"),
+                             (OVER_UNLABELLED, off - bare, f"{metal} of an unlabelled net")):
+        if not part.is_empty():
+            found.append(Finding(NAME, kind, cell.name, "layers", *at(cell, part),
+                                 f"{area_um2(cell, part)} um2 of pin {name}'s LEF {metal} over {over}, {on_net}",
+                                 "every LEF pin shape on its net's metal"))
+    return found
+
+
 # PINS JOINED TO EACH OTHER
 
 def joined_pins(cell, connectivity):
@@ -174,7 +190,8 @@ def check_pin(cell, template, connectivity, name, starts, pin_shapes):
     input_pin = is_input(cell, name)
 
     # LEF SHAPES OFF THE NET
-    # A shape on another labelled net joins two pins. What is left is joined through poly, or off the net.
+    # A shape on another labelled net joins two pins. What is left is joined through poly, or lies over no
+    # drawn metal or over an unlabelled net's metal.
     joined = None
     for metal in METALS:
         off = lef[metal] - net[metal]
@@ -196,10 +213,9 @@ def check_pin(cell, template, connectivity, name, starts, pin_shapes):
                                  f"{area_um2(cell, off)} um2 of pin {name} on {metal} joined to the labelled net "
                                  "through licon and poly", "every LEF pin shape on its net"))
         else:
-            found.append(Finding(NAME, "LEF pin shape off its net", cell.name, "layers", *at(cell, still_off),
-                                 f"{area_um2(cell, still_off)} um2 of pin {name} on {metal} off the net, "
-                                 f"{share(lef[metal] & net[metal], lef[metal]):.2f} % on it{elsewhere}",
-                                 "every LEF pin shape on its net's metal"))
+            found += off_net(cell, connectivity, name, metal, still_off,
+                             f"{share(lef[metal] & net[metal], lef[metal]):.2f} % of its LEF {metal} on the pin's "
+                             f"net{elsewhere}")
 
     # PIN METAL UNDER OBS
     # A piece of metal that is partly PIN and partly OBS is an error. A second piece of the net, joined to
@@ -318,10 +334,9 @@ def unlabelled_pin(cell, template, connectivity, name):
                         f"pin {name} on metal in the LEF, no metal label", "the same pins in LEF and GDS")]
     for metal, shapes in loose.items():
         whole = cell.pins[name].shapes[template.layers[metal].lef]
-        found.append(Finding(NAME, "LEF pin shape off its net", cell.name, "layers", *at(cell, shapes),
-                             f"{area_um2(cell, shapes)} um2 of pin {name} on {metal} off the net of "
-                             f"{in_words(sorted(joined))}, {share(whole - shapes, whole):.2f} % on it",
-                             "every LEF pin shape on its net's metal"))
+        found += off_net(cell, connectivity, name, metal, shapes,
+                         f"{share(whole - shapes, whole):.2f} % of its LEF {metal} on the net of "
+                         f"{in_words(sorted(joined))}")
     return found
 
 
