@@ -263,6 +263,49 @@ def test_inner_li1_rail_gap_at_or_one_unit_inside_a_side_edge(gap, kind):
     assert f"from x = {gap[0] / 1000} to {gap[1] / 1000} um" in found[0].measured
 
 
+# SHAPES PAST AN EDGE
+# A met1 tab on a rail reaches past one edge by the template's 0.24 um, or by one database unit more.
+
+REACH = 240
+TABS = {"left": (-REACH, -130, 160, 130), "right": (800, -130, WIDTH + REACH, 130),
+        "bottom": (100, -REACH, 300, 0), "top": (100, 3330, 300, 3330 + REACH)}
+PAST = {"left": ("x -0.241", (0.0, -0.13)), "right": ("x 1.201", (0.96, -0.13)),
+        "bottom": ("y -0.241", (0.1, 0.0)), "top": ("y 3.571", (0.1, 3.33))}
+
+
+def past_edge(result):
+    return [finding for finding in result.findings if finding.check == "abutment"]
+
+
+@pytest.mark.parametrize("side", list(TABS))
+@pytest.mark.parametrize("more", [0, 1])
+def test_tab_at_the_reach_and_one_unit_past_it(tmp_path, ours, side, more):
+    tab = list(TABS[side])
+    index = {"left": 0, "right": 2, "bottom": 1, "top": 3}[side]
+    tab[index] += more if index > 1 else -more
+    result = audit_test_cell(tmp_path, ours, {"extra": [((68, 20), tuple(tab))]})
+    if not more:
+        assert past_edge(result) == []
+        return
+    [finding] = past_edge(result)
+    end, place = PAST[side]
+    assert (finding.severity, finding.kind) == ("error", "shape past an edge farther than the template's reach")
+    assert finding.measured == f"met1 0.241 um past the {side} edge, to {end} um, where the template's reach is 0.24 um"
+    assert (finding.x_um, finding.y_um) == place
+    assert finding.required == "0.24 um at most (abutment.met1.reach_um)"
+
+
+@pytest.mark.parametrize("lower_farther", [False, True])
+def test_tab_past_the_edge_is_measured_to_the_farthest(tmp_path, ours, lower_farther):
+    """Tabs on both rails, reaching 0.29 and 0.34 um past the right edge in either order: the finding gives
+    the farther, and lies at the bottom of the lower tab."""
+    ends = (1300, 1250) if lower_farther else (1250, 1300)
+    extra = [((68, 20), (800, -130, ends[0], 130)), ((68, 20), (800, 3200, ends[1], 3460))]
+    [finding] = past_edge(audit_test_cell(tmp_path, ours, {"extra": extra}))
+    assert finding.measured == "met1 0.34 um past the right edge, to x 1.3 um, where the template's reach is 0.24 um"
+    assert (finding.x_um, finding.y_um) == (0.96, -0.13)
+
+
 # LEF AGAINST GDS
 
 def test_pin_one_unit_short_of_its_li1(tmp_path, ours):

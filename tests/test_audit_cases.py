@@ -325,9 +325,12 @@ def test_probec_p_8_intact_shows_the_findings_of_its_own_lef(hd, tmp_path):
         ("pin metal under OBS", 4.36, -0.355, "0.01 um2 of pin VGND's met5 under a LEF OBS"),
         ("pin metal under OBS", 4.36, 2.975, "0.01 um2 of pin VPWR's met5 under a LEF OBS")], lines(result)
     assert of_kind(result, "pin on layers that the audit does not trace") == []
-    # Its met1 rail tabs reach 0.32 um past the right edge, past the frame's 0.24 um.
-    assert [(finding.kind, finding.x_um) for finding in result.findings if finding.check == "abutment"] == [
-        ("shape past an edge farther than the template's reach", 5.76)], lines(result)
+    # Its met1 rail tabs, from y -0.13 to 0.13 um and from 2.59 to 2.85 um, run to x 5.84 um, 0.32 um past the
+    # right edge at 5.52 um and past the template's 0.24 um.
+    assert [(finding.kind, finding.x_um, finding.y_um, finding.measured) for finding in result.findings
+            if finding.check == "abutment"] == [
+        ("shape past an edge farther than the template's reach", 5.52, -0.13,
+         "met1 0.32 um past the right edge, to x 5.84 um, where the template's reach is 0.24 um")], lines(result)
 
 
 def test_probec_p_8_with_its_upper_metals_deleted_is_an_error(hd, tmp_path):

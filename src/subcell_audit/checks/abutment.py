@@ -146,16 +146,25 @@ def layer_region(cell, template, name):
     return region
 
 
-def beyond(cell, name, region, box, reach, label, rule):
-    """A finding where the region lies past the box's side by more than reach; box is the part of the
-    plane past the edge by more than reach."""
-    past = region & db.Region(box)
+def beyond(cell, name, region, box, side, reach, rule):
+    """A finding where the region lies past the box's side edge by more than reach. It gives how far the
+    region's shapes reach past the edge, and lies on the edge, at the bottom of the part past the reach for a
+    left or right edge and at its left end for a bottom or top edge."""
+    far = 10 * box.width() + 10 * box.height()
+    outside = {"left": db.Box(box.left - far, box.bottom - far, box.left - reach, box.top + far),
+               "right": db.Box(box.right + reach, box.bottom - far, box.right + far, box.top + far),
+               "bottom": db.Box(box.left, box.bottom - far, box.right, box.bottom - reach),
+               "top": db.Box(box.left, box.top + reach, box.right, box.top + far)}[side]
+    past = region & db.Region(outside)
     if past.is_empty():
         return []
-    corner = past.bbox()
-    return [Finding(NAME, BEYOND, cell.name, f"abutment.{name}", um(cell, corner.left), um(cell, corner.bottom),
-                    f"{name} past the {label}, {round(past.area() * cell.dbu ** 2, 4)} um2 beyond the reach; its "
-                    f"pairs are checked within the reach alone", f"{um(cell, reach)} um at most ({rule})")]
+    extent = past.bbox()
+    edge, end = {"left": (box.left, extent.left), "right": (box.right, extent.right),
+                 "bottom": (box.bottom, extent.bottom), "top": (box.top, extent.top)}[side]
+    axis, x, y = ("x", edge, extent.bottom) if side in SIDES else ("y", extent.left, edge)
+    return [Finding(NAME, BEYOND, cell.name, f"abutment.{name}", um(cell, x), um(cell, y),
+                    f"{name} {um(cell, abs(end - edge))} um past the {side} edge, to {axis} {um(cell, end)} um, "
+                    f"where the template's reach is {um(cell, reach)} um", f"{um(cell, reach)} um at most ({rule})")]
 
 
 def profiles(cell, template):
@@ -168,18 +177,10 @@ def profiles(cell, template):
     except AuditError as error:
         raise CheckError(str(error)) from None
     regions = {name: layer_region(cell, template, name) for name in ABUTMENT_LAYERS}
-    far = 10 * box.width() + 10 * box.height()
     edges, found = [], []
     for name, reach in reaches.items():
-        rule = f"abutment.{name}.reach_um"
-        found += beyond(cell, name, regions[name], db.Box(box.left - far, box.bottom - far, box.left - reach,
-                                                          box.top + far), reach, "left edge", rule)
-        found += beyond(cell, name, regions[name], db.Box(box.right + reach, box.bottom - far, box.right + far,
-                                                          box.top + far), reach, "right edge", rule)
-        found += beyond(cell, name, regions[name], db.Box(box.left, box.bottom - far, box.right,
-                                                          box.bottom - reach), reach, "bottom edge", rule)
-        found += beyond(cell, name, regions[name], db.Box(box.left, box.top + reach, box.right, box.top + far),
-                        reach, "top edge", rule)
+        for side in ("left", "right", "bottom", "top"):
+            found += beyond(cell, name, regions[name], box, side, reach, f"abutment.{name}.reach_um")
 
     # SIDE EDGES
     for row in rows:
