@@ -641,6 +641,20 @@ def test_our_library_is_clean(tmp_path):
     assert (tmp_path / "out" / "subcell" / "subcell__carrymux_1.txt").is_file()
 
 
+def test_abutment_table_figures_stand_under_their_headings(tmp_path):
+    gds = draw(tmp_path / "t.gds")
+    (tmp_path / "t.lef").write_text(lef_text())
+    assert run_cli(tmp_path, "--gds", str(gds), "--lef", str(tmp_path / "t.lef"), template=untapped(tmp_path)) == 0
+    report = (tmp_path / "out" / "subcell.txt").read_text().splitlines()
+    start = report.index("  edges      layer    profiles  pairs checked  pairs clean by strips  pairs failing")
+    ends = [report[start].index(name) + len(name)
+            for name in ("profiles", "pairs checked", "pairs clean by strips", "pairs failing")]
+    rows = report[start + 1:report.index("", start)]
+    assert len(rows) == 27
+    for row in rows:
+        assert [match.end() for match in re.finditer(r"(?<= )\d+\b", row)] == ends, row
+
+
 def test_findings_exit_1_and_0_with_survey(tmp_path, ours):
     gds = draw(tmp_path / "t.gds", {"vertex": (401, 2000, 600, 2200)})
     (tmp_path / "t.lef").write_text(lef_text())

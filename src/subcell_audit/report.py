@@ -133,12 +133,13 @@ def abutment_report(matrix, layers):
              "  at the bottom or top edge, against the mirrored row across the rail. Pairs clean by their strips "
              "need",
              "  no check (doc/audit.rst, section Abutment).",
-             f"  {'edges':<10} {'layer':<8} {'profiles':>8} {'checked':>8} {'by strips':>9} {'failing':>8}"]
+             f"  {'edges':<10} {'layer':<8} {'profiles':>8}  {'pairs checked':>13}  {'pairs clean by strips':>21}  "
+             f"{'pairs failing':>13}"]
     for (kind, rail, layer), numbers in matrix.numbers.items():
         failing = sum(1 for item in matrix.failing if (item.kind, item.rail, item.layer) == (kind, rail, layer))
         name = "side" if kind == "side" else f"row {rail}"
-        lines.append(f"  {name:<10} {layer:<8} {len(numbers):>8} {matrix.checked[(kind, rail, layer)]:>8} "
-                     f"{matrix.skipped[(kind, rail, layer)]:>9} {failing:>8}")
+        lines.append(f"  {name:<10} {layer:<8} {len(numbers):>8}  {matrix.checked[(kind, rail, layer)]:>13}  "
+                     f"{matrix.skipped[(kind, rail, layer)]:>21}  {failing:>13}")
     lines += ["", "Failing profile pairs"]
     if not matrix.failing:
         lines.append("  none")
