@@ -66,15 +66,16 @@ def test_crossing_on_the_pin_edge_and_one_unit_off_it(tmp_path, ours, left, expe
     if not expected:
         [(severity, kind, measured)] = access_findings(result)
         assert (severity, kind) == ("error", "signal pin with no on-track access point")
-        assert "none of 0 crossings in its extent" in measured
-        assert "nearest crossing (0.24, 1.665) um lies 0.001 um off the pin's li1" in measured
+        assert measured == ("pin P on li1, no crossing in its extent in every flip; nearest crossing (0.24, 1.665) um "
+                            "lies 0.001 um off the pin's li1")
 
 
 def test_li1_between_tracks_has_no_crossing(tmp_path, ours):
     result = access(tmp_path, ours, {"P": {"li1": [(330, 1400, 630, 1900)]}})
     [(severity, _, measured)] = access_findings(result)
-    assert severity == "error" and "none of 0 crossings in its extent in every flip (none refused)" in measured
-    assert "nearest crossing (0.24, 1.665) um lies 0.09 um off the pin's li1" in measured
+    assert severity == "error"
+    assert measured == ("pin P on li1, no crossing in its extent in every flip; nearest crossing (0.24, 1.665) um "
+                        "lies 0.09 um off the pin's li1")
 
 
 def test_two_points_are_clean_and_listed_in_um(tmp_path, ours):
@@ -100,7 +101,8 @@ def test_pad_notch_to_the_pins_own_li1(tmp_path, ours, arm_top, expected):
     assert points(result, "P") == [expected]
     if len(expected) == 1:
         measured = access_findings(result)[0][2]
-        assert "1 li1 pad makes a width or spacing error with the pin's li1" in measured
+        assert measured == ("pin P on li1, one point at (0.24, 1.665) um in every flip; the only other crossing in its "
+                            "extent refused: li1 pad makes a width or spacing error with the pin's li1")
 
 
 def test_width_error_of_the_pin_alone_is_not_held_against_the_pad(tmp_path, ours):
@@ -139,8 +141,38 @@ def test_pad_at_the_li1_spacing_and_one_step_inside_it(tmp_path, ours, bottom, e
     assert len(points(result, "P")[0]) == expected
     if not expected:
         measured = next(measured for _, _, measured in access_findings(result) if "pin P" in measured)
-        assert "1 li1 pad too close to another pin or OBS" in measured
-        assert "li1: li1 pad too close to another pin or OBS (0.165 um)" in measured
+        assert measured == ("pin P on li1, its only crossing in its extent in every flip refused: li1 pad too close to "
+                            "another pin or OBS; nearest crossing (0.24, 1.665) um: li1: li1 pad too close to another "
+                            "pin or OBS (0.165 um)")
+
+
+# CROSSINGS REFUSED FOR TWO REASONS
+# P is an L of li1, a bar along y 1.295 um from x 0.24 to 0.72 um and an arm up x 0.24 um to 1.665 um, so that
+# (0.72, 1.665) um lies in its extent off its li1. Small li1 OBS boxes over the pads of (0.72, 1.295) and
+# (0.24, 1.665) um, and of (0.24, 1.295) um too in the second case, refuse them; each lies 0.27 um or more from
+# every other pad.
+
+L_PIN = {"P": {"li1": [(155, 1210, 805, 1380), (155, 1210, 325, 1750)]}}
+OBS_ON = {(720, 1295): (700, 1280, 740, 1310), (240, 1665): (220, 1650, 260, 1680), (240, 1295): (220, 1280, 260, 1310)}
+
+
+def test_one_point_with_the_other_crossings_refused_by_reason(tmp_path, ours):
+    obstructions = {"li1": [OBS_ON[(720, 1295)], OBS_ON[(240, 1665)]]}
+    result = access(tmp_path, ours, L_PIN, obstructions)
+    assert points(result, "P") == [[(0.24, 1.295)]]
+    assert access_findings(result) == [(
+        "warning", "signal pin with one on-track access point only",
+        "pin P on li1, one point at (0.24, 1.295) um in every flip; of the 3 other crossings in its extent, "
+        "2 mcon or li1 pad under OBS, 1 off the pin's li1")]
+
+
+def test_no_point_with_every_crossing_refused_by_reason(tmp_path, ours):
+    result = access(tmp_path, ours, L_PIN, {"li1": list(OBS_ON.values())})
+    assert points(result, "P") == [[]]
+    assert access_findings(result) == [(
+        "error", "signal pin with no on-track access point",
+        "pin P on li1, none of its 4 crossings in its extent in every flip: 3 mcon or li1 pad under OBS, 1 off the "
+        "pin's li1; nearest crossing (0.24, 1.295) um: li1: mcon or li1 pad under OBS")]
 
 
 # MET1 PAD SPACING
@@ -162,21 +194,24 @@ def test_pad_at_the_spacing_and_one_unit_inside_it(tmp_path, ours, right, top, e
     assert len(points(result, "P")[0]) == expected
     if not expected:
         measured = next(measured for _, _, measured in access_findings(result) if "pin P" in measured)
-        assert "1 met1 pad too close to other met1" in measured
+        assert "its only crossing in its extent in every flip refused: met1 pad too close to other met1;" in measured
 
 
 def test_pad_over_a_rail_is_refused(tmp_path, ours):
     result = access(tmp_path, ours, {"P": {"li1": [box(240, 185), box(240, 555)]}})
     assert points(result, "P") == [[(0.24, 0.555)]]
-    assert "1 li1 pad too close to another pin or OBS" in access_findings(result)[0][2]
+    assert access_findings(result)[0][2] == ("pin P on li1, one point at (0.24, 0.555) um in every flip; the only "
+                                             "other crossing in its extent refused: li1 pad too close to another pin "
+                                             "or OBS")
 
 
 def test_met1_pad_alone_too_close_is_refused(tmp_path, ours):
     result = access(tmp_path, ours, {"P": {"li1": [box(240, 555)]}}, {"met1": [(0, 700, 960, 900)]})
     assert points(result, "P") == [[]]
     measured = access_findings(result)[0][2]
-    assert "1 met1 pad too close to other met1" in measured
-    assert "li1: met1 pad too close to other met1 (0.03 um)" in measured
+    assert measured == ("pin P on li1, its only crossing in its extent in every flip refused: met1 pad too close to "
+                        "other met1; nearest crossing (0.24, 0.555) um: li1: met1 pad too close to other met1 "
+                        "(0.03 um)")
 
 
 # OBS

@@ -336,6 +336,11 @@ def cell_access(cell, template):
     return result, found + unmeasured
 
 
+def refused_words(refused):
+    """The crossings refused, by reason: '2 li1 pad too close to another pin or OBS, 1 off the pin's li1'."""
+    return ", ".join(f"{count} {reason}" for reason, count in refused.items())
+
+
 def pin_findings(cell, result, access, rules, around):
     index, points = access.least()
     if len(points) >= 2:
@@ -343,19 +348,29 @@ def pin_findings(cell, result, access, rules, around):
     frame = result.frames[index]
     where = frame_name(frame, len(result.frames))
     refused = access.refused[index]
-    crossings = len(points) + sum(refused.values())
-    why = ", ".join(f"{count} {reason}" for reason, count in refused.items()) or "none refused"
+    count = sum(refused.values())
     pin = f"pin {access.name} on {'/'.join(access.layers)}"
     required = ("a track crossing on the pin's li1 whose mcon, li1 pad and met1 pad fit, or on its met1 under no "
                 "met1 OBS")
     if not points:
         extent = (around.li1 + around.met1).bbox()
+        if count == 0:
+            crossings = f"no crossing in its extent in {where}"
+        elif count == 1:
+            crossings = f"its only crossing in its extent in {where} refused: {next(iter(refused))}"
+        else:
+            crossings = f"none of its {count} crossings in its extent in {where}: {refused_words(refused)}"
         detail = nearest(cell, rules, around, frame)
         return [Finding(NAME, "signal pin with no on-track access point", cell.name, "access", um(cell, extent.left),
-                        um(cell, extent.bottom),
-                        f"{pin}, none of {crossings} crossings in its extent in {where} ({why})"
-                        + (f", {detail}" if detail else ""), required)]
+                        um(cell, extent.bottom), f"{pin}, {crossings}" + (f"; {detail}" if detail else ""), required)]
     x, y = points[0]
+    point = f"one point at ({um(cell, x)}, {um(cell, y)}) um in {where}"
+    if count == 0:
+        others = "the only crossing in its extent"
+    elif count == 1:
+        others = f"the only other crossing in its extent refused: {next(iter(refused))}"
+    else:
+        others = f"of the {count} other crossings in its extent, {refused_words(refused)}"
     return [Finding(NAME, "signal pin with one on-track access point only", cell.name, "access", um(cell, x),
-                    um(cell, y), f"{pin}, one point at ({um(cell, x)}, {um(cell, y)}) um of {crossings} crossings in "
-                    f"its extent in {where} ({why})", "at least two such points")]
+                    um(cell, y), f"{pin}, {point}" + (", " if count == 0 else "; ") + others,
+                    "at least two such points")]
