@@ -110,8 +110,9 @@ def lef_on_other_pins(cell, connectivity, name, metal, shapes):
 
 
 def off_net(cell, connectivity, name, metal, off, on_net):
-    """Findings of the part off of pin name's LEF shapes on metal that no labelled net holds: the part over no
-    drawn metal of that layer and the part over the metal of an unlabelled net. on_net ends each text."""
+    """Findings of off, the part of pin name's LEF shapes on metal that no labelled net holds, split into the
+    part over no drawn metal of that layer and the part over the metal of an unlabelled net. on_net ends each
+    measured text."""
     bare = off - connectivity.drawn[metal]
     found = []
     for kind, part, over in ((OVER_NO_METAL, bare, f"no drawn {metal}"),
