@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
-from subcell_audit.audit import audit_cell
+from subcell_audit.audit import abut, audit_cell
 from subcell_audit.library import Library
 from subcell_audit.template import load_template
 from support import FAULTS, LEF, ROOT, load_case, require_file
@@ -366,3 +366,21 @@ def test_inner_rail_gap_at_a_side_edge_is_an_error(hd, tmp_path, edit, gap):
 def test_a31oi_2_a1_as_an_output_joined_through_poly_is_a_warning(hd, tmp_path):
     result = audit_copy(hd, tmp_path, "a31oi_2", edit_lef=copies.a1_as_output)
     assert found(result, "lefgds") == [("warning", "LEF pin shape joined to its net through poly on an output")]
+
+
+# HD PROFILES AGAINST EACH OTHER
+# The hd template lets a logic edge start its psdm at 1.015 um, and its tap profile ends psdm at 0.975 um, so
+# two edges that each match a profile leave psdm 0.04 um apart across the joint.
+
+@pytest.mark.xfail(strict=True, reason="plan:miss:hd_profiles_clash in signoff/pending: the hd template's logic "
+                                       "and tap profiles do not abut cleanly at every end that they allow")
+def test_edges_that_match_the_hd_profiles_abut_cleanly(hd, tmp_path):
+    template, layout, lef = hd
+    files = [copies.kit_copy(layout, lef, f"{HD}__tapvpwrvgnd_1", tmp_path / "tap"),
+             copies.kit_copy(layout, lef, f"{HD}__inv_1", tmp_path / "inv", copies.psdm_from_the_nsdm_top)]
+    library = Library(template, [str(gds) for gds, _ in files], [str(lef_copy) for _, lef_copy in files])
+    results = [audit_cell(library, name, ("implants", "abutment")) for name in (f"{HD}__tapvpwrvgnd_1", f"{HD}__inv_1")]
+    assert all(result.errors == {} for result in results)
+    assert [found(result, "implants") for result in results] == [[], []]
+    abut(results, template)
+    assert [found(result, "abutment") for result in results] == [[], []]

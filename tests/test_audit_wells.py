@@ -656,3 +656,18 @@ def test_figure_off_the_database_unit_stops_its_check(tmp_path, change, check, f
         library.check_template()
     result = audit_cell(library, "t", (check,))
     assert result.errors == {check: f"{figure} um is no whole number of database units (0.001)"}
+
+
+def test_cell_with_no_boundary_runs_the_checks_that_need_none(tmp_path, ours):
+    """Cell b has no boundary layer beside cell a, which has one, so the template is not refused."""
+    plain = drawing.logic()
+    bare = drawing.logic()
+    bare["boundary"] = db.Region()
+    bare["standardc"] = db.Region()
+    library = drawing.library(ours, tmp_path / "cells", {"a": (plain, WIDTH, 1), "b": (bare, WIDTH, 1)})
+    results = [audit_cell(library, name) for name in ("a", "b")]
+    abut(results, ours)
+    assert results[1].run == ["lefgds", "taps", "access"]
+    assert results[1].errors == dict.fromkeys(("grid", "rails", "wells", "implants", "abutment"),
+                                              "no boundary on 235/4")
+    assert "abutment" in results[0].run

@@ -195,3 +195,17 @@ def a1_as_output(macro):
     if block is None or "DIRECTION INPUT ;" not in block.group(0):
         raise ValueError("a31oi_2 LEF is not as this case expects")
     return macro.replace(block.group(0), block.group(0).replace("DIRECTION INPUT ;", "DIRECTION OUTPUT ;"))
+
+
+def psdm_from_the_nsdm_top(layout, cell):
+    """hd inv_1: psdm at both side edges carried down from 1.355 um to the top of nsdm at 1.015 um, the
+    lowest bottom that the hd template's logic profile allows."""
+    psdm = db.Region(cell.shapes(layout.layer(94, 20)))
+    psdm.merge()
+    width = cell.bbox_per_layer(layout.layer(81, 4)).width()
+    for left in (0, width - 10):
+        if psdm.interacting(db.Region(db.Box(left, 1355, left + 10, 1365))).is_empty():
+            raise ValueError("inv_1 psdm is not as this case expects")
+        psdm.insert(db.Box(left, 1015, left + 10, 1365))
+    psdm.merge()
+    replace(layout, cell, (94, 20), psdm)
