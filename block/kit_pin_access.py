@@ -336,6 +336,28 @@ def wrapped(points, per_um, count=3):
     return [shown(points[start:start + count], per_um) for start in range(0, len(points), count)] or ["none"]
 
 
+CHECK_ROWS = ("no on-track point (error)", "one point (warning)", "two points or more")
+ROUTER_COLUMNS = ("on the check's crossings", "on a crossing that the check refuses", "off the tracks only", "none")
+
+
+def router_class(result):
+    """Where the router reached a pin, against the check's points. A crossing that the check refuses counts
+    first, because it is a disagreement wherever else the router landed."""
+    if result.tracked - result.audit:
+        return ROUTER_COLUMNS[1]
+    if result.tracked:
+        return ROUTER_COLUMNS[0]
+    return ROUTER_COLUMNS[2] if result.router else ROUTER_COLUMNS[3]
+
+
+def breakdown(results):
+    """Rows of the pins counted by the check's points and by where the router reached them."""
+    counts = {(row, column): 0 for row in CHECK_ROWS for column in ROUTER_COLUMNS}
+    for result in results:
+        counts[(CHECK_ROWS[min(len(result.audit), 2)], router_class(result))] += 1
+    return [[row] + [str(counts[(row, column)]) for column in ROUTER_COLUMNS] for row in CHECK_ROWS]
+
+
 def report(runs):
     """Lines of the comparison: the router's summaries, the inputs, the table of pins and the disagreements."""
     summary_rows, pin_rows, misses, read, ports = [], [], [], [], []
@@ -367,6 +389,10 @@ def report(runs):
     lines += ["", "The router and the access check read the same cell LEF and GDS:", ""] + read
     lines += ["", f"{len(pin_rows)} pins compared, {agree} agree, {len(misses)} disagreements. Points are in um from "
               "the instance's lower left as placed, and the router's points off the tracks are counted.", ""]
+    lines += ["The pins by the check's points and where the router reached them:", ""]
+    lines += simple_table(["Check", *(f"Router {column}" for column in ROUTER_COLUMNS)],
+                          breakdown([result for run in runs for result in ordered(run)]))
+    lines += ["", "Each pin:", ""]
     lines += simple_table(["Cell", "Flip", "Pin", "Agree", "Router on track", "Off track", "Check"], pin_rows)
     lines += ["", "Disagreements:", ""] + ([f"- {miss}" for miss in misses] or ["- none"])
     return lines

@@ -288,3 +288,39 @@ def test_missing_openroad_fails(tmp_path, monkeypatch, platform):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(pin_access.CompareError, match="openroad is not on PATH"):
         kit.route_access({}, platform, tmp_path / "probe.def")
+
+
+# PINS BY THE CHECK'S POINTS AND THE ROUTER'S
+
+def pin_result(audit, router, tracked):
+    return pin_access.PinResult("t", "N", "P", router=set(router), tracked=set(tracked), audit=set(audit))
+
+
+@pytest.mark.parametrize("audit, router, tracked, row, column", [
+    ([], [], [], 0, 3),
+    ([], [(1, 1)], [], 0, 2),
+    ([], [(1, 1)], [(1, 1)], 0, 1),
+    ([(1, 1)], [(1, 1)], [(1, 1)], 1, 0),
+    ([(1, 1)], [(1, 1), (2, 2)], [(1, 1), (2, 2)], 1, 1),
+    ([(1, 1), (2, 2)], [(2, 2), (5, 5)], [(2, 2)], 2, 0),
+    ([(1, 1), (2, 2), (3, 3)], [(5, 5)], [], 2, 2),
+])
+def test_breakdown_counts_each_pin_once(audit, router, tracked, row, column):
+    rows = kit.breakdown([pin_result(audit, router, tracked)])
+    assert [[int(count) for count in line[1:]] for line in rows] == [
+        [1 if (index, place) == (row, column) else 0 for place in range(4)] for index in range(3)]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_breakdown_counts_pins_in_either_order(order):
+    results = [pin_result([(1, 1)], [(1, 1)], [(1, 1)]), pin_result([], [(4, 4)], [])]
+    rows = kit.breakdown([results[index] for index in order])
+    assert [line[0] for line in rows] == list(kit.CHECK_ROWS)
+    assert rows[0][1:] == ["0", "0", "1", "0"] and rows[1][1:] == ["1", "0", "0", "0"]
+
+
+def test_breakdown_of_the_run_counts_every_pin(comparison):
+    found, table = comparison
+    counts = [re.search(rf"^{re.escape(row)} +(\d+) +(\d+) +(\d+) +(\d+)$", table, re.M) for row in kit.CHECK_ROWS]
+    assert all(counts), table[:3000]
+    assert sum(int(value) for match in counts for value in match.groups()) == len(found["pins"])
