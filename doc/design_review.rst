@@ -544,3 +544,84 @@ A new user tried the tool with a template copied from templates/ and a library o
      - minor
      - An optional layer may be absent, as a library with no lvt device has none, so the run goes on. The library report names every optional layer that no cell draws on its line ``not drawn``.
      - test_optional_layer_that_no_cell_draws_is_named_in_the_report.
+
+Audit grades and messages
+-------------------------
+
+Every finding of the wells, implants, taps, abutment and lefgds checks that was read against the kit's layout was true, but some carried a grade or words that a library owner would question, and the Audit kit note read as a record of how the kit was built. The note is now written for a user of the kit. Its history stands here, and each case below is a test. The failing form of each case is that of commit d16d494.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Implant profile that every pair passes
+     - The six hd level shifters with a tap (lpflow_lsbuf_lh_isowell_tap_* and lpflow_lsbuf_lh_hl_isowell_tap_*) gave 8 errors, profile outside the allowed set, on edges whose every pair passes the abutment check, while the note called the cells sound. hs einvp_1 gave one more.
+     - minor
+     - An edge outside the template's set is a warning where its implants pass the abutment check beside every cell audited, and stays an error where they fail beside one or where the abutment check did not pair it. Both keep our library failing, because ``make audit`` fails on a warning. The hd template did not gain the level shifters' profile, because a logic edge that the template allows (psdm from 1.015 um) would fail psdm.1 against its psdm, which ends at 0.975 um as the tap profile's does (last row).
+     - test_profile_outside_the_set_is_graded_by_its_pairs (gap 0.379 and 0.38 um, both orders), test_profile_outside_the_set_stays_an_error_without_abutment and test_pytest_plugin_grades_an_implant_profile_by_its_pairs.
+   * - Message of that finding
+     - "y in um of a row of orientation N: nsdm 0.0 to 0.19; ..." listed the edge's intervals and named no profile.
+     - minor
+     - The finding names the nearest allowed profile, with the intervals that the edge lacks and adds against it. The nearest is the one whose intervals differ least in length, each ranged end set where it differs least, and the first of the template on a tie.
+     - test_psdm_notch_at_the_right_edge, test_nearest_profile_is_named_in_either_order and test_nearest_profile_on_a_tie_is_the_first_listed.
+   * - Place of an edge finding
+     - lsbuf_lh_isowell_tap_1's right edge was printed at x 6.439 um, the line one database unit inside the edge that the check reads.
+     - minor
+     - The wells and implants findings lie on the edge (6.44 um), and the abutment finding of a shape past the reach on the edge it passes.
+     - test_psdm_notch_at_the_right_edge, test_nwell_one_unit_short_of_the_right_edge and test_tab_at_the_reach_and_one_unit_past_it.
+   * - LEF pin shape off its net
+     - hs sdfrtp_1 CLK, 0.2317 um2 of LEF li1 over no drawn li1, read "LEF pin shape off its net", which reads as a shape on another net.
+     - minor
+     - Two kinds, LEF pin shape over no drawn metal and LEF pin shape over metal of an unlabelled net, each an error, with the area and the share of the LEF pin's metal on its net. The fault lef_pin_uncovered quotes the first.
+     - test_lef_shape_beside_the_pin_over_no_drawn_li1, test_lef_shape_over_the_li1_of_an_unlabelled_net, test_lef_shape_partly_over_no_li1_and_partly_over_an_unlabelled_net, test_lef_pin_past_the_rail_over_no_metal_and_over_an_unlabelled_net and test_hs_sdfrtp_1_clk_lef_li1_over_no_drawn_li1.
+   * - Shape past the reach
+     - hd probec_p_8's met1 read "0.0416 um2 beyond the reach; its pairs are checked within the reach alone", and the note proposed ending the rails at the boundary, which a via stack that straddles the edge rules out (via at x 5.605 to 5.755 um, met5 to x 6.675 um).
+     - minor
+     - The finding gives how far the layer runs past the edge and to which x or y (met1 0.32 um past the right edge, to x 5.84 um) against the template's reach. The note says why the rails cannot simply end at the boundary.
+     - test_tab_at_the_reach_and_one_unit_past_it (each edge, at the reach and one unit past it) and test_tab_past_the_edge_is_measured_to_the_farthest (both orders).
+   * - Access counts
+     - hs nor2_1 A read "one point at (0.24, 1.665) um of 1 crossings in its extent in every flip (none refused)".
+     - minor
+     - A finding gives the reasons only for the crossings refused, and says "the only crossing in its extent" where there is one.
+     - test_one_point_with_the_other_crossings_refused_by_reason and test_no_point_with_every_crossing_refused_by_reason.
+   * - Abutment table header
+     - "profiles  checked by strips  failing" read as one column.
+     - minor
+     - The columns are profiles, pairs checked, pairs clean by strips and pairs failing, each figure under its heading.
+     - test_abutment_table_figures_stand_under_their_headings.
+   * - The note against the reports
+     - The note called hs einvp_1's psdm two rectangles (one polygon with a notch 0.39 um high and 0.92 um deep), repeated template values of which two disagreed with the templates (hd psdm bottom 1.355 to 2.53 um against [1.015, 2.53]), held an exit code table that disagreed with the README's on rules not measured, said that a cell with no boundary layer was an error (lefgds, taps and access still run, and the run exits 2), claimed a second reading by scripts that are not in the repository, and gave figures from a working tree and from a count not kept.
+     - minor
+     - The note gives no template value and names the keys, keeps the one exit code table, says what happens to a cell with no boundary, drops the claims of the second reading and of the uncounted OBS pins, and gives every figure with its commit and command. The surveys, the kit comparison and the survey times were run again for it.
+     - test_cell_with_no_boundary_runs_the_checks_that_need_none and test_plugin_refuses_a_template_with_exit_4; the figures of the note name their runs.
+   * - Template profiles that clash
+     - The hd logic profile lets psdm start at 1.015 um at a side edge, and the tap profile ends psdm at 0.975 um, so two edges that each match a profile can fail psdm.1 beside each other. No hd cell starts its psdm below 1.355 um at a side edge, so no pair of the library fails.
+     - minor
+     - None yet. Narrowing the range would change the rule's reach, which this change was not to do. Listed as plan:miss:hd_profiles_clash.
+     - tests/test_audit_cases.py::test_edges_that_match_the_hd_profiles_abut_cleanly, a strict expected failure on a copy of hd inv_1 with its psdm carried down to 1.015 um beside tapvpwrvgnd_1.
+
+The survey times of earlier commits stood in the note. Each pair below was run alternately on one core of the 8-core machine with ``scripts/audit_speed.py``, and the machine's own spread is several seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Commits compared
+     - Checks
+     - hd survey on one core (s)
+   * - 30f2721
+     - grid, rails, lefgds
+     - 11.9 to 16.1
+   * - 3599f4f, then 0305e80 (four runs each, with CI on two other cores)
+     - seven checks
+     - 14.9 to 17.6, then 12.3 to 13.5
+   * - 41a5978, then cf5213e (six runs each, on a loaded core)
+     - eight checks
+     - 14.8 to 20.9, then 15.9 to 24.5
+
+Commit 0305e80 read each flattened layer of a cell once for every check, looked the cells up before the run without building them, and ran the Python vertex loop of the grid check only on layers that klayout.db's grid check flags. The access check alone read hd in 1.9 to 2.1 s with commit 41a5978 and in 3.9 to 4.3 s with commit ee84514, which held the via's li1 pad to li.1 and li.3, in three runs of each. With the rule of commit 41a5978, which wanted the mcon inside the pin's li1, the kit comparison's first form listed 152 disagreements on 43 pins, most of them pads that reach just past a narrow li1.

@@ -15,6 +15,39 @@ The same repository holds `subcell_audit`, a Python kit on klayout.db that audit
 
 Each cell has a hand-written schematic in the kit's port order (cells/NAME/NAME.spice), a layout generator that reads its device sizes from that schematic (cells/NAME/layout.py), a Verilog functional model (cells/NAME/NAME.v) and a LEF written by Magic (lef/NAME.lef, a committed copy of build/lef/NAME.lef). Our characteriser (char/) simulates the extracted netlists in ngspice and writes the Liberty of each corner (lib/subcell__tt_025C_1v80.lib, lib/subcell__ss_100C_1v60.lib, lib/subcell__ss_n40C_1v60.lib) and the Verilog models with specify delays from tt (verilog/NAME.v), also committed copies of their builds. The template is described in doc/template.rst, the carry-mux's design and its hold bench in doc/carrymux.rst, and the characterisation in doc/characterisation.rst.
 
+## Auditing a library
+
+The audit needs Python 3.11 or newer with venv and the klayout package, and nothing else of the flow's tools. `make venv` is the whole set-up: it installs the kit, klayout and pytest into `.venv`. `$PDK_ROOT` must be set, because a template names its kit under it, and `$FLOW_HOME` too for the hd and hs templates, which read the kit's cells from OpenROAD-flow-scripts. The tool exits 2 when either is needed and not set.
+
+```
+make venv
+.venv/bin/subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 8
+.venv/bin/subcell-audit --template templates/subcell.toml --cells subcell__carrymux_1
+```
+
+The paths of our own template are relative to the repository's root, so run those from there. Every finding is an error, a warning or a note, and the Audit kit note gives the severity of each kind with its reason (section Severities), how to read a report (section Reading a report) and the exit codes (section Auditing a library).
+
+To audit a library of your own, copy the template nearest to it (templates/sky130_fd_sc_hs.toml for a library on the hs row, templates/sky130_fd_sc_hd.toml for one on the hd row) and change these keys in the copy:
+
+- `library`, to a new name of letters, digits, `_`, `.` and `-` that does not start with a dot. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it). A copy that keeps its template's name writes over that library's reports. The tool never deletes or overwrites a file that it did not write (the Audit kit note, section Reading a report).
+- `gds` and `lef`, to the library's files. They may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder.
+- `note`, the words that the library report prints with its inputs. The hs template's note explains the sky130hs platform's VNB and VPB squares, which fail lefgds on every hs cell. A copy that reads the platform's merged LEF keeps that sentence, so that a reader of its report knows where those findings come from.
+- the row's figures: `[boundary] layers`, `[site]`, `[grid]` (`manufacturing_um` and `mask_layers`), `[rails.li1]` and `[rails.met1]` (`width_um`), `[tracks]` (the li1 x and met1 y pitches and offsets of the platform's make_tracks.tcl) and `[access]` (the mcon and met1 rules of the technology LEF's L1M1_PR via), each table's `source` naming the rule or file that its figures come from.
+- the library's frame: `[wells] band_um`, the `[[implants.profile]]` tables, `[taps] cells` and each `reach_um` of `[abutment]`, to the library's nwell band and implant profiles at the side edges, its tap cells and how far its shapes lie past a cell edge.
+
+The Audit kit note lists every key and what the tool refuses before it audits a cell (section Templates). Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
+
+```
+.venv/bin/subcell-audit --template mylib.toml --gds /path/to/mylib.gds --lef /path/to/mylib.lef --out build/audit_mylib
+```
+
+The same checks run in pytest from any folder, with `--audit-template`, `--audit-gds`, `--audit-lef` and `--audit-fail-on`. The plugin adds one item for each cell and check (`audit[LIB-CELL-CHECK]`) and one for the library's tap cells (`audit[LIB-library-taps]`) to the tests collected, so `-k LIB` runs them alone. pytest exits 1 where an item fails and 4 where the template or an input is refused, with the tool's message after `subcell-audit:`.
+
+```
+cd ~/mylib
+/path/to/subcell/.venv/bin/python -m pytest --audit-template mylib.toml --audit-fail-on warning
+```
+
 ## Tools
 
 The build needs these tools on the PATH: Python 3.11 or newer with venv, GNU make, Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA (`sta`, which the tests use to read the Liberty back) and Icarus Verilog (which simulates the block's netlist in the tests), the sky130A PDK in `$PDK_ROOT/sky130A`, and OpenROAD-flow-scripts, whose flow folder (the one that holds platforms/) is `$FLOW_HOME`, for the sky130hs site and the kit cells that ours must abut. The klayout and pytest Python packages come from PyPI into `.venv`.
@@ -67,41 +100,6 @@ To view a cell or the block in KLayout with the PDK's layer names and colours:
 klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/gds/subcell__carrymux_1.gds
 klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/block/results/sky130hs/subcell_demo/base/6_final.gds
 ```
-
-### Auditing a library
-
-The audit reads a template, a GDS and LEF files, and writes a report per cell and per library. Every finding is an error, a warning or a note, and the Audit kit note gives the severity of each kind with its reason (section Severities). Run the tool from the repository's root, because the paths in our library's template are relative to it.
-
-```
-.venv/bin/subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 8
-.venv/bin/subcell-audit --template templates/subcell.toml --cells subcell__carrymux_1
-```
-
-| exit | when |
-|---|---|
-| 0 | no error and no rule not measured (and no warning with `--fail-on warning`), or any findings with `--survey` |
-| 1 | without `--survey`, an error, a rule not measured, or a warning with `--fail-on warning` |
-| 2 | a missing or unreadable GDS or LEF (a LEF macro with no SIZE among them), a template that is refused, a template that does not fit the GDS, an unknown cell, a report path that holds a file the tool did not write, or a check that could not run on a cell, with or without `--survey` |
-
-A rule not measured is one that a check could not measure on a cell, such as the coverage of a pin with no pin-purpose shape on its net. A tap cell of the template that the library lacks (no LEF macro or no GDS cell of that name) is a rule not measured of the library, because the taps rule was never applied to it. Without `--survey` it fails the run as an error does (exit 1), and in pytest it fails the item of its check, or for a tap cell the library's item `audit[LIB-library-taps]`. With `--survey` it is listed as not measured in the cell and library reports, and the exit is 0.
-
-With `--cells`, build/audit/LIB.txt covers the cells named and says so, and the other cell reports stay in place. `make audit` writes the whole report again.
-
-To audit a library of your own, copy the template nearest to it (templates/sky130_fd_sc_hs.toml for a library on the 3.33 um row) and change these keys in the copy:
-
-- `library`, to a new name of letters, digits, `_`, `.` and `-` that does not start with a dot. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it). The tool keeps a list of the reports that it wrote, each with the SHA-256 of its text, in the hidden file .LIB.written beside the library report. A run without `--cells` deletes the cell reports in that list that no longer hold a cell of the library and still hold exactly what the tool wrote. A copy that keeps its template's name writes over that library's reports. The tool never deletes or overwrites any other file, whatever its first line, and a report path that holds one, or a report changed since the tool wrote it, is refused (exit 2) before anything is written. A report folder written before this list existed must be cleared once by hand.
-- `note`, to words of its own. The library report prints the note with its inputs, and the hs template's note describes the sky130hs platform's merged LEF.
-- `gds` and `lef`, to the library's files, and the figures of the row (`[boundary]`, `[site]`, `[grid]`, `[rails.li1]` and `[rails.met1]`), each table's `source` naming the rule or file that its figures come from.
-- `[wells] band_um`, the `[[implants.profile]]` tables, `[taps] cells` and each `reach_um` of `[abutment]`, to the library's nwell band and implant profiles at the side edges, its tap cells and how far its shapes lie past a cell edge. A shape past an edge by more than its reach is an error, because the abutment check reads no farther.
-- `[tracks]`, to the li1 x and met1 y tracks of the library's platform (its make_tracks.tcl), and `[access]`, to the mcon and met1 rules of its technology LEF's L1M1_PR via, which the access check uses to find each pin's access points.
-
-The template must give every layer that a rule reads, and a layer key that is missing or empty is refused (exit 2). The Audit kit note lists every key (section Template). Once the GDS is read, and before any cell is audited, the template is refused (exit 2) where no cell of the GDS draws one of the layers that every row cell needs (a boundary layer, nwell, diff, tap, poly, licon, li1, mcon, met1, nsdm and psdm), where a figure in um is no whole number of the GDS's database units, or where no LEF macro has a shape on the LEF layer name of li1 or met1. The message names each such key. An optional layer that no cell draws (hvtp, lvtn, met2 and up, and their vias) is accepted and named on the library report's line `not drawn`, where a mistyped layer of that kind shows. A `--gds` file that does not start with a GDS header is refused, because KLayout would read a LEF given there as a layout with no layers. The `gds` and `lef` paths of a template may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder. Any other variable in them is refused (exit 2). `--gds` and `--lef` replace the template's files, and a file missing there is reported against the option. Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
-
-```
-.venv/bin/subcell-audit --template mylib.toml --gds /path/to/mylib.gds --lef /path/to/mylib.lef --out build/audit_mylib
-```
-
-The same checks run in pytest with `--audit-template`, `--audit-gds`, `--audit-lef` and `--audit-fail-on`. The plugin adds its items (`audit[LIB-CELL-CHECK]`, and `audit[LIB-library-taps]`) to the tests collected, so `-k LIB` runs them alone.
 
 ### Adding a cell
 
