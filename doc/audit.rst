@@ -6,12 +6,12 @@ Audit kit
 Auditing a library
 ------------------
 
-``make venv`` installs the kit, klayout and pytest into .venv. $PDK_ROOT must be set, because a template names its kit under it, and $FLOW_HOME too where a template's files start with it (the hd and hs templates read the kit's cells from OpenROAD-flow-scripts). The paths of our own template are relative to the repository's root, so the tool is run from there.
+``make venv`` installs the kit, klayout and pytest into .venv. $PDK_ROOT must be set, because a template names its kit under it, and $FLOW_HOME too where a template's files start with it (the hd and hs templates read the kit's cells from OpenROAD-flow-scripts). Our own template reads the GDS and LEF that ``make gds lef`` builds into build/, and Magic writes that LEF, so auditing our library needs Magic too. Its paths are relative to the repository's root, so the tool is run from there.
 
 .. code-block:: sh
 
-   .venv/bin/subcell-audit --template templates/subcell.toml --fail-on warning
-   .venv/bin/subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 8
+   .venv/bin/subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 2
+   make gds lef && .venv/bin/subcell-audit --template templates/subcell.toml --fail-on warning
    .venv/bin/subcell-audit --template mylib.toml --gds mylib.gds --lef mylib.lef --out build/audit_mylib
 
 .. list-table::
@@ -49,6 +49,8 @@ Auditing a library
    * - 2
      - a missing, truncated or garbled GDS, LEF or template, an input refused (section Templates), an unknown cell, a report path that holds a file that the tool did not write, or a check that could not run on a cell, with or without ``--survey``
 
+Progress and a summary line with the counts of findings go to stderr. Without ``--survey`` the findings that fail the run, and the rules not measured, are printed to stdout, one a line with the cell's name. The reports hold every finding.
+
 The plugin runs the same checks as pytest items from any folder, the user's own included. It adds ``--audit-template``, ``--audit-gds``, ``--audit-lef`` and ``--audit-fail-on``, and collects one item for each cell and check (``audit[LIB-CELL-CHECK]``) and one for the library's tap cells (``audit[LIB-library-taps]``).
 
 .. code-block:: sh
@@ -56,7 +58,7 @@ The plugin runs the same checks as pytest items from any folder, the user's own 
    cd ~/mylib
    /path/to/subcell/.venv/bin/python -m pytest --audit-template mylib.toml --audit-fail-on warning
 
-An item fails on an error of its check, on a rule of its check not measured, and with ``--audit-fail-on warning`` on a warning. The library's item fails on a tap cell that the library lacks. pytest exits 1 where an item fails, and 4 where the template or an input is refused, before any item runs, with the tool's message after ``subcell-audit:``. The implants and abutment items of a cell wait until every cell has been audited, because both read the pairs of the library's edges. ``make test`` runs the plugin on our library with ``--audit-fail-on warning``.
+An item fails on an error of its check, on a rule of its check not measured, and with ``--audit-fail-on warning`` on a warning. The library's item fails on a tap cell that the library lacks. pytest exits 1 where an item fails, and 4 where the template or an input is refused, before any item runs, with the tool's message after ``subcell-audit:``. The implants and abutment items of a cell wait until every cell has been audited, because both read the pairs of the library's edges. The plugin writes no report. ``make test`` runs it on our library with ``--audit-fail-on warning``.
 
 Reading a report
 ----------------
@@ -450,8 +452,8 @@ A template is a TOML file that describes one library's row: its boundary, site a
 
 To audit another library, copy the template nearest to it (sky130_fd_sc_hs.toml for a library on the hs row, sky130_fd_sc_hd.toml for one on the hd row) and change the keys that describe the library:
 
-- ``library``, ``gds`` and ``lef``, and ``note``, the words that the library report prints with its inputs. The hs template's note explains the sky130hs platform's VNB and VPB squares, which fail lefgds on every hs cell. A copy that reads the platform's merged LEF keeps that sentence, so that a reader of the report knows where those findings come from.
-- the row's figures: ``[boundary] layers``, ``[site]``, ``[grid]``, ``[rails.li1]`` and ``[rails.met1]``, ``[tracks]`` and ``[access]``;
+- ``library``, ``gds`` and ``lef``, and ``note``, the words that the library report prints with its inputs. The hs template's note explains the sky130hs platform's VNB and VPB squares, which give a lefgds error and a warning on every hs cell that has them. A copy that reads the platform's merged LEF keeps the sentences about the squares, so that a reader of the report knows where those findings come from. A copy that keeps its template's ``library`` shares that library's reports, and a run without ``--cells`` into the same ``--out`` folder deletes that library's cell reports that the tool wrote there and that the copy does not have.
+- the row's figures: ``[boundary] layers``, ``[site]``, ``[grid]``, ``[rails.li1]`` and ``[rails.met1]``, ``[tracks]`` and ``[access]``, which stay as they are for a library on the same row and platform as the template;
 - the library's own frame: ``[wells] band_um``, the ``[[implants.profile]]`` tables, ``[taps] cells`` and each ``reach_um`` of ``[abutment]``.
 
 .. list-table::
@@ -466,6 +468,8 @@ To audit another library, copy the template nearest to it (sky130_fd_sc_hs.toml 
      - the inputs, as patterns that start with $PDK_ROOT or $FLOW_HOME or are relative to the working folder (the project's root when make runs the audit); ``--gds`` and ``--lef`` replace them
    * - ``note``
      - words that the library report prints with its inputs (optional)
+   * - ``source`` of each table
+     - the kit rule or file that the table's figures come from, required and not empty (``mask_source`` of ``[grid]`` and ``reach_source`` of ``[abutment]`` name the sources of the mask layers and the reaches)
    * - ``[boundary] layers``
      - the boundary layers, first the one that counts
    * - ``[site]``
@@ -519,6 +523,8 @@ A key that is absent or unknown, a layer that is no layer/datatype pair, a layer
      - every check compares in whole database units, and one refusal with the key replaces a line for each cell and check
    * - a LEF macro with no SIZE
      - grid and access measure the cell against its SIZE
+   * - a LEF macro with no GDS cell of its name, or a cell named by ``--cells`` that is neither
+     - the cell cannot be audited; a GDS cell with no LEF macro is audited by no check and named on the library report's line ``not audited``
    * - a file of ``--gds`` or ``--lef`` that is missing
      - the message names the option, not the template whose files it replaces
    * - a ``--gds`` file that does not start with a GDS header, or a folder given as a GDS or LEF file

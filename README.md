@@ -21,18 +21,24 @@ The audit needs Python 3.11 or newer with venv and the klayout package, and noth
 
 ```
 make venv
-.venv/bin/subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 8
+.venv/bin/subcell-audit --template templates/sky130_fd_sc_hd.toml --survey --jobs 2
+```
+
+Our own template reads the GDS and LEF that `make gds lef` builds into build/, and Magic writes that LEF, so auditing our library needs Magic as well. Its paths are relative to the repository's root, so run it from there.
+
+```
+make gds lef
 .venv/bin/subcell-audit --template templates/subcell.toml --cells subcell__carrymux_1
 ```
 
-The paths of our own template are relative to the repository's root, so run those from there. Every finding is an error, a warning or a note, and the Audit kit note gives the severity of each kind with its reason (section Severities), how to read a report (section Reading a report) and the exit codes (section Auditing a library).
+Every finding is an error, a warning or a note, and the Audit kit note gives the severity of each kind with its reason (section Severities), how to read a report (section Reading a report) and the exit codes (section Auditing a library).
 
 To audit a library of your own, copy the template nearest to it (templates/sky130_fd_sc_hs.toml for a library on the hs row, templates/sky130_fd_sc_hd.toml for one on the hd row) and change these keys in the copy:
 
-- `library`, to a new name of letters, digits, `_`, `.` and `-` that does not start with a dot. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it). A copy that keeps its template's name writes over that library's reports. The tool never deletes or overwrites a file that it did not write (the Audit kit note, section Reading a report).
+- `library`, to a new name of letters, digits, `_`, `.` and `-` that does not start with a dot. It names the folder of cell reports (LIB/ in the `--out` folder) and the library report (LIB.txt beside it). A copy that keeps its template's name shares that library's reports, and a run without `--cells` into the same `--out` folder deletes that library's cell reports that the tool wrote there and that the copy does not have. The tool never deletes or overwrites a file that it did not write (the Audit kit note, section Reading a report).
 - `gds` and `lef`, to the library's files. They may be absolute, may start with `$PDK_ROOT` or `$FLOW_HOME`, or are taken relative to the working folder.
-- `note`, the words that the library report prints with its inputs. The hs template's note explains the sky130hs platform's VNB and VPB squares, which fail lefgds on every hs cell. A copy that reads the platform's merged LEF keeps that sentence, so that a reader of its report knows where those findings come from.
-- the row's figures: `[boundary] layers`, `[site]`, `[grid]` (`manufacturing_um` and `mask_layers`), `[rails.li1]` and `[rails.met1]` (`width_um`), `[tracks]` (the li1 x and met1 y pitches and offsets of the platform's make_tracks.tcl) and `[access]` (the mcon and met1 rules of the technology LEF's L1M1_PR via), each table's `source` naming the rule or file that its figures come from.
+- `note`, the words that the library report prints with its inputs. The hs template's note explains the sky130hs platform's VNB and VPB squares, which give a lefgds error and a warning on every hs cell that has them. A copy that reads the platform's merged LEF keeps the sentences about the squares, so that a reader of its report knows where those findings come from.
+- the row's figures: `[boundary] layers`, `[site]`, `[grid]` (`manufacturing_um` and `mask_layers`), `[rails.li1]` and `[rails.met1]` (`width_um`), `[tracks]` (the li1 x and met1 y pitches and offsets of the platform's make_tracks.tcl) and `[access]` (the mcon and met1 rules of the technology LEF's L1M1_PR via), each table's `source` naming the rule or file that its figures come from. They stay as they are for a library on the same row and platform as the template.
 - the library's frame: `[wells] band_um`, the `[[implants.profile]]` tables, `[taps] cells` and each `reach_um` of `[abutment]`, to the library's nwell band and implant profiles at the side edges, its tap cells and how far its shapes lie past a cell edge.
 
 The Audit kit note lists every key and what the tool refuses before it audits a cell (section Templates). Give `--out` a report folder of its own, because `make views` copies every library report in build/audit into reports/audit.
