@@ -4,13 +4,14 @@ from subcell_audit.audit import CHECKS, abut, audit_cell, missing_taps
 from subcell_audit.library import AuditError, Library
 from subcell_audit.template import TemplateError, load_template
 
+_TEMPLATE = pytest.StashKey()
 _RESULTS = pytest.StashKey()
 _PAIRED = pytest.StashKey()
 
 
 def pytest_addoption(parser):
     group = parser.getgroup("subcell-audit", "audit of a standard-cell library against its template")
-    group.addoption("--audit-template", help="template file (templates/LIB.toml); adds one test per cell and check")
+    group.addoption("--audit-template", help="template file (templates/LIB.toml), collected with one test per cell and check")
     group.addoption("--audit-gds", action="append", help="GDS file or pattern, in place of the template's")
     group.addoption("--audit-lef", action="append", help="LEF file or pattern, in place of the template's")
     group.addoption("--audit-fail-on", choices=("error", "warning"), default="error",
@@ -72,23 +73,63 @@ class LibraryItem(AuditItem):
         return self.path, None, f"audit {self.library.template.library} {self.check}"
 
 
-@pytest.hookimpl(tryfirst=True)
-def pytest_collection_modifyitems(session, config, items):
-    path = config.getoption("audit_template")
-    if not path:
+class TemplateFile(pytest.File):
+    """The template, as the collector of the audit's items."""
+
+    library = None
+
+    def collect(self):
+        template = self.library.template
+        for cell in self.library.cells:
+            for check in CHECKS:
+                yield AuditItem.from_parent(self, name=f"audit[{template.library}-{cell}-{check}]",
+                                            library=self.library, cell=cell, check=check)
+        yield LibraryItem.from_parent(self, name=f"audit[{template.library}-library-taps]", library=self.library,
+                                      cell=None, check="taps")
+
+
+def named_path(config, argument):
+    return (config.invocation_params.dir / str(argument).split("::", 1)[0]).resolve()
+
+
+def pytest_configure(config):
+    option = config.getoption("audit_template")
+    if not option:
         return
+    template = named_path(config, option)
+    if not template.is_file():
+        raise pytest.UsageError(f"subcell-audit: {option}: no such template")
+    config.stash[_TEMPLATE] = template
+
+    # Add the template to config.args, the paths that pytest collects, once pytest has taken them from the
+    # command line, testpaths or the working folder. A path added before that would replace testpaths. pytest
+    # drops a path that lies inside a folder already collected, so a template there is collected once.
+    if not any(named_path(config, argument) == template for argument in config.args):
+        config.args.append(str(template))
+
+
+def pytest_collect_file(file_path, parent):
+    template = parent.config.stash.get(_TEMPLATE, None)
+    if template is not None and file_path.resolve() == template:
+        return TemplateFile.from_parent(parent, path=file_path)
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_make_collect_report(collector):
+    if not isinstance(collector, TemplateFile):
+        return None
+
+    # Load the library here rather than in collect(), which pytest runs under its own error handling, so
+    # that a refused template stops the run as a usage error (exit 4) and not as a collection error.
+    config = collector.config
     try:
-        template = load_template(path)
+        template = load_template(config.getoption("audit_template"))
         library = Library(template, config.getoption("audit_gds"), config.getoption("audit_lef"),
                           ("--audit-gds", "--audit-lef"))
         library.check_template()
     except (TemplateError, AuditError) as error:
         raise pytest.UsageError(f"subcell-audit: {error}") from None
+    collector.library = library
     config.stash[_RESULTS] = {}
     config.stash[_PAIRED] = False
-    for cell in library.cells:
-        for check in CHECKS:
-            items.append(AuditItem.from_parent(session, name=f"audit[{template.library}-{cell}-{check}]",
-                                               library=library, cell=cell, check=check))
-    items.append(LibraryItem.from_parent(session, name=f"audit[{template.library}-library-taps]", library=library,
-                                         cell=None, check="taps"))
+    return None
