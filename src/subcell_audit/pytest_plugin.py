@@ -11,7 +11,8 @@ _PAIRED = pytest.StashKey()
 
 def pytest_addoption(parser):
     group = parser.getgroup("subcell-audit", "audit of a standard-cell library against its template")
-    group.addoption("--audit-template", help="template file (templates/LIB.toml), collected with one test per cell and check")
+    group.addoption("--audit-template",
+                    help="template file (templates/LIB.toml), collected with one test per cell and check")
     group.addoption("--audit-gds", action="append", help="GDS file or pattern, in place of the template's")
     group.addoption("--audit-lef", action="append", help="LEF file or pattern, in place of the template's")
     group.addoption("--audit-fail-on", choices=("error", "warning"), default="error",
