@@ -80,13 +80,18 @@ class TemplateFile(pytest.File):
     library = None
 
     def collect(self):
-        template = self.library.template
+        name = self.library.template.library
         for cell in self.library.cells:
             for check in CHECKS:
-                yield AuditItem.from_parent(self, name=f"audit[{template.library}-{cell}-{check}]",
-                                            library=self.library, cell=cell, check=check)
-        yield LibraryItem.from_parent(self, name=f"audit[{template.library}-library-taps]", library=self.library,
-                                      cell=None, check="taps")
+                yield self.item(AuditItem, f"audit[{name}-{cell}-{check}]", cell, check)
+        yield self.item(LibraryItem, f"audit[{name}-library-taps]", None, "taps")
+
+    def item(self, kind, name, cell, check):
+        # Give the node ID as text, which pytest 9.2 parses into the same parts as the IDs that --lf reads back
+        # from its cache. The ID that pytest builds from the name alone keeps "[...]" in the name, and --lf
+        # then skips a failed item (pytest issue 15045).
+        return kind.from_parent(self, name=name, nodeid=f"{self.nodeid}::{name}", library=self.library, cell=cell,
+                                check=check)
 
 
 def named_path(config, argument):
