@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from subcell_audit.audit import audit_cell
+from subcell_audit.audit import CHECKS, audit_cell
 from subcell_audit.checks import SEVERITIES, Finding, lefgds, rails
 from subcell_audit.cli import main
 from subcell_audit.library import Library
@@ -826,3 +826,130 @@ def test_pytest_plugin_grades_an_implant_profile_by_its_pairs(tmp_path):
     assert result.returncode == 1 and "1 failed, 8 passed" in result.stdout
     assert ("warning implants: implant profile at a side edge outside the allowed set, clean beside every cell "
             "audited") in result.stdout
+
+
+# PYTEST PLUGIN, COLLECTION
+# A new user's folder holds the template, the test cell's GDS and LEF and an ordinary test, and pytest runs
+# there with no configuration file. pytest takes its rootdir from the paths on the command line, option values
+# among them, so with every file inside the folder the rootdir is the folder and node IDs are relative to it.
+
+OFF_GRID = {"vertex": (401, 2000, 600, 2200)}
+
+
+def user_folder(tmp_path, move=None):
+    """The folder, and the options that name its GDS and LEF."""
+    folder = tmp_path / "mylib"
+    folder.mkdir()
+    untapped(folder)
+    (folder / "test_neighbour.py").write_text("def test_neighbour():\n    pass\n")
+    draw(folder / "t.gds", move)
+    (folder / "t.lef").write_text(lef_text())
+    return folder, ["--audit-gds", "t.gds", "--audit-lef", "t.lef"]
+
+
+def run_pytest(folder, *arguments):
+    command = [sys.executable, "-m", "pytest", *arguments]
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+
+
+def node_ids(result):
+    return [line for line in result.stdout.splitlines() if "::" in line]
+
+
+def test_pytest_plugin_counts_its_items_among_those_collected(tmp_path):
+    folder, inputs = user_folder(tmp_path)
+    result = run_pytest(folder, "-p", "no:cacheprovider", "--audit-template", "changed.toml", *inputs)
+    assert result.returncode == 0, result.stdout
+    assert "collected 10 items" in result.stdout and "10 passed" in result.stdout
+    listed = run_pytest(folder, "-p", "no:cacheprovider", "--collect-only", "-q", "--audit-template", "changed.toml",
+                        *inputs)
+    assert listed.returncode == 0 and "10 tests collected" in listed.stdout, listed.stdout
+    assert sorted(node_ids(listed)) == sorted(["test_neighbour.py::test_neighbour",
+                                               "changed.toml::audit[subcell-library-taps]",
+                                               *(f"changed.toml::audit[subcell-t-{check}]" for check in CHECKS)])
+
+
+def test_pytest_plugin_runs_one_item_by_its_node_id(tmp_path):
+    folder, inputs = user_folder(tmp_path, OFF_GRID)
+    options = ["-q", "-p", "no:cacheprovider", "--audit-template", "changed.toml", *inputs]
+    listed = run_pytest(folder, "--collect-only", *options)
+    found = {node.rsplit("-", 1)[-1].rstrip("]"): node for node in node_ids(listed) if "audit[" in node}
+    assert set(found) == {*CHECKS, "taps"}, listed.stdout
+
+    failed = run_pytest(folder, *options, found["grid"])
+    assert failed.returncode == 1 and "1 failed in" in failed.stdout, failed.stdout
+    assert "error grid: vertex off the manufacturing grid on a mask layer" in failed.stdout
+
+    # The implants item alone audits and pairs every cell before it grades its own.
+    for check in ("rails", "implants", "taps"):
+        passed = run_pytest(folder, *options, found[check])
+        assert passed.returncode == 0 and "1 passed in" in passed.stdout, passed.stdout
+
+
+def test_pytest_plugin_selects_items_by_keyword(tmp_path):
+    folder, inputs = user_folder(tmp_path, OFF_GRID)
+    result = run_pytest(folder, "-q", "-p", "no:cacheprovider", "--audit-template", "changed.toml", *inputs, "-k",
+                        "grid or lefgds")
+    assert result.returncode == 1 and "1 failed, 1 passed, 8 deselected" in result.stdout, result.stdout
+
+
+def test_pytest_plugin_reruns_only_the_failed_item(tmp_path):
+    folder, inputs = user_folder(tmp_path, OFF_GRID)
+    first = run_pytest(folder, "-q", "--audit-template", "changed.toml", *inputs)
+    assert first.returncode == 1 and "1 failed, 9 passed" in first.stdout, first.stdout
+    again = run_pytest(folder, "--lf", "--audit-template", "changed.toml", *inputs)
+    assert again.returncode == 1 and "run-last-failure: rerun previous 1 failure" in again.stdout, again.stdout
+    assert re.search(r"^=+ 1 failed in ", again.stdout, re.M)
+    assert "FAILED changed.toml::audit[subcell-t-grid]" in again.stdout
+
+
+def test_pytest_plugin_collects_a_template_inside_a_collected_folder_once(tmp_path):
+    folder, inputs = user_folder(tmp_path)
+    runs = [([], "changed.toml"), (["."], str(folder / "changed.toml")), ([str(folder)], "../mylib/changed.toml"),
+            ([".", "changed.toml"], "changed.toml")]
+    for arguments, template in runs:
+        result = run_pytest(folder, "-p", "no:cacheprovider", "--collect-only", "-q", *arguments, "--audit-template",
+                            template, *inputs)
+        assert result.returncode == 0 and "10 tests collected" in result.stdout, (arguments, template, result.stdout)
+
+
+def test_pytest_plugin_collects_a_template_outside_the_folders_collected(tmp_path):
+    """A project laid out as ours, with tests/ as its testpaths and the template in templates/."""
+    project = tmp_path / "project"
+    (project / "tests").mkdir(parents=True)
+    (project / "templates").mkdir()
+    (project / "pytest.ini").write_text("[pytest]\ntestpaths = tests\n")
+    (project / "tests" / "test_neighbour.py").write_text("def test_neighbour():\n    pass\n")
+    template = untapped(project / "templates")
+    gds = draw(tmp_path / "t.gds", OFF_GRID)
+    (tmp_path / "t.lef").write_text(lef_text())
+    inputs = ["--audit-gds", str(gds), "--audit-lef", str(tmp_path / "t.lef")]
+
+    for arguments, name in (([], "templates/changed.toml"), (["tests"], str(template))):
+        listed = run_pytest(project, "-q", "-p", "no:cacheprovider", "--collect-only", *arguments, "--audit-template",
+                            name, *inputs)
+        assert "10 tests collected" in listed.stdout, (arguments, name, listed.stdout)
+        assert "templates/changed.toml::audit[subcell-t-grid]" in node_ids(listed)
+
+    options = ["-q", "-p", "no:cacheprovider", "--audit-template", "templates/changed.toml", *inputs]
+    result = run_pytest(project, *options, "tests")
+    assert result.returncode == 1 and "1 failed, 9 passed" in result.stdout, result.stdout
+    alone = run_pytest(project, *options, "templates/changed.toml::audit[subcell-t-wells]")
+    assert alone.returncode == 0 and "1 passed in" in alone.stdout, alone.stdout
+
+
+def test_pytest_plugin_refuses_a_template_in_a_collected_folder_with_exit_4(tmp_path):
+    folder, inputs = user_folder(tmp_path)
+    template = folder / "changed.toml"
+    template.write_text(template.read_text().replace('library = "subcell"', 'library = "../keep"', 1))
+    for mode in ([], ["--collect-only"]):
+        result = run_pytest(folder, "-q", "-p", "no:cacheprovider", *mode, "--audit-template", "changed.toml", *inputs)
+        assert result.returncode == 4, result.stdout
+        assert "ERROR: subcell-audit: changed.toml: library = '../keep' must be a plain name" in result.stderr
+
+
+def test_pytest_plugin_refuses_a_missing_template_with_exit_4(tmp_path):
+    folder, inputs = user_folder(tmp_path)
+    result = run_pytest(folder, "-q", "-p", "no:cacheprovider", "--audit-template", "absent.toml", *inputs)
+    assert result.returncode == 4, result.stdout
+    assert "ERROR: subcell-audit: absent.toml: no such template" in result.stderr
