@@ -58,6 +58,8 @@ The plugin runs the same checks as pytest items from any folder, the user's own 
    cd ~/mylib
    /path/to/subcell/.venv/bin/python -m pytest --audit-template mylib.toml --audit-fail-on warning
 
+Each item's node ID is the template's path from pytest's rootdir and the item's name, such as ``mylib.toml::audit[mylib-sky130_fd_sc_hs__inv_1-grid]``, and passing it back with ``--audit-template`` runs that item alone. ``-k`` and ``--lf`` select items as they select any test. ``--audit-template`` adds the audit items to whatever else is named on the command line, so ``-k "audit["`` runs them alone. pytest takes the value of an option written with a space (``--audit-gds ../x.gds``) as a path when it chooses its rootdir, so ``--audit-gds=../x.gds`` keeps the node IDs relative to the working folder.
+
 An item fails on an error of its check, on a rule of its check not measured, and with ``--audit-fail-on warning`` on a warning. The library's item fails on a tap cell that the library lacks. pytest exits 1 where an item fails, and 4 where the template or an input is refused, before any item runs, with the tool's message after ``subcell-audit:``. The implants and abutment items of a cell wait until every cell has been audited, because both read the pairs of the library's edges. The plugin writes no report. ``make test`` runs it on our library with ``--audit-fail-on warning``.
 
 Reading a report

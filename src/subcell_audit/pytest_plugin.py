@@ -89,7 +89,8 @@ class TemplateFile(pytest.File):
     def item(self, kind, name, cell, check):
         # Give the node ID as text, which pytest 9.2 parses into the same parts as the IDs that --lf reads back
         # from its cache. The ID that pytest builds from the name alone keeps "[...]" in the name, and --lf
-        # then skips a failed item (pytest issue 15045).
+        # then skips a failed item (pytest's open issue "--last-failed can silently skip failing custom items
+        # with brackets in their names").
         return kind.from_parent(self, name=name, nodeid=f"{self.nodeid}::{name}", library=self.library, cell=cell,
                                 check=check)
 

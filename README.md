@@ -47,7 +47,7 @@ The Audit kit note lists every key and what the tool refuses before it audits a 
 .venv/bin/subcell-audit --template mylib.toml --gds /path/to/mylib.gds --lef /path/to/mylib.lef --out build/audit_mylib
 ```
 
-The same checks run in pytest from any folder, with `--audit-template`, `--audit-gds`, `--audit-lef` and `--audit-fail-on`. The plugin adds one item for each cell and check (`audit[LIB-CELL-CHECK]`) and one for the library's tap cells (`audit[LIB-library-taps]`) to the tests collected, so `-k LIB` runs them alone. pytest exits 1 where an item fails and 4 where the template or an input is refused, with the tool's message after `subcell-audit:`.
+The same checks run in pytest from any folder, with `--audit-template`, `--audit-gds`, `--audit-lef` and `--audit-fail-on`. The plugin adds one item for each cell and check (`audit[LIB-CELL-CHECK]`) and one for the library's tap cells (`audit[LIB-library-taps]`) to the tests collected, so `-k LIB` runs them alone, and an item's node ID (`mylib.toml::audit[mylib-CELL-CHECK]`, as `--collect-only` lists it) passed back runs that item. pytest exits 1 where an item fails and 4 where the template or an input is refused, with the tool's message after `subcell-audit:`.
 
 ```
 cd ~/mylib
