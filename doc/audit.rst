@@ -722,7 +722,7 @@ Router on kit cells
 
 block/kit_pin_access.py places 25 hd cells on the sky130hd platform and 3 hs cells on the sky130hs platform, each cell once in N and once in FS, with every signal pin on a net of its own, because the router's pin access skips a pin with no net. Each platform and flip is a database of its own, because ``getAccessPoints`` of the block returns the points of every orientation of a master together. The cells sit a whole number of sites from the die origin, where make_tracks.tcl starts the tracks, and the script checks that the li1 x and met1 y tracks fall from every row origin as the check counts them. OpenROAD then runs ``pin_access`` after the platform's make_tracks.tcl and fastroute.tcl, as global_route.tcl does, and ``openroad -python`` reads the points back. The Python binding gives getLowType and getHighType as an opaque pointer, so a point is on the tracks where its coordinates lie on a crossing. ``make kit-access`` runs the comparison and writes build/kit_pin_access/kit_pin_access.rst, and tests/test_kit_pin_access.py runs it in ``make test``, with one test per listed pin. A pin that disagrees stays in the list as a strict expected failure, with its disagreements in tests/cases/kit_pin_access.toml and a row in signoff/pending.
 
-The router reads the platform's merged LEF, so the check reads the same LEF and GDS here. On hd that is not the LEF of the hd survey. The sky130hd platform's merged LEF adds mcon obstructions on the rails of every cell and splits some pins into li1 and met1 ports, and the check's points differ between the two LEFs in 16 hd cells, among them a211oi_4 and clkinv_16 of the list. hs reads the platform's merged LEF in both.
+The router reads the platform's merged LEF, so the check reads the same LEF and GDS here. On hd that is not the LEF of the hd survey. The sky130hd platform's merged LEF adds mcon obstructions on the rails of every cell and splits some pins into li1 and met1 ports. The hd survey run again with commit 7f3069f and ``--lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef --cells`` (every hd cell of the survey, because the merged LEF also holds a macro of sky130_ef_sc_hd with no hd GDS cell) gives other access points than the survey's cell reports on some pin of 18 hd cells, compared pin by pin, among them a211oi_4 and clkinv_16 of the list. hs reads the platform's merged LEF in both.
 
 The list holds the hd cells a211o_2, a221oi_1, mux4_1, fa_2, a2111oi_2, a32oi_1, nor4_2, dfrbp_1, edfxbp_1, lpflow_lsbuf_lh_isowell_tap_1, a211oi_4, clkinv_16, buf_1, inv_1, nand2_1, a21oi_1, ebufn_2, dfxtp_1, lpflow_lsbuf_lh_isowell_4, xor3_1, mux2_1, maj3_1, or2_2, a222oi_1 and o2bb2a_1, and the hs cells mux2_2, buf_16 and xor3_1. The tables below come from ``make kit-access`` with commit fa81fee.
 
