@@ -3,7 +3,7 @@ import re
 import pytest
 
 from subcell_audit.spice import SpiceError, number, read_cell, read_subckts
-from support import CASES, ROOT, require_file
+from support import CASES, EXTRACTED, ROOT, require_file
 
 
 # GOOD SCHEMATICS
@@ -52,7 +52,7 @@ def test_number_refuses(text):
 @pytest.mark.parametrize("case, message", [
     ("spice_unparsed.spice", ":4: unparsed line: MN Y A VGND VNB nfet w=0.65 l=0.15"),
     ("spice_no_w.spice", ":4: device line needs nodes, a model, w and l"),
-    ("spice_no_ends.spice", ": subcircuit subcell__inv_1 has no .ends"),
+    ("spice_no_ends.spice", ": subcircuit subcell__inv_1 has no .ends, so the netlist is cut short"),
     ("spice_no_subckt.spice", ": no subcircuit"),
 ])
 def test_bad_schematic_raises(case, message):
@@ -68,7 +68,7 @@ def test_missing_schematic_raises():
     path = CASES / "spice_absent.spice"
     assert not path.exists()
 
-    with pytest.raises(SpiceError, match=re.escape(f"{path}: no such schematic")):
+    with pytest.raises(SpiceError, match=re.escape(f"{path}: no such netlist")):
         read_subckts(path)
 
 
@@ -87,3 +87,49 @@ def test_subcircuit_defined_twice_raises():
     # their sizes from whichever definition the reader keeps, so a second one must be refused.
     with pytest.raises(SpiceError, match="subcell__inv_1"):
         read_subckts(CASES / "spice_twice.spice")
+
+
+# EXTRACTED NETLISTS
+
+def test_parasitics_read_only_where_allowed():
+    path = CASES / "spice_parasitics.spice"
+
+    inverter = read_cell(path, "subcell__inv_1", parasitics=True)
+
+    assert [device.name for device in inverter.devices] == ["X0", "X1"]
+    assert inverter.lines[2:] == ["C0 A Y 1.5e-16", "C1 y_stub VGND 2e-17", "R0 Y y_stub 12.5"]
+    assert inverter.nets == ["y_stub"]
+    assert (inverter.inputs, inverter.outputs) == (["A"], ["Y"])
+    with pytest.raises(SpiceError, match=re.escape(f"{path}:5: unparsed line: C0 A Y 1.5e-16")):
+        read_cell(path, "subcell__inv_1")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("spice_garbled_c.spice", ":4: C element needs two nodes and a value"),
+    ("spice_garbled_value.spice", ":4: '1,5e-16' is not a number"),
+    ("spice_garbled_x.spice", ":3: device line needs nodes, a model, w and l"),
+])
+def test_garbled_extracted_netlist_raises(case, message):
+    path = CASES / case
+
+    with pytest.raises(SpiceError) as error:
+        read_subckts(path, parasitics=True)
+
+    assert str(error.value) == f"{path}{message}"
+
+
+def test_text_keeps_the_element_lines():
+    inverter = read_cell(CASES / "spice_parasitics.spice", "subcell__inv_1", parasitics=True)
+
+    text = inverter.text("inv_rest", extra_ports=["y_stub"], drop=("X0",))
+
+    assert text.splitlines() == [".subckt inv_rest A VGND VNB VPB VPWR Y y_stub",
+                                 "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                                 "C0 A Y 1.5e-16", "C1 y_stub VGND 2e-17", "R0 Y y_stub 12.5", ".ends"]
+
+
+def test_every_extracted_netlist_reads(cell_name):
+    subckt = read_cell(require_file(EXTRACTED / f"{cell_name}.spice"), cell_name, parasitics=True)
+
+    assert subckt.name == cell_name
+    assert subckt.ports == read_cell(ROOT / "cells" / cell_name / f"{cell_name}.spice").ports
