@@ -1,0 +1,3 @@
+# A specification with no corner
+kind = "cells"
+kit = "sky130"
