@@ -40,7 +40,7 @@ build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/
 	touch $@
 
 # 4. CHARACTERISATION, Liberty at every corner of the specification and Verilog with specify delays
-CHAR := $(wildcard char/*.py) char/library.toml
+CHAR := $(wildcard char/*.py sim/*.py) char/library.toml src/subcell_audit/spice.py
 char: build/char/.done
 build/char/.done: build/extracted/.done $(CHAR) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(CELLS:%=lef/%.lef) signoff/subcell.limits.toml \
     signoff/subcell.toml | venv

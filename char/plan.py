@@ -1,18 +1,15 @@
 import itertools
-import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from char.function import Function, FunctionError
+from sim import SimError
+from sim.corners import CONFIG, SPEC, corners as lock_corners
+from sim.netlist import read_subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = Path(__file__).resolve().parent / "library.toml"
-SPEC = ROOT / "signoff" / "subcell.limits.toml"
-CONFIG = ROOT / "signoff" / "subcell.toml"
-
-sys.path.insert(0, str(ROOT))
-from benches.hold import BenchError, Corner as BenchCorner, read_subckt  # noqa: E402
 
 
 class PlanError(Exception):
@@ -41,14 +38,9 @@ class Arc:
 
 
 @dataclass
-class Corner(BenchCorner):
-    lib: str = ""                    # the Liberty file that the specification names for the corner
-
-
-@dataclass
 class Cell:
     name: str
-    subckt: object                   # the netlist, as benches/hold.py reads it
+    subckt: object                   # the netlist, as sim.netlist reads it
     functions: dict = field(default_factory=dict)     # output -> Function
 
     @property
@@ -111,17 +103,10 @@ def read_toml(path):
 
 def corners(spec=SPEC, config=CONFIG):
     """The specification's corners, with the simulation options of the sign-off configuration."""
-    options = read_toml(config).get("spice", {}).get("options", "")
-    found = {}
-    for entry in read_toml(spec).get("corner", []):
-        libs = entry.get("lib", [])
-        if len(libs) != 1:
-            raise PlanError(f"{spec}: corner {entry.get('name')} must name one Liberty file")
-        found[entry["name"]] = Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
-                                      temp=float(entry["temp"]), options=options, lib=libs[0])
-    if not found:
-        raise PlanError(f"{spec}: no corner")
-    return found
+    try:
+        return lock_corners(spec, config)
+    except SimError as error:
+        raise PlanError(str(error)) from None
 
 
 def load_library(path=LIBRARY):
@@ -146,7 +131,7 @@ def make_cell(name, entry, netlist):
     logic = bool(entry.get("function"))
     try:
         subckt = read_subckt(netlist, name) if logic else read_subckt(netlist, name, ("VGND", "VPWR"), False)
-    except BenchError as error:
+    except SimError as error:
         raise PlanError(str(error)) from None
     cell = Cell(name, subckt)
     try:

@@ -2,8 +2,8 @@ import time
 from pathlib import Path
 
 from char.measure import MeasureError, crossing, integral, value_at
-from char.plan import BenchError
-from benches.hold import printed, read_raw, run_ngspice
+from sim import SimError
+from sim.ngspice import printed, read_raw, run_ngspice
 
 SLEW_SHARE = 0.6                 # a straight ramp's 20 % to 80 % share of its full swing
 START_NS = 0.2
@@ -159,7 +159,7 @@ class Run:
         started = time.monotonic()
         try:
             log = run_ngspice(self.deck(), self.folder, "char")
-        except BenchError as error:
+        except SimError as error:
             raise CharError(str(error)) from None
         seconds = time.monotonic() - started
         result = {"cell": self.cell.name, "corner": self.corner.name, "vdd": self.vdd,
@@ -182,7 +182,7 @@ class Run:
                 path = self.folder / f"point_{slew_index}_{load_index}.raw"
                 try:
                     waves = read_raw(path)
-                except BenchError as error:
+                except SimError as error:
                     raise CharError(str(error)) from None
                 windows, window, _ = self.timeline(slew, load)
                 point = self.point(waves, windows, window, slew, load)

@@ -11,7 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from char import liberty, measure, simulate, verilog  # noqa: E402
 from char.function import Function, FunctionError  # noqa: E402
-from char.plan import Corner, PlanError, load_library, make_cell  # noqa: E402
+from char.plan import PlanError, load_library, make_cell  # noqa: E402
+from sim.corners import Corner  # noqa: E402
+from sim.ngspice import printed, run_ngspice  # noqa: E402
 
 LIB = ROOT / "build" / "lib"
 TYPICAL = LIB / "subcell__tt_025C_1v80.lib"
@@ -241,7 +243,7 @@ def test_carrymux_delay_against_a_transient_of_its_own(tmp_path):
             f"xdut a b c 0 0 vdd vdd x {CARRYMUX}\ncload x 0 {load}p\n"
             ".control\ntran 0.1p 6n 0 0.5p\n"
             "meas tran tpd trig v(a) val=0.9 rise=1 targ v(x) val=0.9 fall=1\nprint tpd\n.endc\n.end\n")
-    measured = simulate.printed(simulate.run_ngspice(deck, tmp_path, "edge"))["tpd"][0] * 1e9
+    measured = printed(run_ngspice(deck, tmp_path, "edge"))["tpd"][0] * 1e9
     assert fall == pytest.approx(measured, rel=0.03)
     assert abs(rise - measured) > 0.03 * measured, "the rise table must not pass for the fall"
 
