@@ -6,12 +6,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from hold import CORNERS, BenchError, overwrite_margin  # noqa: E402
-import hold_carrymux  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from hold import measure, overwrite_margin  # noqa: E402
+import hold_carrymux  # noqa: E402
+from sim import SimError  # noqa: E402
+from sim.corners import corners as lock_corners  # noqa: E402
+
 LEAKAGE_LIMIT = 2.0          # the specification's carrymux_hold_leakage
 KEEPER_MARGIN_PCT = 10.0     # least overwrite margin of a keeper, % of vdd
 
@@ -113,10 +115,10 @@ def evaluate(design, corner, folder, netlist=None):
         text, _ = schematic(design)
         netlist = folder / "candidate.spice"
         netlist.write_text(text)
-    hold = hold_carrymux.bench(netlist, CORNERS[corner], folder)
+    hold = hold_carrymux.bench(netlist, lock_corners()[corner], folder)
     try:
-        results, values, failures = hold_carrymux.measure(hold)
-    except BenchError as error:
+        results, values, failures = measure(hold)
+    except SimError as error:
         return {"error": str(error)}
     record = {name: values[name] for name in ("leakage_max_pw", "peer_leakage_max_pw", "leakage_ratio",
                                                "node_swing_pct", "output_swing_pct", "delay_max_ns",
@@ -130,7 +132,7 @@ def evaluate(design, corner, folder, netlist=None):
         try:
             record["keeper_margin_pct"], record["threshold_v"] = overwrite_margin(
                 hold, hold.parts[0], results, KEPT[design["form"]])
-        except BenchError as error:
+        except SimError as error:
             record["keeper_error"] = str(error)
     return record
 
@@ -200,24 +202,25 @@ def cell(record, key, digits=3):
 
 
 def table_rst(table, extracted, chosen, run):
+    names = list(lock_corners())
     rows = []
     for row in table + extracted:
         corners = row["corners"]
-        if any("error" in corners[corner] for corner in CORNERS):
+        if any("error" in corners[corner] for corner in names):
             rows.append([row["label"], describe(row["design"]), str(row["devices"]), str(row["sites"]),
-                         "error: " + next(corners[c]["error"] for c in CORNERS if "error" in corners[c])[:60],
+                         "error: " + next(corners[c]["error"] for c in names if "error" in corners[c])[:60],
                          "", "", ""])
             continue
         tt = corners["tt"]
-        margins = [corners[c].get("keeper_margin_pct") for c in CORNERS]
+        margins = [corners[c].get("keeper_margin_pct") for c in names]
         rows.append([
             row["label"] + (" (chosen)" if chosen is not None and row.get("number") == chosen and
                             row["label"].isdigit() else ""),
             describe(row["design"]), str(row["devices"]), str(row["sites"]),
             f"{cell(tt, 'leakage_max_pw')} / {cell(tt, 'peer_leakage_max_pw')} ({cell(tt, 'leakage_ratio')})",
-            " / ".join(str(corners[c]["wrong"] + corners[c]["unsettled"]) for c in CORNERS),
+            " / ".join(str(corners[c]["wrong"] + corners[c]["unsettled"]) for c in names),
             " / ".join(f"{cell(corners[c], 'delay_max_ns')} ({cell(corners[c], 'peer_delay_max_ns')})"
-                       for c in CORNERS),
+                       for c in names),
             "" if margins[0] is None else " / ".join(f"{m:.1f}" for m in margins),
         ])
     header = ["Design", "Form and sizes (W/L um)", "Devices", "Sites", "Hold power at tt, pW: cell / mux2_1 (ratio)",
@@ -246,7 +249,7 @@ def main():
     candidates = designs()
     numbers = arguments.design or range(len(candidates))
     chosen = bool(arguments.extracted)
-    jobs = [(number, corner) for number in numbers for corner in CORNERS]
+    jobs = [(number, corner) for number in numbers for corner in lock_corners()]
 
     def run(job):
         number, corner = job

@@ -95,10 +95,12 @@ def load_layout_module(name):
 # RUNS OF THE HOLD BENCH
 
 def bench_copy(tmp, patch=None):
-    """The benches folder copied, with a deliberate test bug applied when a patch is given."""
+    """The benches and sim folders copied, with a deliberate test bug applied when a patch is given."""
     copy = tmp / "project"
-    shutil.copytree(BENCHES, copy / "benches", ignore=shutil.ignore_patterns("__pycache__"))
-    (copy / "build").symlink_to(ROOT / "build")
+    for folder in ("benches", "sim"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in ("build", "signoff", "src"):
+        (copy / folder).symlink_to(ROOT / folder)
     if patch:
         subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(require_file(patch))], check=True,
                        capture_output=True)

@@ -1,16 +1,20 @@
 import math
+import os
 import re
 import subprocess
 import sys
 
 import pytest
 
-from support import BENCHES, CASES
+from support import BENCHES, CASES, EXTRACTED, ROOT, require_file
 
-sys.path.insert(0, str(BENCHES))
+sys.path[:0] = [str(ROOT), str(BENCHES)]
 
 import hold  # noqa: E402
 import carrymux_sweep  # noqa: E402
+from sim.corners import corners  # noqa: E402
+from sim.netlist import read_subckt  # noqa: E402
+from sim.ngspice import printed, run_ngspice  # noqa: E402
 
 
 # DR-2 quotes 3.16 nA from B in this state. The bench reads 2.79 nA at tt (25 C) and 3.16 nA at 27 C,
@@ -65,8 +69,8 @@ def test_delay_and_settling_against_ngspice_measures(runs, tmp_path):
                 if line.split()[:1] == ["7->6"])
     delay = float(re.search(r"delay (\S+) ns", line).group(1))
     settle = float(re.search(r"settle (\S+) ns", line).group(1))
-    corner = hold.CORNERS["tt"]
-    cell = hold.read_subckt(CASES / "carrymux_bare_hvt.spice", "subcell__carrymux_1")
+    corner = corners()["tt"]
+    cell = read_subckt(CASES / "carrymux_bare_hvt.spice", "subcell__carrymux_1")
     edge = 40e-9
     deck = (f"* one edge of the bare GDI MUX\n{corner.header_lines()}{cell.text()}"
             f"vc c 0 pwl(0 1.8 {edge} 1.8 {edge + 100e-12} 0)\nvsup sup 0 1.8\n"
@@ -75,7 +79,7 @@ def test_delay_and_settling_against_ngspice_measures(runs, tmp_path):
             "meas tran tpd trig v(c) val=0.9 fall=1 targ v(x) val=0.9 fall=1\n"
             "meas tran tnode trig v(c) val=0.9 fall=1 targ v(xdut.m) val=0.18 fall=1\n"
             "print tpd tnode\n.endc\n.end\n")
-    values = hold.printed(hold.run_ngspice(deck, tmp_path, "edge"))
+    values = printed(run_ngspice(deck, tmp_path, "edge"))
     assert delay == pytest.approx(values["tpd"][0] * 1e9, rel=0.05)
     assert settle == pytest.approx(values["tnode"][0] * 1e9, rel=0.05, abs=0.02)
 
@@ -86,56 +90,46 @@ def test_restoring_threshold_against_a_tied_inverter(tmp_path):
     design = next(d for d in carrymux_sweep.designs() if d["form"] == "assist_down")
     netlist = tmp_path / "candidate.spice"
     netlist.write_text(carrymux_sweep.schematic(design)[0])
-    corner = hold.CORNERS["tt"]
+    corner = corners()["tt"]
     bench = carrymux_sweep.hold_carrymux.bench(netlist, corner, tmp_path / "margin")
     part = bench.parts[0]
-    rails = {"M": 1.8, "MB": 0.0, "AB": 1.8, "BB": 1.8, "CB": 1.8, "KP": 1.8, "KN": 0.0, "out": 1.8}
-    seeds = {net: rails.get(net, 0.0) for net in part.cell.nets} | {"out": 1.8}
-    entries = [hold.Entry(0, 1, None, seeds), hold.Entry(1, 0, 1, dict(seeds))]
+    rails = {"M": 1.8, "MB": 0.0, "AB": 1.8, "BB": 1.8, "CB": 1.8, "KP": 1.8, "KN": 0.0}
+    seeds = {net: rails.get(net, 0.0) for net in part.cell.nets}
+    entries = [hold.Entry(0, 1, None, seeds, {"X": 1.8}), hold.Entry(1, 0, 1, dict(seeds), {"X": 1.8})]
     margin, threshold = hold.overwrite_margin(bench, part, {"d": hold.Result(part, entries)}, ["MB", "AB"])
     deck = (f"* restoring inverter, input tied to output\n{corner.header_lines()}vsup sup 0 1.8\n"
             f"xp t t sup sup sky130_fd_pr__pfet_01v8_hvt w={design['ip']} l=0.15\n"
             f"xn t t 0 0 sky130_fd_pr__nfet_01v8 w={design['in']} l=0.15\n.control\nop\nprint v(t)\n.endc\n.end\n")
-    tied = hold.printed(hold.run_ngspice(deck, tmp_path, "tied"))["v(t)"][0]
+    tied = printed(run_ngspice(deck, tmp_path, "tied"))["v(t)"][0]
     assert threshold == pytest.approx(tied, abs=0.01)
     assert -100 < margin < 100
 
 
 # INPUTS THAT MUST FAIL
 
-@pytest.mark.parametrize("netlist", ["carrymux_cut_short.spice", "carrymux_garbled.spice", "no_such_netlist.spice"])
-def test_bad_netlist_fails(tmp_path, netlist):
+# The netlist and corner readers' own cases are in tests/test_sim.py.
+@pytest.mark.parametrize("netlist, corner, message", [
+    ("carrymux_cut_short.spice", "tt", "cut short"),
+    ("carrymux_garbled.spice", "tt", "device line needs nodes"),
+    ("no_such_netlist.spice", "tt", "no such netlist"),
+    ("carrymux_bare_hvt.spice", "ff", "unknown corner ff"),
+])
+def test_bad_input_fails(tmp_path, netlist, corner, message):
     command = [sys.executable, str(BENCHES / "hold_carrymux.py"), "--netlist", str(CASES / netlist),
-               "--corner", "tt", "--folder", str(tmp_path)]
+               "--corner", corner, "--folder", str(tmp_path)]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 2
-    assert "hold_carrymux:" in result.stderr
+    assert result.stderr.startswith("hold_carrymux: ") and message in result.stderr
     assert " = " not in result.stdout
 
 
-def test_cut_short_netlist_names_the_cause():
-    with pytest.raises(hold.BenchError, match="cut short"):
-        hold.read_subckt(CASES / "carrymux_cut_short.spice", "subcell__carrymux_1")
-
-
-def test_missing_cell_fails():
-    with pytest.raises(hold.BenchError, match="no .subckt"):
-        hold.read_subckt(CASES / "carrymux_bare_hvt.spice", "subcell__inv_1")
-
-
-def test_cut_short_raw_file_fails(tmp_path):
-    raw = tmp_path / "cut.raw"
-    raw.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n"
-                    b"\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 40)
-    with pytest.raises(hold.BenchError, match="cut short"):
-        hold.read_raw(raw)
-
-
-def test_missing_signoff_corner_fails(monkeypatch):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(hold.BenchError, match="is not set"):
-        hold.corner_from_environment()
+def test_missing_signoff_corner_fails(tmp_path):
+    command = [sys.executable, str(BENCHES / "hold_carrymux.py"), "--netlist", str(CASES / "carrymux_bare_hvt.spice"),
+               "--folder", str(tmp_path)]
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
+    assert result.returncode == 2
+    assert "$SIGNOFF_CORNER is not set" in result.stderr
 
 
 # STATES AND WORST CASES
@@ -147,7 +141,7 @@ def test_sequence_reaches_every_state_from_every_other():
 
 
 def entry(index, state, power):
-    found = hold.Entry(index, state, None, {"out": 0.0})
+    found = hold.Entry(index, state, None, {}, {"X": 0.0})
     found.power_w = power
     return found
 
@@ -213,7 +207,7 @@ def candidate(number, sites, ratio=1.5, delay=0.3, margin=None, wrong=0):
     record = {"leakage_ratio": ratio, "delay_max_ns": delay, "wrong": wrong, "unsettled": 0, "self_checks": []}
     if margin is not None:
         record["keeper_margin_pct"] = margin
-    return {"number": number, "sites": sites, "corners": {corner: dict(record) for corner in hold.CORNERS}}
+    return {"number": number, "sites": sites, "corners": {corner: dict(record) for corner in corners()}}
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -238,3 +232,119 @@ def test_site_estimate_of_the_first_drawn_design():
     assert design["form"] == "full" and design["kl"] == 4.0
     sites, _ = carrymux_sweep.estimated_sites(design)
     assert 24 <= sites <= 28
+
+
+# PARTS OF SEVERAL NODES AND CELLS
+
+TWO_NODES = CASES / "gdi_two_nodes.spice"
+
+
+def majority(levels):
+    return int(levels["A"] + levels["B"] + levels["C"] >= 2)
+
+
+def exclusive(levels):
+    return levels["A"] ^ levels["B"]
+
+
+def two_node_part(tag="d"):
+    cell = read_subckt(TWO_NODES, "gdi_two_nodes_1")
+    return hold.Part(tag, cell, {"A": "A", "B": "B", "C": "C"}, majority,
+                     nodes=[hold.Node("X", exclusive, select="A"), hold.Node("M", select="X")])
+
+
+def test_single_node_is_a_list_of_one():
+    cell = read_subckt(CASES / "carrymux_bare_hvt.spice", "subcell__carrymux_1")
+    short = hold.Part("d", cell, {"A": "A", "B": "B", "C": "C"}, carrymux_sweep.hold_carrymux.carry, node="m",
+                      select="A")
+    assert [(node.net, node.select) for node in short.nodes] == [("M", "A")]
+    assert short.nodes[0].function({"A": 1, "B": 0, "C": 1}) == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"nodes": ["Q"]}, "no single net Q"),
+    ({"node": "M", "nodes": ["X"]}, "node or nodes"),
+    ({"nodes": [hold.Node("M", select="Q")]}, "no single net Q"),
+    ({"nodes": ["M", "m"]}, "named twice"),
+    ({"select": "A"}, "a select with no node"),
+])
+def test_part_refuses(change, message):
+    cell = read_subckt(TWO_NODES, "gdi_two_nodes_1")
+    with pytest.raises(hold.BenchError, match=message):
+        hold.Part("d", cell, {"A": "A", "B": "B", "C": "C"}, majority, **change)
+
+
+def test_node_of_a_cell_with_several_outputs_needs_a_function():
+    cells = [read_subckt(TWO_NODES, "gdi_two_nodes_1")] * 2
+    pins = [{"A": "A", "B": "B", "C": "C"}] * 2
+    with pytest.raises(hold.BenchError, match="needs a function of its own"):
+        hold.Part("p", cells, pins, lambda levels: {"Y": 0, "Y1": 0}, nodes=["x0.M"])
+
+
+def synthetic_results(bench, low_highs):
+    """Every state once, each GDI node high at vdd less its own drop and low at 0, the output at its rails."""
+    results = {}
+    for part in bench.parts:
+        result = hold.Result(part)
+        for index, state in enumerate(range(8)):
+            levels = bench.levels(state)
+            entry = hold.Entry(index, state, None, {}, {})
+            entry.power_w = 1e-12 * (state + 1)
+            entry.settle_ns = 0.1
+            entry.output_v = {"Y": 1.8 * majority(levels)}
+            entry.node_v = {node.net: (1.8 - low_highs[node.net]) * node.function(levels) for node in part.nodes}
+            entry.cut = {"power_w": entry.power_w, "output_v": dict(entry.output_v), "node_v": dict(entry.node_v)}
+            result.entries.append(entry)
+        results[part.tag] = result
+    return results
+
+
+@pytest.mark.parametrize("drops", [{"X": 0.09, "M": 0.27}, {"X": 0.27, "M": 0.09}])
+def test_node_swing_takes_the_worse_node_in_both_orders(tmp_path, drops):
+    parts = [two_node_part("d"), hold.Part("p", read_subckt(TWO_NODES, "gdi_two_nodes_1"),
+                                           {"A": "A", "B": "B", "C": "C"}, majority)]
+    bench = hold.HoldBench(parts, corners()["tt"], tmp_path)
+    values = hold.figures(bench, synthetic_results(bench, drops), "d", "p")
+    assert values["node_swing_pct"] == pytest.approx(100 * (1.8 - 0.27) / 1.8)
+    assert values["output_swing_pct"] == pytest.approx(100.0)
+
+
+def test_second_simulation_ties_an_inner_select_to_the_rest(tmp_path):
+    """The pass nfet of M has its gate on the GDI node X: the rest of the cell drives that gate."""
+    part = two_node_part()
+    bench = hold.HoldBench([part], corners()["tt"], tmp_path)
+    state = 0b101
+    seeds = {"X": 1.8, "BB": 1.8, "M": 1.8, "MB": 0.0}
+    deck = bench.node_deck(part, part.nodes[1], hold.Entry(1, state, 0, seeds, {"Y": 1.8})).splitlines()
+    assert "XNMalone alone rest_X t2 t3 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in deck
+    assert "vt2 t2 0 1.8" in deck
+    assert ".subckt gdi_two_nodes_1_rest A B C VGND VNB VPB VPWR Y M X" in deck
+    assert "xrest a_rest b_rest c_rest 0 0 sup sup out inrest rest_X gdi_two_nodes_1_rest" in deck
+    assert not any(line.startswith("XNM ") for line in deck)
+
+
+def test_group_sums_the_power_of_its_cells(tmp_path):
+    """The inverter and mux2_1 as one part against each on its own, all in one deck: every arrival's power
+    and levels of the group are those of the two alone."""
+    inverter = read_subckt(require_file(EXTRACTED / "subcell__inv_1.spice"), "subcell__inv_1")
+    mux = read_subckt(require_file(EXTRACTED / "sky130_fd_sc_hd__mux2_1.spice"), "sky130_fd_sc_hd__mux2_1")
+    mux_pins = {"A": "S", "B": "A0", "C": "A1"}
+    parts = [hold.Part("g", [inverter, mux], [{"A": "A"}, mux_pins],
+                       lambda levels: {"Y": 1 - levels["A"], "X": carrymux_sweep.hold_carrymux.carry(levels)}),
+             hold.Part("i", inverter, {"A": "A"}, lambda levels: 1 - levels["A"]),
+             hold.Part("m", mux, mux_pins, carrymux_sweep.hold_carrymux.carry)]
+    assert parts[0].cell.ports == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y", "X"]
+    results = hold.HoldBench(parts, corners()["tt"], tmp_path).run()
+    for name in ("g", "i", "m"):
+        assert not results[name].wrong, results[name].wrong
+    assert any(net.startswith("x1.") for net in parts[0].cell.nets)
+    alone = {state: hold.state_powers(results["i"].entries)[state] + power
+             for state, power in hold.state_powers(results["m"].entries).items()}
+    assert hold.state_powers(results["g"].entries) == pytest.approx(alone, rel=1e-3)
+    for grouped, inverted, muxed in zip(*(results[name].entries for name in ("g", "i", "m"))):
+        assert grouped.output_v == pytest.approx({"Y": inverted.output_v["Y"], "X": muxed.output_v["X"]}, abs=1e-4)
+        delays = [delay for delay in (inverted.delay_ns, muxed.delay_ns) if delay is not None]
+        if delays:
+            assert grouped.delay_ns == pytest.approx(max(delays), rel=0.02)
+        else:
+            assert grouped.delay_ns is None
