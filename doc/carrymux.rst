@@ -136,7 +136,7 @@ The specification's carrymux_hold_leakage and carrymux_output_swing pass. The st
 Hold bench
 ----------
 
-The hold_carrymux bench (benches/hold_carrymux.py) is a ``signoff`` command bench on subcell__carrymux_1. signoff gives it the corner's header and the cell's extracted netlist, and the bench reads the extracted mux2_1 and subcell__inv_1 from build/extracted. It runs three ngspice decks a corner, one thread each, in the run folder that signoff gives it.
+The hold_carrymux bench (benches/hold_carrymux.py) is a ``signoff`` command bench on subcell__carrymux_1. signoff gives it the corner's header and the cell's extracted netlist, and the bench reads the extracted mux2_1 and subcell__inv_1 from build/extracted. It runs three ngspice decks a corner, one thread each, in the run folder that signoff gives it. The script only configures the engine of benches/hold.py with the cell, mux2_1 and its port map, the node M with its select A, and the function. Run by hand, ``--corner`` names a corner of signoff/subcell.limits.toml.
 
 1. A transient drives the cell and mux2_1 from separate sources through all 57 arrivals.
 2. A DC run holds one copy of each cell for every arrival, seeded with every net's value 0.5 ns before the next edge. Arrivals in a state that leave every net on the same side of vdd/2 share one copy, because ngspice takes about 0.4 s to expand each copy of a cell. Power is the sum over every source of the copy, inputs included. The run is then repeated with gmin cut tenfold, from 1e-15 to 1e-16.

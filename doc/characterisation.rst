@@ -34,6 +34,8 @@ How a cell is run
 
 Each cell and corner is one ngspice process in a run folder of its own (build/char/CORNER/CELL), with one thread (``set num_threads=1`` in the folder's .spiceinit). The process loads the combined sky130 models once and then loops over the grid inside the control block, changing the load capacitor and the input sources with ``alter`` between transients. ``--jobs`` runs that many processes at once, the cells with the most cases first, and a progress line is printed for each cell and corner as it ends.
 
+The netlists, the corners and the ngspice runs come from sim/, which the hold benches use as well. The corners are those of signoff/subcell.limits.toml with the ``[spice]`` options of signoff/subcell.toml, and a corner that lacks a key fails the run.
+
 A cell's cases come from its Liberty function in char/library.toml. For every input pin and every side state of the other inputs, one case pulses the pin up and down. A case in which an output follows the pin is a switching case, and one in which no output moves is a quiet case. One transient per grid point runs every case in turn, each in three windows of equal length: the side inputs move, the pin rises, the pin falls. A window lasts twice the input ramp, plus 1.5 ns, plus 100 ns per pF of load. Every output must lie within 1 % of its rail at the end of every window, or the run fails.
 
 The inputs are straight ramps whose 20 % to 80 % time is the table's slew, so the full ramp takes the slew divided by 0.6. This is the default driver of the re-simulation in ``signoff``. The time step is adaptive, with ``chgtol=1e-17``, ``trtol=1`` and a largest step of 20 ps or a hundredth of a window, whichever is less. With ngspice's defaults the step grew to 40 ps across a 25 ps output edge that followed a slow input ramp, and the slew of that edge read 45 ps against 25.9 ps in the re-simulation of ``signoff``.

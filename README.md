@@ -127,7 +127,8 @@ A new cell NAME touches these files:
 |---|---|
 | cells/ | schematics, layout generators and Verilog models |
 | src/subcell_audit/ | the audit kit and the `subcell` PCell library |
-| benches/ | the hold bench of the carry-mux and its sweep of restoring forms, in ngspice |
+| benches/ | the hold bench engine (hold.py), the carry-mux's configuration of it and its sweep of restoring forms |
+| sim/ | what the benches and the characteriser share: netlists read by src/subcell_audit/spice.py, the corners of the specification, the ngspice runner and the raw-file reader |
 | char/ | the characteriser, its cell table and grid, and the Liberty and Verilog writers |
 | block/ | the netlist generator, SDC, flow configuration and platform copy of the routed block, its report and the comparison of its pin access with the audit's |
 | lib/, verilog/ | committed Liberty and Verilog views, written by char/ |
