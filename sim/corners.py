@@ -74,7 +74,7 @@ def corners(spec=SPEC, config=CONFIG):
 def corner_named(name, spec=SPEC, config=CONFIG):
     found = corners(spec, config)
     if name not in found:
-        raise SimError(f"unknown corner {name}; {spec} has {', '.join(found)}")
+        raise SimError(f"unknown corner {name}, not one of {', '.join(found)} in {spec}")
     return found[name]
 
 
