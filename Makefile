@@ -1,4 +1,4 @@
-CELLS := subcell__inv_1 subcell__tap_1 subcell__fill_1 subcell__carrymux_1
+CELLS := subcell__inv_1 subcell__tap_1 subcell__fill_1 subcell__carrymux_1 subcell__fullcarry_1
 PEERS := sky130_fd_sc_hd__mux2_1
 
 VENV := .venv

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["subcell__inv_1", "subcell__carrymux_1", "subcell__tap_1", "subcell__fill_1"]
+CELLS = ["subcell__inv_1", "subcell__carrymux_1", "subcell__fullcarry_1", "subcell__tap_1", "subcell__fill_1"]
 TAP_DISTANCE_UM = 14    # as the hd and hs platforms place taps; LU.2 and LU.3 want diffusion within 15 um of a tap
 
 # Our values for the copy's config.mk. The platform's hs cells are never named.
