@@ -13,7 +13,7 @@ from subcell_audit.cli import main
 from subcell_audit.library import Library
 from subcell_audit.nets import Nets, drawn_layers
 from subcell_audit.template import TemplateError, load_template
-from support import CASES, ROOT, changed_template, require_file
+from support import CASES, ROOT, cell_names, changed_template, require_file
 
 TEMPLATES = ROOT / "templates"
 WIDTH = 960                         # two sites of our template, in database units
@@ -637,7 +637,7 @@ def test_our_library_is_clean(tmp_path):
         require_file(ROOT / "build" / "gds" / f"{cell}.gds")
     assert run_cli(tmp_path) == 0
     report = (tmp_path / "out" / "subcell.txt").read_text()
-    assert "4 cells audited" in report and "could not run on 0 cells" in report
+    assert f"{len(cell_names())} cells audited" in report and "could not run on 0 cells" in report
     assert (tmp_path / "out" / "subcell" / "subcell__carrymux_1.txt").is_file()
 
 
@@ -770,7 +770,8 @@ def test_command_line_prints_progress(tmp_path):
                str(tmp_path / "out")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "subcell-audit: subcell 4 of 4 cells" in result.stderr
+    count = len(cell_names())
+    assert f"subcell-audit: subcell {count} of {count} cells" in result.stderr
 
 
 def test_committed_reports_name_their_inputs():
