@@ -12,43 +12,55 @@ import generate  # noqa: E402
 import platform_copy  # noqa: E402
 import report  # noqa: E402
 
-CELLS = ["subcell__inv_1", "subcell__carrymux_1"]
+CELLS = ["subcell__inv_1", "subcell__carrymux_1", "subcell__fullcarry_1"]
 
 
 # NETLIST
 
-def test_netlist_computes_the_carries(tmp_path):
-    """Every input vector of subcell_demo through the Verilog models, against c[i+1] = p[i] ? c[i] : g[i]."""
+def simulate(tmp_path, bench):
+    """Output of the bench through subcell_demo and the committed Verilog models."""
     if not shutil.which("iverilog"):
         pytest.fail("Icarus Verilog (iverilog) is not on the PATH")
     (tmp_path / "subcell_demo.v").write_text(generate.netlist())
-    (tmp_path / "bench.v").write_text("""`timescale 1ns / 1ps
+    (tmp_path / "bench.v").write_text(bench)
+    models = [str(require_file(ROOT / "verilog" / f"{cell}.v")) for cell in CELLS]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "sim"), str(tmp_path / "bench.v"),
+                    str(tmp_path / "subcell_demo.v"), *models], check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout
+
+
+def test_netlist_computes_the_carries(tmp_path):
+    """Every input vector of each chain through the Verilog models, against c[i+1] = p[i] ? c[i] : g[i] and
+    f[i+1] = MAJ(a[i], b[i], f[i]), the other chain's inputs held at a vector of their own."""
+    output = simulate(tmp_path, """`timescale 1ns / 1ps
 module bench;
-  reg [3:0] p, g;
-  reg ci;
-  wire [3:0] co;
-  reg [4:0] c;
+  reg [3:0] p, g, a, b;
+  reg ci, fi;
+  wire [3:0] co, fo;
+  reg [4:0] c, f;
   integer vector, stage, wrong;
-  subcell_demo dut (.p(p), .g(g), .ci(ci), .co(co));
+  subcell_demo dut (.p(p), .g(g), .ci(ci), .co(co), .a(a), .b(b), .fi(fi), .fo(fo));
   initial begin
     wrong = 0;
     for (vector = 0; vector < 512; vector = vector + 1) begin
       {p, g, ci} = vector;
+      {a, b, fi} = 511 - vector;
       #10;
       c[0] = ci;
-      for (stage = 0; stage < 4; stage = stage + 1) c[stage + 1] = p[stage] ? c[stage] : g[stage];
+      f[0] = fi;
+      for (stage = 0; stage < 4; stage = stage + 1) begin
+        c[stage + 1] = p[stage] ? c[stage] : g[stage];
+        f[stage + 1] = (a[stage] & b[stage]) | (a[stage] & f[stage]) | (b[stage] & f[stage]);
+      end
       if (co !== c[4:1]) wrong = wrong + 1;
+      if (fo !== f[4:1]) wrong = wrong + 1;
     end
     $display("wrong %0d", wrong);
     $finish;
   end
 endmodule
 """)
-    models = [str(require_file(ROOT / "verilog" / f"{cell}.v")) for cell in CELLS]
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "sim"), str(tmp_path / "bench.v"),
-                    str(tmp_path / "subcell_demo.v"), *models], check=True, capture_output=True, text=True)
-    result = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True, check=True)
-    assert "wrong 0" in result.stdout, result.stdout
+    assert "wrong 0" in output, output
 
 
 def test_netlist_uses_every_logic_cell():
