@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from support import (CASES, EXTRACTED, FAULTS, bench_copy, cell_names, load_layout_module, magic_command_line,
+from support import (CASES, EXTRACTED, FAULTS, ROOT, bench_copy, cell_names, load_layout_module, magic_command_line,
                      require_environment, require_file, run_hold_bench)
 
 
@@ -51,11 +51,12 @@ def build_cell(tmp_path):
 @pytest.fixture(scope="session")
 def runs(tmp_path_factory):
     """Hold bench runs at tt, one a core: two test cases, each as written and with a test bug, and the
-    drawn cell's extracted netlist."""
+    drawn carry-mux's and full-carry's extracted netlists."""
     base = tmp_path_factory.mktemp("hold")
     plain = bench_copy(base / "plain")
     cases = {
         "drawn": (plain, require_file(EXTRACTED / "subcell__carrymux_1.spice")),
+        "fullcarry": (ROOT / "benches" / "hold_fullcarry.py", require_file(EXTRACTED / "subcell__fullcarry_1.spice")),
         "lvt": (plain, CASES / "carrymux_lvt_keeper.spice"),
         "lvt_80ns": (bench_copy(base / "late", FAULTS / "read_at_80ns.patch"), CASES / "carrymux_lvt_keeper.spice"),
         "hvt": (plain, CASES / "carrymux_bare_hvt.spice"),

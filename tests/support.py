@@ -108,7 +108,7 @@ def bench_copy(tmp, patch=None):
 
 
 def run_hold_bench(script, netlist, folder):
-    for needed in ("sky130_fd_sc_hd__mux2_1", "subcell__inv_1"):
+    for needed in ("sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__maj3_1", "subcell__inv_1"):
         require_file(EXTRACTED / f"{needed}.spice")
     command = [sys.executable, str(script), "--netlist", str(netlist), "--corner", "tt", "--folder", str(folder)]
     result = subprocess.run(command, capture_output=True, text=True)

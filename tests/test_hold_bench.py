@@ -108,19 +108,28 @@ def test_restoring_threshold_against_a_tied_inverter(tmp_path):
 # INPUTS THAT MUST FAIL
 
 # The netlist and corner readers' own cases are in tests/test_sim.py.
+@pytest.mark.parametrize("bench", ["hold_carrymux", "hold_fullcarry"])
 @pytest.mark.parametrize("netlist, corner, message", [
     ("carrymux_cut_short.spice", "tt", "cut short"),
     ("carrymux_garbled.spice", "tt", "device line needs nodes"),
     ("no_such_netlist.spice", "tt", "no such netlist"),
     ("carrymux_bare_hvt.spice", "ff", "unknown corner ff"),
 ])
-def test_bad_input_fails(tmp_path, netlist, corner, message):
-    command = [sys.executable, str(BENCHES / "hold_carrymux.py"), "--netlist", str(CASES / netlist),
+def test_bad_input_fails(tmp_path, bench, netlist, corner, message):
+    command = [sys.executable, str(BENCHES / f"{bench}.py"), "--netlist", str(CASES / netlist),
                "--corner", corner, "--folder", str(tmp_path)]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 2
-    assert result.stderr.startswith("hold_carrymux: ") and message in result.stderr
+    assert result.stderr.startswith(f"{bench}: ") and message in result.stderr
     assert " = " not in result.stdout
+
+
+def test_fullcarry_bench_reads_no_carry_mux(tmp_path):
+    """The carry-mux's netlist holds no subcell__fullcarry_1, so the full-carry bench stops on it."""
+    command = [sys.executable, str(BENCHES / "hold_fullcarry.py"), "--netlist", str(CASES / "carrymux_bare_hvt.spice"),
+               "--corner", "tt", "--folder", str(tmp_path)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 2 and "subcell__fullcarry_1" in result.stderr
 
 
 def test_missing_signoff_corner_fails(tmp_path):
