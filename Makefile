@@ -1,5 +1,5 @@
 CELLS := subcell__inv_1 subcell__tap_1 subcell__fill_1 subcell__carrymux_1
-PEERS := sky130_fd_sc_hd__mux2_1
+PEERS := sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__maj3_1
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -8,7 +8,7 @@ PCELLS := $(wildcard src/subcell_audit/*.py src/subcell_audit/pcells/*.py)
 
 lef_class = $(if $(filter subcell__tap_%,$1),CORE WELLTAP,$(if $(filter subcell__fill_%,$1),CORE SPACER,CORE))
 
-.PHONY: all venv gds lef extract char block kit-access audit compare views signoff test sweep clean
+.PHONY: all venv gds lef extract char block kit-access audit compare views signoff test sweep sweep-fullcarry clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -74,8 +74,8 @@ audit: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) | venv
 
 # sky130_fd_sc_hd__mux2_1 by the same characteriser, set beside the carry-mux in doc/characterisation_compare.rst
 compare: build/char/.done
-	$(PYTHON) -m char --cells $(PEERS) --lib '' --verilog '' --jobs $(shell nproc)
-	$(PYTHON) -m char.compare subcell__carrymux_1 $(PEERS) > doc/characterisation_compare.rst
+	$(PYTHON) -m char --cells sky130_fd_sc_hd__mux2_1 --lib '' --verilog '' --jobs $(shell nproc)
+	$(PYTHON) -m char.compare subcell__carrymux_1 sky130_fd_sc_hd__mux2_1 > doc/characterisation_compare.rst
 
 # Committed copies of the views, refreshed after a change of layout or characteriser
 views: lef char audit
@@ -99,6 +99,11 @@ test: venv lef extract char block
 # five jobs on 8 cores)
 sweep: extract
 	python3 benches/carrymux_sweep.py --jobs $(shell nproc)
+
+# Forms of the full-adder carry at tt, ss and ss_cold beside the extracted maj3_1; not part of CI (69 runs,
+# about 35 minutes with three jobs)
+sweep-fullcarry: extract
+	python3 benches/fullcarry_sweep.py --jobs $(shell nproc)
 
 clean:
 	rm -rf build
