@@ -101,7 +101,7 @@ sweep: extract
 	python3 benches/carrymux_sweep.py --jobs $(shell nproc)
 
 # Forms of the full-adder carry at tt, ss and ss_cold beside the extracted maj3_1; not part of CI (69 runs,
-# about 35 minutes with three jobs)
+# 30 minutes with three jobs on three cores)
 sweep-fullcarry: extract
 	python3 benches/fullcarry_sweep.py --jobs $(shell nproc)
 

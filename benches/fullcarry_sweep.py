@@ -399,7 +399,7 @@ def report(hold, results, values, nodes, failures):
     lines += [f"{name} = {value:.6g}" for name, value in values.items()]
     for node, found in nodes.items():
         lines.append(f"{node}: swing {found['swing_pct']:.4g} %, unsettled {len(found['unsettled'])}, worst "
-                     f"{found['worst']} at {found['worst_v']:.4f} V, second simulation {found['second_v']:.4f} V")
+                     f"{found['worst']} at {found['worst_v']:.4g} V, second simulation {found['second_v']:.4g} V")
     lines += [f"failed: {failure}" for failure in failures] or ["no self-check failed"]
     return "\n".join(lines) + "\n"
 
@@ -539,7 +539,8 @@ def table_rst(table, chosen, run):
             continue
         tt = corners[0]
         rows.append(head + [
-            f"{number(tt['leakage_max_pw'])} / {number(tt['peer_leakage_max_pw'])} ({number(tt['leakage_ratio'])})",
+            f"{number(tt['leakage_max_pw'], 4)} / {number(tt['peer_leakage_max_pw'], 4)} "
+            f"({number(tt['leakage_ratio'], 4)})",
             " / ".join(str(record["wrong"]) for record in corners),
             " / ".join(f"{record['nodes']['X']['swing_pct']:.1f}" for record in corners),
             " / ".join(f"{record['nodes']['M']['swing_pct']:.1f}" for record in corners),
@@ -547,10 +548,10 @@ def table_rst(table, chosen, run):
             " / ".join(f"{number(record['delay_max_ns'])} ({number(record['peer_delay_max_ns'])})"
                        for record in corners),
         ])
-    header = ["Design", "Form", "Pass devices, W/L um", "Devices", "Sites",
+    header = ["Design", "Form", "Pass devices, W/L um", "Devices", "Sites, estimated",
               "Hold power at tt, pW: cell / maj3_1 (ratio)",
               "Arrivals of 57 with a wrong level or an unsettled node, tt / ss / ss_cold",
-              "X swing, % of vdd", "M swing, % of vdd", "Output swing, % of vdd",
+              "X swing, % of vdd, tt / ss / ss_cold", "M swing, % of vdd", "Output swing, % of vdd",
               "Slowest output edge, ns (maj3_1)"]
     lines = [f".. Written by benches/fullcarry_sweep.py; do not edit. {run}", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 6 8 18 5 5 12 10 9 9 9 14", ""]
@@ -576,6 +577,7 @@ def main():
     parser.add_argument("--design", type=int, action="append", help="only these candidates, by number")
     parser.add_argument("--table", default=str(ROOT / "doc" / "fullcarry_sweep.rst"))
     parser.add_argument("--run", help="names the run in the table (default: the target, commit and date)")
+    parser.add_argument("--table-only", action="store_true", help="rewrite the table from the record of earlier runs")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     candidates = designs()
@@ -583,7 +585,7 @@ def main():
     if any(not 0 <= number < len(candidates) for number in numbers):
         parser.error(f"designs are numbered 0 to {len(candidates) - 1}")
     run = arguments.run or run_name()
-    jobs = [(number, corner) for number in numbers for corner in CORNERS]
+    jobs = [] if arguments.table_only else [(number, corner) for number in numbers for corner in CORNERS]
 
     def one(job):
         number, corner = job
@@ -600,7 +602,7 @@ def main():
     path = out / "sweep.json"
     rows = {row["number"]: row for row in json.loads(path.read_text())} if path.is_file() else {}
     rows = {key: row for key, row in rows.items() if key < len(candidates) and row.get("design") == candidates[key]}
-    for number in numbers:
+    for number in sorted(records):
         sites, width = estimated_sites(candidates[number])
         rows[number] = {"number": number, "design": candidates[number], "devices": schematic(candidates[number])[1],
                         "sites": sites, "width_um": width, "corners": records[number], "run": run}
