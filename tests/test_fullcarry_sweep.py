@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 import sys
 
 import pytest
@@ -134,6 +135,28 @@ def test_every_form_parses_with_the_cell_ports(number, tmp_path):
         passing = [line for line in cell.devices() if hold.element_nodes(line)[1] == gate
                    and node in hold.element_nodes(line)[::2]]
         assert sorted(line.split()[5].split("__")[1][0] for line in passing) == ["n", "p"]
+
+
+def devices(cell):
+    found = set()
+    for line in cell.devices():
+        tokens = line.split()
+        sizes = dict(token.split("=") for token in tokens[6:])
+        found.add((*tokens[:6], float(sizes["w"]), float(sizes["l"])))
+    return found
+
+
+def test_committed_schematic_is_the_chosen_candidate(tmp_path):
+    root = BENCHES.parent
+    cell = hold.read_subckt(root / "cells" / "subcell__fullcarry_1" / "subcell__fullcarry_1.spice",
+                            fullcarry_sweep.CELL)
+    assert cell.ports == fullcarry_sweep.PORTS
+    table = (root / "doc" / "fullcarry_sweep.rst").read_text()
+    chosen = [int(found) for found in re.findall(r"^   \* - (\d+) \(chosen\)$", table, re.M)]
+    assert len(chosen) == 1
+    path = tmp_path / "chosen.spice"
+    path.write_text(fullcarry_sweep.schematic(fullcarry_sweep.designs()[chosen[0]])[0])
+    assert devices(cell) == devices(hold.read_subckt(path, fullcarry_sweep.CELL))
 
 
 def test_cell_with_other_ports_fails(tmp_path):
