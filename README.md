@@ -87,7 +87,7 @@ make test     # builds the GDS, LEF, extracted netlists, Liberty and routed bloc
 | `make test` | pytest, with one audit test per cell and check of our library, and the router's pin access in the routed block and on 28 placed kit cells against the audit's | 308 |
 | `make signoff` | `signoff run signoff/subcell.toml`, after every target above | 124 |
 
-The times are the stage times of `.ci/run` on a clean clone of commit cf5213e held to two cores with `taskset -c 0,1`, on a machine with other load (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Four more targets are not part of CI as targets. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), one job a core; its last run took about 25 minutes with five jobs on 8 cores. `make kit-access` runs the router's pin access on the kit cells alone and writes its table to build/kit_pin_access/ (the tests of `make test` run the same script). `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
+The times are the stage times of `.ci/run` on a clean clone of commit cf5213e held to two cores with `taskset -c 0,1`, on a machine with other load (doc/budget.rst). Each target builds what it needs first, so a target run alone on a clean tree takes longer. Five more targets are not part of CI as targets. `make compare` characterises sky130_fd_sc_hd__mux2_1 the same way and rewrites doc/characterisation_compare.rst, the table that doc/characterisation.rst includes (194 s on two cores, run in the same clone after `.ci/run`). `make sweep` reruns the carry-mux's sweep of restoring forms (doc/carrymux.rst), one job a core; its last run took about 25 minutes with five jobs on 8 cores. `make sweep-fullcarry` runs the full-adder carry's sweep of forms beside the extracted maj3_1 (doc/fullcarry.rst); its run took 29.5 minutes with three jobs on three cores. `make kit-access` runs the router's pin access on the kit cells alone and writes its table to build/kit_pin_access/ (the tests of `make test` run the same script). `make views` copies freshly built LEF, Liberty, Verilog and audit reports over the committed ones after a change of layout, characteriser or audit. `.ci/run` is what CI runs: it installs missing packages, runs the targets above, prints signoff/pending and the wall time of each stage, and fails when `signoff run` fails.
 
 ### Results
 
