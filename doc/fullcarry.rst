@@ -96,7 +96,7 @@ The rule is the carry-mux's. A design must be right at every corner, hold every 
 
 .. include:: fullcarry_sweep.rst
 
-Hold power is the worst state's power from every source. Slowest edges run from the input edge's midpoint to COUT at vdd/2, with maj3_1's from the same deck in parentheses. Every row is a schematic candidate. The run took 29.5 minutes of wall time on three cores, three jobs of one ngspice thread each.
+Hold power is the worst state's power from every source. Slowest edges run from the input edge's midpoint to COUT at vdd/2, with maj3_1's from the same deck in parentheses. Every row is a schematic candidate. The run took 29.5 minutes of wall time on three cores, three jobs of one ngspice thread each. The table was then rewritten from that run's record (``--table-only``) when its headings and digits were changed.
 
 Every form with assists at both nodes is right in all 57 arrivals at every corner, with X and M within microvolts of their rails. What sets them apart is the off pass pfet. A standard pfet (design 4) reads 4.60 times maj3_1 at tt and an lvt pfet of L 0.35 reads 905 times, leaking from one input into another, as in the carry-mux's DR-2. An lvt pfet of L 1.0 (design 6) still reads 2.30, and it is the slowest of these designs. The restored gate XR (designs 9 and 10) adds two sites and reads 2.02 and 1.91. The other hvt designs read 1.58 to 1.81 at tt. The lvt pass nfets (designs 7, 8 and 13) stay within the limit at tt, and design 13 reads 2.03 at ss, where the specification sets no limit.
 
