@@ -107,4 +107,4 @@ Eight designs of 16 estimated sites meet the rule's first part. Their slowest ed
 The reference's all-low-threshold form
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Design 21 is the reference's circuit with every device lvt and no assist. Its outputs are right at tt and ss, and 6 arrivals give a wrong output at ss_cold. X and M miss their rails in 19 and 16 arrivals at tt, the weak 1 of an lvt nfet standing at 1.57 V, 0.23 V below the rail. A pfet whose gate sits there still conducts. At A=0 B=1 CIN=1 the restoring inverter on M draws 228 nA from the supply, and at A=1 B=0 CIN=0 the carry MUX's pfet, its gate on X, passes 225 nA from input A into input CIN (an operating point of the schematic at tt). The hold power is 411 nW, 33,200 times maj3_1's 12.37 pW. The reference simulates its adders at 0.2 V, where every device is below threshold. At 1.8 V the same threshold drop leaves a low-threshold pfet partly on, so the form does not carry over. Design 20, lvt pass devices in an otherwise hvt and standard cell as the reference's text describes, leaks the same 405 nW. Design 22, the all-lvt form at W 0.84, reads 35,700 times maj3_1.
+Design 21 is the reference's circuit with every device lvt and no assist. Its outputs are right at tt and ss. At ss_cold COUT has not reached its level 39.5 ns after the edge in 6 arrivals, although its DC levels are right. X and M miss their rails in 19 and 16 arrivals at tt, the weak 1 of an lvt nfet standing at 1.57 V, 0.23 V below the rail. A pfet whose gate sits there still conducts. At A=0 B=1 CIN=1 the restoring inverter on M draws 228 nA from the supply, and at A=1 B=0 CIN=0 the carry MUX's pfet, its gate on X, passes 225 nA from input A into input CIN (an operating point of the schematic at tt). The hold power is 411 nW, 33,200 times maj3_1's 12.37 pW. The reference simulates its adders at 0.2 V, where every device is below threshold. At 1.8 V the same threshold drop leaves a low-threshold pfet partly on, so the form does not carry over. Design 20, lvt pass devices in an otherwise hvt and standard cell as the reference's text describes, leaks the same 405 nW. Design 22, the all-lvt form at W 0.84, reads 35,700 times maj3_1.
