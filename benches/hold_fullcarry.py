@@ -23,8 +23,8 @@ def xor(levels):
 
 
 def bench(netlist, corner, folder, cell=CELL, peer_netlist=PEER_NETLIST, driver_netlist=DRIVER_NETLIST):
-    # X is the GDI XOR of A and B, and M the GDI MUX that X steers between A and CIN.
-    nodes = [Node("X", xor, select="A"), Node("M", carry, select="X")]
+    # X is the GDI XOR of A and B, and M the GDI MUX that XB, the restored inverse of X, steers between CIN and A.
+    nodes = [Node("X", xor, select="A"), Node("M", carry, select="XB")]
     parts = [Part("d", read_subckt(netlist, cell), {"A": "A", "B": "B", "C": "CIN"}, carry, nodes=nodes),
              Part("p", read_subckt(peer_netlist, PEER), {"A": "A", "B": "B", "C": "C"}, carry)]
     drivers = read_subckt(driver_netlist, "subcell__inv_1") if driver_netlist else None
