@@ -1,7 +1,7 @@
 Full-adder carry
 ================
 
-subcell__fullcarry_1 gives COUT = MAJ(A, B, CIN). Its core is the carry of the 10-transistor GDI full adder in "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI" (section 3.1, Full Adder Designs, figure 2(b)). A GDI XOR of A and B drives node X, and the level of X selects A or CIN through a second GDI MUX on node M. The project's text copy of the reference holds no figures, so the mapping of nets to the GDI inputs below is the one that issue 19 gives, and it has not been read from figure 2(b).
+subcell__fullcarry_1 gives COUT = MAJ(A, B, CIN). Its core is the carry of the 10-transistor GDI full adder in "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI" (section 3.1, Full Adder Designs, figure 2(b)). A GDI XOR of A and B drives node X, and the level of X selects A or CIN through a second GDI MUX on node M. The project's text copy of the reference holds no figures, so the mapping of nets to the GDI inputs below follows the reference's text and the plan's row for the cell (a GDI XOR of A and B selecting A or CIN), and it has not been read from figure 2(b).
 
 Only the circuit is chosen so far. The cell is not drawn, extracted or characterised, and it has no hold bench of its own in ``signoff run``.
 
@@ -100,11 +100,11 @@ Hold power is the worst state's power from every source. Slowest edges run from 
 
 Every form with assists at both nodes is right in all 57 arrivals at every corner, with X and M within microvolts of their rails. What sets them apart is the off pass pfet. A standard pfet (design 4) reads 4.60 times maj3_1 at tt and an lvt pfet of L 0.35 reads 905 times, leaking from one input into another, as in the carry-mux's DR-2. An lvt pfet of L 1.0 (design 6) still reads 2.30, and it is the slowest of these designs. The restored gate XR (designs 9 and 10) adds two sites and reads 2.02 and 1.91. The other hvt designs read 1.58 to 1.81 at tt. The lvt pass nfets (designs 7, 8 and 13) stay within the limit at tt, and design 13 reads 2.03 at ss, where the specification sets no limit.
 
-With assists at one node only, the other node misses its rail in 20 to 23 arrivals at every corner. An unassisted M (design 14) gives 12 wrong outputs at ss_cold. An unassisted X (design 16) stands at 0.29 V at tt, where it starts to open the nfets that it drives. At A=0 B=0 CIN=1 the restoring inverter on X and the carry MUX's nfet from CIN each draw about 80 pA (an operating point of the schematic at tt), and the cell reads 24 times maj3_1. Both nodes need both assists. No form has a keeper, so the keeper overwrite margin of the carry-mux sweep has nothing to judge. Every assist of the chosen design acts in two of the eight states.
+With assists at one node only, the other node misses its rail in 20 to 23 arrivals at every corner. An unassisted M (design 14) gives 12 wrong outputs at ss_cold. An unassisted X (design 16) stands at 0.29 V at tt, where it starts to open the nfets that it drives. The cell reads 24 times maj3_1. Both nodes need both assists. No form has a keeper, so the keeper overwrite margin of the carry-mux sweep has nothing to judge. Every assist of the chosen design acts in two of the eight states.
 
 Eight designs of 16 estimated sites meet the rule's first part. Their slowest edges over the three corners, all at ss_cold, are 0.487 ns for design 13, 0.492 ns for design 11, 0.505 ns for design 12, 0.507 ns for design 7 and 0.517 to 0.526 ns for designs 0 to 3, against 0.80 ns for maj3_1. Design 13 is chosen. It is design 11 with lvt pass nfets, and it is 1 % faster. Its estimate leaves 0.13 um of the 16 sites, where design 11 leaves 0.40 um. Should the drawn cell need 17 sites, design 11 has the same chains without lvtn and is next by the rule. The nfet row starts at y 0.37, so a pass nfet of W 0.42 ends 1.05 um below the lowest pfet diffusion, beyond the 0.74 um of lvtn.9.
 
 The reference's all-low-threshold form
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Design 21 is the reference's circuit with every device lvt and no assist. Its outputs are right at tt and ss. At ss_cold COUT has not reached its level 39.5 ns after the edge in 6 arrivals, although its DC levels are right. X and M miss their rails in 19 and 16 arrivals at tt, the weak 1 of an lvt nfet standing at 1.57 V, 0.23 V below the rail. A pfet whose gate sits there still conducts. At A=0 B=1 CIN=1 the restoring inverter on M draws 228 nA from the supply, and at A=1 B=0 CIN=0 the carry MUX's pfet, its gate on X, passes 225 nA from input A into input CIN (an operating point of the schematic at tt). The hold power is 411 nW, 33,200 times maj3_1's 12.37 pW. The reference simulates its adders at 0.2 V, where every device is below threshold. At 1.8 V the same threshold drop leaves a low-threshold pfet partly on, so the form does not carry over. Design 20, lvt pass devices in an otherwise hvt and standard cell as the reference's text describes, leaks the same 405 nW. Design 22, the all-lvt form at W 0.84, reads 35,700 times maj3_1.
+Design 21 is the reference's circuit with every device lvt and no assist. Its outputs are right at tt and ss. At ss_cold COUT has not reached its level 39.5 ns after the edge in 6 arrivals, although its DC levels are right. X and M miss their rails in 19 and 16 arrivals at tt, the weak 1 of an lvt nfet standing at 1.57 V, 0.23 V below the rail. A pfet whose gate sits there still conducts, in the restoring inverters and in the carry MUX. The hold power is 411 nW, 33,200 times maj3_1's 12.37 pW. The reference simulates its adders at 0.2 V, where every device is below threshold. At 1.8 V the same threshold drop leaves a low-threshold pfet partly on, so the form does not carry over. Design 20, lvt pass devices in an otherwise hvt and standard cell as the reference's text describes, leaks the same 405 nW. Design 22, the all-lvt form at W 0.84, reads 35,700 times maj3_1.

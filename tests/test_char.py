@@ -18,6 +18,7 @@ from sim.ngspice import printed, run_ngspice  # noqa: E402
 LIB = ROOT / "build" / "lib"
 TYPICAL = LIB / "subcell__tt_025C_1v80.lib"
 CARRYMUX = "subcell__carrymux_1"
+FULLCARRY = "subcell__fullcarry_1"
 
 
 def carrymux(netlist=EXTRACTED / f"{CARRYMUX}.spice"):
@@ -246,6 +247,40 @@ def test_carrymux_delay_against_a_transient_of_its_own(tmp_path):
     measured = printed(run_ngspice(deck, tmp_path, "edge"))["tpd"][0] * 1e9
     assert fall == pytest.approx(measured, rel=0.03)
     assert abs(rise - measured) > 0.03 * measured, "the rise table must not pass for the fall"
+
+
+def test_fullcarry_leakage_against_the_hold_bench(runs):
+    """A second simulation of one state's leakage: the hold bench's seeded DC point in the drawn full-carry."""
+    code, values, err, _ = runs["fullcarry"]
+    assert code == 0, err
+    text = require_file(TYPICAL).read_text()
+    body = text[text.index(f'cell ("{FULLCARRY}")'):]
+    found = re.search(r'when : "A&!B&CIN";\s*value : (\S+);', body)
+    assert found, "no leakage state A&!B&CIN"
+    assert float(found.group(1)) * 1e3 == pytest.approx(values["leakage_a1b0c1_pw"], rel=0.02)
+
+
+def test_fullcarry_delay_against_a_transient_of_its_own(tmp_path):
+    """CIN rising with A and B apart, so COUT rises, at the table's point (3, 5), against ngspice's own
+    measure at a fine fixed step in both side states; the table holds the slower. At that load the rise
+    table stands 1.5 times the fall table, so a swapped edge shows."""
+    text = require_file(TYPICAL).read_text()
+    rise = liberty_table(text, FULLCARRY, "COUT", "CIN", "positive_unate", "cell_rise")[3][5]
+    fall = liberty_table(text, FULLCARRY, "COUT", "CIN", "positive_unate", "cell_fall")[3][5]
+    grid = load_library()["grid"]
+    slew, load = grid["slews_ns"][3], grid["loads_pf"][5]
+    ramp = slew / simulate.SLEW_SHARE
+    cell = make_cell(FULLCARRY, load_library()["cells"][FULLCARRY], EXTRACTED / f"{FULLCARRY}.spice").subckt
+    measured = []
+    for a, b in ((1.8, 0), (0, 1.8)):
+        deck = (f"* full-carry CIN to COUT\n{tt_corner().header_lines()}{cell.text()}"
+                f"va a 0 {a}\nvb b 0 {b}\nvc c 0 pwl(0 0 2n 0 {2 + ramp}n 1.8)\nvdd vdd 0 1.8\n"
+                f"xdut a b c 0 0 vdd vdd x {FULLCARRY}\ncload x 0 {load}p\n"
+                ".control\ntran 0.1p 6n 0 0.5p\n"
+                "meas tran tpd trig v(c) val=0.9 rise=1 targ v(x) val=0.9 rise=1\nprint tpd\n.endc\n.end\n")
+        measured.append(printed(run_ngspice(deck, tmp_path, f"edge_{int(a > 0)}"))["tpd"][0] * 1e9)
+    assert rise == pytest.approx(max(measured), rel=0.03)
+    assert abs(fall - max(measured)) > 0.03 * max(measured), "the fall table must not pass for the rise"
 
 
 def test_committed_views_name_their_generator():
