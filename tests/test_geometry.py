@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from subcell_audit.pcells import rules
-from subcell_audit.pcells.geometry import frame_shapes, licon_column, mos_plan, parse_holes, tap_shapes
+from subcell_audit.pcells.geometry import frame_shapes, licon_column, mos_plan, mos_shapes, parse_holes, tap_shapes
 
 DBU_UM = 0.001
 GRID = 5          # 0.005 um manufacturing grid, in database units of 1 nm
@@ -43,6 +43,36 @@ def test_mos_plan_refuses_contacts_other_than_0_and_1():
 def test_mos_plan_refuses_a_gate_shorter_than_poly_width():
     with pytest.raises(ValueError):
         mos_plan(420, [145], "11")
+
+
+# THRESHOLD MARKERS
+
+@pytest.mark.parametrize("flavour, marker, enclosure", [("nfet_01v8_lvt", "lvtn", rules.LVTN_ENC_GATE),
+                                                        ("pfet_01v8_hvt", "hvtp", rules.HVTP_ENC_GATE)])
+def test_marker_encloses_every_gate(flavour, marker, enclosure):
+    shapes, plan = mos_shapes(flavour, 420, [150, 150], "111")
+    region = shapes.merged()[marker]
+
+    first, last = plan["gates"][0][0], plan["gates"][-1][1]
+    assert region.count() == 1
+    assert region.bbox() == db.Box(first - enclosure, -enclosure, last + enclosure, 420 + enclosure)
+
+
+def test_lvt_nfet_lvtn_keeps_its_least_width():
+    shapes, _ = mos_shapes("nfet_01v8_lvt", 420, [150], "11")
+    lvtn = shapes.merged()["lvtn"]
+
+    assert lvtn.width_check(rules.IMPLANT_W).is_empty()
+
+
+@pytest.mark.parametrize("flavour, implant, absent", [("nfet_01v8_lvt", "nsdm", {"hvtp", "nwell", "psdm"}),
+                                                      ("nfet_01v8", "nsdm", {"lvtn", "hvtp", "nwell", "psdm"})])
+def test_nfet_layers_by_threshold(flavour, implant, absent):
+    shapes, _ = mos_shapes(flavour, 420, [150, 150], "111")
+    layers = shapes.merged()
+
+    assert implant in layers
+    assert not absent & set(layers)
 
 
 # LICON COLUMNS

@@ -95,12 +95,12 @@ def test_cell_is_written_flat_without_context(cell_name, build_cell):
 
 # A PCELL WRITTEN WITH CONTEXT
 
-def write_mos_with_context(path):
+def write_mos_with_context(path, flavour="nfet_01v8"):
     register()
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("mos_with_context")
-    variant = layout.create_cell("Mos", LIBRARY_NAME, {"flavour": "nfet_01v8", "w": 0.65, "l": 0.15})
+    variant = layout.create_cell("Mos", LIBRARY_NAME, {"flavour": flavour, "w": 0.65, "l": 0.15})
     assert variant is not None and variant.is_pcell_variant()
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans(0, 0)))
     options = db.SaveLayoutOptions()
@@ -132,6 +132,17 @@ def test_context_rebuilds_geometry_from_changed_pcell_code(tmp_path, monkeypatch
     poly = "layer {}/{}:".format(*rules.LAYERS["poly"])
     assert rebuilt, "the context cell was not read as a library proxy"
     assert any(line.startswith(poly) for line in found), found
+
+
+def test_lvt_mos_reads_back_with_its_lvtn(tmp_path):
+    path = tmp_path / "lvt_mos.gds"
+    written = write_mos_with_context(path, "nfet_01v8_lvt")
+    layout, top = read_back(path)
+    read = snapshot(layout, top)
+
+    assert differences(written, read) == []
+    assert rules.LAYERS["lvtn"] in read.regions
+    assert rules.LAYERS["hvtp"] not in read.regions
 
 
 def test_comparison_reports_a_moved_text(build_cell):
