@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from subcell_audit.pcells import rules as r
-from subcell_audit.pcells.builder import CellBuilder, schematic
+from subcell_audit.pcells.builder import CellBuilder, flavour_of, schematic
 
 HERE = Path(__file__).resolve().parent
 
@@ -11,6 +11,7 @@ POLY_DIFF_SPACE = 75       # poly.4
 POLY_LICON_PDIFF_SPACE = 235   # licon.9 + psdm.5a (Magic)
 NPC_LICON_SPACE = 90       # licon.4
 NPC_SPACE = 270            # npc.2
+LVT_APART = 415            # lvtn.3b (Magic), gate to gate along the diffusion
 
 END = r.LICON_DIFF_ENC_END + r.LICON + r.LICON_GATE_SPACE
 SHARED = r.LICON + 2 * r.LICON_GATE_SPACE
@@ -24,29 +25,28 @@ STACKED = r.POLY_SPACE + (PAD_W - r.POLY_W) // 2
 # to kit hs cells, whose poly comes within 0.105 of their edges.
 BRIDGE_LOW = r.N_DIFF_Y0 - POLY_DIFF_SPACE - r.POLY_W
 BRIDGE_HIGH = r.P_DIFF_Y1 + POLY_DIFF_SPACE
+# met1 over an mcon is the L1M1_PR via of the hs technology LEF, 0.29 along the track and 0.23 across it, so
+# that landings on neighbouring tracks keep m1.2.
+VIA_LONG = 290
+VIA_SHORT = 230
 
 # CHAINS
 # Each strip is a chain of (pfet, nfet) gate pairs from left to right, with a joint between neighbours:
-# "c" a shared contacted region, "s" a stacked region without contact.
-# Input inverters BB |B| PWR |A| AB.
-# GDI XOR, its assists and restoring inverter B/BB |A| X |AB| KX |B/BB| PWR |X| XB.
-# Carry MUX, its assists and the CIN inverter A/CIN |X| M |XB/AB| KM |CB/BB| PWR |CIN| CB.
-# Restoring inverter and output MB |M| PWR |MB| COUT.
-# A reaches the XOR's pass gate, and X the MUX's, on poly bridges past both diffusion rows from the gate on
-# their left. The channel under each pass gate is then free for the poly of the gate after it: AB from a
-# contact right of the input inverters, AB and XB from a column of two contacts right of the XOR.
-INPUTS = ((("XPB", "XNB"), ("XPA", "XNA")), "c")
-XOR = ((("XPX", "XNX"), ("XPXU1", "XNXD1"), ("XPXU2", "XNXD2"), ("XPXI", "XNXI")), "csc")
-MUX = ((("XPM", "XNM"), ("XPMU1", "XNMD1"), ("XPMU2", "XNMD2"), ("XPC", "XNC")), "csc")
-OUTPUT = ((("XPMI", "XNMI"), ("XPO", "XNO")), "c")
-# The assists' split gate takes one contact low and one high, and the gate after it a third staggered
-# between them. Where the channel is too short for that, the supply region between the two gates is
-# spread so that the third contact clears the split gate's sideways, and the cell grows.
+# "c" a shared contacted region, "s" a stacked region without contact. Free columns, the bridged and split
+# gates, may stand at another x in each row.
+# Input inverters BB |B| VPWR |A| AB.
+# GDI XOR, its assists and restoring inverter B/BB |A| X |AB| KX |B/BB| VPWR |X| XB.
+# Carry MUX, its assists and the CIN inverter CIN/A |XB| M |AB/X| KM |BB/CB| VPWR |CIN| CB.
+# Restoring inverter and output MB |M| VPWR |MB| COUT.
+# A reaches the XOR's pass gate on poly bridges past both diffusion rows from the A gate on its left, and the
+# channel under the pass gate is free for AB from a contact right of the input inverters. XB reaches the
+# carry MUX's pass gate on bridges from a poly line in the gap before the MUX, whose contact joins the XB
+# drain, and the channel under that pass gate holds a column of X and AB contacts for the next split gate.
+INPUTS = ((("XPB", "XNB"), ("XPA", "XNA")), "c", ())
+XOR = ((("XPX", "XNX"), ("XPXU1", "XNXD1"), ("XPXU2", "XNXD2"), ("XPXI", "XNXI")), "csc", (0, 2))
+MUX = ((("XPM", "XNM"), ("XPMU1", "XNMD1"), ("XPMU2", "XNMD2"), ("XPC", "XNC")), "csc", (0, 1, 2))
+OUTPUT = ((("XPMI", "XNMI"), ("XPO", "XNO")), "c", ())
 SPLIT = 2
-
-
-class Crowded(Exception):
-    """The contacts of a split gate and of its neighbour do not fit the channel staggered."""
 
 
 def rise(dx, space):
@@ -88,49 +88,64 @@ def room(diffusions, x):
             ceiling(pfets, x0, x1, POLY_LICON_PDIFF_SPACE) - r.LICON // 2)
 
 
-def spread_apart(pairs):
-    """Distance from the split gate to the next one at which a contact left of the next gate's far contact
-    clears the split gate's contacts by poly.2."""
-    split, after = r.um(pairs[SPLIT][0].l), r.um(pairs[SPLIT + 1][0].l)
-    apart = PAD_W + r.POLY_SPACE + r.LI_SPACE + r.LICON // 2 - r.LICON_GATE_SPACE - split // 2 - after
-    assert apart <= END + r.DIFF_PAST_POLY, "a spread supply region that one contact cannot hold"
-    return {SPLIT: apart}
+def low_threshold(device):
+    return flavour_of(device).endswith("_lvt")
 
 
-def spans(pairs, joints, x, apart=None):
-    """Gates of a chain of (pfet, nfet) pairs from diffusion x to the right, and its right edge; a joint "c" is
-    a shared contacted region and "s" a stacked region without contact. apart gives the distance between
-    the gates at a spread joint."""
-    apart = apart or {}
-    gates, gate = [], x + END
+def region(left, right, joint):
+    """Width of the diffusion between two gates of one row."""
+    if joint == "s":
+        assert r.um(left.w) == r.um(right.w), "stacked devices of unequal width"
+        width = STACKED
+    else:
+        width = STEPPED if r.um(left.w) != r.um(right.w) else SHARED
+    if low_threshold(left) != low_threshold(right):
+        width = max(width, LVT_APART)
+    return width
+
+
+def spans(pairs, joints, free, starts):
+    """Gates of a chain in each row, (pfet gates, nfet gates), from the diffusions' left edges starts. A column
+    that is not free stands at one x in both rows, the larger of the two that its rows allow."""
+    rows = ([], [])
     for i, pair in enumerate(pairs):
-        gates.append((gate, gate + r.um(pair[0].l)))
-        if i < len(joints):
-            stepped = any(r.um(left.w) != r.um(right.w) for left, right in zip(pair, pairs[i + 1]))
-            assert not (stepped and joints[i] == "s"), "stacked devices of unequal width"
-            step = {"c": STEPPED if stepped else SHARED, "s": STACKED}[joints[i]]
-            gate = gates[-1][1] + max(step, apart.get(i, 0))
-    return gates, gates[-1][1] + END
+        lows = []
+        for row in (0, 1):
+            if i == 0:
+                lows.append(starts[row] + END)
+            else:
+                lows.append(rows[row][-1][1] + region(pairs[i - 1][row], pair[row], joints[i - 1]))
+        if i not in free:
+            lows = [max(lows)] * 2
+        for row in (0, 1):
+            rows[row].append((lows[row], lows[row] + r.um(pair[row].l)))
+    return rows
 
 
-def chain(cell, pairs, joints, x, diffusions, apart=None):
-    """Places the strips of a chain and adds their diffusion boxes to diffusions. A shared contacted region
-    is drawn by the narrower strip of each row, and a spread one by the strip on its left. Returns gates,
-    pfet and nfet contact columns, and the right edge."""
-    apart = apart or {}
-    gates, edge = spans(pairs, joints, x, apart)
+def right_edges(rows):
+    return tuple(gates[-1][1] + END for gates in rows)
+
+
+def chain(cell, pairs, joints, rows, diffusions):
+    """Places the strips of a chain and adds their diffusion boxes to diffusions. A shared contacted region is
+    drawn by the narrower strip of each row, by the left one where they are equally wide. Returns pfet and nfet
+    contact columns."""
     columns = []
     for row, place in enumerate((cell.upper, cell.lower)):
+        gates = rows[row]
         widths = [r.um(pair[row].w) for pair in pairs]
         columns.append([])
         for i, pair in enumerate(pairs):
-            left = i == 0 or (joints[i - 1] == "c" and i - 1 not in apart and widths[i] < widths[i - 1])
-            right = i == len(pairs) - 1 or (joints[i] == "c" and (i in apart or widths[i] <= widths[i + 1]))
+            left = i == 0 or (joints[i - 1] == "c" and widths[i] < widths[i - 1])
+            right = i == len(pairs) - 1 or (joints[i] == "c" and widths[i] <= widths[i + 1])
             x = gates[i][0] - (END if left else r.DIFF_PAST_POLY)
             strip = place(pair[row], x, contacts=f"{left:d}{right:d}")
             diffusions.append(((strip.x, strip.y, strip.right, strip.top), row == 0))
             columns[-1] += [strip.contact_li(index) for index, flag in enumerate((left, right)) if flag]
-    return gates, columns[0], columns[1], edge
+            if i:
+                reach = r.DIFF_PAST_POLY + (r.DIFF_PAST_POLY if joints[i - 1] == "s" else END)
+                assert gates[i][0] - gates[i - 1][1] <= reach, "a region wider than its two strips reach"
+    return columns[0], columns[1]
 
 
 def top(*devices):
@@ -155,25 +170,44 @@ def contact(cell, x, y):
     return pad(x, y)
 
 
-def npc(cell, *pads):
-    """One npc box over contacts that stand closer than npc.2; returns it."""
+def npc_box(li1):
+    """npc of one poly contact, from its li1 box."""
     ring = r.NPC_ENC - r.LICON_POLY_ENC_END
-    box = (min(pad[0] for pad in pads) - r.NPC_ENC, min(pad[1] for pad in pads) - ring,
-           max(pad[2] for pad in pads) + r.NPC_ENC, max(pad[3] for pad in pads) + ring)
-    cell.box("npc", *box)
+    return li1[0] - r.NPC_ENC, li1[1] - ring, li1[2] + r.NPC_ENC, li1[3] + ring
+
+
+def npc(cell, pads, licons):
+    """npc over the poly contacts, one box over each group that stands closer than npc.2, clear of the diffusion
+    licons by licon.4."""
+    groups = [npc_box(li1) for li1 in pads]
+    while True:
+        near = next(((i, j) for i in range(len(groups)) for j in range(i + 1, len(groups))
+                     if gap(groups[i], groups[j]) < NPC_SPACE), None)
+        if near is None:
+            break
+        a, b = groups.pop(near[1]), groups[near[0]]
+        groups[near[0]] = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+    for box in groups:
+        assert all(gap(box, licon) >= NPC_LICON_SPACE for licon in licons), f"npc {box} too close to a licon"
+        cell.box("npc", *box)
+
+
+def via(cell, x, y):
+    """mcon with its met1 landing, long along the track."""
+    cell.box("mcon", x - r.MCON // 2, y - r.MCON // 2, x + r.MCON // 2, y + r.MCON // 2)
+    box = (x - VIA_LONG // 2, y - VIA_SHORT // 2, x + VIA_LONG // 2, y + VIA_SHORT // 2)
+    cell.box("met1", *box)
     return box
 
 
-def hop(cell, x0, x1, y):
-    """met1 on a track between two mcons."""
-    for x in (x0, x1):
-        cell.place("Contact", {"kind": "mcon"}, x, y)
-    cell.box("met1", x0, y - r.M1_W // 2, x1, y + r.M1_W // 2)
+def run(cell, x0, x1, y):
+    """met1 along a track."""
+    cell.box("met1", min(x0, x1), y - r.M1_W // 2, max(x0, x1), y + r.M1_W // 2)
 
 
-def landing(x, y):
-    """met1 pad of an mcon."""
-    return x - r.M1_PAD // 2, y - r.M1_PAD // 2, x + r.M1_PAD // 2, y + r.M1_PAD // 2
+def jog(cell, x, y0, y1):
+    """met1 across tracks."""
+    cell.box("met1", x - r.M1_W // 2, min(y0, y1) - r.M1_W // 2, x + r.M1_W // 2, max(y0, y1) + r.M1_W // 2)
 
 
 def strap(cell, column, y):
@@ -188,12 +222,15 @@ def join(cell, upper, lower):
     return box
 
 
-def bridge(cell, left, right):
-    """Poly from the left gate to the right one past the top of the pfet row and the bottom of the nfet row."""
-    for y in (BRIDGE_LOW, BRIDGE_HIGH):
-        cell.box("poly", left[0], y, right[1], y + r.POLY_W)
-    for gate in (left, right):
+def bridge(cell, left, halves):
+    """Poly from the left gate or poly line to the pfet and nfet halves of a gate, which may stand apart in the
+    rows, past the top of the pfet row and the bottom of the nfet row."""
+    pfet, nfet = halves
+    cell.box("poly", left[0], BRIDGE_HIGH, pfet[1], BRIDGE_HIGH + r.POLY_W)
+    cell.box("poly", left[0], BRIDGE_LOW, nfet[1], BRIDGE_LOW + r.POLY_W)
+    for gate in (left, nfet):
         cell.box("poly", gate[0], BRIDGE_LOW, gate[1], r.N_DIFF_Y0)
+    for gate in (left, pfet):
         cell.box("poly", gate[0], r.P_DIFF_Y1, gate[1], BRIDGE_HIGH + r.POLY_W)
 
 
@@ -206,50 +243,54 @@ def gate_net(device):
 
 
 def build():
-    spread = set()
-    while True:
-        try:
-            return draw(spread)
-        except Crowded as crowded:
-            spread.add(str(crowded))
-
-
-def draw(spread):
     spice = schematic(HERE)
     device = spice.device
     track = r.track_y
     inputs, xor, mux, output = ([(device(p), device(n)) for p, n in strip[0]] for strip in (INPUTS, XOR, MUX, OUTPUT))
-    for left, right in ((inputs[-1], xor[0]), (xor[-1], mux[0])):
-        assert len({gate_net(d) for d in left + right}) == 1, "bridged gates on different nets"
-    apart = {name: spread_apart(pairs) for name, pairs in (("XOR", xor), ("MUX", mux)) if name in spread}
+    assert len({gate_net(d) for d in inputs[-1] + xor[0]}) == 1, "bridged gates on different nets"
+    assert len({gate_net(d) for d in mux[0]}) == 1, "the carry MUX's pass gates on different nets"
 
     # PLACES AND WIDTH
-    # The AB contact right of the input inverters keeps its npc from the XOR's first licons. The column
-    # of AB and XB contacts right of the XOR keeps clear of the XB drain on its left and of the extensions
-    # of the MUX's first contacts on its right.
-    (gate_b, gate_a), right = spans(inputs, INPUTS[1], r.EDGE_DIFF)
+    # The AB contact right of the input inverters keeps its npc from the XOR's first licons. The poly line in
+    # the gap before the MUX keeps poly.4 to both chains and poly.2 to the column of contacts under the MUX's
+    # pass gate, which stands left of the M drain.
+    diffusions = []
+    inputs_rows = spans(inputs, INPUTS[1], INPUTS[2], (r.EDGE_DIFF, r.EDGE_DIFF))
+    (gate_b, gate_a) = inputs_rows[0]
+    right = max(right_edges(inputs_rows))
     a_x = gate_b[1] + r.POLY_SPACE + PAD_W // 2
     ab_x = a_x + PAD_W + r.POLY_SPACE
     xor_start = max(right + r.DIFF_SPACE, ab_x + r.LICON // 2 + r.NPC_ENC + NPC_LICON_SPACE - r.LICON_DIFF_ENC_END)
-    xor_gates, right = spans(xor, XOR[1], xor_start, apart.get("XOR"))
-    xb_right = xor_gates[-1][1] + r.LICON_GATE_SPACE + r.LICON
-    column_x = max(xor_gates[-1][1] + r.POLY_SPACE + PAD_W // 2, xb_right + r.LI_SPACE + r.LICON // 2)
-    mux_start = max(right + r.DIFF_SPACE, column_x + r.LICON // 2 + r.LI_SPACE - r.LICON_DIFF_ENC_END)
-    _, right = spans(mux, MUX[1], mux_start, apart.get("MUX"))
-    (gate_m, _), right = spans(output, OUTPUT[1], right + r.DIFF_SPACE)
+    xor_rows = spans(xor, XOR[1], XOR[2], (xor_start, xor_start))
+    xor_end = max(right_edges(xor_rows))
+    gap_poly = (xor_end + POLY_DIFF_SPACE, xor_end + POLY_DIFF_SPACE + r.POLY_W)
+    # The column's contacts sit left of the M drain's licon, which is licon.11 right of the pass gate.
+    column_left = END + r.POLY_W + r.LICON_GATE_SPACE - r.LI_SPACE - r.LICON - (PAD_W - r.LICON) // 2
+    mux_start = max(gap_poly[1] + POLY_DIFF_SPACE, gap_poly[1] + r.POLY_SPACE - column_left)
+    mux_rows = spans(mux, MUX[1], MUX[2], (mux_start, mux_start))
+    output_start = max(right_edges(mux_rows)) + r.DIFF_SPACE
+    output_rows = spans(output, OUTPUT[1], OUTPUT[2], (output_start, output_start))
+    (gate_m, gate_mb) = output_rows[0]
     cout_left = gate_m[1] + r.POLY_SPACE + PAD_W // 2 + r.LICON // 2 + r.LI_SPACE
-    width = max(right + r.EDGE_DIFF, cout_left + r.MCON // 2 + r.TRACK_X_OFFSET)
+    width = max(max(right_edges(output_rows)) + r.EDGE_DIFF, cout_left + r.MCON // 2 + r.TRACK_X_OFFSET)
     cell = CellBuilder(spice.name, sites=-(-width // r.SITE_W))
 
-    diffusions = []
-    (gate_b, gate_a), inputs_p, inputs_n, right = chain(cell, inputs, INPUTS[1], r.EDGE_DIFF, diffusions)
-    (gate_pass_x, gate_ab, gate_bx, gate_x), xor_p, xor_n, right = chain(cell, xor, XOR[1], xor_start, diffusions,
-                                                                           apart.get("XOR"))
-    (gate_pass_m, gate_xb, gate_cb, gate_cin), mux_p, mux_n, right = chain(cell, mux, MUX[1], mux_start, diffusions,
-                                                                            apart.get("MUX"))
-    (gate_m, gate_mb), output_p, output_n, right = chain(cell, output, OUTPUT[1], right + r.DIFF_SPACE,
-                                                         diffusions)
-    assert right + r.EDGE_DIFF <= cell.width
+    inputs_p, inputs_n = chain(cell, inputs, INPUTS[1], inputs_rows, diffusions)
+    xor_p, xor_n = chain(cell, xor, XOR[1], xor_rows, diffusions)
+    mux_p, mux_n = chain(cell, mux, MUX[1], mux_rows, diffusions)
+    output_p, output_n = chain(cell, output, OUTPUT[1], output_rows, diffusions)
+    assert max(right_edges(output_rows)) + r.EDGE_DIFF <= cell.width
+    licons = inputs_p + inputs_n + xor_p + xor_n + mux_p + mux_n + output_p + output_n
+    pads = []
+
+    gate_pass_x = xor_rows[0][0], xor_rows[1][0]
+    gate_ab = xor_rows[0][1]
+    gate_split_x = xor_rows[0][SPLIT], xor_rows[1][SPLIT]
+    gate_x = xor_rows[0][3]
+    gate_pass_m = mux_rows[0][0]
+    gate_ab_x = mux_rows[0][1], mux_rows[1][1]
+    gate_bb_cb = mux_rows[0][2], mux_rows[1][2]
+    gate_cin = mux_rows[0][3]
 
     # SUPPLIES
     for upper, lower in ((inputs_p[1], inputs_n[1]), (xor_p[2], xor_n[2]), (mux_p[2], mux_n[2]),
@@ -262,26 +303,28 @@ def draw(spread):
                                    (gate_cin, mux[3]), (gate_m, output[0]), (gate_mb, output[1])):
         cell.box("poly", x0, top(nfet) + r.POLY_ENDCAP, x1, bottom(pfet) - r.POLY_ENDCAP)
     bridge(cell, gate_a, gate_pass_x)
-    bridge(cell, gate_x, gate_pass_m)
+    bridge(cell, gap_poly, (gate_pass_m, mux_rows[1][0]))
+    cell.box("poly", gap_poly[0], BRIDGE_LOW, gap_poly[1], BRIDGE_HIGH + r.POLY_W)
 
     # CONTACTS OF THE INPUT INVERTERS
-    # B sits on its gate at track 5, lower for wide pfets; A low on its gate, clear of the nfet contacts
-    # beside it.
+    # A sits low on its gate, beside of the nfet contacts beside it, and rises to track 3. B sits on its gate
+    # at track 5, high enough that the BB drain below it reaches track 4.
+    bb_drain = inputs_n[0]
     b_x = gate_a[0] - r.POLY_SPACE - PAD_W // 2
-    b_y = min(track(5), room(diffusions, b_x)[1],
-              ceiling(inputs_p, b_x - r.LICON // 2, b_x + r.LICON // 2, r.LI_SPACE) - PAD_H // 2)
+    b_y = track(4) + r.MCON // 2 + rise(b_x - r.LICON // 2 - bb_drain[2], r.LI_SPACE) + PAD_H // 2
+    assert b_y - PAD_H // 2 <= track(5) - r.MCON // 2, "B's contact misses track 5"
+    assert b_y <= min(room(diffusions, b_x)[1], ceiling(inputs_p, b_x - r.LICON // 2, b_x + r.LICON // 2,
+                                                         r.LI_SPACE) - PAD_H // 2), "no room for B"
     b_pad = contact(cell, b_x, b_y)
-    b_reach = (*b_pad[:3], max(b_pad[3], track(5) + r.MCON // 2))
-    cell.box("li1", *b_reach)
-    assert all(gap(b_reach, column) >= r.LI_SPACE for column in inputs_p), "no room for B on track 5"
     a_low, a_high = room(diffusions, a_x)
     a_y = max(a_low, floor(inputs_n, a_x - r.LICON // 2, a_x + r.LICON // 2, r.LI_SPACE) + PAD_H // 2)
     assert a_y <= a_high
     a_pad = contact(cell, a_x, a_y)
-    a_rise = (*a_pad[:3], max(a_pad[3], track(4) + r.MCON // 2))
+    a_rise = (*a_pad[:3], max(a_pad[3], track(3) + r.MCON // 2))
     cell.box("li1", *a_rise)
-    assert gap(a_rise, b_reach) >= r.LI_SPACE and all(gap(a_rise, column) >= r.LI_SPACE for column in inputs_p), \
-        "no room for A up to track 4"
+    assert gap(a_rise, b_pad) >= r.LI_SPACE and all(gap(a_rise, column) >= r.LI_SPACE for column in inputs_p), \
+        "no room for A up to track 3"
+    pads += [a_pad, b_pad]
 
     # AB TO THE XOR
     # The AB drain runs right of the A contact, and the contact beside it feeds the XOR's AB gate on a
@@ -289,7 +332,7 @@ def draw(spread):
     ab_drain = (a_pad[2] + r.LI_SPACE, inputs_n[2][1], a_pad[2] + r.LI_SPACE + r.LI_W, inputs_p[2][3])
     assert ab_drain[0] < inputs_n[2][2] and ab_drain[0] < inputs_p[2][2], "AB drain off its contacts"
     cell.box("li1", *ab_drain)
-    ab_strap = top(xor[0][1]) + r.POLY_ENDCAP + r.POLY_SPACE
+    ab_strap = top(*(pair[1] for pair in xor[:2])) + r.POLY_ENDCAP + r.POLY_SPACE
     ab_low, ab_high = room(diffusions, ab_x)
     ab_y = max(ab_low, ab_strap + r.POLY_W - PAD_H // 2)
     ab_pad = contact(cell, ab_x, ab_y)
@@ -298,155 +341,137 @@ def draw(spread):
     assert ab_strap + r.POLY_W + r.POLY_SPACE <= bottom(xor[0][0]) - r.POLY_ENDCAP, \
         "no room for AB under the XOR's pass gate"
     cell.box("poly", ab_x, ab_strap, gate_ab[0], ab_strap + r.POLY_W)
-    npc(cell, a_pad, ab_pad, b_pad)
+    pads.append(ab_pad)
 
     # CONTACTS OF THE XOR
-    # BB sits low on the split gate and B high. X takes the XB inverter's gate left of the XB drain, and
-    # its run from the XOR's drain passes between BB and B.
-    split_x = middle(gate_bx)
+    # BB sits low on the split gate and B high. X takes the XB inverter's gate left of the XB drain, and its
+    # run from the XOR's drain passes between BB and B, high enough for BB's rise to track 3 below it.
+    split_x = middle(gate_split_x[0])
+    assert gate_split_x[0] == gate_split_x[1], "the XOR's split gate stands apart in its rows"
     split_low, split_high = room(diffusions, split_x)
     split_high = min(split_high, ceiling(xor_p, split_x - r.LICON // 2, split_x + r.LICON // 2, r.LI_SPACE)
                      - PAD_H // 2)
     xor_bb_y = max(split_low, floor(xor_n, split_x - r.LICON // 2, split_x + r.LICON // 2, r.LI_SPACE) + PAD_H // 2)
     xor_bb_pad = contact(cell, split_x, xor_bb_y)
+    xor_bb_reach = (*xor_bb_pad[:3], max(xor_bb_pad[3], track(3) + r.MCON // 2))
     x_x = xor_p[3][0] - r.LI_SPACE - r.LICON // 2
     assert x_x + PAD_W // 2 > gate_x[0], "the X contact misses its gate"
-    if "XOR" in apart:
-        x_y = xor_bb_pad[3] + r.LI_SPACE + r.LI_W // 2
-        xor_b_y = x_y + r.LI_W // 2 + r.LI_SPACE + PAD_H // 2
-    else:
-        stagger = rise(poly_pad(x_x, 0)[0] - poly_pad(split_x, 0)[2], r.POLY_SPACE)
-        x_y = xor_bb_pad[3] + stagger + PAD_H // 2
-        xor_b_y = x_y + PAD_H // 2 + stagger + PAD_H // 2
-    xor_b_y = max(xor_b_y, track(5) + r.MCON // 2 - PAD_H // 2)
+    stagger = rise(poly_pad(x_x, 0)[0] - poly_pad(split_x, 0)[2], r.POLY_SPACE)
+    x_y = max(xor_bb_pad[3] + stagger + PAD_H // 2,
+              xor_bb_reach[3] + rise(x_x - r.LICON // 2 - xor_bb_reach[2], r.LI_SPACE) + PAD_H // 2,
+              xor_bb_reach[3] + r.LI_SPACE + r.LI_W // 2)
+    xor_b_y = max(x_y + PAD_H // 2 + stagger + PAD_H // 2, track(5) + r.MCON // 2 - PAD_H // 2)
     x_low, x_high = room(diffusions, x_x)
-    x_pad = pad(x_x, x_y)
+    x_pad = contact(cell, x_x, x_y)
     x_run = (xor_p[1][0], x_y - r.LI_W // 2, x_pad[2], x_y + r.LI_W // 2)
-    xor_b_pad = pad(split_x, xor_b_y)
+    xor_b_pad = contact(cell, split_x, xor_b_y)
     xor_b_reach = (xor_b_pad[0], min(xor_b_pad[1], track(5) - r.MCON // 2), *xor_b_pad[2:])
-    fits = xor_b_y <= split_high and x_low <= x_y <= x_high
-    fits = fits and min(gap(x_run, xor_bb_pad), gap(x_run, xor_b_reach)) >= r.LI_SPACE
-    fits = fits and all(gap(x_pad, column) >= r.LI_SPACE for column in xor_p[2:] + xor_n[2:])
-    if not fits:
-        if "XOR" in apart:
-            raise AssertionError("no room for BB, X and B on their gates")
-        raise Crowded("XOR")
-    contact(cell, x_x, x_y)
-    contact(cell, split_x, xor_b_y)
+    assert xor_b_y <= split_high and x_low <= x_y <= x_high, "no room for BB, X and B on their gates"
+    assert min(gap(x_run, xor_bb_reach), gap(x_run, xor_b_reach)) >= r.LI_SPACE, "X's run too close to BB or B"
+    assert gap(x_pad, xor_bb_reach) >= r.LI_SPACE
+    assert all(gap(x_pad, column) >= r.LI_SPACE for column in xor_p[2:] + xor_n[2:])
+    cell.box("li1", *xor_bb_reach)
     cell.box("li1", *xor_b_reach)
-    cell.box("poly", gate_bx[0], top(xor[SPLIT][1]), gate_bx[1], xor_bb_pad[3])
-    cell.box("poly", gate_bx[0], xor_b_pad[1], gate_bx[1], bottom(xor[SPLIT][0]))
-    xor_npc = npc(cell, xor_bb_pad, x_pad, xor_b_pad)
+    cell.box("poly", gate_split_x[1][0], top(xor[SPLIT][1]), gate_split_x[1][1], xor_bb_pad[3])
+    cell.box("poly", gate_split_x[0][0], xor_b_pad[1], gate_split_x[0][1], bottom(xor[SPLIT][0]))
+    pads += [xor_bb_pad, x_pad, xor_b_pad]
 
     # X
-    join(cell, xor_p[1], xor_n[1])
+    x_wall = join(cell, xor_p[1], xor_n[1])
     cell.box("li1", *x_run)
 
-    # BB
-    # BB's met1 on track 2 lands on the stacked region left of each BB gate contact.
-    bb_drain = inputs_n[0]
-    dodge = b_pad[0] - r.LI_SPACE
-    bb_top = b_pad[1] - rise(b_pad[0] - bb_drain[2], r.LI_SPACE)
-    assert bb_top >= track(2) + r.MCON // 2, "the BB drain misses track 2"
-    cell.box("li1", bb_drain[0], bb_drain[1], bb_drain[2], bb_top)
-    cell.box("li1", dodge - r.LI_W, b_pad[1] - r.LI_SPACE - r.LI_W, dodge, inputs_p[0][3])
-    source_bb = xor_n[0]
-    bb_rise = (source_bb[0], source_bb[1], source_bb[2], max(source_bb[3], track(2) + r.MCON // 2))
-    cell.box("li1", *bb_rise)
-    assert gap(bb_rise, ab_pad) >= r.LI_SPACE, "BB too close to the AB contact"
-
-    def bb_landing(gate_pad, columns_p, columns_n):
-        x = max(columns_p[1][2], columns_n[1][2]) + r.LI_SPACE
-        post = (x, track(2) - r.MCON // 2, x + r.LI_W, max(track(2) + r.MCON // 2, gate_pad[1] + r.LI_W))
-        cell.box("li1", *post)
-        cell.box("li1", x, gate_pad[1], gate_pad[2], gate_pad[1] + r.LI_W)
-        assert gap(post, columns_n[2]) >= r.LI_SPACE, "BB's landing too close to the GND contact"
-        return post
-
-    xor_bb_post = bb_landing(xor_bb_pad, xor_p, xor_n)
-    assert gap(xor_bb_post, x_run) >= r.LI_SPACE, "BB's landing too close to X"
-    bb_points = [middle(bb_drain[::2]), middle(source_bb[::2]), middle(xor_bb_post[::2])]
-
-    # B
-    source_b = xor_p[0]
-    b_drop = (source_b[0], min(source_b[1], track(5) - r.MCON // 2), *source_b[2:])
-    cell.box("li1", *b_drop)
-    assert gap(b_drop, ab_pad) >= r.LI_SPACE, "B too close to the AB contact"
-
-    # AB AND XB TO THE MUX
-    # The column right of the XB drain feeds the MUX's split gate under its bridged pass gate, AB low on a
-    # strap to the nfet half and XB high to the pfet half.
+    # XB
+    # The contact on the gap's poly line joins the XB drain, low in the gap and beside of the column's
+    # contacts by poly.2.
     xb_wall = join(cell, xor_p[3], xor_n[3])
+    column = gate_pass_m[1] + r.LICON_GATE_SPACE - r.LI_SPACE - r.LICON // 2
+    xb_x = min(gap_poly[1] - PAD_W // 2, poly_pad(column, 0)[0] - r.POLY_SPACE - PAD_W // 2)
+    assert poly_pad(xb_x, 0)[0] - gate_x[1] >= r.POLY_SPACE, "the XB contact too close to the X gate"
+    assert poly_pad(xb_x, 0)[2] > gap_poly[0], "the XB contact off the gap's poly line"
+    xb_y = track(4)
+    xb_pad = contact(cell, xb_x, xb_y)
+    cell.box("li1", xb_wall[0], xb_pad[1], xb_pad[2], xb_pad[3])
+    pads.append(xb_pad)
+
+    # COLUMN UNDER THE MUX'S PASS GATE
+    # X low and AB high, each on a poly strap to its half of the split gate, beside of the pass gate's
+    # endcaps by poly.2.
     pass_low = top(mux[0][1]) + r.POLY_ENDCAP
     pass_high = bottom(mux[0][0]) - r.POLY_ENDCAP
-    column_low, column_high = room(diffusions, column_x)
-    column_ab_strap = pass_low + r.POLY_SPACE
-    column_ab_pad = contact(cell, column_x, max(column_low, column_ab_strap + r.POLY_W - PAD_H // 2))
-    column_ab_strap = max(column_ab_strap, column_ab_pad[1])
-    column_xb_y = column_ab_pad[3] + r.POLY_SPACE + PAD_H // 2
-    column_xb_pad = contact(cell, column_x, column_xb_y)
-    assert column_xb_y <= column_high, "no room for AB and XB right of the XOR"
-    assert column_xb_pad[1] + r.POLY_W + r.POLY_SPACE <= pass_high, "no room for XB under the MUX's pass gate"
-    assert poly_pad(column_x, 0)[0] - gate_x[1] >= r.POLY_SPACE
-    cell.box("poly", column_x, column_ab_strap, gate_xb[0], column_ab_strap + r.POLY_W)
-    cell.box("poly", column_x, column_xb_pad[1], gate_xb[0], column_xb_pad[1] + r.POLY_W)
-    cell.box("poly", gate_xb[0], top(mux[1][1]), gate_xb[1], column_ab_strap + r.POLY_W)
-    cell.box("poly", gate_xb[0], column_xb_pad[1], gate_xb[1], bottom(mux[1][0]))
-    cell.box("li1", xb_wall[2], column_xb_y - r.LI_W // 2, column_x, column_xb_y + r.LI_W // 2)
-    ab_drop = (column_ab_pad[0], track(1) - r.MCON // 2, *column_ab_pad[2:])
-    cell.box("li1", *ab_drop)
-    assert gap(ab_drop, xb_wall) >= r.LI_SPACE and gap(ab_drop, mux_n[0]) >= r.LI_SPACE
-    column_npc = npc(cell, column_ab_pad, column_xb_pad)
-    assert column_npc[0] - xor_npc[2] >= NPC_SPACE
-    # AB's met1 on track 1 runs from the AB drain to below the column.
-    hop(cell, middle(ab_drain[::2]), column_x, track(1))
+    column_low, column_high = room(diffusions, column)
+    column_x_y = max(column_low, pass_low + r.POLY_SPACE + PAD_H // 2)
+    column_ab_y = min(column_high, pass_high - r.POLY_SPACE - PAD_H // 2)
+    assert column_ab_y - column_x_y >= PAD_H + r.POLY_SPACE, "no room for X and AB under the MUX's pass gate"
+    column_x_pad = contact(cell, column, column_x_y)
+    column_ab_pad = contact(cell, column, column_ab_y)
+    for name, box, y in (("X", column_x_pad, track(3)), ("AB", column_ab_pad, track(5))):
+        assert box[1] <= y - r.MCON // 2 and box[3] >= y + r.MCON // 2, f"{name}'s column contact misses its track"
+    split_n, split_p = gate_ab_x[1], gate_ab_x[0]
+    x_strap = column_x_pad[1]
+    ab_strap_m = column_ab_pad[3] - r.POLY_W
+    cell.box("poly", poly_pad(column, 0)[0], x_strap, split_n[1], x_strap + r.POLY_W)
+    cell.box("poly", split_n[0], top(mux[1][1]), split_n[1], x_strap + r.POLY_W)
+    cell.box("poly", poly_pad(column, 0)[0], ab_strap_m, split_p[1], ab_strap_m + r.POLY_W)
+    cell.box("poly", split_p[0], ab_strap_m, split_p[1], bottom(mux[1][0]))
+    assert ab_strap_m - x_strap - r.POLY_W >= r.POLY_SPACE
+    pads += [column_x_pad, column_ab_pad]
+
+    # XB
+    # The contact on the gap's poly line joins the XB drain, halfway between the column's contacts and clear
+    # of them and of the X gate by poly.2.
+    xb_wall = join(cell, xor_p[3], xor_n[3])
+    xb_x = min(gap_poly[1] - PAD_W // 2, poly_pad(column, 0)[0] - r.POLY_SPACE - PAD_W // 2)
+    assert poly_pad(xb_x, 0)[0] - gate_x[1] >= r.POLY_SPACE, "the XB contact too close to the X gate"
+    assert poly_pad(xb_x, 0)[2] > gap_poly[0], "the XB contact off the gap's poly line"
+    xb_pad = contact(cell, xb_x, (column_x_y + column_ab_y) // 2)
+    cell.box("li1", xb_wall[0], xb_pad[1], xb_pad[2], xb_pad[3])
+    pads.append(xb_pad)
 
     # CONTACTS OF THE MUX
-    # BB and CB take the split gate, CIN its right neighbour between them.
-    split_x = middle(gate_cb)
-    split_low, split_high = room(diffusions, split_x)
-    mux_bb_y = max(split_low, floor(mux_n, split_x - r.LICON // 2, split_x + r.LICON // 2, r.LI_SPACE) + PAD_H // 2)
-    mux_bb_pad = contact(cell, split_x, mux_bb_y)
-    run = mux_p[2][1] - r.LI_SPACE
-    if "MUX" in apart:
-        cin_x = mux_p[3][0] - r.LI_SPACE - r.LICON // 2
-        cin_low, cin_high = room(diffusions, cin_x)
-        cin_y = min(max(track(3), cin_low), cin_high)
-        cb_y = mux_bb_pad[3] + r.POLY_SPACE + PAD_H // 2
-    else:
-        cin_x = split_x + r.LICON + r.LI_SPACE
-        cin_low, cin_high = room(diffusions, cin_x)
-        stagger = rise(cin_x - split_x - PAD_W, r.POLY_SPACE)
-        cin_y = mux_bb_pad[3] + stagger + PAD_H // 2
-        cb_y = cin_y + PAD_H // 2 + stagger + PAD_H // 2
-    cin_reach = (cin_x - r.LICON // 2, min(cin_y - PAD_H // 2, track(3) - r.MCON // 2),
-                 cin_x + r.LICON // 2, max(cin_y + PAD_H // 2, track(3) + r.MCON // 2))
-    cb_pad = pad(split_x, cb_y)
-    fits = cin_low <= cin_y <= cin_high and cb_y <= split_high and cb_pad[3] <= run
-    fits = fits and cin_reach[3] + r.LI_SPACE <= run - r.LI_W
-    fits = fits and min(gap(cin_reach, mux_bb_pad), gap(cin_reach, cb_pad)) >= r.LI_SPACE
-    fits = fits and all(gap(cin_reach, column) >= r.LI_SPACE for column in mux_p[2:] + mux_n[2:])
-    if not fits:
-        if "MUX" in apart:
-            raise AssertionError("no room for BB, CIN and CB on their gates")
-        raise Crowded("MUX")
+    # CB sits low on the split gate and BB high, CIN on its right neighbour between them.
+    split_nx, split_px = middle(gate_bb_cb[1]), middle(gate_bb_cb[0])
+    split_low = room(diffusions, split_nx)[0]
+    mux_cb_y = max(split_low, floor(mux_n, split_nx - r.LICON // 2, split_nx + r.LICON // 2, r.LI_SPACE)
+                   + PAD_H // 2)
+    mux_cb_pad = contact(cell, split_nx, mux_cb_y)
+    assert poly_pad(split_nx, 0)[0] - split_n[1] >= r.POLY_SPACE, "CB's contact too close to X's half gate"
+    cin_x = split_nx + r.LICON + r.LI_SPACE
+    assert poly_pad(cin_x, 0)[2] > gate_cin[0], "the CIN contact misses its gate"
+    stagger = rise(poly_pad(cin_x, 0)[0] - poly_pad(split_nx, 0)[2], r.POLY_SPACE)
+    cin_y = mux_cb_pad[3] + stagger + PAD_H // 2
+    cin_low, cin_high = room(diffusions, cin_x)
+    assert cin_low <= cin_y <= cin_high
     cin_pad = contact(cell, cin_x, cin_y)
-    contact(cell, split_x, cb_y)
-    cell.box("li1", *cin_reach)
-    assert gate_cb[0] - gate_xb[1] >= r.POLY_SPACE + PAD_W // 2 - r.POLY_W // 2
-    cell.box("poly", gate_cb[0], top(mux[SPLIT][1]), gate_cb[1], mux_bb_pad[3])
-    cell.box("poly", gate_cb[0], cb_pad[1], gate_cb[1], bottom(mux[SPLIT][0]))
-    npc(cell, mux_bb_pad, cin_pad, cb_pad)
-    bb_points.append(middle(bb_landing(mux_bb_pad, mux_p, mux_n)[::2]))
-    hop(cell, bb_points[0], bb_points[-1], track(2))
-    for x in bb_points[1:-1]:
-        cell.place("Contact", {"kind": "mcon"}, x, track(2))
-    for x in bb_points:
-        for ab in (middle(ab_drain[::2]), column_x):
-            assert gap(landing(x, track(2)), landing(ab, track(1))) >= r.M1_SPACE, "BB's mcon too close to AB's"
+    assert cin_pad[1] <= track(4) - r.MCON // 2 and cin_pad[3] >= track(4) + r.MCON // 2, "CIN misses track 4"
+    stagger = rise(poly_pad(cin_x, 0)[0] - poly_pad(split_px, 0)[2], r.POLY_SPACE)
+    mux_bb_y = max(cin_pad[3] + stagger + PAD_H // 2, mux_cb_pad[3] + r.POLY_SPACE + PAD_H // 2)
+    assert mux_bb_y <= min(room(diffusions, split_px)[1],
+                           ceiling(mux_p, split_px - r.LICON // 2, split_px + r.LICON // 2, r.LI_SPACE)
+                           - PAD_H // 2), "no room for BB on the MUX's split gate"
+    mux_bb_pad = contact(cell, split_px, mux_bb_y)
+    mux_bb_reach = (mux_bb_pad[0], min(mux_bb_pad[1], track(5) - r.MCON // 2), *mux_bb_pad[2:])
+    assert gap(mux_bb_reach, cin_pad) >= r.LI_SPACE
+    cell.box("li1", *mux_bb_reach)
+    cell.box("poly", gate_bb_cb[1][0], top(mux[SPLIT][1]), gate_bb_cb[1][1], mux_cb_pad[3])
+    cell.box("poly", gate_bb_cb[0][0], mux_bb_pad[1], gate_bb_cb[0][1], bottom(mux[SPLIT][0]))
+    pads += [mux_cb_pad, cin_pad, mux_bb_pad]
+
+    # CB
+    # The CB drain stands right of the CIN contact, and CB runs to it low, under the CIN contact.
+    cb_left = max(cin_pad[2] + r.LI_SPACE, mux_p[3][0])
+    assert cb_left < mux_p[3][2] and cb_left < mux_n[3][2], "CB drain off its contacts"
+    cb_wall = (cb_left, mux_n[3][1], cb_left + r.LI_W, mux_p[3][3])
+    cell.box("li1", *cb_wall)
+    cb_run = (mux_cb_pad[0], mux_cb_pad[1], cb_wall[2], mux_cb_pad[1] + r.LI_W)
+    assert gap(cb_run, cin_pad) >= r.LI_SPACE and all(gap(cb_run, column) >= r.LI_SPACE for column in mux_n[2:3])
+    cell.box("li1", *cb_run)
+
+    # M
+    m_wall = join(cell, mux_p[1], mux_n[1])
+    assert gap(m_wall, column_x_pad) >= r.LI_SPACE and gap(m_wall, column_ab_pad) >= r.LI_SPACE
 
     # CONTACTS OF THE OUTPUT CHAIN
-    # M sits left on its gate, on track 4 and below both pfets; MB right on its gate and clear of COUT.
+    # M sits left on its gate, on track 4 and below both pfets; MB right on its gate and beside of COUT.
     m_x = gate_m[1] - PAD_W // 2
     m_low, m_high = room(diffusions, m_x)
     m_pad = contact(cell, m_x, min(track(4) + PAD_H // 2 - r.MCON // 2, m_high))
@@ -459,54 +484,7 @@ def draw(spread):
                output_n[1][3] + r.LI_SPACE + PAD_H // 2)
     mb_pad = contact(cell, mb_x, mb_y)
     assert mb_y <= mb_room[1], "no room for MB on its gate"
-    npc(cell, m_pad, mb_pad)
-
-    # A
-    # A's met1 runs on track 4 to the MUX's pfet source and steps up to track 5 there, off CIN's mcon on
-    # track 3 below it.
-    source_a = mux_p[0]
-    a_end = middle(source_a[::2])
-    a_drop = (source_a[0], min(source_a[1], track(5) - r.MCON // 2), *source_a[2:])
-    cell.box("li1", *a_drop)
-    assert gap(a_drop, column_xb_pad) >= r.LI_SPACE
-    cell.place("Contact", {"kind": "mcon"}, a_x, track(4))
-    cell.place("Contact", {"kind": "mcon"}, a_end, track(5))
-    cell.box("met1", a_x, track(4) - r.M1_W // 2, a_end + r.M1_W // 2, track(4) + r.M1_W // 2)
-    a_step = (a_end - r.M1_W // 2, track(4) - r.M1_W // 2, a_end + r.M1_W // 2, track(5))
-    cell.box("met1", *a_step)
-    cell.pin("A", *a_rise)
-
-    # B
-    b_points = [middle(b_pad[::2]), middle(source_b[::2]), middle(xor_b_pad[::2])]
-    hop(cell, b_points[0], b_points[-1], track(5))
-    cell.place("Contact", {"kind": "mcon"}, b_points[1], track(5))
-    assert gap(landing(a_x, track(4)), landing(b_points[0], track(5))) >= r.M1_SPACE, "A's mcon too close to B's"
-    assert gap(landing(a_end, track(5)), landing(b_points[-1], track(5))) >= r.M1_SPACE
-    cell.pin("B", *b_drop)
-
-    # CIN
-    source_cin = mux_n[0]
-    cin_rise = (*source_cin[:3], max(source_cin[3], track(3) + r.MCON // 2))
-    cell.box("li1", *cin_rise)
-    assert gap(cin_rise, ab_drop) >= r.LI_SPACE and gap(cin_rise, a_drop) >= r.LI_SPACE
-    hop(cell, middle(source_cin[::2]), cin_x, track(3))
-    assert gap(a_step, landing(middle(source_cin[::2]), track(3))) >= r.M1_SPACE, "A's step too close to CIN"
-    cell.pin("CIN", *cin_rise)
-
-    # CB
-    cb_drain = mux_p[3]
-    cb_left = cin_pad[2] + r.LI_SPACE
-    assert cb_left < cb_drain[2]
-    cb_right = max(cb_left + r.LI_W, cb_drain[2])
-    cell.box("li1", cb_left, mux_n[3][1], cb_right, cb_drain[3])
-    cell.box("li1", cb_pad[0], run - r.LI_W, cb_right, run)
-    cell.box("li1", cb_pad[0], cb_pad[1], cb_pad[2], run)
-
-    # M
-    m_drain = mux_p[1]
-    join(cell, m_drain, mux_n[1])
-    hop(cell, middle(m_drain[::2]), middle(m_pad[::2]), track(4))
-    assert gap(landing(middle(m_drain[::2]), track(4)), a_step) >= r.M1_SPACE, "M's mcon too close to A"
+    pads += [m_pad, mb_pad]
 
     # MB
     # MB steps left round the contact of M, and runs below it to the output gate.
@@ -532,6 +510,95 @@ def draw(spread):
     assert cout_left == mb_pad[2] + r.LI_SPACE and cout_left < output_n[2][2]
     cell.pin("COUT", cout_left, output_n[2][1], max(output_n[2][2], cout_track + r.MCON // 2), output_p[2][3])
 
+    # MET1
+    # A runs on track 1 and CIN on track 7 from the MUX's sources. X, AB and BB reach the MUX on tracks 3, 5
+    # and 4, stepping there past the XOR's landings of B on track 5 and BB on track 3. Each step stands beside
+    # the landings before it by m1.2.
+    beside = VIA_LONG // 2 + r.M1_SPACE + r.M1_W // 2
+    source_a, source_cin = mux_n[0], mux_p[0]
+
+    # A
+    via(cell, a_x, track(3))
+    jog(cell, a_x, track(3), track(1))
+    run(cell, a_x, middle(source_a[::2]), track(1))
+    via(cell, middle(source_a[::2]), track(1))
+    cell.pin("A", *a_rise)
+
+    # B
+    source_b = xor_p[0]
+    b_drop = (source_b[0], min(source_b[1], track(5) - r.MCON // 2), *source_b[2:])
+    cell.box("li1", *b_drop)
+    assert gap(b_drop, ab_pad) >= r.LI_SPACE and gap(b_drop, x_run) >= r.LI_SPACE, "B's drop too close"
+    for x in (b_x, middle(source_b[::2]), split_x):
+        via(cell, x, track(5))
+    run(cell, b_x, split_x, track(5))
+    cell.pin("B", *b_drop)
+
+    # BB
+    # The BB drain rises to track 4 below the B contact, and its pfet half comes down left of that contact.
+    dodge = b_pad[0] - r.LI_SPACE
+    bb_top = b_pad[1] - rise(b_pad[0] - bb_drain[2], r.LI_SPACE)
+    assert bb_top >= track(4) + r.MCON // 2, "the BB drain misses track 4"
+    cell.box("li1", bb_drain[0], bb_drain[1], bb_drain[2], bb_top)
+    cell.box("li1", dodge - r.LI_W, b_pad[1] - r.LI_SPACE - r.LI_W, dodge, inputs_p[0][3])
+    source_bb = xor_n[0]
+    bb_rise = (*source_bb[:3], max(source_bb[3], track(3) + r.MCON // 2))
+    cell.box("li1", *bb_rise)
+    assert gap(bb_rise, ab_pad) >= r.LI_SPACE and gap(bb_rise, x_wall) >= r.LI_SPACE, "BB's rise too close"
+    bb_step = a_x + beside
+    past_xor = split_x + beside
+    past_column = column + beside
+    assert bb_step + beside <= middle(source_bb[::2]) and past_column <= split_px
+    via(cell, middle(bb_drain[::2]), track(4))
+    run(cell, middle(bb_drain[::2]), bb_step, track(4))
+    jog(cell, bb_step, track(4), track(3))
+    for x in (middle(source_bb[::2]), split_x):
+        via(cell, x, track(3))
+    run(cell, bb_step, past_xor, track(3))
+    jog(cell, past_xor, track(3), track(4))
+    run(cell, past_xor, past_column, track(4))
+    jog(cell, past_column, track(4), track(5))
+    run(cell, past_column, split_px, track(5))
+    via(cell, split_px, track(5))
+
+    # AB
+    via(cell, middle(ab_drain[::2]), track(6))
+    run(cell, middle(ab_drain[::2]), past_xor, track(6))
+    jog(cell, past_xor, track(6), track(5))
+    run(cell, past_xor, column, track(5))
+    via(cell, column, track(5))
+
+    # X
+    x_step = past_xor + r.M1_W + r.M1_SPACE
+    assert x_step + beside <= column
+    via(cell, middle(x_wall[::2]), track(2))
+    run(cell, middle(x_wall[::2]), x_step, track(2))
+    jog(cell, x_step, track(2), track(3))
+    run(cell, x_step, column, track(3))
+    via(cell, column, track(3))
+
+    # CIN
+    cin_step = max(cin_x, split_px + beside)
+    via(cell, middle(source_cin[::2]), track(7))
+    run(cell, middle(source_cin[::2]), cin_step, track(7))
+    jog(cell, cin_step, track(7), track(4))
+    run(cell, cin_x, cin_step, track(4))
+    via(cell, cin_x, track(4))
+    cell.pin("CIN", *source_cin)
+
+    # M
+    # M leaves its drain on track 2 under the MUX's contacts, and steps up to track 4 in the gap before the
+    # output chain.
+    m_step = max(right_edges(mux_rows)) + r.DIFF_SPACE // 2
+    assert m_step - r.M1_W // 2 - r.M1_SPACE >= max(cin_x + VIA_LONG // 2, cin_step + r.M1_W // 2)
+    assert m_step + beside <= m_x
+    via(cell, middle(m_wall[::2]), track(2))
+    run(cell, middle(m_wall[::2]), m_step, track(2))
+    jog(cell, m_step, track(2), track(4))
+    run(cell, m_step, m_x, track(4))
+    via(cell, m_x, track(4))
+
+    npc(cell, pads, licons)
     return cell
 
 
