@@ -11,7 +11,7 @@ XPC CB CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNC CB CIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * GDI XOR
 XPX X A B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNX X A BB VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XNX X A BB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * XOR PULL-UP ASSIST, ON WHEN A IS HIGH AND B LOW
 XPXU1 X AB KXP VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPXU2 KXP B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -23,7 +23,7 @@ XPXI XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNXI XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * GDI MUX OF THE CARRY
 XPM M XB CIN VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNM M XB A VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XNM M XB A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * CARRY PULL-UP ASSIST, ON WHEN A AND B ARE HIGH
 XPMU1 M AB KMP VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPMU2 KMP BB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
