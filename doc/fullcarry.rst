@@ -3,7 +3,7 @@ Full-adder carry
 
 subcell__fullcarry_1 gives COUT = MAJ(A, B, CIN). Its core is the carry of the 10-transistor GDI full adder in "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI" (section 3.1, Full Adder Designs, figure 2(b)). A GDI XOR of A and B drives node X, and the level of X selects A or CIN through a second GDI MUX on node M. The project's text copy of the reference holds no figures, so the mapping of nets to the GDI inputs below follows the reference's text and the plan's row for the cell (a GDI XOR of A and B selecting A or CIN), and it has not been read from figure 2(b).
 
-Only the circuit is chosen so far. The cell is not drawn, extracted or characterised, and it has no hold bench of its own in ``signoff run``.
+The cell is drawn in 16 sites, passes every sign-off check of a drawn cell, is characterised at tt, ss and ss_cold, and sits four deep in a carry chain of the routed block. Its hold bench, hold_fullcarry, runs in ``signoff run`` beside the extracted maj3_1 of hd.
 
 Circuit
 -------
@@ -22,7 +22,7 @@ Circuit
      - XOR pass pfet (P = B)
    * - XNX
      - X, A, BB
-     - 0.42 / 0.15, lvt
+     - 0.42 / 0.15
      - XOR pass nfet (N = BB)
    * - XPA, XNA
      - AB, A
@@ -54,7 +54,7 @@ Circuit
      - carry pass pfet (P = CIN)
    * - XNM
      - M, XB, A
-     - 0.42 / 0.15, lvt
+     - 0.42 / 0.15
      - carry pass nfet (N = A)
    * - XPMU1, XPMU2
      - M, AB, KMP and KMP, BB, VPWR
@@ -73,7 +73,7 @@ Circuit
      - 1.0 and 0.65 / 0.15
      - output stage, as maj3_1's
 
-X is A XOR B. The carry MUX takes its gate from XB, so that A passes when A equals B and CIN passes otherwise. Each assist conducts exactly when its node's pass device is asked for its weak level, and drives the node towards that same level. At X these are the pfet's 0 (A and B low) and the nfet's 1 (A high, B low). At M they are the nfet's 1 (A and B high) and the pfet's 0 (X high, CIN low). Nothing in the cell is ratioed. The carry's pull-down assist is gated by X itself, which its own assists hold at the rails. AB and BB serve both nodes. Pfets are hvt and nfets standard except the four pass devices, whose nfets are nfet_01v8_lvt. Every gate is at the least length.
+X is A XOR B. The carry MUX takes its gate from XB, so that A passes when A equals B and CIN passes otherwise. Each assist conducts exactly when its node's pass device is asked for its weak level, and drives the node towards that same level. At X these are the pfet's 0 (A and B low) and the nfet's 1 (A high, B low). At M they are the nfet's 1 (A and B high) and the pfet's 0 (X high, CIN low). Nothing in the cell is ratioed. The carry's pull-down assist is gated by X itself, which its own assists hold at the rails. AB and BB serve both nodes. Every pfet is hvt and every nfet standard, at the least length.
 
 Choosing the form
 -----------------
@@ -102,9 +102,101 @@ Every form with assists at both nodes is right in all 57 arrivals at every corne
 
 With assists at one node only, the other node misses its rail in 20 to 23 arrivals at every corner. An unassisted M (design 14) gives 12 wrong outputs at ss_cold. An unassisted X (design 16) stands at 0.29 V at tt, where it starts to open the nfets that it drives. The cell reads 24 times maj3_1. Both nodes need both assists. No form has a keeper, so the keeper overwrite margin of the carry-mux sweep has nothing to judge. Every assist of the chosen design acts in two of the eight states.
 
-Eight designs of 16 estimated sites meet the rule's first part. Their slowest edges over the three corners, all at ss_cold, are 0.487 ns for design 13, 0.492 ns for design 11, 0.505 ns for design 12, 0.507 ns for design 7 and 0.517 to 0.526 ns for designs 0 to 3, against 0.80 ns for maj3_1. Design 13 is chosen. It is design 11 with lvt pass nfets, and it is 1 % faster. Its estimate leaves 0.13 um of the 16 sites, where design 11 leaves 0.40 um. Should the drawn cell need 17 sites, design 11 has the same chains without lvtn and is next by the rule. The nfet row starts at y 0.37, so a pass nfet of W 0.42 ends 1.05 um below the lowest pfet diffusion, beyond the 0.74 um of lvtn.9.
+Eight designs of 16 estimated sites meet the rule's first part. Their slowest edges over the three corners, all at ss_cold, are 0.487 ns for design 13, 0.492 ns for design 11, 0.505 ns for design 12, 0.507 ns for design 7 and 0.517 to 0.526 ns for designs 0 to 3, against 0.80 ns for maj3_1. By the estimate design 13 came first. It is design 11 with lvt pass nfets, 1 % faster. Drawn, it needs 17 sites (7.855 um), because Magic's lvtn.3b keeps each lvt pass nfet 0.415 um from its standard neighbour along the diffusion, where a shared contact needs 0.28 um. Design 11 draws in 16 sites (7.585 um). The rule takes the fewest sites before the fastest edge, so design 11 is the drawn cell. The table's drawn column gives the sites of the two drawn designs, and the chosen mark follows them.
 
 The reference's all-low-threshold form
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Design 21 is the reference's circuit with every device lvt and no assist. Its outputs are right at tt and ss. At ss_cold COUT has not reached its level 39.5 ns after the edge in 6 arrivals, although its DC levels are right. X and M miss their rails in 19 and 16 arrivals at tt, the weak 1 of an lvt nfet standing at 1.57 V, 0.23 V below the rail. A pfet whose gate sits there still conducts, in the restoring inverters and in the carry MUX. The hold power is 411 nW, 33,200 times maj3_1's 12.37 pW. The reference simulates its adders at 0.2 V, where every device is below threshold. At 1.8 V the same threshold drop leaves a low-threshold pfet partly on, so the form does not carry over. Design 20, lvt pass devices in an otherwise hvt and standard cell as the reference's text describes, leaks the same 405 nW. Design 22, the all-lvt form at W 0.84, reads 35,700 times maj3_1.
+
+Drawn cell
+----------
+
+The cell is 16 sites wide (7.68 x 3.33 um, 25.57 um2). Its four diffusion chains are, from the left, the input inverters, the XOR with its assists and the restoring inverter of X, the carry MUX with its assists and the inverter of CIN, and the restoring and output inverters. A reaches the XOR's pass gate on a poly bridge inside the row edge. XB is a drain net, so it comes in on poly through the gap before the carry MUX. AB, BB, CIN, A, M and B cross on met1, one net a track. Every signal pin has six or more access points in every flip, and the audit finds nothing on the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell
+     - Sites
+     - Size (um)
+     - Area (um2)
+   * - subcell__fullcarry_1
+     - 16 of 0.48 um
+     - 7.68 x 3.33
+     - 25.57
+   * - sky130_fd_sc_hd__maj3_1
+     - 8 of 0.46 um
+     - 3.68 x 2.72
+     - 10.01
+   * - sky130_fd_sc_hs__maj3_1
+     - 8 of 0.48 um
+     - 3.84 x 3.33
+     - 12.79
+   * - subcell__carrymux_1
+     - 11 of 0.48 um
+     - 5.28 x 3.33
+     - 17.58
+
+The sizes are the LEF SIZE of each cell. The 24 devices take twice the sites of hs maj3_1's 14, and the specification's stretch area of 10.01 um2 is missed (plan:stretch:fullcarry_area). The drawn cell passes drc, abutment, lvs, pex, lef and original in ``signoff run``, and its extracted netlist holds 14.12 fF of wiring (the wiring_fF figure of ``signoff run`` at commit 94daea7).
+
+Hold figures
+------------
+
+hold_fullcarry (benches/hold_fullcarry.py) configures the hold bench engine of benches/hold.py, described in doc/carrymux.rst, with the cell, maj3_1 and its port map (C for CIN, X for COUT), and two GDI nodes: X, the XOR of A and B whose pass devices A gates, and M, the carry whose pass devices XB gates. node_swing_pct is the least swing over both nodes, and each node has its own second simulation against its conducting pass device. The figures below come from ``benches/hold_fullcarry.py --corner C --netlist build/extracted/subcell__fullcarry_1.spice`` at tt, ss and ss_cold, run after ``make extract`` at commit 39c9f22. ``signoff run`` at commit 94daea7 ran the same bench on the same extracted cell and printed the same tt ratio, 1.68333.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+   * - Worst hold power, cell (pW)
+     - 20.83
+     - 29.49
+     - 4.79
+   * - Worst hold power, maj3_1 (pW)
+     - 12.37
+     - 12.90
+     - 2.86
+   * - leakage_ratio (the specification's limit 2 at tt)
+     - 1.68
+     - 2.29
+     - 1.67
+   * - output_swing_pct (at least 95)
+     - 100.0
+     - 100.0
+     - 100.0
+   * - node_swing_pct over X and M (stretch, at least 90)
+     - 100.0
+     - 100.0
+     - 100.0
+   * - node_settle_ns
+     - 0.41
+     - 0.67
+     - 0.70
+   * - Slowest output edge, cell (ns)
+     - 0.497
+     - 0.805
+     - 0.852
+   * - Slowest output edge, maj3_1 (ns)
+     - 0.406
+     - 0.696
+     - 0.795
+   * - gmin_move_pct
+     - 0.19
+     - 0.11
+     - 0.67
+   * - leakage_cross_pct (inverter-driven inputs)
+     - 0.005
+     - 0.003
+     - 0.032
+   * - node_cross_pct (worst node against its pass device)
+     - 0.005
+     - 0.007
+     - 0.008
+
+The specification's fullcarry_hold_leakage and fullcarry_output_swing pass, and the stretch node swing is met. The stretch ratio of 1 at tt is missed at 1.68 (plan:stretch:fullcarry_hold_leakage_goal). The ratio reaches 2.29 at ss, where the specification sets no limit: maj3_1's worst state reads 12.90 pW there against 12.37 pW at tt, and the cell's 29.49 pW against 20.83 pW. The cell's worst state at tt is A=1 B=1 CIN=0 (20.83 pW), and maj3_1's is A=0 B=1 C=1 (12.37 pW). The cell's slowest output edge is 7 to 22 % slower than maj3_1's at 5 fF, because each path runs through a pass device, a restoring inverter and the output inverter.
