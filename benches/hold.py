@@ -239,6 +239,7 @@ class Entry:
     transient_outputs: dict = field(default_factory=dict)   # every output there
     delay_ns: float = None            # slowest output edge
     settle_ns: float = None           # slowest node
+    node_settle_ns: dict = field(default_factory=dict)   # each node, None where it does not settle
     power_w: float = None
     output_v: dict = field(default_factory=dict)
     node_v: dict = field(default_factory=dict)
@@ -255,6 +256,7 @@ class Result:
     wrong: list = field(default_factory=list)
     unsettled: list = field(default_factory=list)
     driven_w: dict = field(default_factory=dict)   # state -> power with inverter-driven inputs
+    crosses: dict = field(default_factory=dict)    # node -> (entry, level, pct) of the second simulation
 
 
 class HoldBench:
@@ -369,12 +371,13 @@ class HoldBench:
                 if delays:
                     entry.delay_ns = max(delays)
                 if index and part.nodes:
-                    settles = [self.settle(times, self.wave(f"v(x{tag}.{node.net})"), start, end,
-                                           node.function(levels)) for node in part.nodes]
-                    if None in settles:
+                    entry.node_settle_ns = {node.net: self.settle(times, self.wave(f"v(x{tag}.{node.net})"), start,
+                                                                  end, node.function(levels))
+                                            for node in part.nodes}
+                    if None in entry.node_settle_ns.values():
                         result.unsettled.append(entry.label())
                     else:
-                        entry.settle_ns = max(settles)
+                        entry.settle_ns = max(entry.node_settle_ns.values())
                 result.entries.append(entry)
             results[tag] = result
         return results
@@ -819,6 +822,7 @@ def measure(hold, dut="d", peer="p"):
     crosses = []
     for node in results[dut].part.nodes:
         entry, level, pct, agrees = node_cross_check(hold, results[dut], node)
+        results[dut].crosses[node.net] = (entry, level, pct)
         crosses.append(pct)
         if not agrees:
             failures.append(f"node {node.net} at {entry.node_v[node.net]:.4f} V in {entry.label()} against "
