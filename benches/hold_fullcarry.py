@@ -22,9 +22,11 @@ def xor(levels):
     return levels["A"] ^ levels["B"]
 
 
-def bench(netlist, corner, folder, cell=CELL, peer_netlist=PEER_NETLIST, driver_netlist=DRIVER_NETLIST):
+def bench(netlist, corner, folder, cell=CELL, peer_netlist=PEER_NETLIST, driver_netlist=DRIVER_NETLIST,
+          carry_select="XB"):
     # X is the GDI XOR of A and B, and M the GDI MUX that XB, the restored inverse of X, steers between CIN and A.
-    nodes = [Node("X", xor, select="A"), Node("M", carry, select="XB")]
+    # Other forms of the full-carry sweep steer M by X or by a restored copy of it.
+    nodes = [Node("X", xor, select="A"), Node("M", carry, select=carry_select)]
     parts = [Part("d", read_subckt(netlist, cell), {"A": "A", "B": "B", "C": "CIN"}, carry, nodes=nodes),
              Part("p", read_subckt(peer_netlist, PEER), {"A": "A", "B": "B", "C": "C"}, carry)]
     drivers = read_subckt(driver_netlist, "subcell__inv_1") if driver_netlist else None
