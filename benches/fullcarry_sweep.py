@@ -8,41 +8,26 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from hold import (CORNERS, EDGE_NS, END_GAP_NS, GMIN_LIMIT_PCT, GROUND_PORTS, NODE_STEP_V, STATE_NS,  # noqa: E402
-                  SUPPLY_PORTS, BenchError, HoldBench, Part, element_nodes, figures, limit_failures, move_pct,
-                  node_agrees, printed, read_raw, read_subckt, run_ngspice, swing_pct, worst, zero_crossings)
 from carrymux_sweep import (CHAIN_SPACE, CONTACT_REGION, EDGE_KEEP, END_REGION, SITE,  # noqa: E402
                             STACK_REGION)
+from hold import GMIN_LIMIT_PCT, BenchError, least_swing_pct, measure, move_pct, report  # noqa: E402
+import hold_fullcarry  # noqa: E402
+from hold_fullcarry import CELL  # noqa: E402
+from sim import SimError  # noqa: E402
+from sim.corners import corners as lock_corners  # noqa: E402
+from sim.netlist import read_subckt  # noqa: E402
 
-CELL = "subcell__fullcarry_1"
-PEER = "sky130_fd_sc_hd__maj3_1"
-ROOT = Path(__file__).resolve().parents[1]
-PEER_NETLIST = ROOT / "build" / "extracted" / f"{PEER}.spice"
-DRIVER_NETLIST = ROOT / "build" / "extracted" / "subcell__inv_1.spice"
 PORTS = ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT"]
-PINS = {"A": "A", "B": "B", "C": "CIN"}
-PEER_PINS = {"A": "A", "B": "B", "C": "C"}
 LEAKAGE_LIMIT = 2.0          # the specification's fullcarry_hold_leakage, at tt
 MODELS = {"hvt": "pfet_01v8_hvt", "pstd": "pfet_01v8", "plvt": "pfet_01v8_lvt",
           "nstd": "nfet_01v8", "nlvt": "nfet_01v8_lvt"}
 
 # GDI NODES
-# The engine judges the first node. Once its Part takes a list, the Part line in bench() passes NODES whole;
-# this module measures every node itself either way.
-NODES = ("M", "X")
-
-
-def carry(levels):
-    return int(levels["A"] + levels["B"] + levels["C"] >= 2)
-
-
-def xor(levels):
-    return levels["A"] ^ levels["B"]
-
-
-NODE_FUNCTIONS = {"M": carry, "X": xor}
+# The nodes of hold_fullcarry by their schematic names, which key each corner's record.
+NODES = ("X", "M")
 
 
 class SweepError(Exception):
@@ -209,199 +194,58 @@ def estimated_sites(design):
 
 
 # THE BENCH
+# hold_fullcarry's bench, whose engine judges X and M from one transient and one DC run and solves each node
+# again against its conducting pass device alone.
 
-class CarryBench(HoldBench):
-    """The hold bench engine, with every inner net of the cell printed at each DC point, so that every GDI node
-    is judged from the same runs."""
-
-    def copy(self, part, label, levels):
-        lines = super().copy(part, label, levels)
-        if part.tag == "d":
-            self.prints += [f"v(x{label}.{net})" for net in part.cell.nets]
-        return lines
-
-    def dc(self, results):
-        super().dc(results)
-        values = printed((self.folder / "dc.out").read_text())
-        self.inner = {}
-        for number, group in enumerate(self.groups(results["d"])):
-            nets = {net: (self.one(values, f"v(xd{number}.{net})"), self.one(values, f"v(xd{number}.{net})", 1))
-                    for net in results["d"].part.cell.nets}
-            for entry in group:
-                self.inner[entry.index] = nets
-        return results
-
-    def port_levels(self, part, state):
-        levels = self.levels(state)
-        found = {part.pins[name]: levels[name] * self.vdd for name in self.inputs}
-        found.update({port: 0.0 for port in GROUND_PORTS})
-        found.update({port: self.vdd for port in SUPPLY_PORTS})
-        return found
-
-    def pass_device(self, part, entry, node, gate):
-        """The pass device that conducts in an arrival: gate on the select net, one diffusion on the node."""
-        ports = self.port_levels(part, entry.state)
-        level = ports[gate] if gate in ports else self.inner[entry.index][gate][0]
-        kind = "nfet" if level > self.vdd / 2 else "pfet"
-        found = []
-        for line in part.cell.devices():
-            nodes = element_nodes(line)
-            model = line.split()[len(nodes) + 1]
-            if len(nodes) == 4 and nodes[1] == gate and node in (nodes[0], nodes[2]) and kind in model:
-                found.append(line)
-        if len(found) != 1:
-            raise BenchError(f"{part.cell.name}: {len(found)} {kind} pass devices on {node}")
-        return found[0]
-
-    def node_deck(self, part, entry, node, gate):
-        """The conducting pass device alone, its other terminals at their DC levels, and the rest of the cell,
-        each against one swept node voltage."""
-        line = self.pass_device(part, entry, node, gate)
-        tokens = line.split()
-        nodes = element_nodes(line)
-        ports = self.port_levels(part, entry.state)
-        levels = self.levels(entry.state)
-        deck = [f"* level of {node} in {part.cell.name}, {entry.label()} at {self.corner.name}\n",
-                self.corner.header_lines()]
-        mapped = []
-        for position, terminal in enumerate(nodes):
-            if terminal == node:
-                mapped.append("alone")
-                continue
-            value = ports[terminal] if terminal in ports else self.inner[entry.index][terminal][0]
-            mapped.append(f"t{position}")
-            deck.append(f"vt{position} t{position} 0 {value:.6g}\n")
-        deck.append(f"{tokens[0]}alone {' '.join(mapped)} {' '.join(tokens[len(nodes) + 1:])}\n")
-        rest = f"{part.cell.name}_rest"
-        deck.append(part.cell.text(rest, extra_ports=[node], drop=(tokens[0],)))
-        inputs = {}
-        for name in self.inputs:
-            deck.append(f"v{name.lower()}_rest {name.lower()}_rest 0 {levels[name] * self.vdd:g}\n")
-            inputs[part.pins[name]] = f"{name.lower()}_rest"
-        deck.append(f"vsup sup 0 {self.vdd:g}\n")
-        deck.append(part.instance("rest", inputs, "sup", "out", extra=["inrest"], name=rest))
-        seeds = [f"v(xrest.{net})={value:.6g}" for net, value in entry.seeds.items() if net not in ("out", node)]
-        if seeds:
-            deck.append(".nodeset " + " ".join(seeds) + "\n")
-        deck.append("vnode swept 0 0\nvalone swept alone 0\nvrest swept inrest 0\n")
-        deck.append(f".control\nset filetype=binary\ndc vnode 0 {self.vdd:g} {NODE_STEP_V:g}\n"
-                    f"write node_{node.lower()}.raw\n.endc\n.end\n")
-        return "".join(deck)
-
-    def node_level(self, part, entry, node, gate):
-        run_ngspice(self.node_deck(part, entry, node, gate), self.folder, f"node_{node.lower()}")
-        waves = read_raw(self.folder / f"node_{node.lower()}.raw")
-        sweep = waves.get("v(swept)") or waves.get("v-sweep")
-        if sweep is None:
-            raise BenchError("the node sweep wrote no v(swept)")
-        total = [a + b for a, b in zip(waves["i(valone)"], waves["i(vrest)"])]
-        crossings = zero_crossings(sweep, total)
-        if not crossings:
-            raise BenchError(f"no level of {node} balances the pass device in {entry.label()}")
-        return min(crossings, key=lambda level: abs(level - entry.seeds[node]))
+def bench(netlist, corner, folder, form):
+    ports = read_subckt(netlist, CELL).ports
+    if ports != PORTS:
+        raise BenchError(f"{netlist}: ports {' '.join(ports)}, want {' '.join(PORTS)}")
+    return hold_fullcarry.bench(netlist, corner, folder, carry_select=selects(form)["M"])
 
 
-def single_net(cell, name):
-    # Extraction lower-cases inner nets.
-    matches = [net for net in cell.nets if net.lower() == name.lower()]
-    if len(matches) != 1:
-        raise BenchError(f"{cell.name}: no single net {name}")
-    return matches[0]
-
-
-def bench(netlist, corner, folder, peer_netlist=PEER_NETLIST, driver_netlist=DRIVER_NETLIST):
-    cell = read_subckt(netlist, CELL)
-    if cell.ports != PORTS:
-        raise BenchError(f"{netlist}: ports {' '.join(cell.ports)}, want {' '.join(PORTS)}")
-    parts = [Part("d", cell, PINS, carry, node=NODES[0]),
-             Part("p", read_subckt(peer_netlist, PEER), PEER_PINS, carry)]
-    drivers = read_subckt(driver_netlist, "subcell__inv_1") if driver_netlist else None
-    return CarryBench(parts, corner, folder, drivers=drivers)
-
-
-def node_figures(hold, result, node, gate):
-    """Levels, swing, settling and the second simulation of one GDI node, from the bench's runs."""
-    part = result.part
-    net = single_net(part.cell, node)
-    gate = single_net(part.cell, gate) if gate not in part.cell.ports else gate
-    function = NODE_FUNCTIONS[node]
-    times = hold.waves["time"]
-    wave = hold.wave(f"v(xd.{net})")
-    pairs, cut_pairs, settles, unsettled, distances = [], [], [], [], {}
-    for entry in result.entries:
-        want = function(hold.levels(entry.state))
-        level, cut = hold.inner[entry.index][net]
-        pairs.append((level, want))
-        cut_pairs.append((cut, want))
-        distances[entry.index] = hold.vdd - level if want else level
-        if entry.index:
-            start = (entry.index * STATE_NS + EDGE_NS / 2) * 1e-9
-            end = ((entry.index + 1) * STATE_NS - END_GAP_NS) * 1e-9
-            settle = hold.settle(times, wave, start, end, want)
-            if settle is None:
-                unsettled.append(entry.label())
-            else:
-                settles.append(settle)
-    swing = swing_pct(pairs, hold.vdd)
-    index = worst(distances)
-    entry = result.entries[index]
-    second = hold.node_level(part, entry, net, gate)
-    want = function(hold.levels(entry.state))
-    second_distance = hold.vdd - second if want else second
-    distance = distances[index]
+def node_figures(hold, result, node):
+    """One GDI node's own figures from the engine's runs: swing, its move under the gmin cut, settling, and the
+    second simulation at its worst arrival."""
+    entries = result.entries
+    wants = {node.net: {entry.index: node.function(hold.levels(entry.state)) for entry in entries}}
+    swing = least_swing_pct(entries, "node_v", wants, hold.vdd)
+    cut = least_swing_pct(entries, "node_v", wants, hold.vdd, cut=True)
+    settles = {entry.label(): entry.node_settle_ns[node.net] for entry in entries if entry.index}
+    unsettled = [label for label, settle in settles.items() if settle is None]
+    worst, second, cross = result.crosses[node.net]
     return {
         "swing_pct": swing,
-        "gmin_move_pct": move_pct(swing, swing_pct(cut_pairs, hold.vdd)),
+        "gmin_move_pct": move_pct(swing, cut),
         "unsettled": unsettled,
-        "settle_ns": max(settles) if settles and not unsettled else None,
-        "worst": entry.label(),
-        "worst_v": hold.inner[index][net][0],
+        "settle_ns": max(settles.values()) if settles and not unsettled else None,
+        "worst": worst.label(),
+        "worst_v": worst.node_v[node.net],
         "second_v": second,
-        "cross_pct": 100.0 * abs(second_distance - distance) / distance if distance > 0 else math.inf,
-        "agrees": node_agrees(distance, second_distance),
+        "cross_pct": cross,
     }
 
 
-def measure(hold, form):
-    """Figures of one corner, each node's figures, and the list of failed self-checks."""
-    results = hold.run()
-    values = figures(hold, results, "d", "p")
-    failures = results["p"].wrong + limit_failures(values)
+def measure_corner(hold):
+    """The engine's figures and self-checks of one corner, and each node's own figures. The cell's wrong
+    arrivals are counted apart from the self-checks."""
+    results, values, failures = measure(hold)
+    failures = [failure for failure in failures if failure not in results["d"].wrong]
     nodes = {}
-    for node, gate in selects(form).items():
-        found = node_figures(hold, results["d"], node, gate)
-        nodes[node] = found
-        if not found["agrees"]:
-            failures.append(f"{node} at {found['worst_v']:.4f} V in {found['worst']} against {found['second_v']:.4f} V "
-                            "from the pass device and its load alone")
+    for node in results["d"].part.nodes:
+        found = node_figures(hold, results["d"], node)
+        nodes[node.net.upper()] = found
+
+        # The engine cuts gmin on the least swing of the two nodes, so the other node's move is checked here.
         if found["gmin_move_pct"] >= GMIN_LIMIT_PCT:
-            failures.append(f"a tenfold cut of gmin moves the swing of {node} by {found['gmin_move_pct']:.3g} %")
-    if abs(nodes[NODES[0]]["swing_pct"] - values["node_swing_pct"]) > 1e-9:
-        failures.append(f"the engine's swing of {NODES[0]} differs from the sweep's")
+            failures.append(f"a tenfold cut of gmin moves the swing of {node.net} by {found['gmin_move_pct']:.3g} %")
     return results, values, nodes, failures
 
 
-def report(hold, results, values, nodes, failures):
-    lines = [f"{CELL} hold bench at {hold.corner.name}, {hold.vdd:g} V, {hold.corner.temp:g} C"]
-    for tag in ("d", "p"):
-        result = results[tag]
-        lines.append(result.part.cell.name)
-        for entry in result.entries:
-            inner = ""
-            if tag == "d":
-                inner = "".join(f" {node} {hold.inner[entry.index][single_net(result.part.cell, node)][0]:.4f} V"
-                                for node in NODES)
-            delay = f" delay {entry.delay_ns:.4f} ns" if entry.delay_ns is not None else ""
-            lines.append(f"  {entry.label():>8}  {entry.power_w * 1e12:9.3f} pW  out {entry.output_v:.4f} V"
-                         f"{inner}{delay}")
-        for state, power in sorted(result.driven_w.items()):
-            lines.append(f"  state {state} with inverter-driven inputs: {power * 1e12:.3f} pW")
-    lines += [f"{name} = {value:.6g}" for name, value in values.items()]
-    for node, found in nodes.items():
-        lines.append(f"{node}: swing {found['swing_pct']:.4g} %, unsettled {len(found['unsettled'])}, worst "
-                     f"{found['worst']} at {found['worst_v']:.4g} V, second simulation {found['second_v']:.4g} V")
-    lines += [f"failed: {failure}" for failure in failures] or ["no self-check failed"]
-    return "\n".join(lines) + "\n"
+def node_lines(nodes):
+    return "".join(f"{node}: swing {found['swing_pct']:.4g} %, unsettled {len(found['unsettled'])}, worst "
+                   f"{found['worst']} at {found['worst_v']:.4g} V, second simulation {found['second_v']:.4g} V\n"
+                   for node, found in nodes.items())
 
 
 # ONE CANDIDATE AT ONE CORNER
@@ -412,17 +256,16 @@ def evaluate(design, corner, folder):
     netlist = folder / "candidate.spice"
     netlist.write_text(schematic(design)[0])
     try:
-        hold = bench(netlist, CORNERS[corner], folder)
-        results, values, nodes, failures = measure(hold, design["form"])
-    except BenchError as error:
+        hold = bench(netlist, corner, folder, design["form"])
+        results, values, nodes, failures = measure_corner(hold)
+    except SimError as error:
         return {"error": str(error)}
-    (folder / "hold_fullcarry.txt").write_text(report(hold, results, values, nodes, failures))
+    (folder / "hold_fullcarry.txt").write_text(report(hold, results, values, failures) + node_lines(nodes))
     record = {name: values.get(name) for name in ("leakage_max_pw", "peer_leakage_max_pw", "leakage_ratio",
                                                   "output_swing_pct", "delay_max_ns", "peer_delay_max_ns",
                                                   "gmin_move_pct", "leakage_cross_pct")}
     wrong = {message.split(":")[0].split(" ", 1)[1] for message in results["d"].wrong}
-    unsettled = set().union(*(found["unsettled"] for found in nodes.values()))
-    record["wrong"] = len(wrong | unsettled)
+    record["wrong"] = len(wrong | set(results["d"].unsettled))
     record["wrong_output"] = len(wrong)
     record["first_wrong"] = results["d"].wrong[:2]
     record["nodes"] = {node: {key: found[key] for key in ("swing_pct", "settle_ns", "worst", "worst_v", "second_v",
@@ -434,11 +277,11 @@ def evaluate(design, corner, folder):
 
 # CHOICE
 
-def checked(candidate):
-    """A candidate's record, each corner either an error or complete; anything else stops the sweep."""
+def checked(candidate, names):
+    """A candidate's record, each corner of names either an error or complete; anything else stops the sweep."""
     try:
         corners = candidate["corners"]
-        if sorted(corners) != sorted(CORNERS):
+        if sorted(corners) != sorted(names):
             raise SweepError(f"corners {sorted(corners)}")
         if not isinstance(candidate["sites"], int) or candidate["sites"] <= 0:
             raise SweepError(f"sites {candidate['sites']!r}")
@@ -475,14 +318,16 @@ def correct(corners):
 
 
 def choose(candidates, count=None):
-    """Right at every corner and within the leakage limit at tt, then fewest sites, then the fastest slowest edge
-    over the three corners. Every candidate must have a sound record; count, when given, is how many there are."""
+    """Right at every corner of the specification and within the leakage limit at tt, then fewest sites, then
+    the fastest slowest edge over the corners. Every candidate must have a sound record; count, when given, is
+    how many there are."""
     if count is not None:
         numbers = sorted(candidate.get("number") for candidate in candidates)
         if numbers != list(range(count)):
             missing = sorted(set(range(count)) - set(numbers))
             raise SweepError(f"no record of candidates {missing}" if missing else f"candidate records {numbers}")
-    fitting = [candidate for candidate in map(checked, candidates)
+    names = list(lock_corners())
+    fitting = [candidate for candidate in (checked(candidate, names) for candidate in candidates)
                if correct(candidate["corners"]) and candidate["corners"]["tt"]["leakage_ratio"] <= LEAKAGE_LIMIT]
     if not fitting:
         return None
@@ -528,16 +373,17 @@ def number(value, digits=3):
 
 
 def table_rst(table, chosen, run):
+    names = list(lock_corners())
     rows = []
     for row in table:
-        corners = [row["corners"][corner] for corner in CORNERS]
+        corners = [row["corners"][name] for name in names]
         label = str(row["number"]) + (" (chosen)" if row["number"] == chosen else "")
         head = [label, row["design"]["form"], describe(row["design"]), str(row["devices"]), str(row["sites"])]
         if any("error" in record for record in corners):
             error = next(record["error"] for record in corners if "error" in record)
             rows.append(head + [f"error: {error[:80]}"] + [""] * 6)
             continue
-        tt = corners[0]
+        tt = row["corners"]["tt"]
         rows.append(head + [
             f"{number(tt['leakage_max_pw'], 4)} / {number(tt['peer_leakage_max_pw'], 4)} "
             f"({number(tt['leakage_ratio'], 4)})",
@@ -550,8 +396,8 @@ def table_rst(table, chosen, run):
         ])
     header = ["Design", "Form", "Pass devices, W/L um", "Devices", "Sites, estimated",
               "Hold power at tt, pW: cell / maj3_1 (ratio)",
-              "Arrivals of 57 with a wrong level or an unsettled node, tt / ss / ss_cold",
-              "X swing, % of vdd, tt / ss / ss_cold", "M swing, % of vdd", "Output swing, % of vdd",
+              f"Arrivals of 57 with a wrong level or an unsettled node, {' / '.join(names)}",
+              f"X swing, % of vdd, {' / '.join(names)}", "M swing, % of vdd", "Output swing, % of vdd",
               "Slowest output edge, ns (maj3_1)"]
     lines = [f".. Written by benches/fullcarry_sweep.py; do not edit. {run}", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 6 8 18 5 5 12 10 9 9 9 14", ""]
@@ -570,10 +416,17 @@ def run_name():
     return f"make sweep-fullcarry at {commit}{dirty}, {date.today().isoformat()}"
 
 
+def read_rows(path, candidates):
+    """Rows of an earlier record, kept only while their candidate is unchanged."""
+    rows = {row["number"]: row for row in json.loads(path.read_text())} if path.is_file() else {}
+    return {key: row for key, row in rows.items() if key < len(candidates) and row.get("design") == candidates[key]}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="full-adder carry forms at tt, ss and ss_cold beside maj3_1")
+    parser = argparse.ArgumentParser(description="full-adder carry forms at the specification's corners beside maj3_1")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
-    parser.add_argument("--out", default=str(ROOT / "build" / "fullcarry_sweep"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "fullcarry_sweep"),
+                        help="run folders and the record sweep.json")
     parser.add_argument("--design", type=int, action="append", help="only these candidates, by number")
     parser.add_argument("--table", default=str(ROOT / "doc" / "fullcarry_sweep.rst"))
     parser.add_argument("--run", help="names the run in the table (default: the target, commit and date)")
@@ -584,30 +437,44 @@ def main():
     numbers = arguments.design or list(range(len(candidates)))
     if any(not 0 <= number < len(candidates) for number in numbers):
         parser.error(f"designs are numbered 0 to {len(candidates) - 1}")
-    run = arguments.run or run_name()
-    jobs = [] if arguments.table_only else [(number, corner) for number in numbers for corner in CORNERS]
+
+    try:
+        corners = lock_corners()
+    except SimError as error:
+        print(f"fullcarry_sweep: {error}", file=sys.stderr)
+        return 2
+    if arguments.table_only:
+        jobs, run = [], None
+    else:
+        jobs = [(number, name) for number in numbers for name in corners]
+        run = arguments.run or run_name()
 
     def one(job):
-        number, corner = job
-        record = evaluate(candidates[number], corner, out / f"design{number}" / corner)
-        print(f"design {number} {corner}: {json.dumps(record)}", file=sys.stderr, flush=True)
+        number, name = job
+        record = evaluate(candidates[number], corners[name], out / f"design{number}" / name)
+        print(f"design {number} {name}: {json.dumps(record)}", file=sys.stderr, flush=True)
         return job, record
 
     records = {}
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        for (number, corner), record in pool.map(one, jobs):
-            records.setdefault(number, {})[corner] = record
+        for (number, name), record in pool.map(one, jobs):
+            records.setdefault(number, {})[name] = record
 
-    # Rows of earlier runs stay only while their candidate is unchanged.
+    # RECORDS
     path = out / "sweep.json"
-    rows = {row["number"]: row for row in json.loads(path.read_text())} if path.is_file() else {}
-    rows = {key: row for key, row in rows.items() if key < len(candidates) and row.get("design") == candidates[key]}
+    if arguments.table_only and not path.is_file():
+        print(f"fullcarry_sweep: no record {path} to rewrite the table from", file=sys.stderr)
+        return 1
+    rows = read_rows(path, candidates)
     for number in sorted(records):
         sites, width = estimated_sites(candidates[number])
         rows[number] = {"number": number, "design": candidates[number], "devices": schematic(candidates[number])[1],
                         "sites": sites, "width_um": width, "corners": records[number], "run": run}
     table = [rows[key] for key in sorted(rows)]
-    path.write_text(json.dumps(table, indent=1) + "\n")
+    if records:
+        path.write_text(json.dumps(table, indent=1) + "\n")
+
+    # TABLE
     try:
         best = choose(table, len(candidates))
     except SweepError as error:

@@ -5,13 +5,15 @@ import sys
 
 import pytest
 
-from support import BENCHES
+from support import BENCHES, ROOT
 
-sys.path.insert(0, str(BENCHES))
+sys.path[:0] = [str(ROOT), str(BENCHES)]
 
 import carrymux_sweep  # noqa: E402
 import fullcarry_sweep  # noqa: E402
 import hold  # noqa: E402
+from sim.corners import corners  # noqa: E402
+from sim.netlist import read_subckt  # noqa: E402
 
 
 # SITE ESTIMATE
@@ -48,7 +50,7 @@ def candidate(number, sites, ratio=1.5, delay=0.3, wrong=0):
     record = {"leakage_max_pw": 20.0, "peer_leakage_max_pw": 12.0, "leakage_ratio": ratio, "output_swing_pct": 100.0,
               "delay_max_ns": delay, "peer_delay_max_ns": 0.4, "wrong": wrong, "self_checks": [],
               "nodes": {node: {"swing_pct": 100.0} for node in fullcarry_sweep.NODES}}
-    return {"number": number, "sites": sites, "corners": {corner: copy.deepcopy(record) for corner in hold.CORNERS}}
+    return {"number": number, "sites": sites, "corners": {corner: copy.deepcopy(record) for corner in corners()}}
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -65,7 +67,7 @@ def test_choice_takes_the_slowest_corner(flip):
     assert fullcarry_sweep.choose(pool[::-1] if flip else pool)["number"] == 1
 
 
-@pytest.mark.parametrize("corner", sorted(hold.CORNERS))
+@pytest.mark.parametrize("corner", list(corners()))
 def test_a_candidate_wrong_at_one_corner_is_not_chosen(corner):
     wrong = candidate(0, 10)
     wrong["corners"][corner]["wrong"] = 1
@@ -124,43 +126,37 @@ def test_every_form_parses_with_the_cell_ports(number, tmp_path):
     text, count = fullcarry_sweep.schematic(design)
     path = tmp_path / "candidate.spice"
     path.write_text(text)
-    cell = hold.read_subckt(path, fullcarry_sweep.CELL)
+    cell = read_subckt(path, fullcarry_sweep.CELL)
     assert cell.ports == ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT"]
-    assert len(cell.devices()) == count
-    for line in cell.devices():
-        assert len(hold.element_nodes(line)) == 4
-        assert line.split()[5].removeprefix("sky130_fd_pr__") in fullcarry_sweep.MODELS.values()
+    assert len(cell.devices) == count
+    for device in cell.devices:
+        assert len(device.nodes) == 4
+        assert device.model.removeprefix("sky130_fd_pr__") in fullcarry_sweep.MODELS.values()
     for node, gate in fullcarry_sweep.selects(design["form"]).items():
         assert node in cell.nets
-        passing = [line for line in cell.devices() if hold.element_nodes(line)[1] == gate
-                   and node in hold.element_nodes(line)[::2]]
-        assert sorted(line.split()[5].split("__")[1][0] for line in passing) == ["n", "p"]
+        passing = [device for device in cell.devices if device.nodes[1] == gate and node in device.nodes[::2]]
+        assert sorted(device.model.split("__")[1][0] for device in passing) == ["n", "p"]
 
 
 def devices(cell):
-    found = set()
-    for line in cell.devices():
-        tokens = line.split()
-        sizes = dict(token.split("=") for token in tokens[6:])
-        found.add((*tokens[:6], float(sizes["w"]), float(sizes["l"])))
-    return found
+    return {(device.name, *device.nodes, device.model, device.w, device.l) for device in cell.devices}
 
 
 def test_committed_schematic_is_the_chosen_candidate(tmp_path):
     root = BENCHES.parent
-    cell = hold.read_subckt(root / "cells" / "subcell__fullcarry_1" / "subcell__fullcarry_1.spice",
-                            fullcarry_sweep.CELL)
+    cell = read_subckt(root / "cells" / "subcell__fullcarry_1" / "subcell__fullcarry_1.spice",
+                       fullcarry_sweep.CELL)
     assert cell.ports == fullcarry_sweep.PORTS
     table = (root / "doc" / "fullcarry_sweep.rst").read_text()
     chosen = [int(found) for found in re.findall(r"^   \* - (\d+) \(chosen\)$", table, re.M)]
     assert len(chosen) == 1
     path = tmp_path / "chosen.spice"
     path.write_text(fullcarry_sweep.schematic(fullcarry_sweep.designs()[chosen[0]])[0])
-    assert devices(cell) == devices(hold.read_subckt(path, fullcarry_sweep.CELL))
+    assert devices(cell) == devices(read_subckt(path, fullcarry_sweep.CELL))
 
 
 def test_cell_with_other_ports_fails(tmp_path):
     path = tmp_path / "candidate.spice"
     path.write_text(fullcarry_sweep.schematic(fullcarry_sweep.designs()[0])[0].replace("CIN VGND", "C VGND"))
     with pytest.raises(hold.BenchError, match="ports"):
-        fullcarry_sweep.bench(path, hold.CORNERS["tt"], tmp_path)
+        fullcarry_sweep.bench(path, corners()["tt"], tmp_path, "both")
