@@ -5,13 +5,14 @@ import sys
 
 import pytest
 
-from support import BENCHES, ROOT
+from support import BENCHES, EXTRACTED, ROOT, require_file
 
 sys.path[:0] = [str(ROOT), str(BENCHES)]
 
 import carrymux_sweep  # noqa: E402
 import fullcarry_sweep  # noqa: E402
 import hold  # noqa: E402
+import hold_fullcarry  # noqa: E402
 from sim.corners import corners  # noqa: E402
 from sim.netlist import read_subckt  # noqa: E402
 
@@ -160,3 +161,76 @@ def test_cell_with_other_ports_fails(tmp_path):
     path.write_text(fullcarry_sweep.schematic(fullcarry_sweep.designs()[0])[0].replace("CIN VGND", "C VGND"))
     with pytest.raises(hold.BenchError, match="ports"):
         fullcarry_sweep.bench(path, corners()["tt"], tmp_path, "both")
+
+
+# NODE FIGURES FROM THE ENGINE
+
+def test_each_node_keeps_its_own_swing_settling_and_second_simulation(tmp_path):
+    """Synthetic arrivals: X drops 0.09 V and M 0.27 V from the high rail, M does not settle once, and the
+    engine's second simulation of each node is taken as it stands."""
+    path = tmp_path / "candidate.spice"
+    path.write_text(fullcarry_sweep.schematic(fullcarry_sweep.designs()[13])[0])
+    part = hold.Part("d", read_subckt(path, fullcarry_sweep.CELL), {"A": "A", "B": "B", "C": "CIN"},
+                     hold_fullcarry.carry, nodes=[hold.Node("X", hold_fullcarry.xor, select="A"),
+                                                  hold.Node("M", hold_fullcarry.carry, select="XB")])
+    bench = hold.HoldBench([part], corners()["tt"], tmp_path)
+    drops = {"X": 0.09, "M": 0.27}
+    result = hold.Result(part)
+    for index, state in enumerate(range(8)):
+        levels = bench.levels(state)
+        entry = hold.Entry(index, state, index - 1 if index else None, {}, {})
+        entry.node_v = {node.net: (1.8 - drops[node.net]) * node.function(levels) for node in part.nodes}
+        entry.cut = {"node_v": {net: level * 1.02 for net, level in entry.node_v.items()}}
+        if index:
+            entry.node_settle_ns = {"X": 0.1 * index, "M": None if index == 3 else 0.2}
+        result.entries.append(entry)
+    result.crosses = {"X": (result.entries[2], 1.7, 3.0), "M": (result.entries[5], 1.5, 4.0)}
+
+    x, m = (fullcarry_sweep.node_figures(bench, result, node) for node in part.nodes)
+    assert x["swing_pct"] == pytest.approx(100 * 1.71 / 1.8)
+    assert m["swing_pct"] == pytest.approx(100 * 1.53 / 1.8)
+    assert x["gmin_move_pct"] == pytest.approx(2.0)
+    assert (x["settle_ns"], x["unsettled"]) == (pytest.approx(0.7), [])
+    assert (m["settle_ns"], m["unsettled"]) == (None, ["2->3"])
+    assert (x["worst"], x["worst_v"], x["second_v"], x["cross_pct"]) == ("1->2", 1.71, 1.7, 3.0)
+    assert (m["worst"], m["second_v"], m["cross_pct"]) == ("4->5", 1.5, 4.0)
+
+
+# THE CHOSEN CANDIDATE AGAINST THE COMMITTED TABLE
+
+def committed_row(number):
+    """The committed table's row of a candidate, by column header."""
+    rows = []
+    for line in (ROOT / "doc" / "fullcarry_sweep.rst").read_text().splitlines():
+        if line.startswith("   * - "):
+            rows.append([line.removeprefix("   * - ")])
+        elif line.startswith("     - "):
+            rows[-1].append(line.removeprefix("     - "))
+    header = rows[0]
+    found = [row for row in rows[1:] if row[0].split()[0] == str(number) and "extracted" not in row[0]]
+    assert len(found) == 1, f"{len(found)} rows of candidate {number}"
+    return dict(zip(header, found[0]))
+
+
+def test_chosen_candidate_at_tt_gives_the_committed_figures(tmp_path):
+    """The table's chosen design run again at tt on the engine: its hold power, ratio, wrong arrivals, swings
+    and slowest edges to the printed digits."""
+    for needed in ("sky130_fd_sc_hd__maj3_1", "subcell__inv_1"):
+        require_file(EXTRACTED / f"{needed}.spice")
+    table = (ROOT / "doc" / "fullcarry_sweep.rst").read_text()
+    chosen = int(re.search(r"^   \* - (\d+) \(chosen\)$", table, re.M).group(1))
+    row = committed_row(chosen)
+    record = fullcarry_sweep.evaluate(fullcarry_sweep.designs()[chosen], corners()["tt"], tmp_path)
+    assert "error" not in record, record.get("error")
+    number = fullcarry_sweep.number
+    first = {key: value.split(" / ")[0] for key, value in row.items()}
+    assert row["Hold power at tt, pW: cell / maj3_1 (ratio)"] == (
+        f"{number(record['leakage_max_pw'], 4)} / {number(record['peer_leakage_max_pw'], 4)} "
+        f"({number(record['leakage_ratio'], 4)})")
+    assert first["Arrivals of 57 with a wrong level or an unsettled node, tt / ss / ss_cold"] == str(record["wrong"])
+    assert first["X swing, % of vdd, tt / ss / ss_cold"] == f"{record['nodes']['X']['swing_pct']:.1f}"
+    assert first["M swing, % of vdd"] == f"{record['nodes']['M']['swing_pct']:.1f}"
+    assert first["Output swing, % of vdd"] == f"{record['output_swing_pct']:.1f}"
+    assert first["Slowest output edge, ns (maj3_1)"] == \
+        f"{number(record['delay_max_ns'])} ({number(record['peer_delay_max_ns'])})"
+    assert record["self_checks"] == []
