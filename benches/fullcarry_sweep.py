@@ -250,11 +250,13 @@ def node_lines(nodes):
 
 # ONE CANDIDATE AT ONE CORNER
 
-def evaluate(design, corner, folder):
+def evaluate(design, corner, folder, netlist=None):
+    """One corner of a candidate's schematic, or of an extracted netlist drawn from it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "candidate.spice"
-    netlist.write_text(schematic(design)[0])
+    if netlist is None:
+        netlist = folder / "candidate.spice"
+        netlist.write_text(schematic(design)[0])
     try:
         hold = bench(netlist, corner, folder, design["form"])
         results, values, nodes, failures = measure_corner(hold)
@@ -372,13 +374,17 @@ def number(value, digits=3):
     return "" if value is None else f"{value:.{digits}g}"
 
 
-def table_rst(table, chosen, run):
+def table_rst(table, extracted, chosen, run):
+    """The schematic candidates' rows, then the rows of extracted netlists, each marked with its candidate."""
     names = list(lock_corners())
     rows = []
-    for row in table:
+    for row, drawn in [(row, False) for row in table] + [(row, True) for row in extracted]:
         corners = [row["corners"][name] for name in names]
-        label = str(row["number"]) + (" (chosen)" if row["number"] == chosen else "")
-        head = [label, row["design"]["form"], describe(row["design"]), str(row["devices"]), str(row["sites"])]
+        if drawn:
+            label, sites = f"{row['number']} extracted", f"{row['sites']} (drawn)"
+        else:
+            label, sites = str(row["number"]) + (" (chosen)" if row["number"] == chosen else ""), str(row["sites"])
+        head = [label, row["design"]["form"], describe(row["design"]), str(row["devices"]), sites]
         if any("error" in record for record in corners):
             error = next(record["error"] for record in corners if "error" in record)
             rows.append(head + [f"error: {error[:80]}"] + [""] * 6)
@@ -407,13 +413,20 @@ def table_rst(table, chosen, run):
     return "\n".join(lines) + "\n"
 
 
-def run_name():
+def runs_named(table, extracted):
+    text = f"Runs: {', '.join(sorted({row['run'] for row in table}))}."
+    if extracted:
+        text += f" Extracted rows: {', '.join(sorted({row['run'] for row in extracted}))}."
+    return text
+
+
+def run_name(what):
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
 
     commit = git("rev-parse", "--short", "HEAD")
     dirty = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
-    return f"make sweep-fullcarry at {commit}{dirty}, {date.today().isoformat()}"
+    return f"{what} at {commit}{dirty}, {date.today().isoformat()}"
 
 
 def read_rows(path, candidates):
@@ -426,8 +439,11 @@ def main():
     parser = argparse.ArgumentParser(description="full-adder carry forms at the specification's corners beside maj3_1")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--out", default=str(ROOT / "build" / "fullcarry_sweep"),
-                        help="run folders and the record sweep.json")
+                        help="run folders and the records sweep.json and extracted.json")
     parser.add_argument("--design", type=int, action="append", help="only these candidates, by number")
+    parser.add_argument("--extracted", help="an extracted netlist of the drawn cell, run as a row of its own "
+                                            "beside the one --design that it is drawn from")
+    parser.add_argument("--sites", type=int, help="the drawn cell's width in sites, with --extracted")
     parser.add_argument("--table", default=str(ROOT / "doc" / "fullcarry_sweep.rst"))
     parser.add_argument("--run", help="names the run in the table (default: the target, commit and date)")
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from the record of earlier runs")
@@ -437,9 +453,16 @@ def main():
     numbers = arguments.design or list(range(len(candidates)))
     if any(not 0 <= number < len(candidates) for number in numbers):
         parser.error(f"designs are numbered 0 to {len(candidates) - 1}")
+    if arguments.extracted and (arguments.design is None or len(numbers) != 1 or arguments.sites is None):
+        parser.error("--extracted takes one --design, the candidate that the cell is drawn from, and --sites")
+    if arguments.sites is not None and not arguments.extracted:
+        parser.error("--sites goes with --extracted")
+    if arguments.table_only and arguments.extracted:
+        parser.error("--table-only runs nothing, so it takes no --extracted")
 
     try:
         corners = lock_corners()
+        devices = len(read_subckt(arguments.extracted, CELL).devices) if arguments.extracted else None
     except SimError as error:
         print(f"fullcarry_sweep: {error}", file=sys.stderr)
         return 2
@@ -447,11 +470,15 @@ def main():
         jobs, run = [], None
     else:
         jobs = [(number, name) for number in numbers for name in corners]
-        run = arguments.run or run_name()
+        what = "make sweep-fullcarry"
+        if arguments.extracted:
+            what = f"fullcarry_sweep.py --extracted {arguments.extracted}"
+        run = arguments.run or run_name(what)
 
     def one(job):
         number, name = job
-        record = evaluate(candidates[number], corners[name], out / f"design{number}" / name)
+        folder = out / (f"extracted{number}" if arguments.extracted else f"design{number}") / name
+        record = evaluate(candidates[number], corners[name], folder, arguments.extracted)
         print(f"design {number} {name}: {json.dumps(record)}", file=sys.stderr, flush=True)
         return job, record
 
@@ -461,17 +488,26 @@ def main():
             records.setdefault(number, {})[name] = record
 
     # RECORDS
-    path = out / "sweep.json"
+    path, drawn_path = out / "sweep.json", out / "extracted.json"
     if arguments.table_only and not path.is_file():
         print(f"fullcarry_sweep: no record {path} to rewrite the table from", file=sys.stderr)
         return 1
-    rows = read_rows(path, candidates)
+    rows, drawn = read_rows(path, candidates), read_rows(drawn_path, candidates)
     for number in sorted(records):
         sites, width = estimated_sites(candidates[number])
-        rows[number] = {"number": number, "design": candidates[number], "devices": schematic(candidates[number])[1],
-                        "sites": sites, "width_um": width, "corners": records[number], "run": run}
+        row = {"number": number, "design": candidates[number], "devices": schematic(candidates[number])[1],
+               "sites": sites, "width_um": width, "corners": records[number], "run": run}
+        if arguments.extracted:
+            row.update(devices=devices, sites=arguments.sites, width_um=arguments.sites * SITE / 1000,
+                       netlist=arguments.extracted)
+            drawn[number] = row
+        else:
+            rows[number] = row
     table = [rows[key] for key in sorted(rows)]
-    if records:
+    extracted = [drawn[key] for key in sorted(drawn)]
+    if records and arguments.extracted:
+        drawn_path.write_text(json.dumps(extracted, indent=1) + "\n")
+    elif records:
         path.write_text(json.dumps(table, indent=1) + "\n")
 
     # TABLE
@@ -480,8 +516,8 @@ def main():
     except SweepError as error:
         print(f"fullcarry_sweep: {error}", file=sys.stderr)
         return 1
-    runs = ", ".join(sorted({row["run"] for row in table}))
-    Path(arguments.table).write_text(table_rst(table, best["number"] if best else None, f"Runs: {runs}."))
+    Path(arguments.table).write_text(table_rst(table, extracted, best["number"] if best else None,
+                                               runs_named(table, extracted)))
     print(f"chosen: {best['number'] if best else 'none'}")
     return 0
 

@@ -1,6 +1,7 @@
 import copy
 import json
 import re
+import subprocess
 import sys
 
 import pytest
@@ -194,6 +195,94 @@ def test_each_node_keeps_its_own_swing_settling_and_second_simulation(tmp_path):
     assert (m["settle_ns"], m["unsettled"]) == (None, ["2->3"])
     assert (x["worst"], x["worst_v"], x["second_v"], x["cross_pct"]) == ("1->2", 1.71, 1.7, 3.0)
     assert (m["worst"], m["second_v"], m["cross_pct"]) == ("4->5", 1.5, 4.0)
+
+
+# EXTRACTED ROWS
+
+def record_of(number, sites=16):
+    row = candidate(number, sites)
+    row.update(design=fullcarry_sweep.designs()[number], devices=24, run="make sweep-fullcarry at abc, 2026-12-21")
+    return row
+
+
+def table_lines(text):
+    return [line.removeprefix("   * - ") for line in text.splitlines() if line.startswith("   * - ")]
+
+
+def test_extracted_row_follows_the_candidates_with_the_drawn_sites():
+    table = [record_of(number) for number in range(3)]
+    drawn = record_of(1, sites=17)
+    drawn.update(devices=26, run="fullcarry_sweep.py --extracted x.spice at abc, 2026-12-21")
+    text = fullcarry_sweep.table_rst(table, [drawn], 1, fullcarry_sweep.runs_named(table, [drawn]))
+    assert table_lines(text) == ["Design", "0", "1 (chosen)", "2", "1 extracted"]
+    row = text.split("   * - 1 extracted\n")[1].splitlines()
+    assert row[2:4] == ["     - 26", "     - 17 (drawn)"]
+    assert text.splitlines()[0].endswith("Runs: make sweep-fullcarry at abc, 2026-12-21. Extracted rows: "
+                                         "fullcarry_sweep.py --extracted x.spice at abc, 2026-12-21.")
+
+
+def test_table_without_extracted_rows_names_the_runs_alone():
+    table = [record_of(0)]
+    assert fullcarry_sweep.runs_named(table, []) == "Runs: make sweep-fullcarry at abc, 2026-12-21."
+
+
+def sweep(*arguments):
+    command = [sys.executable, str(BENCHES / "fullcarry_sweep.py"), *map(str, arguments)]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--extracted", "x.spice", "--sites", "16"], "one --design"),
+    (["--extracted", "x.spice", "--design", "13", "--design", "12", "--sites", "16"], "one --design"),
+    (["--extracted", "x.spice", "--design", "13"], "--sites"),
+    (["--sites", "16"], "--sites goes with --extracted"),
+    (["--table-only", "--extracted", "x.spice", "--design", "13", "--sites", "16"], "no --extracted"),
+])
+def test_extracted_option_refuses(tmp_path, arguments, message):
+    result = sweep("--out", tmp_path, "--table", tmp_path / "table.rst", *arguments)
+    assert result.returncode == 2 and message in result.stderr
+    assert not (tmp_path / "table.rst").exists()
+
+
+def test_missing_extracted_netlist_fails_before_any_run(tmp_path):
+    result = sweep("--out", tmp_path, "--table", tmp_path / "table.rst", "--extracted", tmp_path / "none.spice",
+                   "--design", "13", "--sites", "16")
+    assert result.returncode == 2 and "no such netlist" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_table_only_with_no_record_fails(tmp_path):
+    result = sweep("--table-only", "--out", tmp_path, "--table", tmp_path / "table.rst")
+    assert result.returncode == 1 and "no record" in result.stderr
+    assert not (tmp_path / "table.rst").exists()
+
+
+def test_table_only_rewrites_the_table_from_both_records_and_leaves_them(tmp_path):
+    count = len(fullcarry_sweep.designs())
+    table = [record_of(number, sites=16 if number != 13 else 15) for number in range(count)]
+    drawn = record_of(13)
+    drawn.update(netlist="x.spice", run="fullcarry_sweep.py --extracted x.spice at abc, 2026-12-21")
+    (tmp_path / "sweep.json").write_text(json.dumps(table, indent=1) + "\n")
+    (tmp_path / "extracted.json").write_text(json.dumps([drawn], indent=1) + "\n")
+    records = {path.name: path.read_bytes() for path in tmp_path.glob("*.json")}
+    result = sweep("--table-only", "--out", tmp_path, "--table", tmp_path / "table.rst")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "chosen: 13\n"
+    text = (tmp_path / "table.rst").read_text()
+    assert text == fullcarry_sweep.table_rst(table, [drawn], 13, fullcarry_sweep.runs_named(table, [drawn]))
+    assert table_lines(text)[-2:] == ["22", "13 extracted"]
+    assert {path.name: path.read_bytes() for path in tmp_path.glob("*.json")} == records
+
+
+def test_extracted_row_of_a_changed_candidate_is_dropped(tmp_path):
+    count = len(fullcarry_sweep.designs())
+    (tmp_path / "sweep.json").write_text(json.dumps([record_of(number) for number in range(count)]))
+    drawn = record_of(13)
+    drawn["design"] = dict(drawn["design"], nw=0.84)
+    (tmp_path / "extracted.json").write_text(json.dumps([drawn]))
+    result = sweep("--table-only", "--out", tmp_path, "--table", tmp_path / "table.rst")
+    assert result.returncode == 0, result.stderr
+    assert "extracted" not in "".join(table_lines((tmp_path / "table.rst").read_text()))
 
 
 # THE CHOSEN CANDIDATE AGAINST THE COMMITTED TABLE
