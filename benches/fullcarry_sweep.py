@@ -319,10 +319,19 @@ def correct(corners):
     return True
 
 
+# Sites of the designs that cells/subcell__fullcarry_1/layout.py has drawn, which count before the estimate.
+# Design 13 needs 17 because lvtn.3b keeps each lvt pass nfet 0.415 um from its neighbour along the diffusion.
+DRAWN = {11: 16, 13: 17}
+
+
+def sites_of(candidate):
+    return DRAWN.get(candidate["number"], candidate["sites"])
+
+
 def choose(candidates, count=None):
-    """Right at every corner of the specification and within the leakage limit at tt, then fewest sites, then
-    the fastest slowest edge over the corners. Every candidate must have a sound record; count, when given, is
-    how many there are."""
+    """Right at every corner of the specification and within the leakage limit at tt, then fewest sites, drawn
+    where the design has been drawn and estimated otherwise, then the fastest slowest edge over the corners.
+    Every candidate must have a sound record; count, when given, is how many there are."""
     if count is not None:
         numbers = sorted(candidate.get("number") for candidate in candidates)
         if numbers != list(range(count)):
@@ -333,7 +342,7 @@ def choose(candidates, count=None):
                if correct(candidate["corners"]) and candidate["corners"]["tt"]["leakage_ratio"] <= LEAKAGE_LIMIT]
     if not fitting:
         return None
-    return min(fitting, key=lambda c: (c["sites"], max(r["delay_max_ns"] for r in c["corners"].values())))
+    return min(fitting, key=lambda c: (sites_of(c), max(r["delay_max_ns"] for r in c["corners"].values())))
 
 
 # CANDIDATES
@@ -383,7 +392,8 @@ def table_rst(table, extracted, chosen, run):
         if drawn:
             label, sites = f"{row['number']} extracted", f"{row['sites']} (drawn)"
         else:
-            label, sites = str(row["number"]) + (" (chosen)" if row["number"] == chosen else ""), str(row["sites"])
+            label = str(row["number"]) + (" (chosen)" if row["number"] == chosen else "")
+            sites = f"{row['sites']}, {DRAWN[row['number']]} drawn" if row["number"] in DRAWN else str(row["sites"])
         head = [label, row["design"]["form"], describe(row["design"]), str(row["devices"]), sites]
         if any("error" in record for record in corners):
             error = next(record["error"] for record in corners if "error" in record)

@@ -140,8 +140,8 @@ A second review of the plan, by reading alone, found three more cases. For this 
    * - Full-carry pass device
      - The plan keeps an hvt pass pfet in the full-adder carry. The plan's figure of 0.44 V and 4.3 nA without a keeper was reproduced with the default gmin, and it is set by gmin. With gmin 1e-15 the bare hvt MUX still reaches 86.6 pW in its worst state against 24.9 pW (twice maj3_1's 12.44 pW). With an hvt keeper of L 1 or 4 it draws at least 0.8 nW, or the keeper wins at 3 to 9 uA with a wrong output. The case held.
      - serious
-     - Both GDI nodes of subcell__fullcarry_1 use the long-channel lvt pass pfet with a full keeper, and this two-stage circuit joins the sizing sweep.
-     - Step 2, the sizing sweep, and step 6, subcell__fullcarry_1 with its hold bench. Listed in signoff/pending as plan:review:fullcarry_pass_device.
+     - subcell__fullcarry_1 was sized by a sweep of its own (doc/fullcarry.rst). The drawn cell keeps hvt pass pfets and restores both GDI nodes with two assists each, as the carry-mux does, and reads 1.68 times maj3_1's hold power at tt. The long lvt pass pfet, with assists, read 2.30 (design 6 of that sweep), and no form with a keeper was needed.
+     - ``make sweep-fullcarry`` and the hold_fullcarry bench in ``signoff run`` (fullcarry_hold_leakage and fullcarry_output_swing pass).
    * - Row edges
      - The audit kit's abutment check, as planned, compares side edges only. A diffusion 0.10 um from a top or bottom edge is 0.20 um from its mirror in the next row, below difftap.3 (0.27 um), and would pass every check of the kit. Nothing was run, because the kit's checks are not built yet. Sign-off's own abutment array places each of our cells above and below itself, so our library is held to it already.
      - serious
@@ -625,3 +625,38 @@ The survey times of earlier commits stood in the note. Each pair below was run a
      - 14.8 to 20.9, then 15.9 to 24.5
 
 Commit 0305e80 read each flattened layer of a cell once for every check, looked the cells up before the run without building them, and ran the Python vertex loop of the grid check only on layers that klayout.db's grid check flags. The access check alone read hd in 1.9 to 2.1 s with commit 41a5978 and in 3.9 to 4.3 s with commit ee84514, which held the via's li1 pad to li.1 and li.3, in three runs of each. With the rule of commit 41a5978, which wanted the mcon inside the pin's li1, the kit comparison's first form listed 152 disagreements on 43 pins, most of them pads that reach just past a narrow li1.
+
+Full-adder carry
+----------------
+
+Cases met while subcell__fullcarry_1 was swept, drawn and benched. The figures come from ``make sweep-fullcarry``, the drawn cell's generator and the hold_fullcarry bench, as doc/fullcarry.rst names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 24 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Estimated sites against drawn sites
+     - The sweep's estimate put designs 11 and 13 at 16 sites and chose 13, the faster by 1 %. Drawn, design 13 needs 17 sites (7.855 um), because Magic's lvtn.3b keeps each lvt pass nfet 0.415 um from its standard neighbour along the diffusion, and design 11 fits 16 (7.585 um).
+     - minor
+     - The sweep's choice counts the drawn sites of a design that the generator has drawn before the estimate, so design 11 is chosen and drawn.
+     - test_drawn_sites_count_before_the_estimate (both orders, with and without the drawn sites) and test_committed_schematic_is_the_chosen_candidate.
+   * - One GDI node in the bench
+     - The hold bench engine judged one GDI node a cell, and the full carry has two (X and M), so X was first measured by the sweep's own code beside the engine.
+     - minor
+     - The engine takes a list of nodes, each with its function and the net on its pass devices' gates, a cell input or an inner net, and node_swing_pct is the least over them.
+     - tests/test_hold_bench.py, the two-node cases in both orders, and the hold_fullcarry run at tt among the tests.
+   * - Hold power at ss
+     - The drawn cell reads 2.29 times maj3_1 at ss, above the 2.0 that the specification sets at tt.
+     - note
+     - None. The specification holds hold leakage at tt (1.8 V, 25 C) alone, where the cell reads 1.68. The ss figure stands in doc/fullcarry.rst.
+     - The hold_fullcarry bench at ss in ``signoff run``.
+   * - The reference's low-threshold devices at 1.8 V
+     - The reference's all-low-threshold form (design 21) leaks 411 nW at tt, 33,200 times maj3_1, because the weak 1 of an lvt nfet leaves the pfets that it drives partly on.
+     - note
+     - None in the cell, which keeps hvt pfets and standard nfets. The form stands as a row of the sweep's table.
+     - ``make sweep-fullcarry``, rows 20 to 22.

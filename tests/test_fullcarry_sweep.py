@@ -62,6 +62,17 @@ def test_choice_takes_fewest_sites_then_fastest(flip):
 
 
 @pytest.mark.parametrize("flip", [False, True])
+def test_drawn_sites_count_before_the_estimate(flip, monkeypatch):
+    """Designs 11 and 13 are both estimated at 16 sites, and 13 is faster; drawn, 13 takes 17."""
+    pool = [candidate(13, 16, delay=0.487), candidate(11, 16, delay=0.492)]
+    pool = pool[::-1] if flip else pool
+    monkeypatch.setattr(fullcarry_sweep, "DRAWN", {11: 16, 13: 17})
+    assert fullcarry_sweep.choose(pool)["number"] == 11
+    monkeypatch.setattr(fullcarry_sweep, "DRAWN", {})
+    assert fullcarry_sweep.choose(pool)["number"] == 13
+
+
+@pytest.mark.parametrize("flip", [False, True])
 def test_choice_takes_the_slowest_corner(flip):
     slow = candidate(0, 16, delay=0.2)
     slow["corners"]["ss_cold"]["delay_max_ns"] = 0.5

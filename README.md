@@ -1,6 +1,6 @@
 # subcell
 
-subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry-mux follows the GDI MUX (section 2, table 1), and the full-adder carry to come will follow the modified carry (section 3.1), of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
+subcell is a small standard-cell library for SKY130 whose datapath cells use Gate Diffusion Input (GDI) logic. The cells are drawn on the template of the kit's high-speed library (3.33 um rows, the 0.48 um site `unit`, a 0.37 um met1 pitch), with pfet_01v8_hvt pull-ups to keep leakage in sleep low. The carry-mux follows the GDI MUX (section 2, table 1), and the full-adder carry follows the modified carry (section 3.1), of "Two Novel Subthreshold Logic Families for Area and Ultra Low-Energy Efficient Applications: DTGDI & SBBGDI", restored to full swing at their outputs.
 
 The same repository holds `subcell_audit`, a Python kit on klayout.db that audits the template rules of any SKY130 standard-cell library (abutment, pin access and track grid, well and implant continuity, LEF against GDS) and writes one plain-text report per cell and per library. The kit also holds our PCell library `subcell` (`Mos`, `Contact`, `Tap`, `Frame`), from which every cell of the library is drawn. The checks grid, rails, lefgds, wells, implants, taps, abutment and access are built. lefgds compares each LEF pin and obstruction with the nets of the GDS, traced through the metals up to met5 and through poly, and finds shorted pins and isolated gates. abutment groups the side edges and row edges of every cell by profile and checks each pair of profiles once, side by side in every flip and across each rail at every site offset. Each finding is graded as an error, a warning or a note (the Audit kit note, section Severities). access looks for the places where the router can land a via on each signal pin at the crossings of the li1 x and met1 y tracks, in every flip, and block/pin_access.py and block/kit_pin_access.py compare its points with the router's own pin access in the routed block and on a fixed list of kit cells placed on the sky130hd and sky130hs platforms.
 
@@ -10,10 +10,11 @@ The same repository holds `subcell_audit`, a Python kit on klayout.db that audit
 |---|---|---|
 | subcell__inv_1 | Y = !A | 3 |
 | subcell__carrymux_1 | X = A ? C : B, GDI MUX (G = A, P = B, N = C) restored by two assists, with a restoring output stage | 11 |
+| subcell__fullcarry_1 | COUT = MAJ(A, B, CIN), a GDI XOR of A and B whose restored inverse steers a GDI MUX between CIN and A, each GDI node restored by two assists, with a restoring output stage | 16 |
 | subcell__tap_1 | nwell to VPWR, substrate to VGND | 1 |
 | subcell__fill_1 | rails, wells and implants, no device | 1 |
 
-Each cell has a hand-written schematic in the kit's port order (cells/NAME/NAME.spice), a layout generator that reads its device sizes from that schematic (cells/NAME/layout.py), a Verilog functional model (cells/NAME/NAME.v) and a LEF written by Magic (lef/NAME.lef, a committed copy of build/lef/NAME.lef). Our characteriser (char/) simulates the extracted netlists in ngspice and writes the Liberty of each corner (lib/subcell__tt_025C_1v80.lib, lib/subcell__ss_100C_1v60.lib, lib/subcell__ss_n40C_1v60.lib) and the Verilog models with specify delays from tt (verilog/NAME.v), also committed copies of their builds. The template is described in doc/template.rst, the carry-mux's design and its hold bench in doc/carrymux.rst, and the characterisation in doc/characterisation.rst.
+Each cell has a hand-written schematic in the kit's port order (cells/NAME/NAME.spice), a layout generator that reads its device sizes from that schematic (cells/NAME/layout.py), a Verilog functional model (cells/NAME/NAME.v) and a LEF written by Magic (lef/NAME.lef, a committed copy of build/lef/NAME.lef). Our characteriser (char/) simulates the extracted netlists in ngspice and writes the Liberty of each corner (lib/subcell__tt_025C_1v80.lib, lib/subcell__ss_100C_1v60.lib, lib/subcell__ss_n40C_1v60.lib) and the Verilog models with specify delays from tt (verilog/NAME.v), also committed copies of their builds. The template is described in doc/template.rst, the carry-mux's design and its hold bench in doc/carrymux.rst, the full-adder carry's in doc/fullcarry.rst, and the characterisation in doc/characterisation.rst.
 
 ## Auditing a library
 
