@@ -1,7 +1,7 @@
 Routed block
 ============
 
-subcell_demo is a small block that places and routes every row cell of the library with OpenROAD-flow-scripts, so that ``signoff run`` can judge the cells in a real layout (its routed check). It is a four-bit carry chain of subcell__carrymux_1 with an subcell__inv_1 on every port. The flow adds subcell__tap_1 and subcell__fill_1.
+subcell_demo is a small block that places and routes every row cell of the library with OpenROAD-flow-scripts, so that ``signoff run`` can judge the cells in a real layout (its routed check). It holds two four-bit carry chains, one of subcell__carrymux_1 and one of subcell__fullcarry_1, with a subcell__inv_1 on every port. The flow adds subcell__tap_1 and subcell__fill_1.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,17 @@ subcell_demo is a small block that places and routes every row cell of the libra
    * - co[3:0]
      - output
      - carry out of each stage, c[i+1] = p[i] ? c[i] : g[i]
+   * - a[3:0], b[3:0]
+     - input
+     - addends of the full-carry chain
+   * - fi
+     - input
+     - carry into its stage 0
+   * - fo[3:0]
+     - output
+     - carry out of each full-carry stage, f[i+1] = MAJ(a[i], b[i], f[i])
 
-Every input passes through an inverter, so the chain carries inverted signals. With the select inverted as well, each carry-mux takes the inverted generate on C and the inverted carry on B: c_n[i+1] = p_n[i] ? g_n[i] : c_n[i]. An output inverter restores each carry. block/generate.py writes the structural netlist (build/block/subcell_demo.v), and block/subcell_demo.sdc times it from port to port on a virtual clock of 5 ns, with 1 ns of input and output delay, a 0.1 ns input transition and a 5 fF load on every output. tests/test_block.py runs all 512 input vectors through the netlist and the Verilog models in Icarus Verilog against the carry equation.
+Every input passes through an inverter, so the chain carries inverted signals. With the select inverted as well, each carry-mux takes the inverted generate on C and the inverted carry on B: c_n[i+1] = p_n[i] ? g_n[i] : c_n[i]. The majority is self-dual, so the full-carry chain takes its inverted inputs as they come: f_n[i+1] = MAJ(a_n[i], b_n[i], f_n[i]). An output inverter restores each carry. block/generate.py writes the structural netlist (build/block/subcell_demo.v), and block/subcell_demo.sdc times it from port to port on a virtual clock of 5 ns, with 1 ns of input and output delay, a 0.1 ns input transition and a 5 fF load on every output. tests/test_block.py runs all 512 input vectors of each chain through the netlist and the Verilog models in Icarus Verilog against its carry equation.
 
 Platform
 --------
@@ -62,7 +71,7 @@ Two faults of the platform itself showed up in the first runs. The platform's KL
 Results
 -------
 
-The run of ``make block`` on the working tree that became commit d4a5c1d, on the 8-core machine, gave these figures (block/report.py, from the flow's final metrics and DEF):
+The run of ``make block`` at commit 39c9f22, on the 8-core machine held to four cores, gave these figures (block/report.py, from the flow's final metrics and DEF):
 
 .. list-table::
    :header-rows: 1
@@ -75,26 +84,28 @@ The run of ``make block`` on the working tree that became commit d4a5c1d, on the
    * - core area
      - 1630 um2
    * - cell area (taps and logic)
-     - 155.0 um2
+     - 319.7 um2
    * - utilisation
-     - 9.5 %
+     - 19.6 %
    * - worst setup slack at vclk
-     - 1.628 ns
+     - 1.387 ns
    * - worst hold slack at vclk
-     - 2.278 ns
+     - 2.276 ns
    * - detailed-route DRC count
      - 0
    * - subcell__carrymux_1
      - 4
+   * - subcell__fullcarry_1
+     - 4
    * - subcell__inv_1
-     - 13
+     - 26
    * - subcell__tap_1
      - 14
    * - subcell__fill_1
-     - 923
+     - 820
 
-The core is 40 um square so that it holds a strap of the platform's met4 and met5 grid (27 um pitch), which leaves it mostly filled. The slowest path runs from ci through the four carry-muxes to co[3], 1.37 ns from port to port at tt.
+The core is 40 um square so that it holds a strap of the platform's met4 and met5 grid (27 um pitch), which leaves it mostly filled.
 
-``signoff run`` reads 6_final.odb and 6_final.gds under [routed]. It found every row cell used as now drawn, no violation in the kit's KLayout deck or Magic's rules, and 90 devices matched in LVS, in the same run. The flow's own ``make lvs`` is not used. The block's timing, antennas and density are not judged by ``signoff``.
+``signoff run`` reads 6_final.odb and 6_final.gds under [routed]. In the run of ``signoff run`` at commit 94daea7 its routed check passed all 8 items. The flow's own ``make lvs`` is not used. The block's timing, antennas and density are not judged by ``signoff``.
 
-The flow took 46 s of wall time on the 8-core machine. The two-core figure is in doc/budget.rst.
+The two-core time of the flow is in doc/budget.rst.
