@@ -95,11 +95,13 @@ At ss_cold the carry-mux's rising output passes 1.5 ns at the largest loads, so 
 Checks
 ------
 
-``signoff run`` simulates each table again at its own grid points and at sharp bends, with its own ngspice decks. It judged logic, liberty and arcs of the four cells at the three corners with no failure in the run of ``make signoff`` on the working tree that became commit 2bbd4e9, and again in the CI runs of the later commits (107 arc items, the largest difference of a delay or slew 1.5 %). The tests in tests/test_char.py compare the figures that ``signoff`` does not re-simulate in this way:
+``signoff run`` simulates each table again at its own grid points and at sharp bends, with its own ngspice decks. It judged logic, liberty and arcs of the cells at the three corners with no failure in the run of ``make signoff`` on the working tree that became commit 2bbd4e9, and again in the CI runs of the later commits (107 arc items, the largest difference of a delay or slew 1.5 %). The tests in tests/test_char.py compare the figures that ``signoff`` does not re-simulate in this way:
 
 - Leakage of the carry-mux's state A&!B&C in the tt Liberty against the hold_carrymux bench's figure for that state, within 2 %.
 - On the lvt case with a keeper (tests/cases/carrymux_lvt_keeper.spice), the characteriser's seeded DC points against the hold bench in all eight states, within 2 %, the 5 nW states with current from B into C among them.
 - The delay of A to X with B=1 C=0 at the point (3, 3) against ngspice's own measure in a deck of its own at a 0.5 ps step, within 3 %, while the rise table at that point lies more than 3 % away.
+- Leakage of the full carry's state A&!B&CIN in the tt Liberty against the hold_fullcarry bench's figure for that state, within 2 %.
+- The delay of CIN to COUT rising, with A and B apart, at the point (3, 5) against ngspice's own measure at a 0.5 ps step in both side states, within 3 % of the slower, while the fall table at that point lies more than 3 % away (the rise table is 1.5 times the fall table there).
 - OpenSTA reads the three Liberty files with no warning.
 
 Comparison with mux2_1
@@ -115,3 +117,5 @@ Run time
 --------
 
 On the 8-core machine, with the three corners of both logic cells at once, the carry-mux took 143 to 147 s of ngspice a corner and the inverter 10 to 12 s, and the whole run 149 s (``make char`` on the working tree that became commit 2bbd4e9). Of a carry-mux run, about 10 s is the loading of the models. The two-core figure is in doc/budget.rst.
+
+subcell__fullcarry_1 joined the library later. In ``make char`` at commit 39c9f22, held to six cores, its three corners took 248 to 258 s each, against 170 to 173 s for the carry-mux in the same run, and ``signoff run`` at commit 94daea7 passed logic, liberty and arcs of all five cells (174 arc items).
