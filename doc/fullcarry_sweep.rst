@@ -1,4 +1,4 @@
-.. Written by benches/fullcarry_sweep.py; do not edit. Runs: make sweep-fullcarry at 679576c, 2026-12-21.
+.. Written by benches/fullcarry_sweep.py; do not edit. Runs: make sweep-fullcarry at 9ad9e49, 2026-12-21. Extracted rows: fullcarry_sweep.py --extracted build/extracted/subcell__fullcarry_1.spice at be09508 with uncommitted changes, 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -136,11 +136,11 @@
      - 100.0 / 100.0 / 100.0
      - 100.0 / 100.0 / 100.0
      - 0.32 (0.406) / 0.53 (0.697) / 0.548 (0.801)
-   * - 11
+   * - 11 (chosen)
      - both_xb
      - p hvt 0.42/0.15, n std 0.42/0.15
      - 24
-     - 16
+     - 16, 16 drawn
      - 21.06 / 12.37 (1.702)
      - 0 / 0 / 0
      - 100.0 / 100.0 / 100.0
@@ -158,11 +158,11 @@
      - 100.0 / 100.0 / 100.0
      - 100.0 / 100.0 / 100.0
      - 0.311 (0.409) / 0.476 (0.698) / 0.505 (0.8)
-   * - 13 (chosen)
+   * - 13
      - both_xb
      - p hvt 0.42/0.15, n lvt 0.42/0.15
      - 24
-     - 16
+     - 16, 17 drawn
      - 21.06 / 12.37 (1.702)
      - 0 / 0 / 0
      - 100.0 / 100.0 / 100.0
@@ -268,3 +268,14 @@
      - 81.4 / 79.3 / 64.6
      - 100.0 / 100.0 / 100.0
      - 1.99 (0.405) / 1.93 (0.698) / 21.8 (0.801)
+   * - 11 extracted
+     - both_xb
+     - p hvt 0.42/0.15, n std 0.42/0.15
+     - 24
+     - 16 (drawn)
+     - 20.83 / 12.37 (1.683)
+     - 0 / 0 / 0
+     - 100.0 / 100.0 / 100.0
+     - 100.0 / 100.0 / 100.0
+     - 100.0 / 100.0 / 100.0
+     - 0.497 (0.406) / 0.805 (0.696) / 0.852 (0.795)
