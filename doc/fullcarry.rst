@@ -96,13 +96,13 @@ The rule is the carry-mux's. A design must be right at every corner, hold every 
 
 .. include:: fullcarry_sweep.rst
 
-Hold power is the worst state's power from every source. Slowest edges run from the input edge's midpoint to COUT at vdd/2, with maj3_1's from the same deck in parentheses. Every row is a schematic candidate. The run took 29.5 minutes of wall time on three cores, three jobs of one ngspice thread each. The table was then rewritten from that run's record (``--table-only``) when its headings and digits were changed.
+Hold power is the worst state's power from every source. Slowest edges run from the input edge's midpoint to COUT at vdd/2, with maj3_1's from the same deck in parentheses. The schematic rows come from the run at commit 9ad9e49, six jobs of one ngspice thread each, which printed the same figures to the table's digits as the sweep's first run at commit 679576c (29.5 minutes on three cores). The row marked extracted is the drawn cell's netlist from ``signoff extract``, run by ``--extracted`` at the three corners, with the sites that it takes: right in all 57 arrivals at every corner, as its schematic is.
 
 Every form with assists at both nodes is right in all 57 arrivals at every corner, with X and M within microvolts of their rails. What sets them apart is the off pass pfet. A standard pfet (design 4) reads 4.60 times maj3_1 at tt and an lvt pfet of L 0.35 reads 905 times, leaking from one input into another, as in the carry-mux's DR-2. An lvt pfet of L 1.0 (design 6) still reads 2.30, and it is the slowest of these designs. The restored gate XR (designs 9 and 10) adds two sites and reads 2.02 and 1.91. The other hvt designs read 1.58 to 1.81 at tt. The lvt pass nfets (designs 7, 8 and 13) stay within the limit at tt, and design 13 reads 2.03 at ss, where the specification sets no limit.
 
 With assists at one node only, the other node misses its rail in 20 to 23 arrivals at every corner. An unassisted M (design 14) gives 12 wrong outputs at ss_cold. An unassisted X (design 16) stands at 0.29 V at tt, where it starts to open the nfets that it drives. The cell reads 24 times maj3_1. Both nodes need both assists. No form has a keeper, so the keeper overwrite margin of the carry-mux sweep has nothing to judge. Every assist of the chosen design acts in two of the eight states.
 
-Eight designs of 16 estimated sites meet the rule's first part. Their slowest edges over the three corners, all at ss_cold, are 0.487 ns for design 13, 0.492 ns for design 11, 0.505 ns for design 12, 0.507 ns for design 7 and 0.517 to 0.526 ns for designs 0 to 3, against 0.80 ns for maj3_1. By the estimate design 13 came first. It is design 11 with lvt pass nfets, 1 % faster. Drawn, it needs 17 sites (7.855 um), because Magic's lvtn.3b keeps each lvt pass nfet 0.415 um from its standard neighbour along the diffusion, where a shared contact needs 0.28 um. Design 11 draws in 16 sites (7.585 um). The rule takes the fewest sites before the fastest edge, so design 11 is the drawn cell. The table's drawn column gives the sites of the two drawn designs, and the chosen mark follows them.
+Eight designs of 16 estimated sites meet the rule's first part. Their slowest edges over the three corners, all at ss_cold, are 0.487 ns for design 13, 0.492 ns for design 11, 0.505 ns for design 12, 0.507 ns for design 7 and 0.517 to 0.526 ns for designs 0 to 3, against 0.80 ns for maj3_1. By the estimate design 13 came first. It is design 11 with lvt pass nfets, 1 % faster. Drawn, it needs 17 sites (7.855 um), because Magic's lvtn.3b keeps each lvt pass nfet 0.415 um from its standard neighbour along the diffusion, where a shared contact needs 0.28 um. Design 11 draws in 16 sites (7.585 um). The rule takes the fewest sites before the fastest edge, so design 11 is the drawn cell. The sites column gives the estimate and, for the two drawn designs, the drawn sites, and the chosen mark follows the drawn sites.
 
 The reference's all-low-threshold form
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,4 +1,4 @@
-.. Written by benches/fullcarry_sweep.py; do not edit. Runs: make sweep-fullcarry at 9ad9e49, 2026-12-21. Extracted rows: fullcarry_sweep.py --extracted build/extracted/subcell__fullcarry_1.spice at be09508 with uncommitted changes, 2026-12-21.
+.. Written by benches/fullcarry_sweep.py; do not edit. Runs: make sweep-fullcarry at 9ad9e49, 2026-12-21. Extracted rows: fullcarry_sweep.py --extracted build/extracted/subcell__fullcarry_1.spice at 99b8d3a, 2026-12-21.
 
 .. list-table::
    :header-rows: 1
