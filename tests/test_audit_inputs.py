@@ -13,7 +13,7 @@ from support import CASES, ROOT, changed_template, load_case, require_file
 
 TEMPLATES = ROOT / "templates"
 BUILD = ROOT / "build"
-CELLS = ("subcell__inv_1", "subcell__tap_1", "subcell__fill_1", "subcell__carrymux_1")
+CELLS = tuple(tomllib.loads((ROOT / "signoff" / "subcell.toml").read_text())["library"]["cells"])
 
 inputs = load_case("audit_inputs")
 
@@ -245,10 +245,11 @@ def test_six_hs_cells_with_a_tap_cell_they_lack(tmp_path, six, capsys):
 def test_pytest_plugin_fails_the_library_taps_item(tmp_path):
     gds, lef = built("gds")[0], built("lef")[0]
     plain = run_plugin(tmp_path, TEMPLATES / "subcell.toml", "--audit-gds", gds, "--audit-lef", lef)
-    assert plain.returncode == 0 and "33 passed" in plain.stdout, plain.stdout
+    items = 8 * len(CELLS) + 1
+    assert plain.returncode == 0 and f"{items} passed" in plain.stdout, plain.stdout
     template = changed_template(tmp_path, inputs.tap_cells(["subcell__tap_1", "mylib__tap_9"]))
     result = run_plugin(tmp_path, template, "--audit-gds", gds, "--audit-lef", lef)
-    assert result.returncode == 1 and "1 failed, 32 passed" in result.stdout, result.stdout
+    assert result.returncode == 1 and f"1 failed, {items - 1} passed" in result.stdout, result.stdout
     assert "audit[subcell-library-taps]" in result.stdout
     assert "not measured taps: tap cell mylib__tap_9: no LEF macro and no GDS cell of that name" in result.stdout
 
@@ -426,7 +427,7 @@ def test_library_report_names_only_the_checks_that_ran_on_every_cell(tmp_path):
     assert run(TEMPLATES / "subcell.toml", tmp_path / "out", "--gds", *built("gds"), "--lef", str(lef), *others,
                "--survey") == 2
     report = (tmp_path / "out" / "subcell.txt").read_text()
-    assert "\n4 cells audited by rails, lefgds, wells, implants, taps, abutment\n" in report
+    assert f"\n{len(CELLS)} cells audited by rails, lefgds, wells, implants, taps, abutment\n" in report
     rows = dict(re.findall(r"^  (\w+) +\d+ +\d+ +\d+  \d+ +(\d+)$", report, re.M))
     assert rows == {"grid": "1", "rails": "0", "lefgds": "0", "wells": "0", "implants": "0", "taps": "0",
                     "abutment": "0", "access": "1"}

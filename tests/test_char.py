@@ -203,7 +203,7 @@ def test_liberty_read_back_by_opensta(tmp_path):
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert "Warning" not in log and "Error" not in log, log
-    assert "cells 12" in log, log
+    assert f"cells {3 * len(load_library()['cells'])}" in log, log
 
 
 def test_liberty_leakage_against_the_hold_bench(runs):

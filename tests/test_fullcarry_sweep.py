@@ -269,19 +269,20 @@ def test_table_only_with_no_record_fails(tmp_path):
 
 
 def test_table_only_rewrites_the_table_from_both_records_and_leaves_them(tmp_path):
+    """Design 12, which has not been drawn, is made the smallest, so that the estimate decides."""
     count = len(fullcarry_sweep.designs())
-    table = [record_of(number, sites=16 if number != 13 else 15) for number in range(count)]
-    drawn = record_of(13)
+    table = [record_of(number, sites=16 if number != 12 else 15) for number in range(count)]
+    drawn = record_of(12)
     drawn.update(netlist="x.spice", run="fullcarry_sweep.py --extracted x.spice at abc, 2026-12-21")
     (tmp_path / "sweep.json").write_text(json.dumps(table, indent=1) + "\n")
     (tmp_path / "extracted.json").write_text(json.dumps([drawn], indent=1) + "\n")
     records = {path.name: path.read_bytes() for path in tmp_path.glob("*.json")}
     result = sweep("--table-only", "--out", tmp_path, "--table", tmp_path / "table.rst")
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "chosen: 13\n"
+    assert result.stdout == "chosen: 12\n"
     text = (tmp_path / "table.rst").read_text()
-    assert text == fullcarry_sweep.table_rst(table, [drawn], 13, fullcarry_sweep.runs_named(table, [drawn]))
-    assert table_lines(text)[-2:] == ["22", "13 extracted"]
+    assert text == fullcarry_sweep.table_rst(table, [drawn], 12, fullcarry_sweep.runs_named(table, [drawn]))
+    assert table_lines(text)[-2:] == ["22", "12 extracted"]
     assert {path.name: path.read_bytes() for path in tmp_path.glob("*.json")} == records
 
 
