@@ -3,24 +3,16 @@ import sys
 from pathlib import Path
 
 from subcell_audit.pcells import rules as r
+from subcell_audit.pcells.chains import (END, NPC_LICON_SPACE, PAD_H, PAD_W, POLY_DIFF_SPACE,
+                                          POLY_LICON_PDIFF_SPACE, SHARED, STACKED, STEPPED, bottom, contact,
+                                          gap, middle, pad, rise, strap, top)
 from subcell_audit.pcells.builder import CellBuilder, flavour_of, schematic
 
 HERE = Path(__file__).resolve().parent
 
-POLY_DIFF_SPACE = 75       # poly.4
-POLY_LICON_PDIFF_SPACE = 235   # licon.9 + psdm.5a (Magic)
-NPC_LICON_SPACE = 90       # licon.4
 NPC_SPACE = 270            # npc.2
 LVT_APART = 415            # lvtn.3b (Magic), gate to gate along the diffusion
 
-END = r.LICON_DIFF_ENC_END + r.LICON + r.LICON_GATE_SPACE
-SHARED = r.LICON + 2 * r.LICON_GATE_SPACE
-# Between strips of unequal width the wider one ends short of the narrower gate by poly.4
-STEPPED = r.DIFF_PAST_POLY + POLY_DIFF_SPACE
-PAD_W = r.LICON + 2 * r.LICON_POLY_ENC
-PAD_H = r.LICON + 2 * r.LICON_POLY_ENC_END
-# Region between stacked gates, wide enough for a poly contact centred on the gate to its right
-STACKED = r.POLY_SPACE + (PAD_W - r.POLY_W) // 2
 # Poly bridges pass 0.145 inside the row edges, which keeps poly.2 to the same bridge of a mirrored row and
 # to kit hs cells, whose poly comes within 0.105 of their edges.
 BRIDGE_LOW = r.N_DIFF_Y0 - POLY_DIFF_SPACE - r.POLY_W
@@ -47,20 +39,6 @@ XOR = ((("XPX", "XNX"), ("XPXU1", "XNXD1"), ("XPXU2", "XNXD2"), ("XPXI", "XNXI")
 MUX = ((("XPM", "XNM"), ("XPMU1", "XNMD1"), ("XPMU2", "XNMD2"), ("XPC", "XNC")), "csc", (0, 1, 2))
 OUTPUT = ((("XPMI", "XNMI"), ("XPO", "XNO")), "c", ())
 SPLIT = 2
-
-
-def rise(dx, space):
-    """Vertical offset that keeps space to a corner dx away sideways."""
-    if dx <= 0:
-        return space
-    return r.snap(math.sqrt(max(space * space - dx * dx, 0)) + r.GRID - 1)
-
-
-def gap(box, other):
-    """Euclidean space between two boxes."""
-    dx = max(other[0] - box[2], box[0] - other[2], 0)
-    dy = max(other[1] - box[3], box[1] - other[3], 0)
-    return math.hypot(dx, dy)
 
 
 def sideways(box, x0, x1):
@@ -148,26 +126,8 @@ def chain(cell, pairs, joints, rows, diffusions):
     return columns[0], columns[1]
 
 
-def top(*devices):
-    return r.N_DIFF_Y0 + max(r.um(device.w) for device in devices)
-
-
-def bottom(*devices):
-    return r.P_DIFF_Y1 - max(r.um(device.w) for device in devices)
-
-
-def pad(x, y):
-    """li1 box of an upright poly contact, which is also the extent of its poly in y."""
-    return x - r.LICON // 2, y - PAD_H // 2, x + r.LICON // 2, y + PAD_H // 2
-
-
 def poly_pad(x, y):
     return x - PAD_W // 2, y - PAD_H // 2, x + PAD_W // 2, y + PAD_H // 2
-
-
-def contact(cell, x, y):
-    cell.place("Contact", {"kind": "poly", "horizontal": False}, x, y)
-    return pad(x, y)
 
 
 def npc_box(li1):
@@ -210,11 +170,6 @@ def jog(cell, x, y0, y1):
     cell.box("met1", x - r.M1_W // 2, min(y0, y1) - r.M1_W // 2, x + r.M1_W // 2, max(y0, y1) + r.M1_W // 2)
 
 
-def strap(cell, column, y):
-    x0, y0, x1, y1 = column
-    cell.box("li1", x0, min(y0, y), x1, max(y1, y))
-
-
 def join(cell, upper, lower):
     """li1 from a pfet contact down to the nfet contact below it; returns it."""
     box = (min(upper[0], lower[0]), lower[1], max(upper[2], lower[2]), upper[3])
@@ -232,10 +187,6 @@ def bridge(cell, left, halves):
         cell.box("poly", gate[0], BRIDGE_LOW, gate[1], r.N_DIFF_Y0)
     for gate in (left, pfet):
         cell.box("poly", gate[0], r.P_DIFF_Y1, gate[1], BRIDGE_HIGH + r.POLY_W)
-
-
-def middle(span):
-    return (span[0] + span[1]) // 2
 
 
 def gate_net(device):
