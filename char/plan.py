@@ -1,11 +1,10 @@
 import itertools
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from char.function import Function, FunctionError
 from sim import SimError
-from sim.corners import CONFIG, SPEC, corners as lock_corners
+from sim.corners import CONFIG, SPEC, corners as lock_corners, read_toml as sim_read_toml
 from sim.netlist import read_subckt
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,13 +91,10 @@ class Cell:
 
 
 def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PlanError(f"{path}: no such file")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise PlanError(f"{path}: {error}") from None
+        return sim_read_toml(path)
+    except SimError as error:
+        raise PlanError(str(error)) from None
 
 
 def corners(spec=SPEC, config=CONFIG):

@@ -5,7 +5,7 @@ from pathlib import Path
 from subcell_audit.pcells import rules as r
 from subcell_audit.pcells.chains import (END, NPC_LICON_SPACE, PAD_H, PAD_W, POLY_DIFF_SPACE,
                                           POLY_LICON_PDIFF_SPACE, SHARED, STACKED, STEPPED, bottom, contact,
-                                          gap, middle, pad, rise, strap, top)
+                                          gap, middle, output_stage, pad, rise, strap, top)
 from subcell_audit.pcells.builder import CellBuilder, flavour_of, schematic
 
 HERE = Path(__file__).resolve().parent
@@ -437,29 +437,8 @@ def build():
     assert mb_y <= mb_room[1], "no room for MB on its gate"
     pads += [m_pad, mb_pad]
 
-    # MB
-    # MB steps left round the contact of M, and runs below it to the output gate.
-    mb_low, mb_high = output_n[0], output_p[0]
-    step = m_pad[0] - r.LI_SPACE
-    mb_run = m_pad[1] - r.LI_SPACE
-    assert min(mb_run - r.LI_W, mb_pad[1]) >= output_n[1][3] + r.LI_SPACE, "no room for MB below the M contact"
-    assert cout_drain[0] - mb_pad[0] >= rise(mb_run - r.LI_W - cout_drain[3], r.LI_SPACE)
-    assert mb_high[1] >= m_pad[3] + r.LI_SPACE and output_p[1][1] >= m_pad[3] + r.LI_SPACE
-    cell.box("li1", mb_low[0], mb_low[1], mb_low[2], mb_run)
-    cell.box("li1", step - r.LI_W, mb_run - r.LI_W, mb_pad[0], mb_run)
-    cell.box("li1", step - r.LI_W, mb_run - r.LI_W, step, mb_high[3])
-    cell.box("li1", step - r.LI_W, mb_high[1], mb_high[2], mb_high[3])
-    if mb_pad[1] > mb_run - r.LI_W:
-        rising = m_pad[2] + rise(m_pad[1] - mb_pad[1] - r.LI_W, r.LI_SPACE)
-        assert mb_pad[0] - rising >= r.LI_W, "no room for MB beside the M contact"
-        cell.box("li1", rising, mb_pad[1], mb_pad[2], mb_pad[1] + r.LI_W)
-    else:
-        cell.box("li1", mb_pad[0], mb_pad[1], mb_pad[2], mb_run)
-
-    # COUT
-    cout_track = r.track_x(cell.sites - 1)
-    assert cout_left == mb_pad[2] + r.LI_SPACE and cout_left < output_n[2][2]
-    cell.pin("COUT", cout_left, output_n[2][1], max(output_n[2][2], cout_track + r.MCON // 2), output_p[2][3])
+    # MB AND COUT
+    output_stage(cell, "COUT", m_pad, mb_pad, output_p, output_n, cout_left)
 
     # MET1
     # A runs on track 1 and CIN on track 7 from the MUX's sources. X, AB and BB reach the MUX on tracks 3, 5

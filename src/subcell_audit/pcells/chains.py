@@ -55,3 +55,30 @@ def strap(cell, column, y):
 
 def middle(span):
     return (span[0] + span[1]) // 2
+
+
+def output_stage(cell, name, m_pad, mb_pad, output_p, output_n, left):
+    """li1 of MB from the restoring inverter to the output gate, and the output pin from x left to the last li1 x
+    track, for a last chain MB |M| VPWR |MB| OUT whose contact columns are output_p and output_n. MB steps left
+    round the contact of M and runs below it to the output gate."""
+    drain = output_n[2]
+    mb_low, mb_high = output_n[0], output_p[0]
+    step = m_pad[0] - r.LI_SPACE
+    mb_run = m_pad[1] - r.LI_SPACE
+    assert min(mb_run - r.LI_W, mb_pad[1]) >= output_n[1][3] + r.LI_SPACE, "no room for MB below the M contact"
+    assert drain[0] - mb_pad[0] >= rise(mb_run - r.LI_W - drain[3], r.LI_SPACE)
+    assert mb_high[1] >= m_pad[3] + r.LI_SPACE and output_p[1][1] >= m_pad[3] + r.LI_SPACE
+    cell.box("li1", mb_low[0], mb_low[1], mb_low[2], mb_run)
+    cell.box("li1", step - r.LI_W, mb_run - r.LI_W, mb_pad[0], mb_run)
+    cell.box("li1", step - r.LI_W, mb_run - r.LI_W, step, mb_high[3])
+    cell.box("li1", step - r.LI_W, mb_high[1], mb_high[2], mb_high[3])
+    if mb_pad[1] > mb_run - r.LI_W:
+        rising = m_pad[2] + rise(m_pad[1] - mb_pad[1] - r.LI_W, r.LI_SPACE)
+        assert mb_pad[0] - rising >= r.LI_W, "no room for MB beside the M contact"
+        cell.box("li1", rising, mb_pad[1], mb_pad[2], mb_pad[1] + r.LI_W)
+    else:
+        cell.box("li1", mb_pad[0], mb_pad[1], mb_pad[2], mb_run)
+
+    track = r.track_x(cell.sites - 1)
+    assert left == mb_pad[2] + r.LI_SPACE and left < drain[2]
+    cell.pin(name, left, drain[1], max(drain[2], track + r.MCON // 2), output_p[2][3])
